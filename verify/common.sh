@@ -1,0 +1,21 @@
+# Shared shell settings for the verify scripts: tool commands, each under a timeout.
+: "${PDK_ROOT:?PDK_ROOT must be set (the folder holding sky130A)}"
+export PDK_ROOT
+DELAB_TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+TECH=$PDK_ROOT/sky130A/libs.tech
+MAGIC_RC=$TECH/magic/sky130A.magicrc
+KLAYOUT_DECK=$TECH/klayout/drc/sky130A_mr.drc
+NETGEN_SETUP=$TECH/netgen/sky130A_setup.tcl
+SPICE_LIB=$TECH/combined/sky130.lib.spice
+HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+
+# magic_run TIMEOUT SCRIPT LOG: Magic in batch; stdin closed so a Tcl error cannot leave it at a prompt
+magic_run() { timeout "$1" magic -dnull -noconsole -rcfile "$MAGIC_RC" "$2" </dev/null >"$3" 2>&1; }
+
+# klayout_drc GDS TOPCELL XML LOG: the kit's deck with FEOL, BEOL and off-grid checks
+klayout_drc() {
+    timeout 600 klayout -b -r "$KLAYOUT_DECK" -rd input="$1" -rd top_cell="$2" -rd report="$3" \
+        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 >"$4" 2>&1 || return 1
+    # count <item> entries in the report database
+    grep -c '<item>' "$3" || true
+}

@@ -1,0 +1,38 @@
+# Extract a cell in Magic batch mode.
+#   env DELAB_OUT   folder with <cell>.mag (extraction files are written there, never beside a source)
+#   env DELAB_CELL  cell name
+#   env DELAB_PATH  optional: a folder to add to Magic's search path (kit cells read at run time)
+# Writes <cell>.lvs.spice (devices only, for netgen), <cell>.c.spice (devices + C) and
+# <cell>.rc.spice (devices + R + C, from extresist).
+set out $env(DELAB_OUT)
+set cell $env(DELAB_CELL)
+if {[info exists env(DELAB_PATH)]} { addpath $env(DELAB_PATH) }
+cd $out
+load $cell
+# keep every .ext in the build folder, even for a kit cell read from $PDK_ROOT
+extract path $out
+
+# 1. devices only, for LVS (ext2spice lvs drops the parasitics)
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice -o $cell.lvs.spice
+
+# 2. devices + coupling and area capacitance, from the same .ext
+ext2spice cthresh 0
+ext2spice -o $cell.c.spice
+
+# 3. devices + R + C
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o $cell.rc.spice
+quit -noprompt
