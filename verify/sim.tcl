@@ -1,0 +1,296 @@
+# sim.tcl: transient bench of one extracted cell at one corner, in ngspice (run with tclsh).
+#
+#   tclsh sim.tcl CELL META NETLIST CORNER OUTDIR [PINMAP]
+#     META     the cell's .meta (inputs, outputs, function; swing)
+#     NETLIST  extracted netlist (.rc.spice: devices + R + C from Magic's extresist)
+#     CORNER   tt (1.80 V, 25 C) | ss (1.60 V, 100 C) | ff (1.95 V, -40 C)
+#     PINMAP   optional "ourpin=netlistpin ..." for kit cells (e.g. Y=X)
+#
+# Bench, the same for every cell (ours and the kit's):
+#   each input is driven by a kit sky130_fd_sc_hd__inv_2 (schematic netlist, read from $PDK_ROOT at run
+#   time) fed by a 50 ps ramp; each output drives LOAD_FF to ground. The input sequence walks every
+#   single-input toggle from every input state once (an Euler circuit of the input hypercube), so every
+#   input vector is visited and every single-input transition is timed.
+# Measured:
+#   function  the settled output at the end of each step, against the function in META (at VDD/2)
+#   swing     lowest settled high and highest settled low over all steps
+#   delay     input 50% -> output 50%, worst and average over the toggles that switch an output
+#   energy    energy into the cell per input toggle: from its VPWR plus what the drivers deliver into
+#             its input pins (a pass-gate cell is partly powered through its inputs); average
+#   leakage   static power at the end of every step, average over the steps
+# Writes OUTDIR/sim_CORNER.txt (key value lines) and a summary line on stdout.
+
+set LOAD_FF 5.0
+array set CORNERS {
+    tt {lib tt vdd 1.80 temp 25  step 2.5e-9}
+    ss {lib ss vdd 1.60 temp 100 step 4e-9}
+    ff {lib ff vdd 1.95 temp -40 step 2e-9}
+}
+
+lassign $argv cell meta netlist corner outdir pinmap
+array set C $CORNERS($corner)
+set vdd $C(vdd); set T $C(step)
+file mkdir $outdir
+
+proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# meta: a Tcl dict with comment lines
+set M [dict create]
+foreach line [split [readfile $meta] \n] {
+    if {[regexp {^\s*#} $line]} continue
+    append body $line\n
+}
+set M [dict create {*}$body]
+set inputs [dict get $M inputs]
+set outputs [dict get $M outputs]
+set func [dict get $M function]
+array set map {}
+foreach p $pinmap { lassign [split $p =] a b; set map($a) $b }
+proc net {p} { global map; if {[info exists map($p)]} { return $map($p) }; return $p }
+
+# Euler circuit over the directed edges of the n-cube: every state, every single-input toggle once
+proc euler {n} {
+    set N [expr {1 << $n}]
+    for {set s 0} {$s < $N} {incr s} { set next($s) 0 }
+    set stack {0}; set circuit {}
+    while {[llength $stack]} {
+        set v [lindex $stack end]
+        if {$next($v) < $n} {
+            set b $next($v); incr next($v)
+            lappend stack [expr {$v ^ (1 << $b)}]
+        } else {
+            lappend circuit $v
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    return [lreverse $circuit]
+}
+set n [llength $inputs]
+set states [euler $n]       ;# states[0] = 0, ..., back to 0; n*2^n toggles
+set nstep [llength $states]
+
+# value of input i (0 = first listed) in state s
+proc bit {s i} { return [expr {($s >> $i) & 1}] }
+proc expect {s} {
+    global inputs func
+    set i 0
+    foreach p $inputs { set v($p) [bit $s $i]; incr i }
+    set res {}
+    foreach {o e} $func {
+        set ee [regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $e {$v(\1)}]
+        lappend res $o [expr "($ee) & 1"]
+    }
+    return $res
+}
+
+# the kit inverter used as driver, copied from the kit's spice netlist into the deck
+set kitspice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set ktext [readfile $kitspice]
+set a [string first ".subckt sky130_fd_sc_hd__inv_2 " $ktext]
+if {$a < 0} { error "sky130_fd_sc_hd__inv_2 not found in $kitspice" }
+set drv [string range $ktext $a [expr {[string first ".ends" $ktext $a] + 4}]]
+
+# the cell's port order from its netlist
+regexp -nocase "(?n)^\\.subckt\\s+$cell\\s+(.*)$" [readfile $netlist] -> ports
+set ports [string trim $ports]
+
+set tstop [expr {($nstep) * $T}]
+set tr 50e-12
+set deck {}
+lappend deck "* delab130 bench: $cell at $corner" \
+    ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
+    ".include [file normalize $netlist]" $drv \
+    ".temp $C(temp)" ".option scale=1" \
+    "VDUT vdut 0 $vdd" "VDRV vdrv 0 $vdd"
+set probes {}
+set i 0
+foreach p $inputs {
+    # the ramp feeds the inverter, so it carries the complement of the input bit
+    set pts "0 [expr {$vdd * (1 - [bit 0 $i])}]"
+    for {set k 1} {$k < $nstep} {incr k} {
+        set a [bit [lindex $states [expr {$k-1}]] $i]; set b [bit [lindex $states $k] $i]
+        if {$a != $b} {
+            set t0 [expr {$k * $T}]
+            append pts " $t0 [expr {$vdd * (1 - $a)}] [expr {$t0 + $tr}] [expr {$vdd * (1 - $b)}]"
+        }
+    }
+    lappend deck "VS_$p s_$p 0 PWL($pts)" \
+        "XD_$p s_$p 0 0 vdrv vdrv d_$p sky130_fd_sc_hd__inv_2" \
+        "VI_$p d_$p in_$p 0"
+    lappend probes v(in_$p) i(VI_$p)
+    incr i
+}
+set conn {}
+foreach port $ports {
+    set hit ""
+    foreach p $inputs  { if {[string equal -nocase [net $p] $port]} { set hit in_$p } }
+    foreach p $outputs { if {[string equal -nocase [net $p] $port]} { set hit out_$p } }
+    switch -nocase -- $port {
+        VPWR - VPB { set hit vdut }
+        VGND - VNB { set hit 0 }
+    }
+    if {$hit eq ""} { error "netlist port $port of $cell is not an input, output or supply" }
+    lappend conn $hit
+}
+lappend deck "XDUT $conn $cell"
+foreach p $outputs { lappend deck "CL_$p out_$p 0 ${LOAD_FF}f"; lappend probes v(out_$p) }
+lappend probes i(VDUT)
+set data [file join $outdir sim_$corner.dat]
+lappend deck ".control" "set wr_singlescale" "set wr_vecnames" \
+    "tran 1p $tstop 0 5p" "wrdata [file tail $data] $probes" "quit" ".endc" ".end"
+set fh [open [file join $outdir sim_$corner.spice] w]; puts $fh [join $deck \n]; close $fh
+
+# ngspice reads .spiceinit from the working folder: use the kit's
+file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $outdir .spiceinit]
+set here [pwd]; cd $outdir
+set rc [catch {exec timeout 900 ngspice -b sim_$corner.spice > sim_$corner.log 2>@1} err]
+cd $here
+if {![file exists $data]} { puts "ERROR: ngspice failed for $cell at $corner (see sim_$corner.log)"; exit 1 }
+
+# --- post-processing ---
+set lines [split [string trim [readfile $data]] \n]
+set hdr [lindex $lines 0]
+set cols {}
+foreach h $hdr { lappend cols [string tolower $h] }
+set rows {}
+foreach l [lrange $lines 1 end] { lappend rows $l }
+proc col {name} { global cols; set i [lsearch -exact $cols $name]; if {$i < 0} { error "no column $name in [join $cols]" }; return $i }
+set ti 0
+# value of column c at time t (linear interpolation over rows; rows are few enough to scan)
+set nrow [llength $rows]
+set tv {}
+foreach r $rows { lappend tv [lindex $r 0] }
+proc idx_at {t} {
+    # binary search: last row with time <= t
+    global tv nrow
+    set lo 0; set hi [expr {$nrow - 1}]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi + 1) / 2}]
+        if {[lindex $tv $mid] <= $t} { set lo $mid } else { set hi [expr {$mid - 1}] }
+    }
+    return $lo
+}
+proc val {c t} {
+    global rows nrow
+    set i [idx_at $t]
+    if {$i >= $nrow - 1} { return [lindex $rows end $c] }
+    set r0 [lindex $rows $i]; set r1 [lindex $rows [expr {$i+1}]]
+    set t0 [lindex $r0 0]; set t1 [lindex $r1 0]
+    if {$t1 == $t0} { return [lindex $r0 $c] }
+    return [expr {[lindex $r0 $c] + ([lindex $r1 $c] - [lindex $r0 $c]) * ($t - $t0) / ($t1 - $t0)}]
+}
+# first time in [ta, tb] where column c crosses level lv (either direction)
+proc cross {c lv ta tb} {
+    global rows nrow
+    set i [idx_at $ta]
+    set prev [lindex $rows $i]
+    for {incr i} {$i < $nrow} {incr i} {
+        set r [lindex $rows $i]
+        if {[lindex $r 0] > $tb} break
+        set a [expr {[lindex $prev $c] - $lv}]; set b [expr {[lindex $r $c] - $lv}]
+        if {($a < 0 && $b >= 0) || ($a > 0 && $b <= 0)} {
+            set t0 [lindex $prev 0]; set t1 [lindex $r 0]
+            return [expr {$t0 + ($t1 - $t0) * $a / ($a - $b)}]
+        }
+        set prev $r
+    }
+    return ""
+}
+# integral of the power into the cell over [ta, tb]: vdd*(-i(VDUT)) + sum v(in)*i(VI) (trapezoid)
+set pw_cols [list [col i(vdut)]]
+set pin_cols {}
+foreach p $inputs { lappend pin_cols [list [col v(in_[string tolower $p])] [col i(vi_[string tolower $p])]] }
+proc power_row {r} {
+    global vdd pw_cols pin_cols
+    set pw [expr {-$vdd * [lindex $r [lindex $pw_cols 0]]}]
+    foreach pc $pin_cols { set pw [expr {$pw + [lindex $r [lindex $pc 0]] * [lindex $r [lindex $pc 1]]}] }
+    return $pw
+}
+proc energy {ta tb} {
+    global rows nrow
+    set e 0.0
+    set i [idx_at $ta]
+    set prev [lindex $rows $i]; set pp [power_row $prev]
+    for {incr i} {$i < $nrow} {incr i} {
+        set r [lindex $rows $i]
+        if {[lindex $r 0] > $tb} break
+        set p [power_row $r]
+        set e [expr {$e + ($pp + $p) / 2.0 * ([lindex $r 0] - [lindex $prev 0])}]
+        set prev $r; set pp $p
+    }
+    return $e
+}
+
+set fails {}
+set minhigh 1e9; set maxlow -1e9
+set delays {}; set worst 0; set worst_arc ""
+set leak {}
+set half [expr {$vdd / 2.0}]
+for {set k 0} {$k < $nstep} {incr k} {
+    set s [lindex $states $k]
+    set t0 [expr {$k * $T}]; set tend [expr {($k + 1) * $T - 20e-12}]
+    if {$k == $nstep - 1} { set tend [expr {$tstop - 20e-12}] }
+    foreach {o e} [expect $s] {
+        set v [val [col v(out_[string tolower $o])] $tend]
+        if {$e} { if {$v < $minhigh} { set minhigh $v } } else { if {$v > $maxlow} { set maxlow $v } }
+        if {($v > $half) != $e} {
+            set vec {}; set i 0
+            foreach p $inputs { lappend vec $p=[bit $s $i]; incr i }
+            lappend fails "[join $vec ,] $o=[format %.3f $v] (expected $e)"
+        }
+    }
+    # static power over the last 10% of the step
+    set ts [expr {$tend - 0.1 * $T}]
+    lappend leak [expr {[energy $ts $tend] / ($tend - $ts)}]
+    if {$k == 0} continue
+    # which input toggled
+    set prev [lindex $states [expr {$k-1}]]
+    set i 0
+    foreach p $inputs { if {[bit $prev $i] != [bit $s $i]} { set tp $p }; incr i }
+    set tin [cross [col v(in_[string tolower $tp])] $half $t0 [expr {$t0 + $T}]]
+    array set before [expect $prev]
+    foreach {o e} [expect $s] {
+        if {$e == $before($o) || $tin eq ""} continue
+        set tout [cross [col v(out_[string tolower $o])] $half $tin [expr {$t0 + $T}]]
+        if {$tout eq ""} { lappend fails "$tp toggle: $o did not cross VDD/2 within the step"; continue }
+        set d [expr {$tout - $tin}]
+        lappend delays $d
+        if {$d > $worst} { set worst $d; set worst_arc "$tp->$o [expr {$e ? "rise" : "fall"}]" }
+    }
+}
+set ntog [expr {$nstep - 1}]
+set etot [energy 0 $tstop]
+set avgd [expr {[llength $delays] ? [tcl::mathop::+ {*}$delays] / [llength $delays] : 0}]
+set avgleak [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]
+
+# stated swing: "full" = within 10% of the rails; a reduced-swing cell states its own per corner
+set sw [expr {[dict exists $M swing] ? [dict get $M swing] : "full"}]
+if {$sw eq "full"} {
+    set need_high [expr {0.9 * $vdd}]; set need_low [expr {0.1 * $vdd}]
+} elseif {[dict exists $sw $corner]} {
+    set need_high [dict get $sw $corner min_high]; set need_low [dict get $sw $corner max_low]
+} else {
+    set need_high ""; set need_low ""
+}
+if {$need_high eq ""} {
+    set swing_ok FAIL; set swing_stated "none stated for $corner"
+} else {
+    set swing_ok [expr {$minhigh >= $need_high && $maxlow <= $need_low ? "PASS" : "FAIL"}]
+    set swing_stated [format ">=%.3f <=%.3f" $need_high $need_low]
+}
+
+set res [list \
+    cell $cell corner $corner vdd $vdd temp $C(temp) load_ff $LOAD_FF netlist [file tail $netlist] \
+    vectors [expr {1 << $n}] toggles $ntog \
+    function [expr {[llength $fails] ? "FAIL" : "PASS"}] \
+    min_high [format %.3f $minhigh] max_low [format %.3f $maxlow] \
+    swing_stated [list $swing_stated] swing $swing_ok \
+    worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
+    avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \
+    energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] \
+    leakage_nw [format %.3f [expr {$avgleak * 1e9}]] \
+    edp_fj_ps [format %.1f [expr {$etot / $ntog * 1e15 * $worst * 1e12}]] \
+    failures [list $fails]]
+set fh [open [file join $outdir sim_$corner.txt] w]
+foreach {k v} $res { puts $fh [format "%-16s %s" $k $v] }
+close $fh
+puts "$cell $corner function [dict get $res function] swing $swing_ok high>=[dict get $res min_high] low<=[dict get $res max_low] worst [dict get $res worst_delay_ps] ps energy [dict get $res energy_fj] fJ"

@@ -1,0 +1,145 @@
+# template_check.tcl: template and pin-access checks on a built cell's .mag (run with tclsh).
+#
+#   tclsh template_check.tcl CELL.mag REPORT
+#
+# Template: height 5.44 um, width a multiple of 0.46 um; met1 VGND rails 0.48 um on y=0 and y=5.44 and
+# the VPWR rail on y=2.72, each across the whole width; standard-cell device types (areaid.standardc)
+# and the boundary (FIXED_BBOX); ports VGND VPWR VPB VNB; every signal pin on li1.
+# Pin access: a router reaches an li1 pin where a horizontal track (y = 0.17 + 0.34 j, the hd pitch)
+# crosses an li1 site track (x = 0.23 + 0.46 k) and an mcon (0.17 um) centred there lies wholly on
+# the pin's shape. Every pin needs at least two such points.
+# Appends one line per check to REPORT; exit status 1 if any check fails.
+
+set UNIT 0.005   ;# .mag units with magscale 1 2
+lassign $argv mag report
+set fails 0
+set out {}
+proc line {check value ok} {
+    global out fails
+    lappend out [format "%-22s %-34s %s" $check $value [expr {$ok ? "PASS" : "FAIL"}]]
+    if {!$ok} { incr fails }
+}
+proc finish {} {
+    global out fails report
+    set fh [open $report a]; puts $fh [join $out \n]; close $fh
+    puts [join $out \n]
+    exit [expr {$fails ? 1 : 0}]
+}
+if {![file readable $mag]} { line template "no layout $mag" 0; finish }
+
+# --- read the .mag: rects per layer, labels with their port use and class ---
+set layer ""
+array set rects {}
+set labels {}
+set bbox {}
+set fh [open $mag]
+foreach l [split [read $fh] \n] {
+    if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+        lappend rects($layer) [list $a $b $c $d]
+    } elseif {[regexp {^[fr]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $l -> ly a b c d name]} {
+        lappend labels [dict create layer $ly rect [list $a $b $c $d] name $name use "" class ""]
+    } elseif {[regexp {^port \d+ \S+ (\S+) (\S+)} $l -> use class] && [llength $labels]} {
+        set last [lindex $labels end]
+        dict set last use $use; dict set last class $class
+        lset labels end $last
+    } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+        set bbox [list $a $b $c $d]
+    }
+}
+close $fh
+
+# Magic stores a contact as its own type, present on both planes it joins
+array set plane {
+    metal1 {metal1 viali via1}
+    locali {locali viali polycont ndiffc pdiffc psubdiffcont nsubdiffcont}
+}
+# Is the rectangle r wholly covered by the union of the rects of a layer? (slab sweep)
+proc covered {layer r} {
+    global rects plane
+    lassign $r x0 y0 x1 y1
+    set all {}
+    foreach t $plane($layer) { if {[info exists rects($t)]} { lappend all {*}$rects($t) } }
+    set ys [list $y0 $y1]
+    set mine {}
+    foreach q $all {
+        lassign $q a b c d
+        if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} continue
+        lappend mine $q
+        if {$b > $y0 && $b < $y1} { lappend ys $b }
+        if {$d > $y0 && $d < $y1} { lappend ys $d }
+    }
+    set ys [lsort -integer -unique $ys]
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set iv {}
+        foreach q $mine {
+            lassign $q a b c d
+            if {$b <= $ya && $d >= $yb} { lappend iv [list $a $c] }
+        }
+        set x $x0
+        foreach v [lsort -integer -index 0 $iv] {
+            lassign $v a c
+            if {$a > $x} break
+            if {$c > $x} { set x $c }
+        }
+        if {$x < $x1} { return 0 }
+    }
+    return 1
+}
+
+# --- template ---
+if {$bbox eq ""} {
+    line boundary "no FIXED_BBOX (prBoundary)" 0
+    finish
+}
+lassign $bbox bx0 by0 bx1 by1
+set w [expr {($bx1 - $bx0) * $UNIT}]; set h [expr {($by1 - $by0) * $UNIT}]
+line boundary "[format %.2f $w] x [format %.2f $h] um" \
+    [expr {$bx0 == 0 && $by0 == 0 && $by1 == 1088 && ($bx1 % 92) == 0 && $bx1 > 0}]
+foreach {name yc} {VGND_bottom 0 VPWR_middle 544 VGND_top 1088} {
+    # 0.48 um = 96 units, centred on the rail line, the whole width
+    line "rail_$name" "met1 0.48 um at y=[format %.2f [expr {$yc*$UNIT}]]" \
+        [covered metal1 [list 0 [expr {$yc - 48}] $bx1 [expr {$yc + 48}]]]
+}
+set sc 0
+foreach t {scnmos scpmos scpmoshvt} { if {[info exists rects($t)]} { set sc 1 } }
+line areaid_standardc [expr {$sc ? "sc device types present" : "no scnmos/scpmos devices"}] $sc
+
+# --- ports ---
+array set pw {}
+foreach lb $labels {
+    set n [dict get $lb name]
+    lappend pw($n) [dict get $lb layer]
+}
+set pp 1; set miss {}
+foreach {n ly cnt} {VGND metal1 2 VPWR metal1 1 VPB nwell 1 VNB pwell 1} {
+    if {![info exists pw($n)] || [llength [lsearch -all -exact $pw($n) $ly]] < $cnt} {
+        set pp 0; lappend miss $n
+    }
+}
+line power_ports [expr {$pp ? "VGND(2) VPWR VPB VNB" : "missing: [join $miss]"}] $pp
+
+# --- signal pins: on li1, covered by li1, access points ---
+set nsig 0
+foreach lb $labels {
+    if {[dict get $lb use] ne "signal"} continue
+    incr nsig
+    set n [dict get $lb name]
+    set r [dict get $lb rect]
+    if {[dict get $lb layer] ne "locali"} { line "pin_$n" "on [dict get $lb layer], not li1" 0; continue }
+    if {![covered locali $r]} { line "pin_$n" "label not wholly on li1 paint" 0; continue }
+    lassign $r x0 y0 x1 y1
+    set pts {}
+    # site tracks x = 46 + 92 k, routing tracks y = 34 + 68 j (units of 5 nm); mcon half-size 17
+    for {set x 46} {$x <= $bx1} {incr x 92} {
+        for {set y 34} {$y <= $by1} {incr y 68} {
+            if {$x - 17 >= $x0 && $x + 17 <= $x1 && $y - 17 >= $y0 && $y + 17 <= $y1} {
+                lappend pts "([format %.2f [expr {$x*$UNIT}]],[format %.2f [expr {$y*$UNIT}]])"
+            }
+        }
+    }
+    set k [llength $pts]
+    line "pin_access_$n" "$k points [join [lrange $pts 0 2] " "][expr {$k > 3 ? " ..." : ""}]" [expr {$k >= 2}]
+}
+if {$nsig == 0} { line signal_pins "no signal pins" 0 }
+finish
