@@ -11,6 +11,7 @@ set wn 0.61 ;# pass nmos
 set wp 0.96 ;# series pmos
 delab::cell_begin delab130__xnor2m1_1 7
 
+# --- student: begin (place the devices, their gates and the wiring)
 # one shared-diffusion chain of two gates per row: gate A at x=1.34, gate B at x=1.78
 set xa 1.34; set xb 1.78
 set n2 [delab::fet nfet    lo $xa $wn]   ;# B | A | Y     terminals at x = 1.12, 1.56, 2.00
@@ -42,6 +43,8 @@ delab::m1 {1.17 1.18 2.99 1.18}
 delab::via 0.69 0.50
 delab::via 2.00 0.50
 delab::m1 {0.69 0.50 2.00 0.50}
+
+# --- student: end
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 delab::pin A input  0.605 0.315 0.775 1.285

@@ -1,0 +1,33 @@
+# delab130: build and check the library.
+#   make          build every cell from source (GDS, .mag, extracted netlists) with its checks
+#   make test     every test: cells, lab graders, skeletons, damaged copies; summary at the end
+#   make grade-02_xnor2 (etc.)   run one lab's grader on the reference
+SHELL := /bin/bash
+CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
+LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
+REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
+
+.PHONY: all cells test skeletons check-skeletons clean $(addprefix grade-,$(LABS))
+all: cells
+
+cells: $(REPORTS)
+	@verify/summary $(CELLS)
+
+# a cell's report depends on its sources and on the package; a failing check still leaves the report
+build/cells/%/report.txt: cells/%/*.tcl cells/%/*.cdl cells/%/*.meta tcl/delab/*.tcl verify/*
+	@echo "cell $*: build and check"
+	@verify/check_cell $* > /dev/null || true
+
+# student skeletons are derived from the reference scripts
+skeletons:
+	@for l in $(LABS); do for c in $$(grep -v '^#' labs/$$l/cells.txt); do \
+	  tclsh verify/make_skeleton.tcl cells/$$c/$$c.tcl labs/$$l/skeleton/$$c/$$c.tcl || exit 1; done; done
+
+$(addprefix grade-,$(LABS)): grade-%:
+	labs/$*/grade
+
+test:
+	tests/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+# delab130__xnor2m2_1: 2-input XNOR, method 2 (10 transistors, transmission gates, full swing).
+# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.3 (b) (our reading of it):
+#   two inverters make An = A', Bn = B'                               (4T)
+#   P1 VPWR -A- n1,  P2 n1 -B- Y   series pull-up: the strong 1 at AB=00   (2T)
+#   TG1 = N1 A -B- Y  + P3 A -Bn- Y   passes A when B=1 (full 0 at AB=01, full 1 at AB=11)
+#   TG2 = N2 B -A- Y  + P4 B -An- Y   passes B when A=1 (full 0 at AB=10, full 1 at AB=11)
+# Floor plan (double height, 7 sites):
+#   lower row: the two inverters as one chain  An |A| VGND/VPWR |B| Bn
+#   upper row: nmos chain  B |A| Y |B| A  (N2, N1);  pmos chain  VPWR |A| n1 |B| Y |Bn| A  (P1, P2, P3)
+#              and P4 (Y |An| B) on its own at the left.
+#   The gate columns A and B run in poly through both rows (under the VPWR rail); An and Bn go up
+#   from their poly contacts in the lower band to the pmos gates of the upper row (Bn with a jog
+#   between the rows). A and B have their poly contacts and pins in the upper band; Y, A and B are
+#   joined to their upper-row diffusions in met1. The Y pin is P4's Y terminal (li1).
+# Sizing: TG and pull-up devices take the full slots (nmos 0.61, pmos 0.96) since Y is driven only
+# through them; the inverters only drive one TG pmos gate each: 0.42 / 0.65. L = 0.15 everywhere.
+package require delab
+set wn 0.61 ;# TG nmos
+set wp 0.96 ;# TG and pull-up pmos
+set wni 0.42 ;# inverter nmos
+set wpi 0.65 ;# inverter pmos
+delab::cell_begin delab130__xnor2m2_1 7
+
+set X 1.50                      ;# first S/D strip of the chains
+set xa [expr {$X + 0.22}]       ;# gate column A
+set xb [expr {$X + 0.66}]       ;# gate column B
+set xbn [expr {$X + 1.10}]      ;# Bn gate (P3), upper row only
+set xan [expr {$X - 0.88}]      ;# An gate (P4) and its contact in the lower band
+set xbnp [expr {$X + 1.32}]     ;# Bn contact in the lower band
+set xap [expr {$X - 0.42}]      ;# A contact in the upper band
+
+# TODO (student): place the transistors with delab::fet, join their gates with
+# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
+# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
+# and hints tell you what is still missing.
+# ---- pins -----------------------------------------------------------------------------
+delab::pin A input  0.145 4.155 [expr {$xap+0.165}] 4.365
+delab::pin B input  [expr {$X-0.085}] 4.155 [expr {$xb+0.165}] 4.365
+delab::pin Y output 0.145 3.06 [expr {$xy4+0.085}] 3.90
+delab::cell_end

@@ -1,0 +1,49 @@
+# damage.tcl CASES OUTDIR [CASE...]: make each damaged copy from the reference and check it is caught.
+# Prints one line a case: "<name> <cell> caught by <checks>" or "... NOT CAUGHT"; exit 1 if any is not.
+set top [file normalize [file join [file dirname [info script]] ..]]
+lassign $argv cases outdir
+set only [lrange $argv 2 end]
+set fh [open $cases]; set text [read $fh]; close $fh
+set bad 0
+foreach line [split $text \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    lassign $line name cell edit expect
+    if {[llength $only] && $name ni $only} continue
+    set src [file join $outdir $name src $cell]
+    file delete -force [file join $outdir $name]
+    file mkdir $src
+    foreach f [glob -directory [file join $top cells $cell] *] { file copy $f $src }
+    set script [file join $src $cell.tcl]
+    set fh [open $script]; set s [read $fh]; close $fh
+    switch [lindex $edit 0] {
+        replace {
+            lassign $edit - old new
+            set i [string first $old $s]
+            if {$i < 0} { puts [format "%-18s %-24s CASE BROKEN: '%s' not in the reference" $name $cell $old]; incr bad; continue }
+            set s [string replace $s $i [expr {$i + [string length $old] - 1}] $new]
+        }
+        before_end {
+            set i [string last "delab::cell_end" $s]
+            set s "[string range $s 0 [expr {$i - 1}]][lindex $edit 1]\n[string range $s $i end]"
+        }
+        default { error "unknown edit [lindex $edit 0]" }
+    }
+    set fh [open $script w]; puts -nonewline $fh $s; close $fh
+    set out [file join $outdir $name out]
+    catch {exec [file join $top verify check_cell] $cell $src $out >/dev/null 2>@1}
+    set rep {}
+    catch {set fh [open [file join $out report.txt]]; set rep [read $fh]; close $fh}
+    set caught {}
+    foreach l [split $rep \n] {
+        if {![regexp {^(\S+)\s.*FAIL$} $l -> chk]} continue
+        foreach e $expect { if {[string match $e $chk]} { lappend caught $chk } }
+    }
+    set caught [lsort -unique $caught]
+    if {[llength $caught]} {
+        puts [format "%-18s %-24s caught by %s" $name $cell [join $caught ", "]]
+    } else {
+        puts [format "%-18s %-24s NOT CAUGHT (expected a failure of %s)" $name $cell $expect]
+        incr bad
+    }
+}
+exit [expr {$bad ? 1 : 0}]

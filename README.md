@@ -1,0 +1,54 @@
+# delab130
+
+Standard-cell layout labs for SkyWater SKY130: a Magic 8.3 Tcl package (`tcl/delab/`) that draws
+double-height cells for sky130_fd_sc_hd rows from the kit's own device generators, the cells it draws
+(`cells/`), graded labs (`labs/`), and the checks the graders and CI share (`verify/`).
+
+## Two commands on a fresh machine
+
+    make          # build the whole library: every cell from source, with its checks (build/cells/<cell>/)
+    make test     # run all tests; ends with "N passed, N failed"
+
+They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
+netgen, ngspice, KLayout, tclsh 8.6, GNU make and coreutils' `timeout`. CI runs `.ci/run`, which checks
+these and calls `make test`. Nothing is downloaded; every package named by the statement of work is
+served on this machine as named.
+
+## Layout of the tree
+
+    tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates),
+                      wiring.tcl (li1, met1, vias), pins.tcl (ports), views.tcl (finish, write .mag/.gds)
+    cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
+                      <cell>.meta (pins, function, sizing, stated swing)
+    labs/<nn>_<name>/ README.md handout, cells.txt, grade, skeleton/ (derived from the reference)
+    verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
+                      template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
+                      grade_lab, hints, make_skeleton.tcl, summary
+    tests/            run (the test command), damage.tcl, cases/ (damaged copies we write)
+
+## The template
+
+Cells are 5.44 um high (two hd rows, the upper one flipped) on the 0.46 um unithd site; LEF site
+`delab130_dh`. VGND met1 rails (0.48 um) on y = 0 and 5.44, VPWR on the middle rail at 2.72, one merged
+nwell around it, implant/hvtp/npc bands as mask hints where the hd cells have them, areaid.standardc from
+the standard-cell device types, prBoundary from FIXED_BBOX. Pins are li1. Every gate contact sits in the
+npc band of its row (centre y = 1.16 or 4.28).
+
+## Checks of every cell (`verify/check_cell CELL`)
+
+build; Magic DRC `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid) on the
+cell between kit tap columns and on an abutment array (itself, mirrored, flipped, stacked, beside the kit's
+inv_1); Magic extraction and netgen LVS against the hand CDL; template checks (rails, size, areaid, ports)
+and pin access (>= 2 track crossings per li1 pin); ngspice on the R+C-extracted netlist at tt (1.80 V,
+25 C) and ss (1.60 V, 100 C): every input vector against the function in the .meta, swing against the
+stated swing, worst/average delay over all single-input toggles, energy per toggle, static power.
+Bench: inputs driven by the kit's inv_2 (its schematic netlist, read at run time), 5 fF load per output.
+Numbers come from Magic's R+C extraction (extresist), which over-counts capacitance (see
+../shared/notes/flow-facts.md); reports name the netlist used.
+
+## Labs
+
+    labs/02_xnor2/grade [STUDENT_DIR]    XNOR2 warm-up (method 1, 4T; method 2, 10T)
+
+A student folder holds `<cell>/<cell>.tcl` per lab cell; the schematic and metadata always come from the
+reference. Everything a grader writes goes under `build/labs/`.

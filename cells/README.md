@@ -1,0 +1,18 @@
+# cells
+
+One folder a cell, named as the kit names its cells: `delab130__<function>_<drive>`.
+
+- `<cell>.tcl`: the layout script. It calls the delab package (`package require delab`):
+  `cell_begin NAME SITES`, devices (`fet`), gates (`gate`, `gate_poly`, `gate_pad`, `poly_bar`),
+  wiring (`li`, `li_path`, `m1`, `via`, `to_rail`), pins (`pin`), `cell_end`. Numbers are microns.
+  The lines between `# --- student: begin` and `# --- student: end` are what the lab skeleton leaves out.
+- `<cell>.cdl`: the schematic, written by hand from the circuit (not from the layout), X-prefixed devices
+  with the kit's model names. LVS compares the extraction with it.
+- `<cell>.meta`: a Tcl dict: inputs, outputs, function (Verilog-style expression, also valid in Tcl `expr`),
+  transistor count and sizing, the kit cell to compare with, and the swing the cell must reach
+  (`full`, or per corner `min_high` / `max_low` in volts for a reduced-swing cell).
+
+Template numbers a layout needs (lower row; the upper row is the mirror image about y = 2.72):
+nmos diffusion ends at y = 0.885 (at most 0.61 wide), pmos starts at 1.485 (at most 0.96 wide); gate
+contacts in the npc band (centre 1.16); met1 stays 0.14 from the rails (y 0.38 .. 2.34); two gates of a
+shared-diffusion chain are 0.44 apart; pins need two access points (x = 0.23 + 0.46k, y = 0.17 + 0.34j).
