@@ -1,0 +1,43 @@
+# Lab 02: XNOR2 warm-up, method 1 (4T) and method 2 (10T)
+
+Reference paper: `../shared/refs/000_d97db321846068f4.txt`, section III, fig. 2.3 (a) and (b) and
+table II. Read it there; this handout does not retype it. The text copy lacks the figures: the circuits
+below are our reading of them, and they are what the reference schematics (`cells/<cell>/<cell>.cdl`) hold.
+
+## The two cells
+
+- `delab130__xnor2m1_1`, method 1, 4 transistors: a series pmos pull-up (gates A and B) gives the strong
+  1 at AB=00; an nmos gated by B passes A to Y, an nmos gated by A passes B. At AB=01 and 10 a 0 passes
+  through an nmos (good); at AB=11 a 1 passes through an nmos and arrives as VDD - Vtn: the "bad logic
+  high" of table II. Measure it: the grader prints the lowest high (`sim_tt_swing`) and checks it against
+  the swing stated in the cell's `.meta`.
+- `delab130__xnor2m2_1`, method 2, 10 transistors: the same pull-up, and each pass nmos becomes a
+  transmission gate (its pmos gated by the complement, An or Bn, from two inverters), so the 1 at AB=11
+  passes through a pmos and arrives full.
+
+Sizing: the paper sized for 32 nm (Wn 48 nm, Wp 64 nm). In SKY130 the minimum is W 0.42 / L 0.15; our
+template's rows hold nmos up to 0.61 um and pmos up to 0.96 um. The pass devices and the series pull-up
+carry the output, so they take the full slot; the inverters of method 2 only drive gates and stay small.
+The cell scripts' headers give every W/L.
+
+## What you do
+
+Your skeleton (`skeleton/<cell>/<cell>.tcl`) has the frame, the sizes and the pins; place the devices
+(`delab::fet`), join the gates (`delab::gate`, `gate_poly`, `gate_pad`, `poly_bar`) and wire the nets
+(`delab::li`, `via`, `m1`, `to_rail`). Work on a copy:
+
+    cp -r labs/02_xnor2/skeleton ~/xnor2 && labs/02_xnor2/grade ~/xnor2
+
+## What the grader checks and prints (per cell)
+
+DRC (Magic full and the kit's KLayout deck, between tap cells and in an abutment array), LVS against the
+reference schematic, rails/size/ports, pin access (every pin needs two router access points), and ngspice
+on your extracted layout (with R and C) at tt (1.80 V, 25 C) and ss (1.60 V, 100 C): the function for
+every input vector, the swing (lowest high, highest low), worst and average delay over all single-input
+toggles, energy per toggle and static power, into a 5 fF load with the kit's inv_2 driving each input.
+
+Questions: how far below VDD is method 1's high at AB=11 at each corner, and why is it lower at ss? What
+does it cost the next gate (hint: its pmos is not quite off)? What does method 2 pay for the full swing in
+area, delay and energy?
+
+Exit status 0 only when every check of every cell passes. Everything is written under `build/labs/`.
