@@ -17,7 +17,7 @@
 #   delay     input 50% -> output 50%, worst and average over the toggles that switch an output
 #   energy    energy into the cell per input toggle: from its VPWR plus what the drivers deliver into
 #             its input pins (a pass-gate cell is partly powered through its inputs); average
-#   leakage   static power at the end of every step, average over the steps
+#   leakage   static power of every input state (a DC operating point each), average over the states
 # Writes OUTDIR/sim_CORNER.txt (key value lines) and a summary line on stdout.
 
 set LOAD_FF 5.0
@@ -113,7 +113,7 @@ foreach p $inputs {
             append pts " $t0 [expr {$vdd * (1 - $a)}] [expr {$t0 + $tr}] [expr {$vdd * (1 - $b)}]"
         }
     }
-    lappend deck "VS_$p s_$p 0 PWL($pts)" \
+    lappend deck "VS_$p s_$p 0 DC [expr {$vdd * (1 - [bit 0 $i])}] PWL($pts)" \
         "XD_$p s_$p 0 0 vdrv vdrv d_$p sky130_fd_sc_hd__inv_2" \
         "VI_$p d_$p in_$p 0"
     lappend probes v(in_$p) i(VI_$p)
@@ -136,7 +136,16 @@ foreach p $outputs { lappend deck "CL_$p out_$p 0 ${LOAD_FF}f"; lappend probes v
 lappend probes i(VDUT)
 set data [file join $outdir sim_$corner.dat]
 lappend deck ".control" "set wr_singlescale" "set wr_vecnames" \
-    "tran 1p $tstop 0 5p" "wrdata [file tail $data] $probes" "quit" ".endc" ".end"
+    "tran 1p $tstop 0 5p" "wrdata [file tail $data] $probes"
+# static power of every input state: a DC operating point each (the drivers' DC values set the state)
+set pexpr "-$vdd*i(VDUT)"
+foreach p $inputs { append pexpr " + v(in_$p)*i(VI_$p)" }
+for {set s 0} {$s < (1 << $n)} {incr s} {
+    set i 0
+    foreach p $inputs { lappend deck "alter VS_$p dc = [expr {$vdd * (1 - [bit $s $i])}]"; incr i }
+    lappend deck "op" "let pstat = $pexpr" "echo STATIC $s \$&pstat"
+}
+lappend deck "quit" ".endc" ".end"
 set fh [open [file join $outdir sim_$corner.spice] w]; puts $fh [join $deck \n]; close $fh
 
 # ngspice reads .spiceinit from the working folder: use the kit's
@@ -238,9 +247,6 @@ for {set k 0} {$k < $nstep} {incr k} {
             lappend fails "[join $vec ,] $o=[format %.3f $v] (expected $e)"
         }
     }
-    # static power over the last 10% of the step
-    set ts [expr {$tend - 0.1 * $T}]
-    lappend leak [expr {[energy $ts $tend] / ($tend - $ts)}]
     if {$k == 0} continue
     # which input toggled
     set prev [lindex $states [expr {$k-1}]]
@@ -260,7 +266,12 @@ for {set k 0} {$k < $nstep} {incr k} {
 set ntog [expr {$nstep - 1}]
 set etot [energy 0 $tstop]
 set avgd [expr {[llength $delays] ? [tcl::mathop::+ {*}$delays] / [llength $delays] : 0}]
-set avgleak [expr {[tcl::mathop::+ {*}$leak] / [llength $leak]}]
+# static power per input state, from the DC operating points (printed as "STATIC state value")
+foreach l [split [readfile [file join $outdir sim_$corner.log]] \n] {
+    if {[regexp {^STATIC (\d+) (\S+)} $l -> st pv]} { lappend leak $pv }
+}
+if {[llength $leak] != (1 << $n)} { lappend fails "static power: [llength $leak] of [expr {1 << $n}] operating points" }
+set avgleak [expr {[llength $leak] ? [tcl::mathop::+ {*}$leak] / [llength $leak] : 0}]
 
 # stated swing: "full" = within 10% of the rails; a reduced-swing cell states its own per corner
 set sw [expr {[dict exists $M swing] ? [dict get $M swing] : "full"}]
@@ -287,7 +298,7 @@ set res [list \
     worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
     avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \
     energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] \
-    leakage_nw [format %.3f [expr {$avgleak * 1e9}]] \
+    leakage_pw [format %.1f [expr {$avgleak * 1e12}]] \
     edp_fj_ps [format %.1f [expr {$etot / $ntog * 1e15 * $worst * 1e12}]] \
     failures [list $fails]]
 set fh [open [file join $outdir sim_$corner.txt] w]

@@ -46,6 +46,12 @@ proc xnor2s::pin {half name class x0 y0 x1 y1} {
     delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
 }
 proc xnor2s::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
+# Poly from a gate column (x, 0.15 wide) to a pad centred at xp, the full pad height (0.33): a plain
+# 0.15 bar would leave a notch narrower than the 0.21 poly space (poly.2) between column and pad.
+proc xnor2s::pad_link {half x xp} {
+    set yb [delab::my $half $delab::BAND]
+    delab::rect poly [expr {$x - 0.075}] [expr {$yb - 0.165}] $xp [expr {$yb + 0.165}]
+}
 proc xnor2s::m1 {half pts} {
     set p {}
     foreach {x y} $pts { lappend p $x [delab::my $half $y] }
@@ -89,14 +95,14 @@ proc xnor2s_stage {half x0 {pins {}}} {
     # A (c2 iA, c3 A): one poly bar joins the two columns, one pad on c3
     delab::poly_bar $half $c2 $c3
     delab::gate_pad $half $c3
-    # Bn (c4): poly bar right into the break, pad at c4 + 0.30: it leaves the A li1 room for a
+    # Bn (c4): poly right into the break, pad at c4 + 0.30: it leaves the A li1 room for a
     # two-track pin; 0.21 from the c5 poly (poly.2)
     set xbn [expr {$c4 + 0.30}]
-    delab::poly_bar $half $c4 $xbn
+    xnor2s::pad_link $half $c4 $xbn
     delab::gate_pad $half $xbn
     # B (c5, iB): pad to the right of iB's output strip t7 (its li1 crosses the band): 0.17 li1 space
     set xib [expr {$c5 + 0.22}]
-    delab::poly_bar $half $c5 $xib
+    xnor2s::pad_link $half $c5 $xib
     delab::gate_pad $half $xib
 
     # --- rails

@@ -112,8 +112,8 @@ delab::rect poly 3.985 2.645 4.215 2.795
 delab::rect poly 3.985 2.645 4.135 2.995
 
 # ---------------- upper row (mirrored): C inverter and the two TGs ----------------
-# Coordinates are written for the lower row; [my y] mirrors them about y = 2.72.
-proc my {y} { return [delab::my hi $y] }
+# Coordinates are written for the lower row; [up y] mirrors them about y = 2.72.
+proc up {y} { return [delab::my hi $y] }
 set t1 3.62; set t2 4.06                 ;# TG columns: X (t1), Xn (t2)
 set mn3 [delab::fet nfet    hi $t1 $wn]   ;# TG1 nmos:  C | X | Y      terminals 3.40, 3.84
 set mn4 [delab::fet nfet    hi $t2 $wn]   ;# TG2 nmos:  Y | Xn | Cn    terminals 3.84, 4.28
@@ -134,25 +134,25 @@ delab::to_rail [delab::sd $mp6 0] VPWR
 delab::to_rail [delab::sd $mn6 0] VGND
 # C on li1: TG1's nmos terminal (x=3.40) down into the band, along the band (pad included) to TG1's
 # pmos terminal (x=4.28). The strips of Y (3.84) and Cn (3.40 pmos, 4.28 nmos) stop 0.17 short.
-delab::li 3.315 [my 0.90]  3.485 [my 1.285]
-delab::li 2.955 [my 1.075] 4.365 [my 1.285]
-delab::li 4.195 [my 1.075] 4.365 [my 1.47]
+delab::li 3.315 [up 0.90]  3.485 [up 1.285]
+delab::li 2.955 [up 1.075] 4.365 [up 1.285]
+delab::li 4.195 [up 1.075] 4.365 [up 1.47]
 # Cn on met1: MN4's terminal (4.28) and MN6's (2.84) along the top of the row (y 0.495, its mcon pads
 # 0.14 under the VGND rail's met1), down at x=2.84 over the band and across to MP3's terminal (3.40).
-delab::via 4.28 [my 0.495]
-delab::via 2.84 [my 0.495]
-delab::via 3.40 [my 1.90]
-delab::m1 [list 4.28 [my 0.495] 2.84 [my 0.495] 2.84 [my 1.90] 3.40 [my 1.90]]
+delab::via 4.28 [up 0.495]
+delab::via 2.84 [up 0.495]
+delab::via 3.40 [up 1.90]
+delab::m1 [list 4.28 [up 0.495] 2.84 [up 0.495] 2.84 [up 1.90] 3.40 [up 1.90]]
 # Y on met1: nmos middle terminal (mcon at 0.82, 0.14 clear of Cn's wire) straight to the pmos one
-delab::via 3.84 [my 0.82]
-delab::via 3.84 [my 1.90]
-delab::m1 [list 3.84 [my 0.82] 3.84 [my 1.90]]
+delab::via 3.84 [up 0.82]
+delab::via 3.84 [up 1.90]
+delab::m1 [list 3.84 [up 0.82] 3.84 [up 1.90]]
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 delab::pin A input  0.605 0.315 0.775 1.285
 delab::pin B input  2.905 0.315 3.075 1.285
 # C: TG1's nmos terminal strip and its band part, widened to the site track x=3.45
-delab::pin C input  3.315 [my 1.285] 3.535 [my 0.255]
+delab::pin C input  3.315 [up 1.285] 3.535 [up 0.255]
 # Y: the pmos middle terminal strip, widened to the site track x=3.91
-delab::pin Y output 3.755 [my 2.445] 3.995 [my 1.465]
+delab::pin Y output 3.755 [up 2.445] 3.995 [up 1.465]
 delab::cell_end
