@@ -12,7 +12,9 @@
 # puts the Y strip (x0 + 0.22 = 1.15), the A pin (2.53, 2.99) and the B pin (0.23, 0.69) on the
 # routing tracks. The upper row is left empty (rails and wells only), as in delab130__xnor2m1_1.
 package require delab
-source [file join [file dirname [info script]] xnor2s_stage.tcl]
 delab::cell_begin delab130__xnor2s_1 11
+# --- student: begin (the stage: devices, gates, wiring and pins; see xnor2s_stage.tcl)
+source [file join [file dirname [info script]] xnor2s_stage.tcl]
 xnor2s_stage lo 0.93 {A A B B Y Y}
+# --- student: end
 delab::cell_end

@@ -154,9 +154,11 @@ proc xnor2s_stage {half x0 {pins {}}} {
     xnor2s::via $half [dict get $x t6] $yn
     xnor2s::via $half $t1 $yp
     xnor2s::m1 $half [list $t1 $yp $t1 $yn [dict get $x t6] $yn]
-    # Y pin: the pmos strip t1 itself (x = t1 on a track for x0 = 0.93; tracks y = 1.87, 2.21)
+    # Y pin: the pmos strip t1 itself (x = t1 on a track for x0 = 0.93; tracks y = 1.87, 2.21), from
+    # y 1.72 .. 2.385, i.e. only over the strip's contact area (pdiffc), clear of the Y via's mcon:
+    # the label box then lies on one tile type (a box over the mcon was seen clipped to the mcon)
     if {[dict exists $pins Y]} {
-        xnor2s::pin $half [dict get $pins Y] output [expr {$t1-0.085}] 1.465 [expr {$t1+0.085}] 2.465
+        xnor2s::pin $half [dict get $pins Y] output [expr {$t1-0.085}] 1.72 [expr {$t1+0.085}] 2.385
     }
     return [dict create a_band [list $ax0 $ax1 [delab::my $half 1.18]] \
                 y_line [list $t1 [dict get $x t6] [delab::my $half $yn]] \

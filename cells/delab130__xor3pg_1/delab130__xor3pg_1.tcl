@@ -13,7 +13,7 @@
 #     MN3 X -C- Y                        C=1 passes X to Y
 #     MN4 C -X- Y                        X=1 passes C to Y (C, the busiest input, propagates)
 #   Y is not restored: a weak 1 in stage 1 can reach Y, and stage 2 adds its own (XC=11); the output
-#   swing is reduced (.meta: swing reduced).
+#   swing is reduced (.meta states the levels per corner).
 #
 # Sizing for SKY130 (the paper: 32 nm PTM, Wn 48 nm, Wp 64 nm). All L = 0.15 (minimum).
 #   nmos 0.61 (the full nmos slot of the template): every nmos is a pass device that both charges and
@@ -37,6 +37,7 @@ package require delab
 set wn 0.61 ;# pass nmos, both stages
 set wp 0.96 ;# series pmos, both stages
 delab::cell_begin delab130__xor3pg_1 7
+# --- student: begin (place the devices, their gates and the wiring)
 
 # met1-met2 via (via1): Magic draws via1 as the 0.26 square of cut 0.15 plus 0.055 enclosure (via.1a,
 # via.4a, met2.4). met1 and met2 get 0.03 more on two opposite sides so the enclosure there is 0.085
@@ -111,6 +112,8 @@ delab::m1 {2.00 2.00 2.30 2.00}
 via1 2.30 4.90 h v
 delab::m1 {2.00 4.94 2.30 4.94}
 delab::rect metal2 2.23 2.00 2.37 4.90
+
+# --- student: end
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 delab::pin A input  0.605 0.315 0.775 1.285

@@ -17,6 +17,8 @@
 # met2 crosses the VPWR rail and every met1 line of the lower row without touching them, costs no
 # width and is a single 0.14 wide strip (the only met2 in the cell).
 package require delab
+delab::cell_begin delab130__xor3s_1 11
+# --- student: begin (two stages and the X crossing between the rows)
 source [file join [file dirname [info script]] .. delab130__xnor2s_1 xnor2s_stage.tcl]
 
 # met2 crossing: via1 on met1 at (x, ylo), met2 strip up to (x, yhi), via1 + mcon onto li1 there.
@@ -35,7 +37,6 @@ proc xor3s_met2_cross {x ylo yhi} {
     delab::rect viali [expr {$x-0.085}] [expr {$yhi-0.085}] [expr {$x+0.085}] [expr {$yhi+0.085}]
 }
 
-delab::cell_begin delab130__xor3s_1 11
 set s1 [xnor2s_stage lo 0.93 {A A B B}]   ;# X = XNOR(A,B); X gets no pin
 set s2 [xnor2s_stage hi 0.93 {B C Y Y}]   ;# Y = XNOR(X,C): stage-2 input A is X
 # X: stage-1 Y met1 line (over the lower nmos, x 1.15 .. 3.47, y 0.52; the via1 pad's met1 stays
@@ -45,4 +46,5 @@ lassign [dict get $s1 y_line] lx0 lx1 yl
 set xx [expr {($ax0 + $ax1) / 2.0}]
 if {$xx < $lx0 + 0.16 || $xx > $lx1 - 0.16} { error "X crossing at x=$xx misses the stage-1 Y line" }
 xor3s_met2_cross $xx $yl $ya
+# --- student: end
 delab::cell_end

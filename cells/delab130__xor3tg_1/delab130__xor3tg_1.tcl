@@ -39,15 +39,16 @@
 # under the rail (between the two rows' pmos diffusions) to the column of MN4 and MP4 at x=4.06.
 #
 # In the upper row the two TGs share both diffusions: nmos C | X | Y | Xn | Cn, pmos Cn | X | Y | Xn | C
-# (a gate column is nmos of one TG and pmos of the other). So C, Cn and Y all cross: C runs on li1
-# through the npc band (under Y's met1), Cn on met1 along the top of the row and down at x=2.84 (over
-# C's li1), Y on met1 straight down the middle terminal (x=3.84).
+# (a gate column is nmos of one TG and pmos of the other). So C, Cn and Y all cross: Y runs on li1
+# straight through the npc band (x=3.84), C on met1 over it (y 1.60), Cn on met1 around them both
+# (along the top of the row, down at x=2.765, across at y 2.20).
 package require delab
 set wn  0.61 ;# stage-1 pass nmos, TG nmos, MN6
 set wp  0.96 ;# stage-1 series pmos, TG pmos, MP6
 set wni 0.42 ;# MN5 (X inverter)
 set wpi 0.64 ;# MP5 (X inverter)
 delab::cell_begin delab130__xor3tg_1 10
+# --- student: begin (place the devices, their gates and the wiring)
 
 # ---------------- lower row: stage 1 (as delab130__xnor2m1_1) and the X inverter ----------------
 set g1 1.34; set g2 1.78                 ;# gate A, gate B, sharing diffusion (0.44 pitch)
@@ -127,26 +128,33 @@ delab::gate_poly hi $t1
 delab::gate_poly hi $t2
 delab::gate_poly hi 3.18
 delab::gate_poly hi 2.62
-# C: one pad at x=3.12 (0.29 clear of the X column), a poly bar to MN6's gate
+# C: one pad at x=3.12 on MP6's gate column (0.29 clear of the X column), a poly bar to MN6's gate
 delab::poly_bar hi 2.62 3.12
 delab::gate_pad hi 3.12
 delab::to_rail [delab::sd $mp6 0] VPWR
 delab::to_rail [delab::sd $mn6 0] VGND
-# C on li1: TG1's nmos terminal (x=3.40) down into the band, along the band (pad included) to TG1's
-# pmos terminal (x=4.28). The strips of Y (3.84) and Cn (3.40 pmos, 4.28 nmos) stop 0.17 short.
+# C on li1 from the pad (x=3.12) along the band to TG1's nmos terminal (x=3.40, its strip runs down
+# into the band); on met1 from the pad (mcon at 3.12) up to y 1.60 and across, over Y's li1, to TG1's
+# pmos terminal (x=4.28).
 delab::li 3.315 [up 0.90]  3.485 [up 1.285]
-delab::li 2.955 [up 1.075] 4.365 [up 1.285]
-delab::li 4.195 [up 1.075] 4.365 [up 1.47]
-# Cn on met1: MN4's terminal (4.28) and MN6's (2.84) along the top of the row (y 0.495, its mcon pads
-# 0.14 under the VGND rail's met1), down at x=2.84 over the band and across to MP3's terminal (3.40).
+delab::li 2.955 [up 1.075] 3.485 [up 1.285]
+delab::via 3.12 [up 1.18] v
+delab::via 4.28 [up 1.60]
+delab::m1 [list 3.12 [up 1.18] 3.12 [up 1.60] 4.28 [up 1.60]]
+# Cn on met1: MN4's terminal (4.28) and MN6's (2.84) along the top of the row (y 0.495: its mcon pads
+# 0.14 under the VGND rail's met1, met1.2), down at x=2.765 (flush with the left edge of MN6's mcon
+# pad, so the wire leaves no notch; 0.17 clear of C's pad via) and across at y 2.20 (above C's wire)
+# to MP3's terminal (3.40).
 delab::via 4.28 [up 0.495]
 delab::via 2.84 [up 0.495]
-delab::via 3.40 [up 1.90]
-delab::m1 [list 4.28 [up 0.495] 2.84 [up 0.495] 2.84 [up 1.90] 3.40 [up 1.90]]
-# Y on met1: nmos middle terminal (mcon at 0.82, 0.14 clear of Cn's wire) straight to the pmos one
-delab::via 3.84 [up 0.82]
-delab::via 3.84 [up 1.90]
-delab::m1 [list 3.84 [up 0.82] 3.84 [up 1.90]]
+delab::via 3.40 [up 2.20]
+delab::m1 [list 4.28 [up 0.495] 2.765 [up 0.495] 2.765 [up 2.20] 3.40 [up 2.20]]
+# Y on li1: the middle terminals (x=3.84) of both chains joined straight through the band. (A first
+# version ran Y on met1 with an mcon inside the Y pin rectangle: Magic then saved the Y label shrunk
+# to 0.07 um wide, 0 access points. Plain li1 here.)
+delab::li 3.755 [up 0.90] 3.925 [up 1.47]
+
+# --- student: end
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 delab::pin A input  0.605 0.315 0.775 1.285

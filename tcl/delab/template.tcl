@@ -57,10 +57,11 @@ proc delab::cell_begin {name nsites} {
         error "cell width must be a whole number of sites (>= 2), got '$nsites'"
     }
     snap internal
-    # start from an empty cell even if one of this name was loaded before
-    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
-    load $name -silent
-    cellname writeable $name true
+    # draw into a fresh cell of our own: never load an older <name>.mag from disk (stale geometry)
+    set draw ${name}__draw
+    if {[lsearch [cellname list allcells] $draw] >= 0} { cellname delete $draw }
+    cellname create $draw
+    load $draw -silent
     frame
 }
 

@@ -16,7 +16,7 @@ proc delab::cell_properties {} {
 
 proc delab::cell_end {} {
     variable cell; variable devs; variable outdir; variable sctype; variable H
-    set draw $cell
+    set draw ${cell}__draw
     set flat ${cell}__flat
     # 1. flatten the generator's device cells into one flat cell
     load $draw
@@ -42,6 +42,7 @@ proc delab::cell_end {} {
     foreach {k v} [cell_properties] { property $k $v }
     # 5. write: the drawing cell is dropped, the flat cell takes the cell's name
     cellname delete $draw
+    if {[lsearch [cellname list allcells] $cell] >= 0} { cellname delete $cell }
     cellname rename $flat $cell
     set here [pwd]
     file mkdir $outdir

@@ -1,0 +1,63 @@
+# delab130__xor3tg_1: 3-input XOR, transmission-gate version (12 transistors), double height.
+# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.4 (b), tables I and II. The figure itself is
+# missing from the text copy: the circuit below is OUR READING of it, built from what the text says
+# (the method-1 XNOR2 of fig. 2.3 (a) as the first level; transmission gates "eliminate the threshold
+# problem"; "C considered to be propagate signal since this input signal transitions are more";
+# table I: a complemented signal controls, the uncomplemented one propagates).
+#
+#   stage 1 (lower row), the 4T method-1 XNOR2 of cells/delab130__xnor2m1_1, X = XNOR(A,B):
+#     MP1 VPWR -A- n1,  MP2 n1 -B- X     series pull-up: the strong 1 at AB=00
+#     MN1 A -B- X,      MN2 B -A- X      pass nmos (a weak 1, VDD - Vtn, at AB=11)
+#   MP5/MN5 (lower row): inverter X -> Xn. It restores X: Xn is full swing even when X is weak.
+#   MP6/MN6 (upper row): inverter C -> Cn.
+#   TG1 = MN3 (gate X) + MP4 (gate Xn): passes C to Y when X = 1
+#   TG2 = MN4 (gate Xn) + MP3 (gate X): passes Cn to Y when X = 0
+#   Y = X ? C : !C = XNOR(X,C) = A ^ B ^ C. X and Xn only drive gates; Y is always driven through a
+#   full transmission gate from C (an outside driver) or Cn (our inverter): full swing (.meta).
+#
+# Sizing for SKY130 (the paper: 32 nm PTM, Wn 48 nm, Wp 64 nm). All L = 0.15 (minimum).
+#   stage 1: as delab130__xnor2m1_1: pass nmos 0.61 (full nmos slot), series pmos 0.96 (full pmos
+#     slot), so the XNOR2 keeps its own measured behaviour.
+#   MN5 0.42 / MP5 0.64: this inverter only drives two TG gates (0.61 + 0.96 um of gate); kept small so
+#     that X, the weakest node of the cell, sees little load. Wp/Wn = 1.5 as the kit's inverters.
+#   MN6 0.61 / MP6 0.96: Cn is passed to Y by TG2, so this inverter drives the output load through it:
+#     full slots, about the strength of the outside driver of C (kit inv_1: 0.65 / 1.00).
+#   TG nmos 0.61, TG pmos 0.96: full slots; each TG is in series with its driver, so it is made as
+#     wide as the rows allow.
+#   All pmos are pfet_01v8_hvt (the kit's hd choice). For MP5 it matters most: its gate sees X's weak 1
+#     at AB=11, and the higher |Vtp| keeps it near off, so Xn still goes low and the leak stays small.
+#
+# Floorplan: stage 1 and the X inverter in the lower row; the C inverter and both TGs in the upper
+# row. Pins A, B in the lower row; C, Y in the upper row.
+#
+# X and Xn cross from the lower row to the upper row on poly. The rails at y = 2.72 block li1 and met1
+# inside the cell; a net can cross on met2 (over the rails) or on poly (under them: poly needs no
+# contact there, and crossing the nwell edge is fine). Upper row, X and Xn are gates only (no current
+# flows along them, only the charge of the TG gates), so poly's resistance (~48 ohm/square) costs a few
+# ps at most, and it needs no via and no met2. The X inverter's gate column (x=3.62) simply runs on
+# up as the column of MN3 and MP3; Xn has its own poly contact at x=4.14, goes up beside MP5 and jogs
+# under the rail (between the two rows' pmos diffusions) to the column of MN4 and MP4 at x=4.06.
+#
+# In the upper row the two TGs share both diffusions: nmos C | X | Y | Xn | Cn, pmos Cn | X | Y | Xn | C
+# (a gate column is nmos of one TG and pmos of the other). So C, Cn and Y all cross: Y runs on li1
+# straight through the npc band (x=3.84), C on met1 over it (y 1.60), Cn on met1 around them both
+# (along the top of the row, down at x=2.765, across at y 2.20).
+package require delab
+set wn  0.61 ;# stage-1 pass nmos, TG nmos, MN6
+set wp  0.96 ;# stage-1 series pmos, TG pmos, MP6
+set wni 0.42 ;# MN5 (X inverter)
+set wpi 0.64 ;# MP5 (X inverter)
+delab::cell_begin delab130__xor3tg_1 10
+# TODO (student): place the transistors with delab::fet, join their gates with
+# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
+# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
+# and hints tell you what is still missing.
+
+# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
+delab::pin A input  0.605 0.315 0.775 1.285
+delab::pin B input  2.905 0.315 3.075 1.285
+# C: TG1's nmos terminal strip and its band part, widened to the site track x=3.45
+delab::pin C input  3.315 [up 1.285] 3.535 [up 0.255]
+# Y: the pmos middle terminal strip, widened to the site track x=3.91
+delab::pin Y output 3.755 [up 2.445] 3.995 [up 1.465]
+delab::cell_end
