@@ -148,8 +148,14 @@ for {set s 0} {$s < (1 << $n)} {incr s} {
 lappend deck "quit" ".endc" ".end"
 set fh [open [file join $outdir sim_$corner.spice] w]; puts $fh [join $deck \n]; close $fh
 
-# ngspice reads .spiceinit from the working folder: use the kit's
-file copy -force [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $outdir .spiceinit]
+# ngspice reads .spiceinit from the working folder: the kit's spinit, plus one thread per ngspice.
+# ngspice evaluates devices in OpenMP threads that sync by futex; with more benches than cores (make -j
+# on a 2-core machine) the migrating threads starve each other: 4 benches on 2 cores took 163 s instead
+# of 10 s. We run many one-thread benches in parallel instead.
+set spinit [readfile [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
+set fh [open [file join $outdir .spiceinit] w]
+puts $fh "$spinit\nset num_threads=1"
+close $fh
 set here [pwd]; cd $outdir
 set rc [catch {exec timeout 900 ngspice -b sim_$corner.spice > sim_$corner.log 2>@1} err]
 cd $here
