@@ -85,9 +85,17 @@ proc expect {s} {
 # the kit inverter used as driver, copied from the kit's spice netlist into the deck
 set kitspice [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set ktext [readfile $kitspice]
-set a [string first ".subckt sky130_fd_sc_hd__inv_2 " $ktext]
-if {$a < 0} { error "sky130_fd_sc_hd__inv_2 not found in $kitspice" }
-set drv [string range $ktext $a [expr {[string first ".ends" $ktext $a] + 4}]]
+proc kitsub {name} {
+    global ktext kitspice
+    set a [string first ".subckt $name " $ktext]
+    if {$a < 0} { error "$name not found in $kitspice" }
+    return [string range $ktext $a [expr {[string first ".ends" $ktext $a] + 4}]]
+}
+set drv [kitsub sky130_fd_sc_hd__inv_2]
+# optional output buffer (env DELAB_OUTBUF = a kit cell, e.g. sky130_fd_sc_hd__buf_1): the cell drives the
+# buffer's input, the buffer (powered with the cell) drives the load; everything is measured at its output.
+set outbuf [expr {[info exists env(DELAB_OUTBUF)] ? $env(DELAB_OUTBUF) : ""}]
+if {$outbuf ne ""} { append drv \n [kitsub $outbuf] }
 
 # the cell's port order from its netlist
 regexp -nocase "(?n)^\\.subckt\\s+$cell\\s+(.*)$" [readfile $netlist] -> ports
@@ -131,7 +139,13 @@ foreach port $ports {
     if {$hit eq ""} { error "netlist port $port of $cell is not an input, output or supply" }
     lappend conn $hit
 }
-lappend deck "XDUT $conn $cell"
+if {$outbuf eq ""} {
+    lappend deck "XDUT $conn $cell"
+} else {
+    # the cell's outputs become internal nodes pre_<pin>; out_<pin> is the buffer's output
+    lappend deck "XDUT [regsub -all {out_(\S+)} $conn {pre_\1}] $cell"
+    foreach p $outputs { lappend deck "XB_$p pre_$p 0 0 vdut vdut out_$p $outbuf" }
+}
 foreach p $outputs { lappend deck "CL_$p out_$p 0 ${LOAD_FF}f"; lappend probes v(out_$p) }
 lappend probes i(VDUT)
 set data [file join $outdir sim_$corner.dat]

@@ -48,6 +48,8 @@ Numbers come from Magic's R+C extraction (extresist), which over-counts capacita
 
 ## Labs
 
+    labs/01_xor3/grade [STUDENT_DIR]     XOR3: pass gate 8T, TG 12T, static 12T XNOR2 and two-level XOR3,
+                                         compared with the kit's xor3_1 / xnor2_1 extracted at run time
     labs/02_xnor2/grade [STUDENT_DIR]    XNOR2 warm-up (method 1, 4T; method 2, 10T)
 
 A student folder holds `<cell>/<cell>.tcl` per lab cell; the schematic and metadata always come from the

@@ -25,6 +25,9 @@ most passes through one stage only, and A, B settle the first stage's output X, 
 Sizes are in each cell script's header, with the reasons (the paper used 32 nm, Wn 48 nm, Wp 64 nm).
 No cell here has an output buffer; the pass-gate cells drive the 5 fF load directly, which is why their
 weak levels matter: the next gate's pmos is not fully off at a weak high (static current, slow edges).
+The grader therefore measures the pass-gate and TG cells twice: as drawn, and behind the kit's buf_1
+(`<cell>+buf_1` rows: the buffer's area and 4 transistors added), which restores full swing at a cost in
+delay and energy that the table shows.
 
 ## What the grader prints
 
