@@ -9,11 +9,16 @@ foreach line [split $text \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     lassign $line name cell edit expect
     if {[llength $only] && $name ni $only} continue
-    set src [file join $outdir $name src $cell]
+    # a copy of the whole cells/ tree: a cell script may source a drawing procedure of a sibling cell
+    set root [file join $outdir $name src]
+    set src [file join $root $cell]
     file delete -force [file join $outdir $name]
-    file mkdir $src
-    foreach f [glob -directory [file join $top cells $cell] *] { file copy $f $src }
-    set script [file join $src $cell.tcl]
+    file mkdir $root
+    foreach d [glob -directory [file join $top cells] -type d *] { file copy $d $root }
+    # the edit applies to the cell's script, or to the file named as the edit's last element
+    set target $cell.tcl
+    if {[lindex $edit 0] eq "replace" && [llength $edit] == 4} { set target [lindex $edit 3] }
+    set script [file join $src $target]
     set fh [open $script]; set s [read $fh]; close $fh
     switch [lindex $edit 0] {
         replace {
@@ -21,6 +26,13 @@ foreach line [split $text \n] {
             set i [string first $old $s]
             if {$i < 0} { puts [format "%-18s %-24s CASE BROKEN: '%s' not in the reference" $name $cell $old]; incr bad; continue }
             set s [string replace $s $i [expr {$i + [string length $old] - 1}] $new]
+        }
+        swap {
+            lassign $edit - a b
+            if {[string first $a $s] < 0 || [string first $b $s] < 0} {
+                puts [format "%-18s %-24s CASE BROKEN: '%s' or '%s' not in the reference" $name $cell $a $b]; incr bad; continue
+            }
+            set s [string map [list $a $b $b $a] $s]
         }
         before_end {
             set i [string last "delab::cell_end" $s]

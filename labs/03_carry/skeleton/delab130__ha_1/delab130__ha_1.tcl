@@ -1,0 +1,58 @@
+# delab130__ha_1: half adder, SUM = A ^ B, COUT = A & B (14 transistors, static CMOS), double height.
+#
+#   lower row:  NAND2   nab  = !(A & B)
+#               INV     COUT = !nab = A & B
+#   upper row:  OAI21   X    = !((A | B) & nab) = XNOR(A,B)     ((A|B) & !(A&B) is A ^ B)
+#               INV     SUM  = !X = A ^ B
+# The XOR reuses the NAND2 of the carry: (A|B) & nab needs no A' or B', so no input inverters
+# (the 12T XNOR2 + inverter for SUM plus NAND2 + inverter for COUT would take 20 transistors).
+# Every stack is two high; every output is a static CMOS stage: full swing.
+#
+# Sizing for SKY130, L = 0.15 (minimum) everywhere, pmos are pfet_01v8_hvt (the kit's hd choice):
+#   all nmos 0.61 and all pmos 0.96, the full slots of the template:
+#   - NAND2 nmos and OAI21 nmos (nab in series with A|B) and OAI21 pmos (A and B in series) are
+#     two-high stacks: the widest the rows allow.
+#   - the two output inverters (COUT, SUM) drive the load: 0.61 / 0.96 is about the kit's inv_1
+#     (0.65 / 1.00).
+#   - the NAND2 pmos and the COUT inverter share one diffusion with each other (one width per
+#     shared strip), and so do the OAI21 nab devices with the A/B pairs.
+#
+# Floorplan (8 sites, 3.68 um), lower-row coordinates; the upper row is the mirror image:
+#   three gate columns run through both rows, 0.44 apart: nab x=0.55, A x=0.99, B x=1.43.
+#     lower row (one shared diffusion):  nmos COUT |nab| VGND |A| n1 |B| nab
+#                                        pmos COUT |nab| VPWR |A| nab |B| VPWR
+#     upper row (one shared diffusion):  nmos X |nab| k |A| VGND |B| k
+#                                        pmos VPWR |nab| X |A| j |B| VPWR
+#   so A, B and nab reach the upper row as poly under the VPWR rail: no via, no met2. nab's pad is
+#   in the lower band (its drivers are there), A's and B's pads in the upper band.
+#   X has its pad in the upper band at x=2.77 and runs down as the gate of the SUM inverter, which
+#   stands alone in the lower row at the right (strips 2.55 rails, 2.99 SUM).
+#   The band of a 0.44-pitch chain holds only pads set 0.23 poly apart (poly.2 0.21), so the output
+#   strips that cannot run through the band (COUT, X, k) are joined on met1.
+package require delab
+set wn 0.61 ;# all nmos
+set wp 0.96 ;# all pmos
+delab::cell_begin delab130__ha_1 8
+
+set cn 0.55; set ca 0.99; set cb 1.43   ;# gate columns nab, A, B
+set xx 2.77                             ;# X column / SUM inverter gate
+set xbp 2.07                            ;# B pin strip (site track)
+# S/D strips of the chains
+set s0 [expr {$cn - 0.22}]; set s1 [expr {$cn + 0.22}]; set s2 [expr {$ca + 0.22}]; set s3 [expr {$cb + 0.22}]
+set xs [expr {$xx + 0.22}]              ;# SUM strip
+# TODO (student): place the transistors with delab::fet, join their gates with
+# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
+# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
+# and hints tell you what is still missing.
+
+# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
+# A: li1 in the upper band from A's pad out to the cell edge (tracks x = 0.23, 0.69)
+delab::li 0.145 [delab::my hi 1.285] [expr {$ca + 0.165}] [delab::my hi 1.075]
+delab::pin A input 0.145 [delab::my hi 1.285] 0.78 [delab::my hi 1.075]
+# B: li1 strip from the band down into the free upper nmos area (tracks y = 4.25, 4.59, 4.93)
+delab::pin B input [expr {$xbp - 0.085}] [delab::my hi 1.285] [expr {$xbp + 0.085}] [delab::my hi 0.315]
+# COUT: the pmos strip s0 above its via, widened left to the track x=0.23 (tracks y = 1.87, 2.21)
+delab::pin COUT output 0.145 1.72 [expr {$s0 + 0.085}] 2.445
+# SUM: the SUM inverter's output strip x=2.99, nmos to pmos (tracks y = 0.51 .. 2.21)
+delab::pin SUM output [expr {$xs - 0.085}] 0.275 [expr {$xs + 0.085}] 2.445
+delab::cell_end
