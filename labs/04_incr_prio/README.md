@@ -1,0 +1,25 @@
+# Lab 04: incrementer and priority cells
+
+## The cells
+
+- `delab130__incbit_1`: one bit of an incrementer, S = A ^ CI, CO = A . CI. An 8-bit incrementer is a
+  ripple of eight (CI of bit 0 = 1); it is a half adder, so it is compared with the kit's `ha_1`.
+- `delab130__prio_1`, `_2`: one bit of a ripple priority arbiter. R is this bit's request, HI says that a
+  higher-priority bit requests; the bit grants G = R . !HI and passes HO = R + HI down the chain. x1 and x2
+  from one drawing procedure with a drive parameter.
+- `delab130__lod4_1`: a 4-bit leading-one detector. It finds the most significant 1 of D3..D0 and marks
+  it: one-hot outputs Y3..Y0 (Y_i = 1 for the leading one only) and V = 1 when any input is 1. Two of them
+  and a little logic make an 8-bit priority encoder; the one-hot outputs select, an OR tree encodes.
+
+Each cell's script header gives its W/L and the reasons.
+
+## What the grader prints
+
+Per cell the checks of every lab (DRC in two decks and two arrangements, LVS, template, pin access,
+function and swing at tt and ss on the R+C-extracted layout), and the comparison on the same bench with
+the kit cells listed in `compare.txt`, extracted at run time from the kit's own layout.
+
+    labs/04_incr_prio/grade [STUDENT_DIR]      # default: the reference; exit 0 only when all passes
+
+Questions: the arbiter's chain output HO ripples through every bit: which input-to-output arc of the cell
+sets the 8-bit delay, and what does x2 change on it? How would you make the chain logarithmic?
