@@ -17,7 +17,9 @@ foreach line [split $text \n] {
     foreach d [glob -directory [file join $top cells] -type d *] { file copy $d $root }
     # the edit applies to the cell's script, or to the file named as the edit's last element
     set target $cell.tcl
-    if {[lindex $edit 0] eq "replace" && [llength $edit] == 4} { set target [lindex $edit 3] }
+    if {([lindex $edit 0] eq "replace" && [llength $edit] == 4) || ([lindex $edit 0] eq "swap" && [llength $edit] == 4)} {
+        set target [lindex $edit 3]
+    }
     set script [file join $src $target]
     set fh [open $script]; set s [read $fh]; close $fh
     switch [lindex $edit 0] {

@@ -1,7 +1,7 @@
-# fa.tcl: the mirror full adder, drawn once for delab130__fa_1 and delab130__fa_2 (fa_draw {drive}).
+# fa.tcl: the mirror full adder, drawn once for delab130__fa_1, _2 and _4 (fa_draw {drive}).
 #
-# Circuit (28 transistors as drawn: 10 + 10 in the two mirror stages, two output inverters of two
-# fingers each):
+# Circuit (32 transistors as drawn: 10 in the carry stage, 14 in the sum stage, two output
+# inverters of two fingers each; drive 4: four fingers each, 40 transistors):
 #   COUTn = !(A.B + CIN.(A+B))                 carry stage (the majority mirror of majm.tcl)
 #   SUMn  = !(A.B.CIN + COUTn.(A+B+CIN))       sum stage, also a mirror: the sum is self-dual,
 #     pull-down: VGND -A- s1 -B- s2 -CIN- SUMn          (A.B.CIN)
@@ -30,7 +30,9 @@
 #
 # Sizing for SKY130 (L = 0.15 everywhere): majm.tcl's, for both stages. Drive 1: stages nmos 0.42 /
 # pmos (hvt) 0.64, output inverters 2 x 0.42 / 0.64; drive 2: stages 0.52 / 0.80, inverters 2 x 0.61 /
-# 0.96. The sum stage has a three-high stack (A-B-CIN) in each network but gets no more width: its
+# 0.96; drive 4: stages 0.61 / 0.96 (the full slots), inverters 4 x 0.61 / 0.96 (kit fa_4: 4 x 0.65 /
+# 1.0), each inverter's two output strips joined by li1 in its band, 15 sites. The sum stage has
+# a three-high stack (A-B-CIN) in each network but gets no more width than the carry stage: its
 # output only drives its own inverter, and every stage transistor is load on A, B and CIN (each
 # input drives four of them here); the kit's fa cells use 0.42 / 0.42 to 0.64 as well.
 #
@@ -54,19 +56,26 @@ proc fa_draw {drive} {
     foreach k {b2 a2 a1 b1 c n} { set $k [dict get $r $k] }
     set q6 [expr {$n + $fa::dq6}]
     set s  [expr {$q6 + $fa::dS}]
-    set s2 [expr {$s + 0.44}]
-    if {$s2 + 0.365 > $w - 0.135} { error "fa: upper row ends at [expr {$s2 + 0.365}], past the cell ($w)" }
+    set nfi [majm::fingers $drive]
+    set sl [expr {$s + 0.44 * ($nfi - 1)}]   ;# the sum inverter's last finger
+    if {$sl + 0.365 > $w - 0.135} { error "fa: upper row ends at [expr {$sl + 0.365}], past the cell ($w)" }
 
     # --- upper row devices: the sum stage (N = the carry inverter's column n, C' = q6), inverter
     foreach {k x} [list b2 $b2 a2 $a2 a1 $a1 b1 $b1 c $c q5 $n q6 $q6] {
         set N($k) [delab::fet nfet    hi $x $wn]
         set P($k) [delab::fet pfethvt hi $x $wp]
     }
-    set N(s)  [delab::fet nfet    hi $s  $win]
-    set N(s2) [delab::fet nfet    hi $s2 $win]
-    set P(s)  [delab::fet pfethvt hi $s  $wip]
-    set P(s2) [delab::fet pfethvt hi $s2 $wip]
-    foreach x [list $b2 $a2 $a1 $b1 $c $n $q6 $s $s2] { delab::gate_poly hi $x }
+    # sum inverter fingers s, s2 (, s3, s4 for drive 4), as the carry inverter's
+    set inv {}
+    for {set k 1} {$k <= $nfi} {incr k} {
+        set x [expr {$s + 0.44 * ($k - 1)}]
+        set kk [expr {$k == 1 ? "s" : "s$k"}]
+        set N($kk) [delab::fet nfet    hi $x $win]
+        set P($kk) [delab::fet pfethvt hi $x $wip]
+        lappend inv $kk
+    }
+    foreach x [list $b2 $a2 $a1 $b1 $c $n $q6] { delab::gate_poly hi $x }
+    foreach k $inv { delab::gate_poly hi [lindex [dict get $N($k) gates] 0] }
 
     # --- gate columns through both rows: from the lower pmos (its poly end) to the upper pmos,
     # under the VPWR rail (poly 0.15, poly.1a). N's lower pmos is the carry inverter's.
@@ -85,10 +94,13 @@ proc fa_draw {drive} {
     majm::wide $P(q6) $P(s) 0
 
     # --- rails: G strips left of B, between A|A, right of C', and the inverter's outer strips
-    foreach s_ [list [delab::sd $N(b2) 0] [delab::sd $N(a2) 1] [delab::sd $N(q6) 1] \
-                    [delab::sd $N(s) 0] [delab::sd $N(s2) 1]] { delab::to_rail $s_ VGND }
-    foreach s_ [list [delab::sd $P(b2) 0] [delab::sd $P(a2) 1] [delab::sd $P(q6) 1] \
-                    [delab::sd $P(s) 0] [delab::sd $P(s2) 1]] { delab::to_rail $s_ VPWR }
+    set gn [list [delab::sd $N(b2) 0] [delab::sd $N(a2) 1] [delab::sd $N(q6) 1]]
+    set gp [list [delab::sd $P(b2) 0] [delab::sd $P(a2) 1] [delab::sd $P(q6) 1]]
+    foreach {k -} $inv { lappend gn [delab::sd $N($k) 0]; lappend gp [delab::sd $P($k) 0] }
+    lappend gn [delab::sd $N([lindex $inv end]) 1]
+    lappend gp [delab::sd $P([lindex $inv end]) 1]
+    foreach s_ $gn { delab::to_rail $s_ VGND }
+    foreach s_ $gp { delab::to_rail $s_ VPWR }
 
     # --- gate contacts in the upper band (vias beside the licons, never on them; see majm.tcl)
     # CIN on its column; C' 0.02 left of its column (0.21 from N's column, poly.2)
@@ -96,7 +108,7 @@ proc fa_draw {drive} {
     set xq6 [expr {$q6 - 0.02}]
     delab::gate_pad hi $xq6
     # inverter S + S': poly bar in the band, contact 0.20 left of S (SUM crosses between S and S')
-    delab::poly_bar hi $s $s2
+    delab::poly_bar hi $s $sl
     set xs [expr {$s - 0.20}]
     majm::pad_link hi $s $xs
     delab::gate_pad hi $xs
@@ -113,6 +125,12 @@ proc fa_draw {drive} {
     # --- SUM: the inverter's middle strip through the band
     set xso [expr {$s + 0.22}]
     majm::cross hi $xso $win $wip
+    # drive 4: the second SUM strip (S + 1.10) through the band as well, band li1 joining the two
+    if {$nfi == 4} {
+        set xso2 [expr {$s + 1.10}]
+        majm::cross hi $xso2 $win $wip
+        majm::li hi [expr {$xso - 0.085}] 1.075 [expr {$xso2 + 0.085}] 1.285
+    }
 
     # --- s3 (nmos strips B2+0.22 and N+0.22) on the nmos track; its pmos twin on the track 1.92
     set xl [expr {$b2 + 0.22}]; set xr [expr {$n + 0.22}]

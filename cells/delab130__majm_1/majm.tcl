@@ -1,5 +1,5 @@
-# majm.tcl: the mirror majority carry, drawn once for delab130__majm_1 and delab130__majm_2
-# (majm_draw {drive}) and used again as the carry row of delab130__fa_1 / _2 (majm_row).
+# majm.tcl: the mirror majority carry, drawn once for delab130__majm_1, _2 and _4
+# (majm_draw {drive}) and used again as the carry row of delab130__fa_1 / _2 / _4 (majm_row).
 #
 # Circuit (14 transistors: 10 in the stage, the output inverter as two fingers of 2 each):
 #   COUTn = !(A.B + C.(A+B))  the inverting "mirror" stage
@@ -42,6 +42,12 @@
 #     larger inverter, switches about as fast as in drive 1 (measured at the bench's 5 fF: with the
 #     drive-1 stage the drive-2 cell was 10% slower than drive 1, with 0.52 / 0.80 it is as fast),
 #     for 25% more input capacitance.
+#   drive 4: output inverter 4 x 0.61 / 0.96 (2.44 / 3.84 in all; kit maj3_4: 4 x 0.65 / 1.0): two
+#     more fingers, N'' | COUT | N''' | G after N', the two COUT strips joined by li1 in the band
+#     (the G strip between them stops short of it); the contact moves to 0.20 right of the last
+#     finger, so the row is 0.88 longer (13 sites). The stage takes the full slots, 0.61 / 0.96
+#     (kit maj3_4: 0.65 / 1.0): the inverter's gate is twice drive 2's, and the slots allow only
+#     1.17x drive 2's stage, so at the bench's light 5 fF drive 4 is slower than drive 2.
 #   Every width fits the template's slots (nmos <= 0.61, pmos <= 0.96) and the met1 tracks below
 #   (vias on the narrowest strips, nmos 0.42 and pmos 0.64).
 #
@@ -67,9 +73,13 @@ proc majm::sizes {drive} {
     switch -- $drive {
         1 { return {wn 0.42 wp 0.64 win 0.42 wip 0.64} }
         2 { return {wn 0.52 wp 0.80 win 0.61 wip 0.96} }
-        default { error "majm: drive must be 1 or 2, got '$drive'" }
+        4 { return {wn 0.61 wp 0.96 win 0.61 wip 0.96} }
+        default { error "majm: drive must be 1, 2 or 4, got '$drive'" }
     }
 }
+
+# output inverter fingers by drive: 2 (drive 1 and 2), 4 (drive 4)
+proc majm::fingers {drive} { return [expr {$drive >= 4 ? 4 : 2}] }
 
 # --- helpers: coordinates given for the lower row, mirrored about y = 2.72 for half hi ---
 proc majm::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
@@ -120,7 +130,8 @@ proc majm::cross {half x {wn 0} {wp 0}} {
 #          fa:   C is contacted in the upper row (the caller), and the COUT pin is band li1 from
 #                the C column to the output strip (two track crossings wherever the strip lies)
 #   db     offset of B2's contact from its column (-0.06 .. +0.02)
-# Returns a dict of the gate columns (b2 a2 a1 b1 c n n2) and the devices (arrays N, P).
+# Returns a dict of the gate columns (b2 a2 a1 b1 c n n2; nl the inverter's last finger) and the
+# devices (arrays N, P).
 proc majm_row {x0 drive {opts {}}} {
     foreach {k v} [dict merge {form majm db 0.0} $opts] { set $k $v }
     foreach {k v} [majm::sizes $drive] { set $k $v }
@@ -131,6 +142,8 @@ proc majm_row {x0 drive {opts {}}} {
     set c  [expr {$x0 + $majm::dC}]
     set n  [expr {$c + $majm::brk}]
     set n2 [expr {$n + 0.44}]
+    set nfi [majm::fingers $drive]
+    set nl [expr {$n + 0.44 * ($nfi - 1)}]   ;# the inverter's last finger
     set yn $majm::yn; set yp1 $majm::yp1; set yp2 $majm::yp2; set yb $majm::yb
 
     # --- devices: an nfet and a pfet (hvt) under every gate column
@@ -138,13 +151,19 @@ proc majm_row {x0 drive {opts {}}} {
         set N($k) [delab::fet nfet    lo $x $wn]
         set P($k) [delab::fet pfethvt lo $x $wp]
     }
-    # output inverter: two fingers G | N | COUT | N' | G, two devices sharing the COUT strip (the
-    # generator's nf=2 device would add its own poly contacts outside the band)
-    set N(inv) [delab::fet nfet    lo $n  $win]
-    set N(inv2) [delab::fet nfet   lo $n2 $win]
-    set P(inv) [delab::fet pfethvt lo $n  $wip]
-    set P(inv2) [delab::fet pfethvt lo $n2 $wip]
-    foreach x [list $b2 $a2 $a1 $b1 $c $n $n2] { delab::gate_poly lo $x }
+    # output inverter: fingers G | N | COUT | N' | G, and for drive 4 on: N'' | COUT | N''' | G,
+    # one device a finger, sharing the strips (the generator's nf device would add its own poly
+    # contacts outside the band). Fingers inv, inv2, inv3, inv4.
+    set inv {}
+    for {set k 1} {$k <= $nfi} {incr k} {
+        set x [expr {$n + 0.44 * ($k - 1)}]
+        set kk [expr {$k == 1 ? "inv" : "inv$k"}]
+        set N($kk) [delab::fet nfet    lo $x $win]
+        set P($kk) [delab::fet pfethvt lo $x $wip]
+        lappend inv $kk
+    }
+    foreach x [list $b2 $a2 $a1 $b1 $c] { delab::gate_poly lo $x }
+    foreach k $inv { delab::gate_poly lo [lindex [dict get $N($k) gates] 0] }
 
     # --- wide x1 (y1) strip between A1 and B1
     majm::wide $N(a1) $N(b1)
@@ -170,18 +189,20 @@ proc majm_row {x0 drive {opts {}}} {
     }
     # inverter N + N': poly bar in the band, contact 0.20 right of N' (COUT crosses the band
     # between the two fingers)
-    delab::poly_bar lo $n $n2
-    set xn [expr {$n2 + 0.20}]
-    majm::pad_link lo $n2 $xn
+    delab::poly_bar lo $n $nl
+    set xn [expr {$nl + 0.20}]
+    majm::pad_link lo $nl $xn
     delab::gate_pad lo $xn
 
     # --- rails: G strips of B2 (left), A2|A1 (middle) and the inverter's outer strips
-    foreach s [list [delab::sd $N(b2) 0] [delab::sd $N(a2) 1] [delab::sd $N(inv) 0] [delab::sd $N(inv2) 1]] {
-        delab::to_rail $s VGND
-    }
-    foreach s [list [delab::sd $P(b2) 0] [delab::sd $P(a2) 1] [delab::sd $P(inv) 0] [delab::sd $P(inv2) 1]] {
-        delab::to_rail $s VPWR
-    }
+    # (the inverter's G strips: left of every odd finger, and right of the last)
+    set gn [list [delab::sd $N(b2) 0] [delab::sd $N(a2) 1]]
+    set gp [list [delab::sd $P(b2) 0] [delab::sd $P(a2) 1]]
+    foreach {k -} $inv { lappend gn [delab::sd $N($k) 0]; lappend gp [delab::sd $P($k) 0] }
+    lappend gn [delab::sd $N([lindex $inv end]) 1]
+    lappend gp [delab::sd $P([lindex $inv end]) 1]
+    foreach s $gn { delab::to_rail $s VGND }
+    foreach s $gp { delab::to_rail $s VPWR }
 
     # --- COUTn: nmos and pmos strips (x = B1 + 0.22) joined through the band by li1 0.07 right of
     # the strips' centre (room for B1's via); met1 from the pmos strip (track 1.55) to a via beside
@@ -197,6 +218,13 @@ proc majm_row {x0 drive {opts {}}} {
     # --- COUT: the inverter's middle strip through the band
     set xo [expr {$n + 0.22}]
     majm::cross lo $xo
+    # drive 4: the second COUT strip (N + 1.10) through the band as well, and band li1 joining the
+    # two (the G strip between them stops 0.17 short of the band)
+    if {$nfi == 4} {
+        set xo2 [expr {$n + 1.10}]
+        majm::cross lo $xo2
+        delab::li [expr {$xo - 0.085}] 1.075 [expr {$xo2 + 0.085}] 1.285
+    }
 
     # --- x2 (nmos, strips B2 + 0.22 and C + 0.22) on the nmos track; y2 (pmos) on track 1.92
     set xl [expr {$b2 + 0.22}]; set xr [expr {$c + 0.22}]
@@ -232,7 +260,7 @@ proc majm_row {x0 drive {opts {}}} {
         # the output strip, 0.17 short of the inverter's contact
         delab::pin COUT output [expr {$c + 0.105}] 1.075 [expr {$xo + 0.085}] 1.285
     }
-    return [dict create b2 $b2 a2 $a2 a1 $a1 b1 $b1 c $c n $n n2 $n2 xo $xo \
+    return [dict create b2 $b2 a2 $a2 a1 $a1 b1 $b1 c $c n $n n2 $n2 nl $nl xo $xo \
                 N [array get N] P [array get P]]
 }
 
@@ -243,7 +271,7 @@ proc majm_row {x0 drive {opts {}}} {
 proc majm_draw {drive} {
     set w [delab::width]
     set r [majm_row 0.59 $drive {form majm db 0.02}]
-    set xend [expr {[dict get $r n2] + 0.455}]
+    set xend [expr {[dict get $r nl] + 0.455}]
     if {$xend > $w - 0.135} { error "majm: row ends at $xend, past the cell ($w)" }
     return $r
 }

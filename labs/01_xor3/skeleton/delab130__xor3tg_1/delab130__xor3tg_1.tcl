@@ -42,22 +42,15 @@
 # (a gate column is nmos of one TG and pmos of the other). So C, Cn and Y all cross: Y runs on li1
 # straight through the npc band (x=3.84), C on met1 over it (y 1.60), Cn on met1 around them both
 # (along the top of the row, down at x=2.765, across at y 2.20).
+#
+# Drive: this cell is drive 1, the paper's cell unbuffered (Y is the node between the two TGs). The
+# drawing is xor3tg_draw in xor3tg.tcl, one procedure for drives 1, 2 and 4; delab130__xor3tg_2 and _4
+# add a two-inverter output buffer (outbuf.tcl), which would change this circuit, so drive 1 has none.
+# Width: 10 sites (4.60). Pins A, B in the lower row; C, Y in the upper row.
 package require delab
-set wn  0.61 ;# stage-1 pass nmos, TG nmos, MN6
-set wp  0.96 ;# stage-1 series pmos, TG pmos, MP6
-set wni 0.42 ;# MN5 (X inverter)
-set wpi 0.64 ;# MP5 (X inverter)
 delab::cell_begin delab130__xor3tg_1 10
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
 # and hints tell you what is still missing.
-
-# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
-delab::pin A input  0.605 0.315 0.775 1.285
-delab::pin B input  2.905 0.315 3.075 1.285
-# C: TG1's nmos terminal strip and its band part, widened to the site track x=3.45
-delab::pin C input  3.315 [up 1.285] 3.535 [up 0.255]
-# Y: the pmos middle terminal strip, widened to the site track x=3.91
-delab::pin Y output 3.755 [up 2.445] 3.995 [up 1.465]
 delab::cell_end

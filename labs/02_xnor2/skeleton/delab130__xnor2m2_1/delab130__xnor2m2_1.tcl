@@ -14,27 +14,14 @@
 #   joined to their upper-row diffusions in met1. The Y pin is P4's Y terminal (li1).
 # Sizing: TG and pull-up devices take the full slots (nmos 0.61, pmos 0.96) since Y is driven only
 # through them; the inverters only drive one TG pmos gate each: 0.42 / 0.65. L = 0.15 everywhere.
+#
+# Drive: this cell is drive 1, the paper's cell unbuffered. The drawing is xnor2m2_draw in
+# xnor2m2.tcl, one procedure for drives 1 and 2; delab130__xnor2m2_2 adds a two-inverter output
+# buffer, which would change this circuit, so drive 1 has none.
 package require delab
-set wn 0.61 ;# TG nmos
-set wp 0.96 ;# TG and pull-up pmos
-set wni 0.42 ;# inverter nmos
-set wpi 0.65 ;# inverter pmos
 delab::cell_begin delab130__xnor2m2_1 7
-
-set X 1.50                      ;# first S/D strip of the chains
-set xa [expr {$X + 0.22}]       ;# gate column A
-set xb [expr {$X + 0.66}]       ;# gate column B
-set xbn [expr {$X + 1.10}]      ;# Bn gate (P3), upper row only
-set xan [expr {$X - 0.88}]      ;# An gate (P4) and its contact in the lower band
-set xbnp [expr {$X + 1.32}]     ;# Bn contact in the lower band
-set xap [expr {$X - 0.42}]      ;# A contact in the upper band
-
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
 # and hints tell you what is still missing.
-# ---- pins -----------------------------------------------------------------------------
-delab::pin A input  0.145 4.155 [expr {$xap+0.165}] 4.365
-delab::pin B input  [expr {$X-0.085}] 4.155 [expr {$xb+0.165}] 4.365
-delab::pin Y output 0.145 3.06 [expr {$xy4+0.085}] 3.90
 delab::cell_end

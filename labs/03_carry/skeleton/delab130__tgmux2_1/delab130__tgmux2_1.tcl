@@ -37,30 +37,13 @@
 #     A0: li1 from the pin to the nmos strip x=1.47, met1 to pmos x=0.59, inside A1's met1.
 #   lower row: S inverter (strips 0.59 rails, 1.03 Sn), buffer chain mb |m| VGND/VPWR |mb| Y
 #     (x = 1.76, 2.20, 2.64); Y's nmos and pmos strips are joined on met1 so mb's pad can sit
-#     between them in the band.
+#     between them in the band.#
+# Drive: this cell is drive 1. The drawing is tgmux2_draw in tgmux2.tcl, one procedure for drives 1
+# and 2 (delab130__tgmux2_2: the output inverter as two fingers).
 package require delab
-set wn  0.61 ;# TG nmos, buffer nmos
-set wp  0.96 ;# TG pmos, buffer pmos
-set wni 0.42 ;# S inverter nmos
-set wpi 0.64 ;# S inverter pmos
 delab::cell_begin delab130__tgmux2_1 7
-
-set cs 0.81; set cn 1.25                ;# columns S and Sn
-set xn 1.34                             ;# Sn pad (lower band)
-set xm 1.98; set xb 2.42                ;# buffer columns m and mb
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
 # and hints tell you what is still missing.
-
-# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
-# S: li1 in the lower band from the S pad out to the cell edge (tracks x = 0.23, 0.69)
-delab::pin S input 0.145 1.075 0.775 1.285
-# A1: li1 strip left of the upper pmos chain (tracks y = 3.23, 3.57, 3.91)
-delab::pin A1 input 0.145 [delab::my hi 2.465] 0.315 [delab::my hi 1.445]
-# A0: li1 from the upper nmos strip x=1.47 out to the right at y 4.93 (tracks x = 1.61, 2.07)
-delab::li 1.385 [delab::my hi 0.595] 1.52 [delab::my hi 0.425]
-delab::pin A0 input 1.52 [delab::my hi 0.595] 2.155 [delab::my hi 0.425]
-# Y: the pmos output strip widened right to the track x=2.99, above its via (tracks y = 1.87, 2.21)
-delab::pin Y output 2.555 1.72 3.075 2.445
 delab::cell_end
