@@ -1,5 +1,6 @@
 # delab130: build and check the library.
-#   make          build every cell from source (GDS, .mag, extracted netlists) with its checks
+#   make          build every cell from source (GDS, .mag, extracted netlists) with its checks,
+#                 then its views (lib/delab130.lef) and datasheets (docs/cells/)
 #   make test     every test: cells, lab graders, skeletons, damaged copies; summary at the end
 #   make grade-02_xnor2 (etc.)   run one lab's grader on the reference
 SHELL := /bin/bash
@@ -7,8 +8,16 @@ CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
 LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
 REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
 
-.PHONY: all cells test skeletons check-skeletons clean $(addprefix grade-,$(LABS))
-all: cells
+.PHONY: all cells views datasheets test skeletons clean $(addprefix grade-,$(LABS))
+all: cells views datasheets
+
+# views written from the layouts into lib/ (commit them): LEF
+views: cells
+	views/check_lef --write
+
+# docs/cells/<cell>.md and .png from the build (commit them)
+datasheets: cells
+	docs/make_datasheets
 
 cells: $(REPORTS)
 	@verify/summary $(CELLS)

@@ -1,0 +1,153 @@
+# mag.tcl: read a flat Magic .mag (sky130A, magscale 1 2) and do rectangle-region arithmetic.
+# Sourced by the view writers (tclsh). Coordinates stay integers in .mag units (1 = 0.005 um).
+
+namespace eval mag {
+    variable UNIT_NM 5
+    # Magic stores a contact as its own type, present on both planes it joins: the routing layers a
+    # LEF needs, with every Magic type that carries them (sky130A.tech, "types" and "contact").
+    variable carries {
+        li1  {locali viali polycont ndiffc pdiffc psubdiffcont nsubdiffcont}
+        met1 {metal1 viali via1}
+        met2 {metal2 via1 via2}
+    }
+    # types the LEF does not describe (devices, diffusion, poly, bookkeeping)
+    variable ignored {checkpaint ndiff pdiff nsubdiff psubdiff poly scnmos scpmos scpmoshvt nmos pmos pmoshvt}
+    # wells: pin shapes of VPB and VNB
+    variable wells {nwell pwell}
+}
+
+# Read a .mag: dict with keys rects (type -> list of {x0 y0 x1 y1}), labels (list of dicts: layer rect
+# name port use class), props (name -> value), magscale. A cell with subcells (use) is refused.
+proc mag::read {file} {
+    set fh [open $file]; set text [::read $fh]; close $fh
+    set sect ""
+    set rects [dict create]
+    set labels {}
+    set props [dict create]
+    set scale ""
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        if {[regexp {^<< (\S+) >>$} $l -> sect]} continue
+        if {[regexp {^magscale (\d+) (\d+)$} $l -> a b]} { set scale "$a $b"; continue }
+        if {[regexp {^use } $l]} { error "$file:$n: subcell (use) in a cell the views expect flat" }
+        switch -- $sect {
+            labels {
+                if {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ -?\d+ -?\d+ (\S+)$} $l -> ly a b c d name]
+                    || [regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $l -> ly a b c d name]} {
+                    lappend labels [dict create layer $ly rect [list $a $b $c $d] name $name port "" use "" class ""]
+                } elseif {[regexp {^port (\d+) \S+ (\S+) (\S+)$} $l -> num use class]} {
+                    if {![llength $labels]} { error "$file:$n: port line before any label" }
+                    set last [lindex $labels end]
+                    dict set last port $num; dict set last use $use; dict set last class $class
+                    lset labels end $last
+                } elseif {$l ne ""} { error "$file:$n: label line not understood: $l" }
+            }
+            properties {
+                if {[regexp {^string (\S+) (.*)$} $l -> k v]} { dict set props $k $v }
+            }
+            end - "" {}
+            default {
+                if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> a b c d]} {
+                    dict lappend rects $sect [list $a $b $c $d]
+                } elseif {$l ne ""} { error "$file:$n: line in << $sect >> not understood: $l" }
+            }
+        }
+    }
+    if {$scale ne "1 2"} { error "$file: magscale '$scale', expected '1 2' (1 unit = 5 nm)" }
+    return [dict create rects $rects labels $labels props $props]
+}
+
+# Every paint type of a .mag must be known: carried onto a LEF layer, a well, or ignored on purpose.
+proc mag::check_types {m file} {
+    variable carries; variable ignored; variable wells
+    set known [concat $ignored $wells]
+    dict for {l ts} $carries { lappend known {*}$ts }
+    foreach t [dict keys [dict get $m rects]] {
+        if {$t ni $known} { error "$file: layer type '$t' is not known to the view writer (views/mag.tcl)" }
+    }
+}
+
+# All rects of the Magic types that carry a LEF layer (li1, met1, met2) or of one Magic type.
+proc mag::layer_rects {m layer} {
+    variable carries
+    set types [expr {[dict exists $carries $layer] ? [dict get $carries $layer] : [list $layer]}]
+    set r {}
+    foreach t $types {
+        if {[dict exists $m rects $t]} { lappend r {*}[dict get $m rects $t] }
+    }
+    return $r
+}
+
+# Region arithmetic: union of add minus union of sub, as rectangles: horizontal slabs between all y
+# edges, x intervals per slab, slabs with the same interval merged upward. The result depends only on
+# the region, not on how it was cut into rects: sorted by y0, then x0.
+proc mag::region {add {sub {}}} {
+    set ys {}
+    foreach r [concat $add $sub] { lappend ys [lindex $r 1] [lindex $r 3] }
+    set ys [lsort -integer -unique $ys]
+    set open [dict create]   ;# "x0 x1" -> y0 of the rectangle growing upward
+    set out {}
+    for {set i 0} {$i < [llength $ys] - 1} {incr i} {
+        set ya [lindex $ys $i]; set yb [lindex $ys [expr {$i + 1}]]
+        set iv [intervals $add $ya $yb]
+        set iv [subtract $iv [intervals $sub $ya $yb]]
+        set next [dict create]
+        foreach x $iv {
+            if {[dict exists $open $x]} { dict set next $x [dict get $open $x] } else { dict set next $x $ya }
+        }
+        dict for {x y0} $open {
+            if {![dict exists $next $x]} { lappend out [list [lindex $x 0] $y0 [lindex $x 1] $ya] }
+        }
+        set open $next
+    }
+    if {[llength $ys]} {
+        dict for {x y0} $open { lappend out [list [lindex $x 0] $y0 [lindex $x 1] [lindex $ys end]] }
+    }
+    return [lsort -command mag::cmp_rect $out]
+}
+proc mag::cmp_rect {a b} {
+    foreach i {1 0 3 2} {
+        set d [expr {[lindex $a $i] - [lindex $b $i]}]
+        if {$d} { return [expr {$d < 0 ? -1 : 1}] }
+    }
+    return 0
+}
+# merged x intervals {x0 x1} of the rects that span the slab ya..yb
+proc mag::intervals {rects ya yb} {
+    set iv {}
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        if {$y0 <= $ya && $y1 >= $yb && $x1 > $x0} { lappend iv [list $x0 $x1] }
+    }
+    set iv [lsort -integer -index 0 $iv]
+    set out {}
+    foreach x $iv {
+        if {[llength $out] && [lindex $x 0] <= [lindex $out end 1]} {
+            lset out end 1 [expr {max([lindex $out end 1], [lindex $x 1])}]
+        } else { lappend out $x }
+    }
+    return $out
+}
+proc mag::subtract {iv cut} {
+    foreach c $cut {
+        lassign $c c0 c1
+        set n {}
+        foreach x $iv {
+            lassign $x a b
+            if {$c1 <= $a || $c0 >= $b} { lappend n $x; continue }
+            if {$a < $c0} { lappend n [list $a $c0] }
+            if {$c1 < $b} { lappend n [list $c1 $b] }
+        }
+        set iv $n
+    }
+    return $iv
+}
+
+# .mag units -> microns, 3 decimals, exact (no float drift: 1 unit = 5 nm)
+proc mag::um {n} {
+    set nm [expr {$n * $mag::UNIT_NM}]
+    set s [expr {$nm < 0 ? "-" : ""}]
+    set nm [expr {abs($nm)}]
+    return [format "%s%d.%03d" $s [expr {$nm / 1000}] [expr {$nm % 1000}]]
+}

@@ -1,0 +1,52 @@
+# views: LEF and Verilog of the library, written from the layouts and the Liberty
+
+Two commands, each prints one `name  detail  PASS|FAIL` line a check and exits 1 if any fails.
+Build products go under `build/views/`.
+
+    views/check_lef [--write]                  # lib/delab130.lef
+    views/check_verilog [--write] [--lib F]    # lib/delab130.v (F: Liberty, default lib/delab130__tt_025C_1v80.lib)
+
+`--write` first copies the freshly generated file into `lib/` (commit it afterwards); without it the
+committed file must equal the regenerated one.
+
+## LEF (`lib/delab130.lef`)
+
+`build_mags` builds every cell from its layout script with `verify/build_cell.tcl` (batch Magic, in
+parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
+
+- `SITE delab130_dh`: CLASS CORE, SYMMETRY Y, SIZE 0.46 BY 5.44.
+- a MACRO a cell: CLASS CORE, FOREIGN, ORIGIN 0 0, SIZE from FIXED_BBOX, SYMMETRY X Y, SITE delab130_dh.
+- signal pins on li1, exactly the port-label rectangles on `locali`; DIRECTION from the port class.
+- VPWR and VGND on met1, the port-label rectangles (VGND: both outer rails, one pin), SHAPE ABUTMENT.
+- VPB and VNB as the kit's hd LEF has them: VPB the cell's nwell, VNB its pwell (from the paint).
+- OBS: li1 minus the signal pins, met1 minus the power pins, met2 (contacts count on both layers they join).
+- rectangles are the region's own decomposition (horizontal slabs, merged upward), sorted; coordinates
+  exact to the 5 nm grid: the text depends only on the layout.
+
+Checks (`check_lef`): `lef_regenerated` (committed = regenerated), `lef_pins` and `lef_pins_committed`
+(`lef_pins.tcl`, its own reading of LEF and .mag: every pin RECT is a port-label shape of the layout and
+lies on li1/met1 paint, and no layout pin shape is missing), `lef_damage` (in each macro a pin moved
+0.2 um: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
+without an error; every macro loads on delab130_dh).
+
+Not written: ANTENNAGATEAREA / ANTENNADIFFAREA (the kit's LEF has them).
+
+## Verilog (`lib/delab130.v`)
+
+`verilog.tcl` reads the cells' `.meta` (ports, function) and the tt Liberty (`liberty.tcl`, an NLDM
+reader). One module a cell: outputs then inputs as in the .meta; VPWR VGND VPB VNB under
+`` `ifdef USE_POWER_PINS `` (else supply1/supply0 nets, as the kit's models); each output an assign of
+the .meta function, X unless VPWR = 1 and VGND = 0; a specify block with one path `(I => O) = (rise, fall)`
+for every input->output pair where the output depends on the input (by the function).
+
+Delays: cell_rise / cell_fall at the table entry whose input-transition index is nearest 0.05 ns and
+whose load index is nearest 0.005 pF (5 fF, the cell bench's load); where the Liberty has several timing
+groups for one pin pair (when conditions, unate senses) the largest rise and the largest fall. The
+indices used are written in each module.
+
+Checks (`check_verilog`): `verilog_regenerated`; `verilog_arcs` (`vpaths.tcl`: one path for every
+input->output pair the function makes the output depend on, none other, delays > 0); `verilog_sim` and
+`verilog_sim_pp` (Icarus `-gspecify`, without and with USE_POWER_PINS: `vtest.tcl` writes the bench from
+the .meta, every input vector against the function evaluated in Tcl, every specify path timed to 1 ps,
+and VPWR = 0 gives X); `verilog_damage` (each module once with its function damaged, once with a path
+removed: each caught).
