@@ -61,7 +61,7 @@ foreach c {tt ss} {
 }
 set sw [dict get $M swing]
 lappend out "" "Stated swing: [expr {$sw eq "full" ? "full (within 10% of the rails)" : $sw}]."
-if {$kit ne "" && ![file exists build/kit/$kit/sim_tt.txt]} { lappend out "Kit cell $kit: not simulated in this build." }
+if {$kit eq "none"} { lappend out "No single kit cell computes this function." } elseif {$kit ne "" && ![file exists build/kit/$kit/sim_tt.txt]} { lappend out "Kit cell $kit: not on this bench (it does not compute the same function with the same pins)." }
 lappend out ""
 
 # pin access

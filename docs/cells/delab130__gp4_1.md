@@ -1,0 +1,73 @@
+# delab130__gp4_1
+
+4-input group propagate P = P0.P1.P2.P3 (two NAND2 + NOR2, 12 transistors, full swing)
+
+Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 12 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__gp4_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| P | `P0 & P1 & P2 & P3` |
+
+| P0 | P1 | P2 | P3 | P |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 |
+| 1 | 0 | 0 | 0 | 0 |
+| 0 | 1 | 0 | 0 | 0 |
+| 1 | 1 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 | 0 |
+| 1 | 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 0 | 0 |
+| 0 | 0 | 0 | 1 | 0 |
+| 1 | 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 | 0 |
+| 0 | 0 | 1 | 1 | 0 |
+| 1 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 1 | 1 | 0 |
+| 1 | 1 | 1 | 1 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MNA0 | nfet_01v8 0.61/0.15 |
+| MNA1 | nfet_01v8 0.61/0.15 |
+| MPA0 | pfet_01v8_hvt 0.64/0.15 |
+| MPA1 | pfet_01v8_hvt 0.64/0.15 |
+| MNB2 | nfet_01v8 0.61/0.15 |
+| MNB3 | nfet_01v8 0.61/0.15 |
+| MPB2 | pfet_01v8_hvt 0.64/0.15 |
+| MPB3 | pfet_01v8_hvt 0.64/0.15 |
+| MN01 | nfet_01v8 0.42/0.15 |
+| MN23 | nfet_01v8 0.42/0.15 |
+| MP01 | pfet_01v8_hvt 0.96/0.15 |
+| MP23 | pfet_01v8_hvt 0.96/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__gp4_1 | 1.800 / 0.000 | 201.2 | 170.5 | 5.99 | 19.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__and4_1 | 1.800 / 0.000 | 224.8 | 202.9 | 2.85 | 14.0 |
+| ss (1.60 V, 100 C) | delab130__gp4_1 | 1.600 / 0.000 | 305.4 | 262.6 | 4.81 | 25.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__and4_1 | 1.600 / 0.000 | 394.1 | 342.3 | 2.25 | 14.9 |
+
+Stated swing: full (within 10% of the rails).
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| P0 | 2: (0.23,1.19) (0.69,1.19) |
+| P2 | 2: (0.23,4.25) (0.69,4.25) |
+| P1 | 3: (1.61,0.51) (1.61,0.85) (1.61,1.19) |
+| P3 | 3: (1.61,4.25) (1.61,4.59) (1.61,4.93) |
+| P | 4: (2.07,1.19) (2.07,1.53) (2.07,1.87) ... |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+

@@ -1,0 +1,104 @@
+# delab130__lod4_1
+
+4-bit leading-one detector, one-hot Y3..Y0 and V (INV, NOR2, NAND2 only; 36 transistors, full swing)
+
+Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 36 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__lod4_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| Y3 | `D3` |
+| Y2 | `!D3 & D2` |
+| Y1 | `!D3 & !D2 & D1` |
+| Y0 | `!D3 & !D2 & !D1 & D0` |
+| V | `D3 | D2 | D1 | D0` |
+
+| D3 | D2 | D1 | D0 | Y3 | Y2 | Y1 | Y0 | V |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 0 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 | 1 |
+| 1 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 0 | 1 | 1 | 0 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 1 |
+| 0 | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 1 |
+| 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MN3 | nfet_01v8 0.61/0.15 |
+| MP3 | pfet_01v8_hvt 0.96/0.15 |
+| MNY3 | nfet_01v8 0.61/0.15 |
+| MPY3 | pfet_01v8_hvt 0.96/0.15 |
+| MNZ3 | nfet_01v8 0.61/0.15 |
+| MNZ2 | nfet_01v8 0.61/0.15 |
+| MPZ3 | pfet_01v8_hvt 0.96/0.15 |
+| MPZ2 | pfet_01v8_hvt 0.96/0.15 |
+| MNA2 | nfet_01v8 0.61/0.15 |
+| MNB2 | nfet_01v8 0.61/0.15 |
+| MPA2 | pfet_01v8_hvt 0.96/0.15 |
+| MPB2 | pfet_01v8_hvt 0.96/0.15 |
+| MNY2 | nfet_01v8 0.61/0.15 |
+| MPY2 | pfet_01v8_hvt 0.96/0.15 |
+| MNA1 | nfet_01v8 0.61/0.15 |
+| MNB1 | nfet_01v8 0.61/0.15 |
+| MPA1 | pfet_01v8_hvt 0.96/0.15 |
+| MPB1 | pfet_01v8_hvt 0.96/0.15 |
+| MNY1 | nfet_01v8 0.61/0.15 |
+| MPY1 | pfet_01v8_hvt 0.96/0.15 |
+| MNA0 | nfet_01v8 0.61/0.15 |
+| MNB0 | nfet_01v8 0.61/0.15 |
+| MPA0 | pfet_01v8_hvt 0.96/0.15 |
+| MPB0 | pfet_01v8_hvt 0.96/0.15 |
+| MNO1 | nfet_01v8 0.61/0.15 |
+| MNOA | nfet_01v8 0.61/0.15 |
+| MPO1 | pfet_01v8_hvt 0.96/0.15 |
+| MPOA | pfet_01v8_hvt 0.96/0.15 |
+| MNZ1 | nfet_01v8 0.61/0.15 |
+| MNZ0 | nfet_01v8 0.61/0.15 |
+| MPZ0 | pfet_01v8_hvt 0.96/0.15 |
+| MPZ1 | pfet_01v8_hvt 0.96/0.15 |
+| MNV1 | nfet_01v8 0.61/0.15 |
+| MNV2 | nfet_01v8 0.61/0.15 |
+| MPV1 | pfet_01v8_hvt 0.96/0.15 |
+| MPV2 | pfet_01v8_hvt 0.96/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__lod4_1 | 1.800 / 0.000 | 450.9 | 173.9 | 26.93 | 61.5 |
+| ss (1.60 V, 100 C) | delab130__lod4_1 | 1.600 / 0.000 | 685.1 | 262.7 | 21.46 | 91.0 |
+
+Stated swing: full (within 10% of the rails).
+No single kit cell computes this function.
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| D2 | 3: (2.99,4.25) (3.45,4.25) (3.91,4.25) |
+| D3 | 2: (4.37,4.25) (4.83,4.25) |
+| D1 | 2: (7.13,4.25) (7.59,4.25) |
+| D0 | 2: (6.67,1.19) (7.13,1.19) |
+| Y2 | 6: (1.61,3.23) (1.61,3.57) (1.61,3.91) ... |
+| Y3 | 6: (2.99,0.51) (2.99,0.85) (2.99,1.19) ... |
+| Y1 | 6: (2.07,0.51) (2.07,0.85) (2.07,1.19) ... |
+| Y0 | 2: (7.59,1.87) (7.59,2.21) |
+| V | 2: (5.75,3.23) (5.75,3.57) |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+

@@ -1,0 +1,66 @@
+# delab130__prio_2
+
+priority arbiter bit G = R & !HI, HO = R | HI, drive 2 (NOR2 + INV, INV + NAND2 + INV; 18 transistors, full swing)
+
+Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__prio_2.png)
+
+## Function
+
+| output | function |
+|---|---|
+| G | `R & !HI` |
+| HO | `R | HI` |
+
+| R | HI | G | HO |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MNR | nfet_01v8 0.52/0.15 |
+| MNH | nfet_01v8 0.52/0.15 |
+| MPR | pfet_01v8_hvt 0.96/0.15 |
+| MPH | pfet_01v8_hvt 0.96/0.15 |
+| MNO1 | nfet_01v8 0.61/0.15 |
+| MNO2 | nfet_01v8 0.61/0.15 |
+| MPO1 | pfet_01v8_hvt 0.96/0.15 |
+| MPO2 | pfet_01v8_hvt 0.96/0.15 |
+| MNI | nfet_01v8 0.52/0.15 |
+| MPI | pfet_01v8_hvt 0.80/0.15 |
+| MNGR | nfet_01v8 0.52/0.15 |
+| MNGH | nfet_01v8 0.52/0.15 |
+| MPGR | pfet_01v8_hvt 0.80/0.15 |
+| MPGH | pfet_01v8_hvt 0.80/0.15 |
+| MNG1 | nfet_01v8 0.61/0.15 |
+| MNG2 | nfet_01v8 0.61/0.15 |
+| MPG1 | pfet_01v8_hvt 0.96/0.15 |
+| MPG2 | pfet_01v8_hvt 0.96/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__prio_2 | 1.800 / 0.000 | 201.8 | 153.3 | 29.80 | 36.7 |
+| ss (1.60 V, 100 C) | delab130__prio_2 | 1.600 / 0.000 | 307.2 | 234.9 | 23.73 | 47.1 |
+
+Stated swing: full (within 10% of the rails).
+Kit cell sky130_fd_sc_hd__nor2b_2: not on this bench (it does not compute the same function with the same pins).
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| R | 2: (0.23,4.25) (0.69,4.25) |
+| HI | 4: (0.23,1.19) (0.69,1.19) (1.15,1.19) ... |
+| HO | 6: (2.99,0.51) (2.99,0.85) (2.99,1.19) ... |
+| G | 6: (2.99,3.23) (2.99,3.57) (2.99,3.91) ... |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+

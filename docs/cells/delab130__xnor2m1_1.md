@@ -1,0 +1,51 @@
+# delab130__xnor2m1_1
+
+2-input XNOR, method 1 (4 transistors, pass nmos, weak high at AB=11)
+
+Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 4 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__xnor2m1_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| Y | `!(A ^ B)` |
+
+| A | B | Y |
+|---|---|---|
+| 0 | 0 | 1 |
+| 1 | 0 | 0 |
+| 0 | 1 | 0 |
+| 1 | 1 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MP1 | pfet_01v8_hvt 0.96/0.15 |
+| MP2 | pfet_01v8_hvt 0.96/0.15 |
+| MN1 | nfet_01v8 0.61/0.15 |
+| MN2 | nfet_01v8 0.61/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.106 / 0.000 | 158.8 | 79.2 | 9.35 | 9.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 181.4 | 131.7 | 20.16 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.949 / 0.000 | 272.2 | 151.4 | 7.47 | 16.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 265.6 | 200.2 | 16.15 | 21.9 |
+
+Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| A | 3: (0.69,0.51) (0.69,0.85) (0.69,1.19) |
+| B | 3: (2.99,0.51) (2.99,0.85) (2.99,1.19) |
+| Y | 2: (2.07,1.87) (2.07,2.21) |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+

@@ -1,0 +1,60 @@
+# delab130__xor3pg_1
+
+3-input XOR, pass gate (8 transistors: two method-1 XNOR2 levels, C propagates, unrestored)
+
+Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 8 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__xor3pg_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| Y | `A ^ B ^ C` |
+
+| A | B | C | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 1 | 0 | 0 | 1 |
+| 0 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 0 |
+| 0 | 1 | 1 | 0 |
+| 1 | 1 | 1 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MP1 | pfet_01v8_hvt 0.96/0.15 |
+| MP2 | pfet_01v8_hvt 0.96/0.15 |
+| MN1 | nfet_01v8 0.61/0.15 |
+| MN2 | nfet_01v8 0.61/0.15 |
+| MP3 | pfet_01v8_hvt 0.96/0.15 |
+| MP4 | pfet_01v8_hvt 0.96/0.15 |
+| MN3 | nfet_01v8 0.61/0.15 |
+| MN4 | nfet_01v8 0.61/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.020 / 0.001 | 360.0 | 182.0 | 14.88 | 66.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 428.9 | 280.8 | 45.65 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.867 / 0.002 | 1216.2 | 410.4 | 12.04 | 117.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 715.0 | 452.7 | 36.87 | 99.5 |
+
+Stated swing: tt {min_high 0.97 max_low 0.10} ss {min_high 0.82 max_low 0.10}.
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| A | 3: (0.69,0.51) (0.69,0.85) (0.69,1.19) |
+| B | 3: (2.99,0.51) (2.99,0.85) (2.99,1.19) |
+| C | 3: (2.99,4.25) (2.99,4.59) (2.99,4.93) |
+| Y | 2: (2.07,3.23) (2.07,3.57) |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+

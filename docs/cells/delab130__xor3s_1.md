@@ -1,0 +1,76 @@
+# delab130__xor3s_1
+
+3-input XOR, static two-level baseline: XNOR2(XNOR2(A,B),C) (24 transistors, full swing)
+
+Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 24 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__xor3s_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| Y | `A ^ B ^ C` |
+
+| A | B | C | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 1 | 0 | 0 | 1 |
+| 0 | 1 | 0 | 1 |
+| 1 | 1 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 0 |
+| 0 | 1 | 1 | 0 |
+| 1 | 1 | 1 | 1 |
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MNIA | nfet_01v8 0.61/0.15 |
+| MPIA | pfet_01v8_hvt 0.96/0.15 |
+| MNIB | nfet_01v8 0.61/0.15 |
+| MPIB | pfet_01v8_hvt 0.96/0.15 |
+| MNA | nfet_01v8 0.61/0.15 |
+| MNBN | nfet_01v8 0.61/0.15 |
+| MNAN | nfet_01v8 0.61/0.15 |
+| MNB | nfet_01v8 0.61/0.15 |
+| MPA | pfet_01v8_hvt 0.96/0.15 |
+| MPBN | pfet_01v8_hvt 0.96/0.15 |
+| MPAN | pfet_01v8_hvt 0.96/0.15 |
+| MPB | pfet_01v8_hvt 0.96/0.15 |
+| MNIX | nfet_01v8 0.61/0.15 |
+| MPIX | pfet_01v8_hvt 0.96/0.15 |
+| MNIC | nfet_01v8 0.61/0.15 |
+| MPIC | pfet_01v8_hvt 0.96/0.15 |
+| MNX | nfet_01v8 0.61/0.15 |
+| MNCN | nfet_01v8 0.61/0.15 |
+| MNXN | nfet_01v8 0.61/0.15 |
+| MNC | nfet_01v8 0.61/0.15 |
+| MPX | pfet_01v8_hvt 0.96/0.15 |
+| MPCN | pfet_01v8_hvt 0.96/0.15 |
+| MPXN | pfet_01v8_hvt 0.96/0.15 |
+| MPC | pfet_01v8_hvt 0.96/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+|---|---|---|---|---|---|---|
+| tt (1.80 V, 25 C) | delab130__xor3s_1 | 1.800 / 0.000 | 433.2 | 273.7 | 38.77 | 44.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 428.9 | 280.8 | 45.65 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3s_1 | 1.600 / 0.000 | 660.0 | 422.9 | 31.21 | 69.1 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 715.0 | 452.7 | 36.87 | 99.5 |
+
+Stated swing: full (within 10% of the rails).
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| A | 2: (2.53,1.19) (2.99,1.19) |
+| B | 2: (0.23,1.19) (0.69,1.19) |
+| C | 2: (0.23,4.25) (0.69,4.25) |
+| Y | 2: (1.15,3.23) (1.15,3.57) |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+
