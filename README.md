@@ -6,8 +6,9 @@ double-height cells for sky130_fd_sc_hd rows from the kit's own device generator
 
 ## Two commands on a fresh machine
 
-    make          # build the whole library: every cell from source, with its checks (build/cells/<cell>/)
-    make test     # run all tests; ends with "N passed, N failed"
+    make          # build the whole library: every cell from source with its checks (build/cells/<cell>/),
+                  # its LEF (lib/delab130.lef) and datasheets (docs/cells/)
+    make test     # run all tests; ends with "N passed, N failed" (about 16 min on 2 cores)
 
 They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
 netgen, ngspice, KLayout, tclsh 8.6, GNU make and coreutils' `timeout`. CI runs `.ci/run`, which checks
@@ -24,7 +25,9 @@ served on this machine as named.
     verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
                       template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
                       grade_lab, hints, make_skeleton.tcl, summary
-    tests/            run (the test command), damage.tcl, cases/ (damaged copies we write)
+    views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer (waits for the Liberty)
+    docs/             datasheet writer (make_datasheets, datasheet.tcl, render.py); docs/cells/ the datasheets
+    tests/            run (the test command), damage.tcl, cases/ (damaged copies we write), kit_xor_plant.py
 
 ## The template
 
@@ -51,6 +54,17 @@ Numbers come from Magic's R+C extraction (extresist), which over-counts capacita
     labs/01_xor3/grade [STUDENT_DIR]     XOR3: pass gate 8T, TG 12T, static 12T XNOR2 and two-level XOR3,
                                          compared with the kit's xor3_1 / xnor2_1 extracted at run time
     labs/02_xnor2/grade [STUDENT_DIR]    XNOR2 warm-up (method 1, 4T; method 2, 10T)
+    labs/03_carry/grade [STUDENT_DIR]    mirror majority carry, mirror full adder, half adder, TG mux, group P
+    labs/04_incr_prio/grade [STUDENT_DIR] incrementer bit, priority arbiter bit, 4-bit leading-one detector
 
 A student folder holds `<cell>/<cell>.tcl` per lab cell; the schematic and metadata always come from the
 reference. Everything a grader writes goes under `build/labs/`.
+
+## Other checks in `make test`
+
+The committed LEF equals the regenerated one, every LEF pin is a pin shape of the layout, a LEF pin moved
+0.2 um is caught, OpenROAD reads the LEF; a KLayout XOR of diffusion, poly and met1 finds no cell (either
+half, any site offset) equal to a sky130_fd_sc_hd cell, and fires on a copy with the kit's inv_1 planted in;
+damaged copies (tests/cases/damage.txt) are each caught by the named check.
+
+Liberty (char/), the Verilog models and the blocks (Yosys + OpenROAD) are not in this tree yet.
