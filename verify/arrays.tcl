@@ -2,13 +2,16 @@
 #   env DELAB_OUT  folder holding <cell>.mag (from build_cell.tcl); env DELAB_CELL  the cell
 # Arrangements (written as <cell>__taps and <cell>__abut, .mag and .gds, into DELAB_OUT):
 #   taps: kit tap column | cell | kit tap column  (a tap column = tapvpwrvgnd_1 in both rows)
-#   abut: row 1: taps | cell | cell mirrored in X | kit inv_1 in each row | cell flipped | taps
-#         row 2 (stacked on row 1): taps | cell | cell | taps
+#   abut: row 1: taps | fill | cell | cell mirrored in X | kit inv_1 in each row | cell flipped | fill | taps
+#         row 2 (stacked on row 1): taps | cell | fill | cell rotated 180 | taps
+#   (fill = the kit's fill_1 in both rows, as the placer's filler step puts it: no implant, so an
+#   implant of ours that stops short of the cell edge leaves a notch KLayout flags, nsdm.1 / psdm.1)
 # Writes drc.txt: one line per arrangement "<name> <error count>", then the errors.
 set out $env(DELAB_OUT)
 set cell $env(DELAB_CELL)
 set TAP sky130_fd_sc_hd__tapvpwrvgnd_1
 set INV sky130_fd_sc_hd__inv_1
+set FILL sky130_fd_sc_hd__fill_1
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 snap internal
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
@@ -67,13 +70,16 @@ run_drc $arr
 set arr ${cell}__abut
 load $arr -silent
 set x [kitcol $TAP 0 0]
+set x [kitcol $FILL $x 0]
 set x [place $cell $x 0]
 set x [place $cell $x 0 h]
 set x [kitcol $INV $x 0]
 set x [place $cell $x 0 v]
+set x [kitcol $FILL $x 0]
 kitcol $TAP $x 0
 set x [kitcol $TAP 0 $H]
 set x [place $cell $x $H]
+set x [kitcol $FILL $x $H]
 set x [place $cell $x $H 180]
 kitcol $TAP $x $H
 run_drc $arr

@@ -7,7 +7,12 @@
 #                 USE SIGNAL
 #   VPWR, VGND    met1, the port-label rectangles on metal1 (VGND: both outer rails, one pin)
 #   VPB, VNB      as the kit's hd LEF: VPB the cell's nwell, VNB its pwell (all of it, from the paint)
-#   OBS           li1 paint minus the signal pins, met1 paint minus the power pins, met2 paint
+#   signal pins   also on met1: the met1 of the pin's own net (joined to its li1 through mcon) is a
+#                 PORT shape of the pin, not an obstruction, or a router could not land on the pin
+#                 where that met1 covers it (mag::nets)
+#   OBS           li1 paint minus the signal pins, met1 paint minus the power pins and the signal
+#                 nets' met1, mcon (every li1-met1 contact: ct.2 spacing to the router's own vias),
+#                 met2 paint
 # Rectangles are the region, not Magic's tiles (views/mag.tcl: mag::region), sorted; coordinates
 # exact to 5 nm: regenerating gives the same text.
 
@@ -60,6 +65,8 @@ proc macro {file} {
     foreach p {VPWR VGND VPB VNB} { if {![dict exists $pins $p]} { error "$file: no port $p" } }
     set sigpins {}
     set pwrpins {}
+    set sigm1 {}
+    set nets [mag::nets $m]
     set t ""
     foreach name [lsort [dict keys $pins]] {
         set p [dict get $pins $name]
@@ -83,6 +90,12 @@ proc macro {file} {
                 if {$use ne "signal"} { error "$file: pin $name: use $use, expected signal" }
                 set geo [rects_text li1 [lsort -command mag::cmp_rect [lsort -unique [dict get $p rects]]]]
                 lappend sigpins {*}[dict get $p rects]
+                set m1 {}
+                foreach r [dict get $p rects] { lappend m1 {*}[mag::net_rects $nets li1 $r met1] }
+                if {[llength $m1]} {
+                    append geo [rects_text met1 [mag::region $m1]]
+                    lappend sigm1 {*}$m1
+                }
                 set shape ""
             }
         }
@@ -90,9 +103,9 @@ proc macro {file} {
         append t "    PORT\n$geo    END\n  END $name\n"
     }
     set obs ""
-    foreach {layer cut} [list li1 $sigpins met1 $pwrpins met2 {}] {
+    foreach {layer cut} [list li1 $sigpins met1 [concat $pwrpins $sigm1] viali {} met2 {}] {
         set r [mag::region [mag::layer_rects $m $layer] $cut]
-        if {[llength $r]} { append obs [rects_text $layer $r] }
+        if {[llength $r]} { append obs [rects_text [expr {$layer eq "viali" ? "mcon" : $layer}] $r] }
     }
     if {$obs ne ""} { append t "  OBS\n$obs  END\n" }
     set head "MACRO $cell\n  CLASS CORE ;\n  FOREIGN $cell ;\n  ORIGIN 0.000 0.000 ;\n"

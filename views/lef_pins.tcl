@@ -7,13 +7,18 @@
 #   - every signal-pin RECT equals a port-label rectangle of that pin on locali (li1) in the .mag, and
 #     lies wholly on li1 paint (locali or a contact type carrying li1);
 #   - every locali port label of the .mag is a RECT of that pin in the LEF (no pin shape left out);
-#   - VPWR and VGND RECTs equal their metal1 port labels, one for one, and lie on met1 paint.
+#   - VPWR and VGND RECTs equal their metal1 port labels, one for one, and lie on met1 paint;
+#   - a signal pin's met1 RECTs lie wholly on the met1 of that pin's own net (joined to its li1 label
+#     through mcon), and no OBS met1 RECT overlaps the met1 of a signal pin's net (a router must be
+#     able to land on every pin).
 # Written apart from the writer (its own LEF and .mag reading) so that it checks, not repeats, it.
 # Prints one line "lef_pins  <detail>  PASS|FAIL" (and the first problems); exit 1 on FAIL.
 
 lassign $argv lef magdir
 set U 200.0   ;# .mag units per micron (magscale 1 2)
 set problems {}
+# connectivity (poly, li1, met1, met2 nets of a flat .mag) comes from views/mag.tcl
+source [file join [file dirname [info script]] mag.tcl]
 proc bad {msg} { lappend ::problems $msg }
 
 # --- LEF: macro -> pin -> list of {layer x0 y0 x1 y1} in .mag units ---
@@ -25,7 +30,7 @@ foreach line [split $text \n] {
     switch -- [lindex $w 0] {
         MACRO { set macro [lindex $w 1]; dict set lefpins $macro [dict create] }
         PIN   { set pin [lindex $w 1]; dict set lefpins $macro $pin {} }
-        OBS   { set pin "" }
+        OBS   { set pin "<OBS>"; dict set lefpins $macro $pin {} }
         LAYER { set layer [lindex $w 1] }
         RECT {
             if {$macro eq "" || $pin eq ""} continue
@@ -101,12 +106,38 @@ dict for {macro pins} $lefpins {
         if {$ly eq "locali" && $n ni {VPWR VGND VPB VNB}} { dict lappend shapes $n [concat li1 $r] }
         if {$ly eq "metal1" && $n in {VPWR VGND}} { dict lappend shapes $n [concat met1 $r] }
     }
+    array unset netm1
+    set nets [mag::nets [mag::read $mf]]
+    set sigm1 {}
+    dict for {n rs} $shapes {
+        if {$n in {VPWR VGND}} continue
+        set netm1($n) {}
+        foreach r $rs { lappend netm1($n) {*}[mag::net_rects $nets li1 [lrange $r 1 end] met1] }
+        lappend sigm1 {*}$netm1($n)
+    }
     dict for {pin rs} $pins {
         if {$pin in {VPB VNB}} continue
+        if {$pin eq "<OBS>"} {
+            foreach r $rs {
+                if {[lindex $r 0] ne "met1"} continue
+                lassign [lrange $r 1 end] a0 b0 a1 b1
+                foreach q $sigm1 {
+                    lassign $q c0 d0 c1 d1
+                    if {min($a1,$c1) > max($a0,$c0) && min($b1,$d1) > max($b0,$d0)} {
+                        bad "$macro OBS: met1 RECT [lmap v [lrange $r 1 end] {expr {$v/$U}}] covers a signal pin's met1"; break
+                    }
+                }
+            }
+            continue
+        }
         if {![dict exists $shapes $pin]} { bad "$macro $pin: LEF pin with no li1/met1 port label in the layout"; continue }
         foreach r $rs {
             incr nrect
             set lay [lindex $r 0]
+            if {$pin ni {VPWR VGND} && $lay eq "met1"} {
+                if {![covered $netm1($pin) [lrange $r 1 end]]} { bad "$macro $pin: met1 RECT [lmap v [lrange $r 1 end] {expr {$v/$U}}] is not on the pin's own net" }
+                continue
+            }
             if {$pin in {VPWR VGND} ? $lay ne "met1" : $lay ne "li1"} { bad "$macro $pin: RECT on $lay"; continue }
             if {$r ni [dict get $shapes $pin]} { bad "$macro $pin: RECT [lmap v [lrange $r 1 end] {expr {$v/$U}}] is no pin shape of the layout" }
             if {![covered $P($lay) [lrange $r 1 end]]} { bad "$macro $pin: RECT [lmap v [lrange $r 1 end] {expr {$v/$U}}] not wholly on $lay paint" }

@@ -151,3 +151,66 @@ proc mag::um {n} {
     set nm [expr {abs($nm)}]
     return [format "%s%d.%03d" $s [expr {$nm / 1000}] [expr {$nm % 1000}]]
 }
+
+# Electrical nets of the routing layers: every rect of poly, li1, met1 and met2 (with the contact types
+# that carry them) is a node; two rects of one layer that overlap or share an edge are joined
+# (a corner touch is not: Magic does not join it either), and a contact rect joins its copies on
+# the layers it carries (polycont: poly-li1, viali: li1-met1, via1: met1-met2). Returns a dict: layer -> list of
+# {netid rect}. Union-find over all pairs: cells hold a few hundred rects.
+proc mag::nets {m} {
+    variable carries
+    set nodes {}
+    # poly too: a poly bar joins the li1 of the gate contacts it carries (diffusion is not followed)
+    set layers [dict merge $carries [dict create poly {poly polycont}]]
+    foreach layer {poly li1 met1 met2} {
+        foreach t [dict get $layers $layer] {
+            if {![dict exists $m rects $t]} continue
+            foreach r [dict get $m rects $t] { lappend nodes [list $layer $t $r] }
+        }
+    }
+    # sorted by left edge: the pair loop stops at the first rect that starts right of rect i
+    set nodes [lsort -integer -index {2 0} $nodes]
+    set n [llength $nodes]
+    for {set i 0} {$i < $n} {incr i} { set P($i) $i }
+    proc find {i} { upvar 1 P P; while {$P($i) != $i} { set P($i) $P($P($i)); set i $P($i) }; return $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $nodes $i] li ti ri
+        lassign $ri a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $nodes $j] lj tj rj
+            if {[lindex $rj 0] > $a1} break
+            if {$li eq $lj || ($ti eq $tj && $ri eq $rj)} {
+                lassign $rj c0 d0 c1 d1
+                set ox [expr {min($a1, $c1) - max($a0, $c0)}]
+                set oy [expr {min($b1, $d1) - max($b0, $d0)}]
+                if {$ox < 0 || $oy < 0 || ($ox == 0 && $oy == 0)} continue
+                if {$li ne $lj && ($ox == 0 || $oy == 0)} continue
+                set x [find $i]; set y [find $j]
+                if {$x != $y} { set P($x) $y }
+            }
+        }
+    }
+    set out [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $nodes $i] layer t r
+        dict lappend out $layer [list [find $i] $r]
+    }
+    return $out
+}
+
+# The rects of one layer on the net that touches rectangle `at` on layer `atlayer` (a pin label).
+proc mag::net_rects {nets atlayer at layer} {
+    lassign $at a0 b0 a1 b1
+    set ids {}
+    foreach nr [expr {[dict exists $nets $atlayer] ? [dict get $nets $atlayer] : {}}] {
+        lassign $nr id r
+        lassign $r c0 d0 c1 d1
+        if {min($a1, $c1) > max($a0, $c0) && min($b1, $d1) > max($b0, $d0)} { lappend ids $id }
+    }
+    set out {}
+    foreach nr [expr {[dict exists $nets $layer] ? [dict get $nets $layer] : {}}] {
+        lassign $nr id r
+        if {$id in $ids} { lappend out $r }
+    }
+    return $out
+}

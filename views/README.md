@@ -19,13 +19,18 @@ parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
 - signal pins on li1, exactly the port-label rectangles on `locali`; DIRECTION from the port class.
 - VPWR and VGND on met1, the port-label rectangles (VGND: both outer rails, one pin), SHAPE ABUTMENT.
 - VPB and VNB as the kit's hd LEF has them: VPB the cell's nwell, VNB its pwell (from the paint).
-- OBS: li1 minus the signal pins, met1 minus the power pins, met2 (contacts count on both layers they join).
+- signal pins also carry, as met1 PORT shapes, the met1 of their own net (joined to the pin's li1
+  through mcon; `mag::nets` follows poly, li1, met1, met2 and their contacts): written as OBS, that met1
+  kept the router off pins it covers (fa B, majm B, tgmux2 A1, lod4 D1, xnor2s Y, xor3s Y, xor3tg C).
+- OBS: li1 minus the signal pins, met1 minus the power pins and the signal nets' met1, mcon (every
+  li1-met1 contact, so a router via keeps ct.2 spacing from it), met2 (contacts count on both layers).
 - rectangles are the region's own decomposition (horizontal slabs, merged upward), sorted; coordinates
   exact to the 5 nm grid: the text depends only on the layout.
 
 Checks (`check_lef`): `lef_regenerated` (committed = regenerated), `lef_pins` and `lef_pins_committed`
 (`lef_pins.tcl`, its own reading of LEF and .mag: every pin RECT is a port-label shape of the layout and
-lies on li1/met1 paint, and no layout pin shape is missing), `lef_damage` (in each macro a pin moved
+lies on li1/met1 paint, a signal pin's met1 lies on its own net, no OBS met1 covers a signal net's met1,
+and no layout pin shape is missing), `lef_damage` (in each macro a pin moved
 0.2 um: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
 without an error; every macro loads on delab130_dh).
 
