@@ -48,9 +48,15 @@ proc delab::cell_end {} {
     file mkdir $outdir
     cd $outdir
     save $cell
+    fix_mag_hints $cell.mag
+    # 6. the GDS is written from the saved .mag, reloaded: in the drawing session Magic 8.3.629 drops
+    # some MASKHINTS rectangles from the GDS (the upper nsdm band of tgmux2_1, xnor2m2_1, incbit_1,
+    # xor3pg_1, xor3tg_1 went missing: nsdm.1 beside a kit fill cell); the reloaded cell writes all
+    # of them, and the GDS is then what any later reload of the .mag gives
+    cellname delete $cell
+    load $cell -silent
     gds write $cell
     cd $here
-    fix_mag_hints [file join $outdir $cell.mag]
 }
 
 # Magic 8.3.629 saves MASKHINTS_* set from Tcl as empty strings; put the values back into the
