@@ -1,0 +1,433 @@
+# char.tcl: NLDM characterization of one extracted cell at one corner, in one ngspice process.
+#
+#   tclsh char/char.tcl CELL CORNER OUTFILE [N M]
+#     CELL     a cell of cells/ (its .meta gives inputs, outputs, function)
+#     CORNER   tt | ss | ff (common.tcl)
+#     OUTFILE  measurement file (Tcl list lines, read by write_lib.tcl); N M: "cell N of M" in progress
+#
+# Netlist: build/cells/CELL/CELL.rc.spice (Magic R+C extraction). Work folder: OUTFILE's folder.
+#
+# Bench. Independent copies of the cell, each with its own VPWR source, in two circuits loaded into one
+# ngspice (pipe mode, driven from this script):
+#   - "arc" copies: one for every input pin, side-input state that sensitizes an output (from the
+#     function, common.tcl cell_arcs) and edge: its pin rises (or falls) once, from the DC operating point
+#     of the starting state; the other inputs are held; it times every output that switches (all outputs
+#     carry the table point's load);
+#   - "static" copies: one for every input state: leakage and the settled output level (one operating
+#     point for all).
+# Every input of every copy is driven by an ideal source behind RS_OHM (common.tcl). For each (input
+# transition, load) table point this script sets the loads and every arc copy's source ramps (alter),
+# runs one transient and reads .meas results; ramps are re-adjusted and the point re-run until every
+# pin's 20-80 % transition is the index within SLEW_TOL.
+# Measured for every arc copy and table point:
+#   delay       pin 50 % -> output 50 % of VDD
+#   transition  output 20 -> 80 % of VDD; when a settled output level at either end (from the static
+#               copies) is short of 95 % of its rail (a reduced swing), 2 x (20 -> 50 %) for a weak high,
+#               2 x (50 -> 80 %) for a weak low
+#   energy      from the copy's VPWR plus everything its input sources deliver into its pins, from the
+#               ramp's start to the end of the run, minus the static power of the starting state over
+#               that window; shared equally by the outputs that switch
+#   charge      into the switching pin over the window (the pin capacitance is derived from it)
+#   pin slew    20-80 % at the pin (what was actually reached)
+# Output: OUTFILE, one Tcl list a line: header fields, then "point" and "static" records.
+
+set t_start [clock milliseconds]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+lassign $argv cell corner outfile nth count
+if {$outfile eq ""} { puts stderr "usage: char.tcl CELL CORNER OUTFILE \[N M\]"; exit 2 }
+set outfile [file normalize $outfile]
+if {$nth eq ""} { set nth 1; set count 1 }
+array set C $CORNERS($corner)
+set vdd $C(vdd)
+set meta [read_meta [file join $TOP cells $cell $cell.meta]]
+set netlist [file join $TOP build cells $cell $cell.rc.spice]
+if {![file exists $netlist]} { puts stderr "char: $netlist missing (run make in the top folder)"; exit 1 }
+set inputs [dict get $meta inputs]
+set outputs [dict get $meta outputs]
+set n [llength $inputs]
+set LOADS [cell_loads $cell]
+set ports [netlist_ports $netlist $cell]
+set arcs [cell_arcs $meta]
+set workdir [file dirname [file normalize $outfile]]
+set tag $corner
+file mkdir $workdir
+proc progress {msg} {
+    global nth count cell corner
+    puts "char: cell $nth of $count ($cell), corner $corner: $msg"
+    flush stdout
+}
+
+# ---- deck ----
+# copies: list of dicts: name, kind (arc/static), pin (switching input, arc copies), vals (input bits,
+# the pin at 0), arcs (indices into arcs: every output arc that this pin and side-input state
+# sensitize; a multi-output cell times them all on one copy).
+# Each table point is two transients: every arc copy's pin rises (edge r), then, in a second run,
+# falls (edge f); each run starts from the DC operating point of its starting state, so no edge
+# depends on the charge the other left on floating internal nodes.
+set copies {}
+set byKey [dict create]
+set k 0
+foreach a $arcs {
+    set key [list [dict get $a pin] [dict get $a side]]
+    if {[dict exists $byKey $key]} {
+        set j [dict get $byKey $key]
+        lset copies $j [dict replace [lindex $copies $j] arcs [concat [dict get [lindex $copies $j] arcs] $k]]
+    } else {
+        dict set byKey $key [llength $copies]
+        lappend copies [dict create name c[llength $copies] kind arc pin [dict get $a pin] \
+            arcs [list $k] vals [dict merge [dict get $a side] [dict create [dict get $a pin] 0]]]
+    }
+    incr k
+}
+for {set s 0} {$s < (1 << $n)} {incr s} {
+    lappend copies [dict create name s$s kind static state $s vals [state_dict $inputs $s]]
+}
+
+# two decks, two circuits in the one ngspice: the static copies (operating points only) and the arc
+# copies (transients), so that the transients carry no idle copies
+set head [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
+    ".include [file normalize $netlist]" ".temp $C(temp)" ".option scale=1 klu [expr {[info exists env(CHAR_TMAX)] ? "" : "trtol=0.1 reltol=1e-4"}]"]
+set deck(static) [concat [list "* delab130 characterization: $cell at $corner, static copies"] $head]
+set deck(arc) [concat [list "* delab130 characterization: $cell at $corner, arc copies"] $head]
+set saves {}
+foreach cp $copies {
+    set nm [dict get $cp name]
+    set kind [dict get $cp kind]
+    set d {}
+    lappend d "VP_$nm vp_$nm 0 $vdd"
+    set conn {}
+    foreach port $ports {
+        set hit ""
+        foreach p $inputs { if {[string equal -nocase $p $port]} { set hit p_${nm}_$p } }
+        foreach p $outputs { if {[string equal -nocase $p $port]} { set hit o_${nm}_$p } }
+        switch -nocase -- $port { VPWR - VPB { set hit vp_$nm } VGND - VNB { set hit 0 } }
+        if {$hit eq ""} { error "netlist port $port of $cell is not an input, output or supply" }
+        lappend conn $hit
+    }
+    foreach p $inputs {
+        set v [expr {[dict get $cp vals $p] ? $vdd : 0}]
+        if {$kind eq "arc" && $p eq [dict get $cp pin]} {
+            lappend d "VS_${nm}_$p s_${nm}_$p 0 PWL(0 $v 1 $v)"
+        } else {
+            lappend d "VS_${nm}_$p s_${nm}_$p 0 DC $v"
+        }
+        lappend d "RS_${nm}_$p s_${nm}_$p r_${nm}_$p $RS_OHM" "VI_${nm}_$p r_${nm}_$p p_${nm}_$p 0"
+    }
+    lappend d "X_$nm $conn $cell"
+    foreach o $outputs { lappend d "CL_${nm}_$o o_${nm}_$o 0 1f" }
+    if {$kind eq "arc"} {
+        foreach o $outputs { lappend saves v(o_${nm}_$o) }
+        lappend saves VP_$nm#branch
+        foreach p $inputs { lappend saves v(p_${nm}_$p) VI_${nm}_$p#branch }
+    }
+    set deck($kind) [concat $deck($kind) $d]
+}
+foreach kind {static arc} {
+    lappend deck($kind) ".end"
+    writefile [file join $workdir ${tag}_$kind.spice] [join $deck($kind) \n]\n
+}
+write_spiceinit $workdir
+
+# ---- ngspice in pipe mode ----
+cd $workdir
+set logfh [open $tag.log w]
+set ng [open "|timeout 3600 ngspice -p 2>@1" r+]
+fconfigure $ng -buffering line
+set marker 0
+# send commands, return ngspice's output lines up to our marker
+proc ng {cmds} {
+    global ng marker logfh
+    incr marker
+    set t0 [clock milliseconds]
+    foreach c $cmds { puts $ng $c; puts $logfh "> $c" }
+    puts $ng "echo @@END $marker"
+    flush $ng
+    set out {}
+    while {1} {
+        if {[gets $ng line] < 0} { error "ngspice ended unexpectedly (see [file join [pwd] $::tag.log])" }
+        puts $logfh $line
+        if {[regexp "@@END $marker\$" $line] && ![string match *echo* $line]} break
+        lappend out $line
+    }
+    puts $logfh "# [expr {[clock milliseconds] - $t0}] ms"
+    return $out
+}
+proc meas_values {lines} {
+    set r [dict create]
+    foreach l $lines {
+        if {[regexp {^(?:ngspice \d+ -> )?([\w()]+)\s+=\s+([-+0-9.eE]+)} $l -> k v]} { dict set r [string tolower $k] $v }
+    }
+    return $r
+}
+
+ng [list "source ${tag}_static.spice"]
+
+# static copies: settled output level and static power of every input state (one operating point)
+set lines [ng [concat op [lmap cp $copies {
+    if {[dict get $cp kind] ne "static"} continue
+    set nm [dict get $cp name]
+    set pe "$vdd*(-i(VP_$nm))"
+    foreach p $inputs { append pe " + v(p_${nm}_$p)*i(VI_${nm}_$p)" }
+    set x "let lk_$nm = $pe"
+}] [lmap cp $copies {
+    if {[dict get $cp kind] ne "static"} continue
+    set nm [dict get $cp name]
+    set l "print lk_$nm"
+    foreach o $outputs { append l " v(o_${nm}_$o)" }
+    set l
+}]]]
+set opv [meas_values $lines]
+set static {}
+foreach cp $copies {
+    if {[dict get $cp kind] ne "static"} continue
+    set nm [dict get $cp name]
+    set lv [dict get $opv lk_$nm]
+    set st [dict get $cp state]
+    set leak($st) $lv
+    set ov {}
+    foreach o $outputs { lappend ov $o [dict get $opv v(o_${nm}_[string tolower $o])] }
+    set outv($st) $ov
+    lappend static [list static $st [dict get $cp vals] leakage_w $lv outputs $ov]
+}
+# the output levels must follow the function (the bench is wired right)
+foreach cp $copies {
+    if {[dict get $cp kind] ne "static"} continue
+    set st [dict get $cp state]
+    foreach {o e} [dict get $meta function] {
+        set want [eval_fn $e [dict get $cp vals]]
+        set got [dict get $outv($st) $o]
+        if {($got > $vdd / 2) != $want} { error "static state [dict get $cp vals]: $o = $got V, expected $want" }
+    }
+}
+ng [list "destroy all" "source ${tag}_arc.spice"]
+
+# per arc copy: its start and end states; per arc and edge: output direction and reduced swing
+proc state_of {vals} {
+    global inputs
+    set s 0; set i 0
+    foreach p $inputs { if {[dict get $vals $p]} { set s [expr {$s | (1 << $i)}] }; incr i }
+    return $s
+}
+foreach cp $copies {
+    if {[dict get $cp kind] ne "arc"} continue
+    set cn [dict get $cp name]
+    set pin [dict get $cp pin]
+    set s0 [state_of [dict get $cp vals]]
+    set s1 [state_of [dict merge [dict get $cp vals] [dict create $pin 1]]]
+    # start state of each edge
+    set SFROM($cn,r) $s0; set SFROM($cn,f) $s1
+    foreach k [dict get $cp arcs] {
+        set nm a$k
+        set o [dict get [lindex $arcs $k] out]
+        # the output's settled levels at both ends come from the static copies. A level short of 95 % of
+        # its rail is a reduced swing (a threshold drop): the transition is then timed on the half of the
+        # swing that reaches the rail (20 -> 50 % for a reduced high, 50 -> 80 % for a reduced low), doubled
+        foreach edge {r f} from [list $s0 $s1] final [list $s1 $s0] {
+            set va [dict get $outv($from) $o]; set vb [dict get $outv($final) $o]
+            set OUTDIR($nm,$edge) [expr {$vb > $va ? "rise" : "fall"}]
+            set hi [expr {max($va, $vb) / $vdd}]; set lo [expr {min($va, $vb) / $vdd}]
+            if {$hi >= 0.95 && $lo <= 0.05} {
+                set REDUCED($nm,$edge) 0
+            } elseif {$lo <= 0.05} {
+                set REDUCED($nm,$edge) high
+            } elseif {$hi >= 0.95} {
+                set REDUCED($nm,$edge) low
+            } else {
+                error "arc $nm edge $edge: output levels $va and $vb V reach neither rail"
+            }
+        }
+    }
+}
+
+# ---- table points ----
+set copynames {}
+set ARC [dict create]
+set arcedges {}
+foreach cp $copies {
+    if {[dict get $cp kind] ne "arc"} continue
+    set cn [dict get $cp name]
+    lappend copynames $cn
+    dict set ARC $cn $cp
+    foreach k [dict get $cp arcs] { lappend arcedges [list a$k $cn] }
+}
+set v20 [expr {$TH_LO * $vdd}]; set v50 [expr {$TH_MID * $vdd}]; set v80 [expr {$TH_HI * $vdd}]
+set t1 50e-12
+# settling window after the ramps: at least the slowest copy's delay + 3 x its output transition
+# (the output has then settled to about 1 % of its swing, so the energy is complete). Guessed from
+# the neighbouring points (NEED), widened and re-run when a point needs more.
+set WMIN 0.2e-9
+set TMIN 1e-12
+set points {}
+set npts [expr {[llength $SLEWS] * [llength $LOADS]}]
+set ipt 0
+set ntran 0
+foreach slew $SLEWS {
+    set target [expr {$slew * 1e-9}]
+    foreach load $LOADS {
+        incr ipt
+        set cl [expr {$load * 1e-12}]
+        set li [lsearch -exact $LOADS $load]
+        set alters {}
+        foreach cn $copynames { foreach o $outputs { lappend alters "alter CL_${cn}_$o $cl" } }
+        ng $alters
+        set runs 0
+        foreach e {r f} {
+            set dir [expr {$e eq "r" ? "rise" : "fall"}]
+            # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load at the
+            # previous input transition, scaled; else the previous load's; else target / 0.6
+            foreach cn $copynames {
+                if {[info exists TROW($cn,$e,$li)]} {
+                    lassign $TROW($cn,$e,$li) tp sp
+                    set T($cn) [expr {$tp * $target / $sp}]
+                } elseif {[info exists TLAST($cn,$e)]} {
+                    set T($cn) $TLAST($cn,$e)
+                } else {
+                    set T($cn) [expr {$target / 0.6}]
+                }
+            }
+            set done 0
+            array unset PREV
+            set W $WMIN
+            if {[info exists NEED($li,$e)]} { set W [expr {max($W, 1.3 * $NEED($li,$e))}] }
+            if {$li > 0 && [info exists NEED([expr {$li-1}],$e)]} {
+                set W [expr {max($W, 1.3 * $NEED([expr {$li-1}],$e) * $load / [lindex $LOADS [expr {$li-1}]])}]
+            }
+            for {set iter 1} {$iter <= 10} {incr iter} {
+                # every copy's ramp starts at t1; the run stops at t2
+                set Tm 0
+                foreach cn $copynames { set Tm [expr {max($Tm, $T($cn))}] }
+                set t2 [expr {$t1 + $Tm + $W}]
+                set cmds {}
+                foreach cn $copynames {
+                    set cp [dict get $ARC $cn]
+                    set p [dict get $cp pin]
+                    lassign [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}] va vb
+                    lappend cmds "alter @VS_${cn}_$p\[pwl\] = \[ 0 $va $t1 $va [expr {$t1 + $T($cn)}] $vb \]"
+                }
+                # time steps: a tight truncation-error control (trtol=0.1 reltol=1e-4 in the deck) instead of
+                # a small fixed step (measured against 2 ps steps: char/README.md)
+                set tmax 100e-12
+                # (validation only: CHAR_TMAX=seconds forces a fixed maximum step, e.g. 2e-12)
+                if {[info exists env(CHAR_TMAX)]} { set tmax $env(CHAR_TMAX) }
+                lappend cmds "save [string tolower [join $saves]]" "tran 1e-12 $t2 0 $tmax"
+                foreach cn $copynames {
+                    set cp [dict get $ARC $cn]
+                    set p [dict get $cp pin]
+                    set pv v(p_${cn}_$p)
+                    lassign [expr {$e eq "r" ? [list $v20 $v80] : [list $v80 $v20]}] a b
+                    set pe "$vdd*(-i(VP_$cn))"
+                    foreach q $inputs { append pe " + v(p_${cn}_$q)*i(VI_${cn}_$q)" }
+                    lappend cmds "meas tran ${cn}_ps trig $pv val=$a $dir=1 targ $pv val=$b $dir=1" \
+                        "let pw_${cn} = $pe" \
+                        "meas tran ${cn}_e integ pw_${cn} from=$t1 to=$t2" \
+                        "meas tran ${cn}_q integ i(VI_${cn}_$p) from=$t1 to=$t2"
+                    foreach k [dict get $cp arcs] {
+                        set nm a$k
+                        set ov v(o_${cn}_[dict get [lindex $arcs $k] out])
+                        set od $OUTDIR($nm,$e)
+                        lappend cmds "meas tran ${nm}_d$e trig $pv val=$v50 $dir=1 targ $ov val=$v50 td=$t1 $od=1"
+                        # crossing levels: full swing 20/80 %; reduced high: 20/50 %; reduced low: 50/80 %
+                        switch $REDUCED($nm,$e) { 0 { set lv [list $v20 $v80] } high { set lv [list $v20 $v50] } low { set lv [list $v50 $v80] } }
+                        if {$od eq "rise"} { lassign $lv a b } else { lassign [lreverse $lv] a b }
+                        lappend cmds "meas tran ${nm}_t$e trig $ov val=$a td=$t1 $od=1 targ $ov val=$b td=$t1 $od=1"
+                    }
+                }
+                lappend cmds "destroy all"
+                set mv [meas_values [ng $cmds]]
+                incr ntran; incr runs
+                # every measurement present? if not, the window was too short for the slowest output
+                set missing {}
+                foreach cn $copynames { foreach q {ps e q} { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } } }
+                foreach ae $arcedges {
+                    lassign $ae nm
+                    foreach q [list d$e t$e] { if {![dict exists $mv ${nm}_$q]} { lappend missing ${nm}_$q } }
+                }
+                if {[llength $missing]} {
+                    if {$W > 64e-9} { error "point slew $slew load $load: no result for [join $missing] (window [expr {$W*1e9}] ns)" }
+                    set W [expr {$W * 2}]
+                    continue
+                }
+                # window long enough for every copy to settle?
+                set need 0
+                foreach ae $arcedges {
+                    lassign $ae nm cn
+                    set need [expr {max($need, [dict get $mv ${nm}_d$e] + 3 * [dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1) + $T($cn) - $Tm)}]
+                }
+                if {$need > $W} { set W [expr {1.3 * $need}]; continue }
+                set NEED($li,$e) $need
+                # pin transitions on target? adjust the ramps: first step from the model
+                # pin^2 = (0.6 T)^2 + floor^2 (an RC behind the source), then secant steps on (T, pin)
+                set ok 1
+                foreach cn $copynames {
+                    set m [dict get $mv ${cn}_ps]
+                    set ACH($cn) $m
+                    if {abs($m / $target - 1) <= $SLEW_TOL} continue
+                    set Tc $T($cn)
+                    if {[info exists PREV($cn)] && abs($m - [lindex $PREV($cn) 1]) > 1e-15} {
+                        lassign $PREV($cn) Tp mp
+                        set new [expr {$Tc + ($target - $m) * ($Tc - $Tp) / ($m - $mp)}]
+                    } else {
+                        set ramp [expr {0.6 * $Tc}]
+                        set floor2 [expr {$m*$m - $ramp*$ramp}]
+                        if {$floor2 > 0 && $target * $target > $floor2} {
+                            set new [expr {sqrt($target*$target - $floor2) / 0.6}]
+                        } else {
+                            set new [expr {$Tc * $target / $m}]
+                        }
+                    }
+                    set new [expr {min(2.0 * $Tc, max(0.5 * $Tc, $new, $TMIN))}]
+                    if {$Tc <= $TMIN && $m > $target} continue
+                    set PREV($cn) [list $Tc $m]
+                    set T($cn) $new
+                    set ok 0
+                }
+                if {$ok} { set done 1; break }
+            }
+            foreach cn $copynames { set TROW($cn,$e,$li) [list $T($cn) $target]; set TLAST($cn,$e) $T($cn) }
+            if {!$done} {
+                set off [lmap k [array names ACH] { if {abs($ACH($k) / $target - 1) <= $SLEW_TOL} continue; set k }]
+                error "point slew $slew ns load $load pF: not settled after [expr {$iter - 1}] runs (pin transition off target: [join $off]; window [expr {$W * 1e9}] ns)"
+            }
+            # one record per arc and edge; pin transition, charge and energy are the copy's. The copy's
+            # energy is shared equally by the arcs that switch on its edge (a multi-output cell switches
+            # several outputs on one edge; STA adds the internal power of each).
+            foreach ae $arcedges {
+                lassign $ae nm cn
+                set nsw [llength [dict get $ARC $cn arcs]]
+                set m $ACH($cn)
+                set win [expr {$t2 - $t1}]
+                set e_cell [expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * $win}]
+                lappend points [list point $nm edge $e slew $slew load $load copy $cn \
+                    pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp $T($cn) \
+                    delay [dict get $mv ${nm}_d$e] transition [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}] \
+                    energy [expr {$e_cell / $nsw}] energy_copy $e_cell shared_by $nsw \
+                    charge [dict get $mv ${cn}_q] window $win]
+            }
+        }
+        progress "point $ipt of $npts (slew $slew ns, load $load pF): pin transitions on target, $runs run(s)"
+    }
+}
+puts $ng quit
+flush $ng
+catch {close $ng}
+close $logfh
+
+# ---- write ----
+set out {}
+lappend out [list cell $cell corner $corner vdd $vdd temp $C(temp) lib $C(lib) rs_ohm $RS_OHM \
+    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist [file tail $netlist]]
+set k 0
+foreach a $arcs {
+    set nm a$k
+    lappend out [list arc $nm pin [dict get $a pin] out [dict get $a out] side [dict get $a side] \
+        sense [dict get $a sense] overall [dict get $a overall] \
+        outdir_r $OUTDIR($nm,r) outdir_f $OUTDIR($nm,f) reduced_r $REDUCED($nm,r) reduced_f $REDUCED($nm,f)]
+    incr k
+}
+foreach s $static { lappend out $s }
+foreach p $points { lappend out $p }
+set secs [expr {([clock milliseconds] - $t_start) / 1000.0}]
+lappend out [list runtime_s $secs transients $ntran]
+writefile $outfile [join $out \n]\n
+progress "done in [format %.1f $secs] s ($ntran transients)"

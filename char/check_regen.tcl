@@ -1,0 +1,35 @@
+# check_regen.tcl: the committed Liberty files equal the ones the writer makes from the measurements.
+#
+#   tclsh char/check_regen.tcl
+#
+# Writes every corner's Liberty from the committed measurements char/data/<cell>/<corner>.txt into
+# build/char/regen/ and compares it byte for byte with lib/. That the measurements belong to the
+# layouts built now is char/check_data.tcl's part.
+# Prints one line: PASS or FAIL.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set dir [file join $TOP build char regen]
+file mkdir $dir
+set fails {}
+foreach corner $CORNER_LIST {
+    array set C $CORNERS($corner)
+    set name delab130__$C(name).lib
+    set new [file join $dir $name]
+    set old [file join $TOP lib $name]
+    if {[catch {exec tclsh [file join $CHAR_DIR write_lib.tcl] $corner $new [file join $CHAR_DIR data]} err]} {
+        lappend fails "$name: writer failed: [lindex [split $err \n] 0]"; continue
+    }
+    if {![file exists $old]} { lappend fails "$name: not in lib/"; continue }
+    if {[readfile $old] ne [readfile $new]} {
+        set a [split [readfile $old] \n]; set b [split [readfile $new] \n]
+        set ln 0
+        foreach x $a y $b { incr ln; if {$x ne $y} break }
+        lappend fails "$name: differs from build/char/regen/$name from line $ln"
+    }
+}
+if {[llength $fails]} {
+    foreach f $fails { puts "  $f" }
+    puts "FAIL regen: [llength $fails] of [llength $CORNER_LIST] committed Liberty files differ from the regenerated ones"
+    exit 1
+}
+puts "PASS regen: lib/ holds the [llength $CORNER_LIST] Liberty files the writer makes from the current measurements"
