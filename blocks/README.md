@@ -1,0 +1,101 @@
+# blocks: the library in real blocks
+
+Three small blocks are synthesised onto our double-height cells plus `sky130_fd_sc_hd` cells, placed and
+routed by OpenROAD and signed off on the merged GDS:
+
+| block      | what                                                                                     |
+|------------|------------------------------------------------------------------------------------------|
+| `csa8`     | 8-bit carry-skip adder, two 4-bit ripple groups (`fa_1`, `gp4_1`, `tgmux2_1`, hd `xor2`)  |
+| `inc8prio` | 8-bit incrementer (`incbit_1`), ripple priority arbiter (`prio_1`), encoder (`lod4_1`, `tgmux2_1`) |
+| `allcells` | one instance of every row cell (RTL written from the cells' `.meta`)                      |
+
+## Commands
+
+    make -C blocks csa8          # one block (also inc8prio, allcells): build/blocks/<block>/report.txt
+    make -C blocks all           # the three blocks
+    make -C blocks test          # the blocks and the damaged cases: "N passed, N failed"
+
+Each block's flow is `blocks/flow/run_block <block>`; it needs what the top-level README lists plus
+Yosys, OpenROAD and OpenSTA (`sta`). Everything it writes goes under
+`build/blocks/<block>/`. It reads `lib/delab130.lef` and `lib/delab130__{tt_025C_1v80,ss_100C_1v60}.lib`
+(`DELAB_LEF`, `DELAB_LIB_TT`, `DELAB_LIB_SS` override them) and builds every cell of ours it uses
+from source (`views/build_mags`).
+
+## The flow (`blocks/flow/`)
+
+| step          | tool      | file               | pass when                                                   |
+|---------------|-----------|--------------------|-------------------------------------------------------------|
+| models        | tclsh     | `models.tcl`       | our cells' Verilog written from every `.meta` (function, ports) |
+| synth         | Yosys     | `synth.tcl`, `map/` | netlist written (see mapping below)                        |
+| swing         | tclsh     | `swing.tcl`        | a reduced-swing cell's outputs drive only kit hd gate inputs, never a port |
+| equiv         | Yosys SAT | `equiv.tcl`        | miter of RTL and mapped netlist (our cells by their `.meta` function, kit cells by their Liberty function) proven for all inputs |
+| cells         | Magic     | `views/build_mags` | every cell of ours in the netlist built from source (`.mag`, GDS) |
+| lef_cover, lef_current | tclsh | `views_check.tcl` | the LEF has each cell, and each MACRO equals what `views/lef.tcl` writes from this run's layouts |
+| lib_cover_tt/ss | tclsh   | `views_check.tcl`  | each cell is in our tt and ss Liberty                        |
+| pnr           | OpenROAD  | `pnr.tcl`          | placed, `check_placement` clean, detailed routing 0 violations |
+| pgcheck       | OpenROAD  | `pgcheck.tcl`      | every VPWR/VGND pin shape of every placed instance overlaps a rail/ring of its own net and touches none of the other |
+| pgobs         | OpenROAD  | `pgcheck.tcl`      | no power-grid shape (rail, ring, via pad) touches a cell obstruction or signal pin |
+| equiv_routed  | Yosys SAT | `equiv.tcl`        | the routed netlist (without taps and fillers) equals the RTL |
+| sta_tt, sta_ss | OpenSTA  | `sta.tcl`          | kit + our Liberty of the corner, parasitics from global routing; no unconstrained endpoint, no slew/cap violation, no warning |
+| merge         | KLayout   | `merge.py`         | routed DEF (kit layer map) + kit hd GDS + our GDS of this run; every macro from GDS |
+| drc           | KLayout   | kit `sky130A_mr.drc` | `feol`, `beol`, `offgrid`: 0 errors                        |
+| extract       | Magic     | `extract.tcl`      | hierarchical extraction of the merged GDS                   |
+| lvs           | netgen    | `lvs.tcl`, `kitcdl.tcl` | "Circuits match uniquely", no property errors: layout vs routed Verilog (power pins) + our hand CDL + the kit's CDL (its `M` lines rewritten as the `X ... sky130_fd_pr__<model>` devices Magic extracts, sizes unchanged: `kitcdl.tcl`) |
+
+### Mapping (`synth.tcl`)
+
+1. Coarse RTL, hierarchy kept: cells listed in the block's `EXTRACT` are found by Yosys `extract`
+   (subgraph isomorphism against the cell's `.meta` function, the needle optimised like the design);
+   `inc8prio` finds `lod4_1` in its nibble detectors and `prio_1` along the arbiter chain. An output
+   that only repeats an input (`lod4`'s `Y3 = D3`) is left unconnected.
+2. Flattened. `map/alu_ripple.v`: every `$alu` (addition) becomes a ripple of one-bit `$fa`, or, when
+   one operand is a single bit and carry-in is 0, of incrementer bits. `map/cells.v`: `$fa` ->
+   `fa_1`, incrementer bit -> `incbit_1`, each bit of a `$mux` -> `tgmux2_1`, a 4-input `$reduce_and`
+   -> `gp4_1`.
+3. The rest: abc onto the kit's hd cells with the tt Liberty (the kit's adders, clock cells and delay
+   cells excluded), `conb_1` for constants, a kit `buf_2` where a port would be driven straight from
+   another port.
+
+Reduced-swing cells (`xnor2m1_1`, `xor3pg_1`) are never produced by the mapping. `allcells` has one of
+each, and its generator routes their outputs through an inverter (abc maps it onto the kit's
+`inv_1`, a restoring static gate); `swing` checks it on the netlist.
+
+### Place and route (`pnr.tcl`)
+
+- Core sized here at 70 % (`BLK_UTIL`) of the logic cell area, an even number of hd rows
+  (`initialize_floorplan -utilization` rounds the height down to whole rows: a 20-cell block came
+  out at 89 %); `initialize_floorplan -site unithd -additional_sites delab130_dh`.
+- Double-row workaround (shared/notes/flow-facts.md): the `delab130_dh` rows are destroyed before
+  `tapcell` (kit `tapvpwrvgnd_1`, 14 um) and `pdngen`, and recreated after with the same name, site,
+  origin, orientation, direction, count and spacing. `BLK_PDN_WORKAROUND=0` leaves the fault in.
+- Power grid: met1 followpin rails extended to a met3/met4 core ring in the die margin; no straps
+  over the core. Via stacks over cells short any cell that draws met2 inside (`lod4_1` does) and
+  neither the placer nor `detailed_route` reports it; `pgobs` checks it, LVS found it.
+- `global_placement`, `detailed_placement`, `check_placement`, kit fillers, `check_placement`
+  again, `global_route`, `detailed_route` (met1-met4); DEF, Verilog with and without power pins, ODB.
+
+### Timing (`sta.tcl`)
+
+A virtual 10 ns clock, inputs and outputs at its edges, inputs driven by the kit's `inv_2`, 5 fF on
+each output. The report gives the worst setup slack and the worst path (10 ns minus the slack).
+Parasitics are OpenROAD's estimate from global routing (tech LEF layer RC), written as SPEF
+(`spef_units.tcl` restates its S/F units as NS/FF, which OpenSTA reads). STA sees the structural
+worst path: in `csa8` that is the ripple through both groups, a false path of a carry-skip adder.
+
+## Tests (`blocks/tests/run`)
+
+- each block: all checks PASS;
+- `damage pdn_short`: csa8 with the pdngen double-row fault left in: caught when `pgcheck` and
+  `lvs` fail on it and pass on the clean run;
+- `damage lef_swap`: csa8 with a copy of our LEF whose VPWR and VGND pins trade names in every
+  macro (`tests/swap_power.tcl`): caught by `pgcheck` and `lef_current` (the layout is unchanged, so
+  DRC and LVS cannot see it);
+- `damage equiv_mux`: csa8's mapped netlist with one `tgmux2_1`'s data inputs swapped: the
+  equivalence proof must fail.
+
+## Reports
+
+`build/blocks/<block>/report.txt`: one line a check, cells used by kind (ours, hd, physical),
+area, utilisation, worst slack at tt and ss, wire length by layer, run time per step (and per
+OpenROAD step at the end). Intermediate files beside it: `synth.log`, `<top>.v`, `pnr.log`,
+`pgcheck*.txt`, `pgobs.txt`, `<top>.def`, `<top>.gds`, `drc.xml`, `ext/`, `lvs.out`, `sta_<corner>.txt`.
