@@ -1,0 +1,264 @@
+# delab130__mcc4_1: 4-bit Manchester carry chain, precharged (dynamic), 27 transistors, double height.
+#
+# Circuit (the schematic is delab130__mcc4_1.cdl): inverted carries X0..X4 on dynamic nodes.
+#   CLK = 0  precharge: five pmos MPR0..MPR4 pull X0..X4 to VPWR; the foot MNF is off, so no input
+#            pattern can open a path to VGND while the nodes charge.
+#   CLK = 1  evaluate: the foot joins node F to VGND. CIN pulls X0 to F, Gi pulls X(i+1) to F, and
+#            the pass nmos Pi joins Xi and X(i+1): a low ripples along every run of Pi = 1.
+#   Ci = !Xi (static inverters MNOi/MPOi, i = 1..4): in evaluate C(i+1) = Gi | Pi & Ci with
+#            C0 = CIN; in precharge every Ci = 0. True-polarity carries, CIN true polarity.
+#   Keepers MPK1..MPK4: weak pmos from VPWR to Xi, gate Ci (the node's own output inverter): a node
+#            that must stay high is held high; once Xi falls below the inverter's threshold, Ci
+#            rises and the keeper lets go. X0 has no keeper and no output: it matters only when
+#            P0 = 1, and then MPK1 holds it through MNP0.
+# Convention (the .meta states it too): the inputs change only while CLK = 0 and stay stable while
+#   CLK = 1; per bit Gi and Pi are never both 1 (Gi = Ai.Bi, Pi = Ai ^ Bi from a half adder). With
+#   Gi = Pi = 1 the generate would pull Xi low backwards through Pi.
+#
+# Sizing for SKY130 (nmos nfet_01v8, pmos pfet_01v8_hvt as in the kit's hd cells; L 0.15 unless said):
+#   pass nmos MNP0..3, carry-in MNCI, foot MNF: 0.61, the full nmos slot: the longest discharge is
+#     six in series (foot, CIN, P0..P3), so every device of it is as wide as the row allows.
+#   generates MNG0..3: 0.42 (minimum): one device in series with the foot already pulls several
+#     times harder than the longest propagate path; wider would only add drain capacitance to X.
+#   precharge MPR0..4: 0.42 (minimum): half a clock period is plenty to charge one node.
+#   keepers MPK1..4: 0.42 / L 0.55. A keeper must lose to the longest discharge (six 0.61 nmos in
+#     series) at every corner, at ss (1.60 V, 100 C) above all. Static fight, keeper fully on
+#     against the six-high path (schematic, pre-layout): X4 settles at 0.17 V at tt and ss, 0.23 V at
+#     fs, far below the output inverter's threshold, so the keeper only slows the start of the
+#     fall. L 0.50 sits on a model-bin edge where the ss hvt pmos is much stronger (0.74 V in the
+#     same fight, a 3.7 ns chain delay at ss): avoided. Longer costs width for little (L 1.0: 0.08 V).
+#     Weak as it is, it holds a node for the bench's 100 us at 1.60 V, 100 C, where the same node
+#     without it falls to VDD/2 in about 29 us (the kit's sf section: fast nmos, slow pmos).
+#   output inverters MNO/MPO: 0.42 / 0.42. In the upper row the precharge pmos, the keeper and the
+#     inverter's pmos share diffusion strips (X, VPWR), so they take one width: a narrower device
+#     beside a wider one would put its poly end cap against the wider diffusion (poly.4). All three
+#     at 0.64 came out slower than all at 0.42 (schematic, CLK->C4: 0.70 / 1.25 ns against 0.59 /
+#     1.16 ns at tt / ss): the keeper grows with them and fights longer, and X carries more gate.
+#   Charge sharing: every node of the chain (X0..X4) is precharged, so an evaluate with Pi on and
+#     no discharge path finds no uncharged capacitance to share with; what is left is the foot
+#     node F and coupling, above all from neighbouring nodes that fall while a node must hold
+#     (X1 between a falling X0 and X2 dips to 0.90 VDD in the extracted cell, and without its
+#     keeper stays near 0.77 VDD). The bench measures it (verify/sim_dynamic.tcl).
+#
+# Floor plan (18 sites, 8.28 um; gate columns x; rows described lower-row style, the upper row is
+# the mirror image about the VPWR rail):
+#   lower row, nmos, the evaluate network as two diffusion chains:
+#     VGND |CLK .79| F |CIN 1.23| X0 |P0 2.03| X1 |P1 2.81| X2 |P2 3.59| X3 |P3 4.37| X4 |G3 5.15| F |G2 5.59| X3
+#     X1 |G0 6.65| F |G1 7.09| X2
+#     Strips between two contacted gates are wide (0.78 apart, two licon columns); two gates 0.44
+#     apart only where one contact can go outward, at a chain end (CLK, G2, G0, G1: 0.27 out).
+#   lower row, pmos: MPR0 on the CLK column (VPWR |MPR0| X0); the rest of the row is routing.
+#   upper row: two mirrored pairs of slices around a shared VPWR strip q (2.07 and 6.21), pmos
+#     C |MPO| VPWR |MPK| X |MPR| VPWR |MPR| X |MPK| VPWR |MPO| C,  nmos  C |MNO| VGND  VGND |MNO| C
+#     with MPR at q -+ 0.22, X at q -+ 0.44, MPK (L 0.55) at q -+ 0.86, MPO/MNO at q -+ 1.50.
+#   CLK: one gate contact (lower band, left of the foot). The foot column runs on through MPR0 to a
+#     poly bar at y 2.35 .. 2.50 that the four upper MPR columns reach across the VPWR rail.
+#   Routing: every nmos strip is reached by a via on the nmos track (y 0.60). F: li1-met1-met2
+#     stacks and met2 along y 0.60. X0: met1 up and over to MPR0's drain. X1..X4: met1 up from
+#     the strips to a met2 level each (y 0.98 X1, 1.36 X2, 1.74 X4, 2.12 X3: in this order every
+#     net's met2 rise to the upper row misses the levels above it), met2 up across the VPWR rail
+#     to a stack on the upper X strip. In a slice, X reaches the inverter's contact on met1 in the
+#     band (the keeper's contact is in the way for li1), and C joins its two strips and the
+#     keeper's gate on met1 (via on li1 over the keeper's gate: the inverter's contact blocks li1).
+#   No mcon sits on a poly contact's licon: a via onto a contact goes on its li1 beside the licon.
+#   Pins (li1, two or more track crossings each): CLK and CIN along the lower band, P0..P3, G0..G3
+#     from their contacts up into the lower pmos row, C1..C4 on the upper pmos output strips
+#     above their vias, widened 0.12 onto a track.
+package require delab
+delab::cell_begin delab130__mcc4_1 18
+
+namespace eval mcc {
+    variable wn  0.61    ;# foot, CIN, pass nmos
+    variable wg  0.42    ;# generate nmos
+    variable wpr 0.42    ;# precharge pmos
+    variable wk  0.42    ;# keeper pmos ...
+    variable lk  0.55    ;# ... and its length
+    variable win 0.42    ;# output inverter nmos
+    variable wip 0.42    ;# output inverter pmos
+}
+# lower-row coordinates, mirrored for the upper row
+proc mcc::li {half x0 y0 x1 y1} {
+    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
+    delab::li $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
+}
+proc mcc::pin {half name class x0 y0 x1 y1} {
+    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
+    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
+}
+# --- student: begin (devices, gates, wiring)
+proc mcc::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
+proc mcc::m1 {half pts {w 0.14}} {
+    set p {}
+    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
+    delab::m1 $p $w
+}
+# met2 wire, 0.14 wide (met2.1), real coordinates
+proc mcc::m2 {pts} { delab::path metal2 0.14 $pts }
+# met1 -> met2 at (x, y): via1 0.26 square (cut 0.15, via.1a, enclosed 0.055, via.4a), met1 0.32 x
+# 0.26, met2 0.26 x 0.32 (as lod4 and xor3s); no li1
+proc mcc::v12 {half x y} {
+    set y [delab::my $half $y]
+    delab::rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    delab::rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    delab::rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+# li1 -> met1 -> met2 stack
+proc mcc::stack {half x y} { mcc::via $half $x $y; mcc::v12 $half $x $y }
+# Poly from a gate column at x to a contact centred at xp, the full contact height (0.33): a 0.15
+# bar would leave a notch under 0.21 (poly.2) between column and pad
+proc mcc::pad_link {half x xp} {
+    set yb [delab::my $half $delab::BAND]
+    if {$xp > $x} { set a [expr {$x - 0.075}] } else { set a [expr {$x + 0.075}] }
+    delab::rect poly $a [expr {$yb - 0.165}] $xp [expr {$yb + 0.165}]
+}
+# contact 0.27 out from a chain-end column at x (dir -1 left, +1 right)
+proc mcc::end_pad {half x dir} {
+    set xp [expr {$x + $dir * 0.27}]
+    mcc::pad_link $half $x $xp
+    delab::gate_pad $half $xp
+    return $xp
+}
+# Wide strip between the right strip of device dl and the left strip of device dr: diffusion
+# between them over the y range both have, li1 across both licon columns
+proc mcc::wide {dl dr} {
+    set xa [expr {[lindex [delab::sd $dl end] 0] + 0.145}]
+    set xb [expr {[lindex [delab::sd $dr 0] 0] - 0.145}]
+    set y0 [expr {max([dict get $dl y0], [dict get $dr y0])}]
+    set y1 [expr {min([dict get $dl y1], [dict get $dr y1])}]
+    set layer [expr {[dict get $dl kind] eq "nfet" ? "ndiff" : "pdiff"}]
+    if {$xb > $xa} { delab::rect $layer $xa $y0 $xb $y1 }
+    delab::li [expr {$xa - 0.23}] [expr {$y0 - 0.02}] [expr {$xb + 0.23}] [expr {$y1 + 0.02}]
+}
+# x of the middle of strip i of device d (a wide strip: the middle of its two licon columns)
+proc mcc::mid {a b} { expr {([lindex [delab::sd $a end] 0] + [lindex [delab::sd $b 0] 0]) / 2.0} }
+
+# CLK poly bar (real y) and a precharge column's run to it from its diffusion edge y
+set ybar0 2.35; set ybar1 2.50
+proc mcc::to_bar {x yedge} {
+    delab::rect poly [expr {$x - 0.075}] [expr {min($yedge, $::ybar0)}] [expr {$x + 0.075}] [expr {max($yedge, $::ybar1)}]
+}
+
+# ---------------- lower row: the evaluate network ----------------
+set cols {F 0.79 CI 1.23 P0 2.03 P1 2.81 P2 3.59 P3 4.37 G3 5.15 G2 5.59 G0 6.65 G1 7.09}
+# MPR0 first: the CLK column's poly (gate_poly) then runs from the foot up through MPR0
+set PR0 [delab::fet pfethvt lo 0.79 $mcc::wpr]
+foreach {k x} $cols {
+    set N($k) [delab::fet nfet lo $x [expr {[string match G* $k] ? $mcc::wg : $mcc::wn}]]
+    delab::gate_poly lo $x
+}
+foreach {a b} {CI P0 P0 P1 P1 P2 P2 P3 P3 G3} { mcc::wide $N($a) $N($b) }
+mcc::to_bar 0.79 [dict get $PR0 y1]
+# contacts: on the column, or 0.27 out at a chain end
+foreach k {CI P0 P1 P2 P3 G3} { delab::gate_pad lo [dict get $N($k) x] }
+set xpad(CLK) [mcc::end_pad lo 0.79 -1]
+set xpad(G2)  [mcc::end_pad lo 5.59 1]
+set xpad(G0)  [mcc::end_pad lo 6.65 -1]
+set xpad(G1)  [mcc::end_pad lo 7.09 1]
+# rails: foot source to VGND, MPR0 source to VPWR
+delab::to_rail [delab::sd $N(F) 0] VGND
+delab::to_rail [delab::sd $PR0 0] VPWR
+# strips (x): F, X0..X4, and the second strips of X3, X1, X2
+set yn 0.60
+set s(F1)  [lindex [delab::sd $N(F) 1] 0]
+set s(X0)  [mcc::mid $N(CI) $N(P0)]
+set s(X1)  [mcc::mid $N(P0) $N(P1)]
+set s(X2)  [mcc::mid $N(P1) $N(P2)]
+set s(X3)  [mcc::mid $N(P2) $N(P3)]
+set s(X4)  [mcc::mid $N(P3) $N(G3)]
+set s(F2)  [lindex [delab::sd $N(G3) 1] 0]
+set s(X3b) [lindex [delab::sd $N(G2) 1] 0]
+set s(X1b) [lindex [delab::sd $N(G0) 0] 0]
+set s(F3)  [lindex [delab::sd $N(G0) 1] 0]
+set s(X2b) [lindex [delab::sd $N(G1) 1] 0]
+# F: stacks on the nmos track, met2 along it
+foreach k {F1 F2 F3} { mcc::stack lo $s($k) $yn }
+mcc::m2 [list $s(F1) $yn $s(F3) $yn]
+# X0: met1 from its strip up to y 1.70 and left to a via on MPR0's drain strip
+set xd [lindex [delab::sd $PR0 1] 0]
+mcc::via lo $s(X0) $yn v
+mcc::via lo $xd 1.70 v
+mcc::m1 lo [list $s(X0) $yn $s(X0) 1.70 $xd 1.70]
+# X1..X4: met1 from every strip up to its net's met2 level
+array set lvl {X1 0.98 X2 1.36 X4 1.74 X3 2.12}
+foreach {k net} {X1 X1 X1b X1 X2 X2 X2b X2 X3 X3 X3b X3 X4 X4} {
+    mcc::via lo $s($k) $yn v
+    # as wide as the via's pad: no notch under 0.14 (met1.2) beside it and the via1 pad
+    mcc::m1 lo [list $s($k) $yn $s($k) $lvl($net)] 0.23
+    mcc::v12 lo $s($k) $lvl($net)
+}
+
+# ---------------- upper row: precharge, keepers, output inverters ----------------
+# the keeper of a slice: pmos at x (L 0.55) and its gate contact on its column
+proc mcc::keeper {x} {
+    delab::fet pfethvt hi $x $mcc::wk $mcc::lk
+    delab::gate hi $x
+}
+# one slice: shared VPWR strip at q, direction s (+1 right, -1 left); returns the X strip x
+proc mcc::slice {q s} {
+    set at [list apply {{q s d} { expr {$q + $s * $d} }} $q $s]
+    set xpr [{*}$at 0.22]; set xx [{*}$at 0.44]; set xk [{*}$at 0.86]
+    set xi [{*}$at 1.50]; set xv [{*}$at 1.33]; set xc [{*}$at 1.72]
+    set pr [delab::fet pfethvt hi $xpr $mcc::wpr]
+    set ip [delab::fet pfethvt hi $xi $mcc::wip]
+    set in [delab::fet nfet    hi $xi $mcc::win]
+    # precharge gate down to the CLK bar, across the VPWR rail
+    mcc::to_bar $xpr [dict get $pr y0]
+    # keeper (shares the X strip with the precharge pmos and the VPWR strip with the inverter)
+    mcc::keeper $xk
+    # inverter: contact on its column
+    delab::gate hi $xi
+    set i0 [expr {$s > 0 ? 0 : 1}]
+    delab::to_rail [delab::sd $ip $i0] VPWR
+    delab::to_rail [delab::sd $in $i0] VGND
+    # C: nmos and pmos output strips on met1 (x xc), on to a via on li1 over the keeper's gate
+    mcc::li hi [expr {$xk - 0.085}] 1.075 [expr {$xk + 0.085}] 1.635
+    mcc::via hi $xc 0.60 v
+    mcc::via hi $xc 1.55 v
+    # the pmos output strip's li1 on up to 0.17 below the rail's li1: the pin's second track
+    mcc::li hi [expr {$xc - 0.085}] 1.465 [expr {$xc + 0.085}] 2.465
+    mcc::via hi $xk 1.55
+    mcc::m1 hi [list $xc 0.60 $xc 1.55 $xk 1.55]
+    # X: strip li1 down into the band, via; met1 to a via beside the inverter's contact; stack
+    # for the met2 from the lower row
+    mcc::li hi [expr {$xx - 0.085}] 1.075 [expr {$xx + 0.085}] 1.925
+    mcc::via hi $xx 1.16
+    mcc::via hi $xv 1.16
+    mcc::m1 hi [list $xx 1.16 $xv 1.16]
+    mcc::m1 hi [list $xx 1.16 $xx 1.92]
+    mcc::stack hi $xx 1.92
+    return $xx
+}
+set ux {}
+foreach q {2.07 6.21} {
+    lappend ux [mcc::slice $q -1] [mcc::slice $q 1]
+    # the two precharge devices share the VPWR strip at q
+    delab::li [expr {$q - 0.085}] $delab::MID [expr {$q + 0.085}] [delab::my hi 1.925]
+}
+# CLK bar: from the foot column to the last upper precharge column
+delab::rect poly [expr {0.79 - 0.075}] $ybar0 [expr {6.21 + 0.22 + 0.075}] $ybar1
+# met2: each X level from its upper stack (real y 3.52) to its lower strips
+set ys [delab::my hi 1.92]
+lassign $ux ux1 ux2 ux3 ux4
+mcc::m2 [list $ux1 $ys $ux1 $lvl(X1) $s(X1b) $lvl(X1)]
+mcc::m2 [list $ux2 $ys $ux2 $lvl(X2) $s(X2b) $lvl(X2)]
+mcc::m2 [list $ux3 $ys $ux3 $lvl(X3) $s(X3) $lvl(X3)]
+mcc::m2 [list $s(X3) $lvl(X3) $s(X3b) $lvl(X3)]
+mcc::m2 [list $ux4 $ys $ux4 $lvl(X4) $s(X4) $lvl(X4)]
+# --- student: end
+
+# pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
+# CLK, CIN: lower band li1 from the contact out to a second track (x 0.23 and 0.69; 1.15 and 1.61)
+mcc::pin lo CLK input 0.145 1.075 0.775 1.285
+mcc::pin lo CIN input 1.065 1.075 1.695 1.285
+# P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
+foreach {name xp t} {P0 2.03 2.07  P1 2.81 2.99  P2 3.59 3.45  P3 4.37 4.37
+                     G3 5.15 5.29  G2 5.86 5.75  G0 6.38 6.67  G1 7.36 7.59} {
+    mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
+    mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
+}
+# C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
+# widened 0.12 onto a track
+foreach {name x t} {C1 0.35 0.23  C2 3.79 3.91  C3 4.49 4.37  C4 7.93 8.05} {
+    mcc::pin hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
+}
+delab::cell_end
