@@ -1,0 +1,1 @@
+ace841b6ce9f4330da1aa1a42cf5119c 440

@@ -1,0 +1,1 @@
+3fdfe7f49b4fc0f326bc6ce3a0c946b2 211

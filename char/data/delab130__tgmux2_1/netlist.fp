@@ -1,0 +1,1 @@
+db7a74e7243deabc08c24a12ed6adfba 106

@@ -1,0 +1,1 @@
+dcb44b7cd76fed66ecae2d215ac6912d 160

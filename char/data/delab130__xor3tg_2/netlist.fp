@@ -1,0 +1,1 @@
+e4fddea83e3da6e4773b7329a6f165df 285

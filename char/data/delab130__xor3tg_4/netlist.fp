@@ -1,0 +1,1 @@
+486debb747b2569b21be1bbb1f0edee7 347
