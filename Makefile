@@ -1,6 +1,7 @@
 # delab130: build and check the library.
 #   make          build every cell from source (GDS, .mag, extracted netlists) with its checks,
-#                 then its views (lib/delab130.lef) and datasheets (docs/cells/)
+#                 then its views (lib/delab130.lef, lib/*.lib, lib/delab130.v) and datasheets (docs/cells/)
+#   make blocks   the test blocks (Yosys, OpenROAD, sign-off): build/blocks/<block>/report.txt
 #   make test     every test: cells, lab graders, skeletons, damaged copies; summary at the end
 #   make grade-02_xnor2 (etc.)   run one lab's grader on the reference
 SHELL := /bin/bash
@@ -8,15 +9,25 @@ CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
 LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
 REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
 
-.PHONY: all cells views datasheets test skeletons clean $(addprefix grade-,$(LABS))
+.PHONY: all cells views liberty blocks datasheets test skeletons clean $(addprefix grade-,$(LABS))
 all: cells views datasheets
 
-# views written from the layouts into lib/ (commit them): LEF
+# views written from the layouts into lib/ (commit them): LEF, Liberty (tt, ss, ff), Verilog
 views: cells
 	views/check_lef --write
+	$(MAKE) liberty
+	views/check_verilog --write
+
+# Liberty: cells whose netlist changed since their measurements are characterized again (ngspice,
+# char/), then lib/*.lib are written from char/data
+liberty: cells
+	char/update
+
+blocks: views
+	$(MAKE) -C blocks all
 
 # docs/cells/<cell>.md and .png from the build (commit them)
-datasheets: cells
+datasheets: cells views
 	docs/make_datasheets
 
 cells: $(REPORTS)

@@ -4,6 +4,7 @@
 # lib/delab130__tt_025C_1v80.lib for delay against load. The picture docs/cells/CELL.png is rendered by
 # docs/render.py.
 set cell [lindex $argv 0]
+set HDLIB $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc kv {f} {
     set d [dict create]
@@ -63,6 +64,93 @@ set sw [dict get $M swing]
 lappend out "" "Stated swing: [expr {$sw eq "full" ? "full (within 10% of the rails)" : $sw}]."
 if {$kit eq "none"} { lappend out "No single kit cell computes this function." } elseif {$kit ne "" && ![file exists build/kit/$kit/sim_tt.txt]} { lappend out "Kit cell $kit: not on this bench (it does not compute the same function with the same pins)." }
 lappend out ""
+
+# from the Liberty: worst delay against load at every corner, for every drive of the family, beside
+# the kit's nearest cell (its own Liberty, interpolated at our load points), leakage and pin capacitance
+source views/liberty.tcl
+set LIBS {tt {delab130__tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80} ss {delab130__ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60}
+          ff {delab130__ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95}}
+set SLEW 0.1224745   ;# ns: the middle input transition index of our tables
+# linear interpolation over an index (clamped extrapolation is not needed: only inside the range)
+proc interp1 {ix vs x} {
+    set n [llength $ix]
+    if {$x <= [lindex $ix 0]} { set k 0 } elseif {$x >= [lindex $ix end]} { set k [expr {$n - 2}] } else {
+        for {set k 0} {$k < $n - 2 && [lindex $ix [expr {$k + 1}]] < $x} {incr k} {}
+    }
+    set x0 [lindex $ix $k]; set x1 [lindex $ix [expr {$k + 1}]]
+    set f [expr {($x - $x0) / ($x1 - $x0)}]
+    return [expr {[lindex $vs $k] + $f * ([lindex $vs [expr {$k + 1}]] - [lindex $vs $k])}]
+}
+proc interp2 {t s l} {
+    set col [lmap row [dict get $t values] { interp1 [dict get $t load] $row $l }]
+    return [interp1 [dict get $t slew] $col $s]
+}
+# worst (over arcs, rise and fall) cell delay at slew s and load l, ns
+proc worst_delay {arcs s l} {
+    set w 0
+    foreach a $arcs { foreach k {rise fall} { if {[dict get $a $k] ne ""} { set w [expr {max($w, [interp2 [dict get $a $k] $s $l])}] } } }
+    return $w
+}
+# one cell's group out of a big Liberty file, parsed alone (the kit's files are 13 MB)
+proc lib_one {file cellname} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set i [string first "cell (\"$cellname\")" $t]
+    if {$i < 0} { set i [string first "cell(\"$cellname\")" $t] }
+    if {$i < 0} { return "" }
+    set ob [format %c 123]; set cb [format %c 125]   ;# the braces, kept out of this script's own parsing
+    set depth 0; set j [string first $ob $t $i]
+    for {set k $j} {$k < [string length $t]} {incr k} {
+        set ch [string index $t $k]
+        if {$ch eq $ob} { incr depth } elseif {$ch eq $cb} { incr depth -1; if {!$depth} break }
+    }
+    set head [string range $t 0 [expr {[string first "cell (" $t] - 1}]]
+    set tmp [file join build docs $cellname.[pid].lib]
+    file mkdir [file dirname $tmp]
+    set fh [open $tmp w]; puts $fh "$head[string range $t $i $k]\n$cb"; close $fh
+    set tree [lib::read $tmp]
+    file delete $tmp
+    return $tree
+}
+regexp {^(.*)_(\d+)$} $cell -> family drive
+set drives [lsort -dictionary [lmap d [glob -nocomplain -directory cells -type d ${family}_*] { file tail $d }]]
+if {[file exists lib/delab130__tt_025C_1v80.lib]} {
+    lappend out "## From the Liberty (NLDM, our ngspice runs on the R+C extraction)" ""
+    lappend out "Worst cell delay over all arcs (rise and fall) in ps, at input transition $SLEW ns, against\
+        output load; every drive of the family, and the kit's $kit from its own Liberty at the same points." ""
+    foreach {corner names} $LIBS {
+        lassign $names ours kitlib
+        set lf lib/$ours.lib
+        if {![file exists $lf]} continue
+        set tree [lib::read $lf]
+        set loads [dict get [dict get [lindex [lib::arcs $tree $cell] 0] rise] load]
+        lappend out "| $corner | [join [lmap l $loads { format "%.1f fF" [expr {$l * 1000}] }] " | "] | leakage (nW) | max pin cap (fF) |" \
+            "|---[string repeat "|---" [llength $loads]]|---|---|"
+        set rows $drives
+        if {$kit ni {"" none}} { lappend rows $kit }
+        foreach c $rows {
+            if {$c eq $kit} {
+                set t [lib_one $HDLIB/$kitlib.lib $kit]
+                if {$t eq ""} continue
+            } else { set t $tree }
+            if {[catch {lib::arcs $t $c} arcs]} continue
+            set cg [lib::cell $t $c]
+            set leak [lib::attr $cg cell_leakage_power]
+            set lf_ [lindex [lib::units $t] 1]
+            set pc 0
+            foreach p [lib::groups $cg pin] {
+                if {[lib::attr $p direction] eq "input"} { set pc [expr {max($pc, [lib::attr $p capacitance 0] * $lf_)}] }
+            }
+            set name [expr {$c eq $cell ? "**$c**" : $c}]
+            lappend out "| $name | [join [lmap l $loads { format %.0f [expr {1000 * [worst_delay $arcs $SLEW $l]}] }] " | "] | [format %.3f $leak] | [format %.2f [expr {$pc * 1000}]] |"
+        }
+        lappend out ""
+    }
+    lappend out "Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction,\
+        which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come\
+        from its own characterization and do not follow the installed models: on these models the kit's\
+        inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit\
+        Liberty states about a thousandfold rise." ""
+}
 
 # pin access
 lappend out "## Pins (li1) and access points" "" "| pin | access points (x, y um) |" "|---|---|"

@@ -7,13 +7,20 @@ double-height cells for sky130_fd_sc_hd rows from the kit's own device generator
 ## Two commands on a fresh machine
 
     make          # build the whole library: every cell from source with its checks (build/cells/<cell>/),
-                  # its LEF (lib/delab130.lef) and datasheets (docs/cells/)
-    make test     # run all tests; ends with "N passed, N failed" (about 16 min on 2 cores)
+                  # its views: LEF (lib/delab130.lef), Liberty at tt, ss, ff (lib/delab130__*.lib),
+                  # Verilog (lib/delab130.v), and datasheets (docs/cells/)
+    make test     # run all tests; ends with a summary and "N passed, N failed" (TIME_2CORES on 2 cores)
 
 They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
-netgen, ngspice, KLayout, tclsh 8.6, GNU make and coreutils' `timeout`. CI runs `.ci/run`, which checks
-these and calls `make test`. Nothing is downloaded; every package named by the statement of work is
-served on this machine as named.
+netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, tclsh 8.6, GNU make,
+coreutils (`timeout`, `md5sum`), gzip and bc. CI runs `.ci/run`, which checks these and calls
+`make test`. Nothing is downloaded; every package named by the statement of work is served on this
+machine as named.
+
+`make` re-characterizes (ngspice, `char/`) only the cells whose extracted netlist differs from the one
+their committed measurements (`char/data/<cell>/<corner>.txt.gz`, with the netlist's fingerprint) were
+taken on; a full characterization of every cell at three corners takes about CHAR_TIME on 8 cores.
+`make blocks` runs the three test blocks (`blocks/README.md`).
 
 ## Layout of the tree
 
@@ -25,7 +32,13 @@ served on this machine as named.
     verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
                       template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
                       grade_lab, hints, make_skeleton.tcl, summary
-    views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer (waits for the Liberty)
+    views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer and its checks
+                      (verilog.tcl, check_verilog)
+    char/             Liberty: ngspice characterization (char.tcl), writer (write_lib.tcl), checks
+                      (check_all); data/ the measurements the Liberty is written from
+    lib/              committed views: delab130.lef, delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib,
+                      delab130.v
+    blocks/           Yosys + OpenROAD blocks (csa8, inc8prio, allcells) and their sign-off (blocks/README.md)
     docs/             datasheet writer (make_datasheets, datasheet.tcl, render.py); docs/cells/ the datasheets
     tests/            run (the test command), damage.tcl, cases/ (damaged copies we write), kit_xor_plant.py
 
@@ -67,4 +80,12 @@ The committed LEF equals the regenerated one, every LEF pin is a pin shape of th
 half, any site offset) equal to a sky130_fd_sc_hd cell, and fires on a copy with the kit's inv_1 planted in;
 damaged copies (tests/cases/damage.txt) are each caught by the named check.
 
-Liberty (char/), the Verilog models and the blocks (Yosys + OpenROAD) are not in this tree yet.
+Verilog (`views/check_verilog`): committed = regenerated, one specify path per dependent pin pair, every
+model against its function in Icarus (with and without power pins), damaged models caught.
+Liberty (`char/check_all`): the committed measurements were taken on the netlists built in this run
+(fingerprint), OpenSTA reads every corner and times a chain through every cell, one arc a cell
+re-simulated within 10 % at tt, ss and ff, a copy with one delay halved caught for every cell, the
+committed Liberty equals the one written from the measurements.
+Blocks (`blocks/tests/run`): csa8, inc8prio and allcells from RTL to a merged GDS with zero routing
+violations, KLayout DRC clean and netgen LVS match; a pdngen VPWR/VGND short, a LEF with VPWR and VGND
+swapped and a mapped netlist with a mux's inputs swapped are each caught.
