@@ -29,10 +29,16 @@ lappend out "!\[layout\]($cell.png)" ""
 
 # function and truth table
 lappend out "## Function" "" "| output | function |" "|---|---|"
-foreach {o e} [dict get $M function] { lappend out "| $o | `$e` |" }
-lappend out "" "| [join $ins " | "] | [join $outs " | "] |" "|[string repeat "---|" [expr {[llength $ins] + [llength $outs]}]]"
+# (a | inside a table cell is escaped, or Markdown splits the cell there)
+foreach {o e} [dict get $M function] { lappend out "| $o | `[string map {| \\|} $e]` |" }
 set n [llength $ins]
-for {set s 0} {$s < (1 << $n)} {incr s} {
+# a truth table up to 5 inputs (32 rows): a page; beyond that the expressions say it
+if {$n <= 5} {
+    lappend out "" "| [join $ins " | "] | [join $outs " | "] |" "|[string repeat "---|" [expr {[llength $ins] + [llength $outs]}]]"
+} else {
+    lappend out "" "($n inputs: the truth table has [expr {1 << $n}] rows; the expressions above are the function.)"
+}
+for {set s 0} {$n <= 5 && $s < (1 << $n)} {incr s} {
     set row {}; set i 0
     foreach p $ins { set v($p) [expr {($s >> $i) & 1}]; lappend row $v($p); incr i }
     foreach {o e} [dict get $M function] {
@@ -49,15 +55,33 @@ lappend out ""
 
 # measured, with the kit's nearest cell on the same bench
 set kit [expr {[dict exists $M kit_compare] ? [lindex [dict get $M kit_compare] 0] : ""}]
+set dynamic [expr {[dict exists $M kind] && [dict get $M kind] eq "dynamic"}]
 lappend out "## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)" ""
-lappend out "| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |" \
-    "|---|---|---|---|---|---|---|"
-foreach c {tt ss} {
+if {!$dynamic} {
+    lappend out "| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |" \
+        "|---|---|---|---|---|---|---|"
+}
+foreach c [expr {$dynamic ? {} : {tt ss}}] {
     foreach {who f} [list $cell build/cells/$cell/sim_$c.txt $kit build/kit/$kit/sim_$c.txt] {
         set d [kv $f]
         if {![dict exists $d function]} { continue }
         lappend out "| $c ([dict get $d vdd] V, [dict get $d temp] C) | $who | [dict get $d min_high] / [dict get $d max_low] |\
             [dict get $d worst_delay_ps] | [dict get $d avg_delay_ps] | [dict get $d energy_fj] | [dict get $d leakage_pw] |"
+    }
+}
+# a clocked cell: its own bench (verify/sim_dynamic.tcl), the report's lines as they are
+if {$dynamic} {
+    lappend out "Clocked cell: precharge while [dict get $M clock] = 0, evaluate while [dict get $M clock] = 1; its\
+        bench (verify/sim_dynamic.tcl, R+C extraction, kit inv_2 drivers, 5 fF loads) runs every valid input\
+        pattern through a precharge/evaluate cycle, and holds the dynamic nodes against leakage." "" \
+        "| check | measured | result |" "|---|---|---|"
+    set last ""
+    foreach l [split $rep \n] {
+        if {[regexp {^((?:sim|keeper)_\S+)\s+(.*?)\s+(PASS|FAIL|info)$} $l -> k dv r]} {
+            lappend out "| $k | $dv | $r |"; set last $k
+        } elseif {$last ne "" && [regexp {^\s{10,}(\S.*)$} $l -> dv]} {
+            lappend out "| | [string trim $dv] | |"
+        } else { set last "" }
     }
 }
 set sw [dict get $M swing]
@@ -116,13 +140,16 @@ set drives [lsort -dictionary [lmap d [glob -nocomplain -directory cells -type d
 if {[file exists lib/delab130__tt_025C_1v80.lib]} {
     lappend out "## From the Liberty (NLDM, our ngspice runs on the R+C extraction)" ""
     lappend out "Worst cell delay over all arcs (rise and fall) in ps, at input transition $SLEW ns, against\
-        output load; every drive of the family, and the kit's $kit from its own Liberty at the same points." ""
+        output load; every drive of the family[expr {$kit in {"" none} ? "" : ", and the kit's $kit from its own Liberty at the same points"}]." ""
     foreach {corner names} $LIBS {
         lassign $names ours kitlib
         set lf lib/$ours.lib
         if {![file exists $lf]} continue
         set tree [lib::read $lf]
-        set loads [dict get [dict get [lindex [lib::arcs $tree $cell] 0] rise] load]
+        if {[catch {lib::arcs $tree $cell} myarcs] || ![llength $myarcs]} {
+            lappend out "$corner: $cell is not in lib/$ours.lib." ""; continue
+        }
+        set loads [dict get [dict get [lindex $myarcs 0] rise] load]
         lappend out "| $corner | [join [lmap l $loads { format "%.1f fF" [expr {$l * 1000}] }] " | "] | leakage (nW) | max pin cap (fF) |" \
             "|---[string repeat "|---" [llength $loads]]|---|---|"
         set rows $drives
