@@ -10,7 +10,7 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 | output | function |
 |---|---|
-| COUT | `(A & B) | (CIN & (A | B))` |
+| COUT | `(A & B) \| (CIN & (A \| B))` |
 | SUM | `A ^ B ^ CIN` |
 
 | A | B | CIN | COUT | SUM |
@@ -71,6 +71,33 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_1 | 1.600 / 0.000 | 1085.8 | 648.0 | 27.28 | 39.1 |
 
 Stated swing: full (within 10% of the rails).
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 486 | 502 | 525 | 571 | 684 | 0.044 | 7.86 |
+| delab130__fa_2 | 493 | 504 | 521 | 553 | 628 | 0.045 | 8.83 |
+| delab130__fa_4 | 607 | 613 | 623 | 642 | 680 | 0.064 | 9.74 |
+| sky130_fd_sc_hd__fa_1 | 526 | 548 | 577 | 634 | 762 | 0.007 | 6.73 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 755 | 781 | 816 | 885 | 1046 | 0.042 | 7.72 |
+| delab130__fa_2 | 740 | 757 | 782 | 830 | 933 | 0.055 | 8.69 |
+| delab130__fa_4 | 901 | 910 | 925 | 955 | 1010 | 0.085 | 9.59 |
+| sky130_fd_sc_hd__fa_1 | 1099 | 1139 | 1188 | 1283 | 1483 | 9.699 | 6.50 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 347 | 359 | 375 | 411 | 498 | 0.066 | 7.96 |
+| delab130__fa_2 | 366 | 374 | 388 | 417 | 484 | 0.072 | 8.93 |
+| delab130__fa_4 | 463 | 468 | 475 | 491 | 523 | 0.108 | 9.84 |
+| sky130_fd_sc_hd__fa_1 | 333 | 347 | 367 | 410 | 506 | 0.007 | 6.99 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

@@ -10,7 +10,7 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 | output | function |
 |---|---|
-| COUT | `(A & B) | (CIN & (A | B))` |
+| COUT | `(A & B) \| (CIN & (A \| B))` |
 | SUM | `A ^ B ^ CIN` |
 
 | A | B | CIN | COUT | SUM |
@@ -71,6 +71,33 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_2 | 1.600 / 0.000 | 971.9 | 591.0 | 35.04 | 48.8 |
 
 Stated swing: full (within 10% of the rails).
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_2 from its own Liberty at the same points.
+
+| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 490 | 519 | 560 | 657 | 882 | 0.044 | 7.86 |
+| **delab130__fa_2** | 495 | 517 | 546 | 610 | 764 | 0.045 | 8.83 |
+| delab130__fa_4 | 609 | 620 | 638 | 671 | 746 | 0.064 | 9.74 |
+| sky130_fd_sc_hd__fa_2 | 563 | 591 | 625 | 687 | 825 | 0.006 | 7.70 |
+
+| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 761 | 807 | 868 | 1008 | 1332 | 0.042 | 7.72 |
+| **delab130__fa_2** | 744 | 777 | 819 | 908 | 1119 | 0.055 | 8.69 |
+| delab130__fa_4 | 903 | 921 | 948 | 998 | 1102 | 0.085 | 9.59 |
+| sky130_fd_sc_hd__fa_2 | 1087 | 1140 | 1194 | 1301 | 1523 | 10.328 | 7.58 |
+
+| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 350 | 371 | 402 | 477 | 651 | 0.066 | 7.96 |
+| **delab130__fa_2** | 368 | 385 | 410 | 467 | 606 | 0.072 | 8.93 |
+| delab130__fa_4 | 464 | 473 | 488 | 515 | 581 | 0.108 | 9.84 |
+| sky130_fd_sc_hd__fa_2 | 355 | 373 | 395 | 441 | 543 | 0.018 | 7.85 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

@@ -10,7 +10,7 @@ Size: 6.90 x 5.44 um (37.54 um2, 15 sites of 0.46 um, double height), 40 transis
 
 | output | function |
 |---|---|
-| COUT | `(A & B) | (CIN & (A | B))` |
+| COUT | `(A & B) \| (CIN & (A \| B))` |
 | SUM | `A ^ B ^ CIN` |
 
 | A | B | CIN | COUT | SUM |
@@ -79,6 +79,33 @@ Size: 6.90 x 5.44 um (37.54 um2, 15 sites of 0.46 um, double height), 40 transis
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_4 | 1.600 / 0.000 | 1347.5 | 794.7 | 50.32 | 72.9 |
 
 Stated swing: full (within 10% of the rails).
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_4 from its own Liberty at the same points.
+
+| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 497 | 551 | 634 | 828 | 1279 | 0.044 | 7.86 |
+| delab130__fa_2 | 500 | 539 | 594 | 727 | 1036 | 0.045 | 8.83 |
+| **delab130__fa_4** | 611 | 635 | 664 | 727 | 884 | 0.064 | 9.74 |
+| sky130_fd_sc_hd__fa_4 | 828 | 863 | 903 | 980 | 1134 | 0.008 | 7.70 |
+
+| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 773 | 854 | 974 | 1254 | 1903 | 0.042 | 7.72 |
+| delab130__fa_2 | 752 | 809 | 886 | 1068 | 1490 | 0.055 | 8.69 |
+| **delab130__fa_4** | 907 | 943 | 987 | 1076 | 1290 | 0.085 | 9.59 |
+| sky130_fd_sc_hd__fa_4 | 1624 | 1688 | 1765 | 1886 | 2141 | 13.542 | 7.59 |
+
+| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 355 | 395 | 459 | 610 | 958 | 0.066 | 7.96 |
+| delab130__fa_2 | 372 | 404 | 453 | 573 | 852 | 0.072 | 8.93 |
+| **delab130__fa_4** | 466 | 485 | 509 | 564 | 706 | 0.108 | 9.84 |
+| sky130_fd_sc_hd__fa_4 | 513 | 536 | 563 | 617 | 731 | 0.033 | 7.85 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

@@ -59,6 +59,27 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 12 transist
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__and4_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 179 | 195 | 250 | 385 | 697 | 0.020 | 2.62 |
+| sky130_fd_sc_hd__and4_1 | 210 | 226 | 246 | 285 | 410 | 0.003 | 1.57 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 252 | 283 | 368 | 562 | 1009 | 0.026 | 2.57 |
+| sky130_fd_sc_hd__and4_1 | 390 | 421 | 458 | 559 | 761 | 4.068 | 1.50 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 140 | 151 | 191 | 302 | 559 | 0.032 | 2.66 |
+| sky130_fd_sc_hd__and4_1 | 147 | 159 | 173 | 198 | 272 | 0.006 | 1.65 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

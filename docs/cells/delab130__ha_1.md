@@ -50,6 +50,27 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 14 transist
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__ha_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__ha_1** | 238 | 259 | 289 | 358 | 516 | 0.027 | 5.08 |
+| sky130_fd_sc_hd__ha_1 | 292 | 313 | 337 | 379 | 489 | 0.008 | 3.03 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__ha_1** | 337 | 366 | 408 | 502 | 719 | 0.037 | 5.00 |
+| sky130_fd_sc_hd__ha_1 | 609 | 650 | 698 | 785 | 931 | 9.259 | 2.90 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__ha_1** | 190 | 207 | 234 | 296 | 438 | 0.047 | 5.15 |
+| sky130_fd_sc_hd__ha_1 | 197 | 209 | 226 | 262 | 347 | 0.008 | 3.17 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

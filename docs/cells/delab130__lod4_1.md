@@ -14,7 +14,7 @@ Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 36 transis
 | Y2 | `!D3 & D2` |
 | Y1 | `!D3 & !D2 & D1` |
 | Y0 | `!D3 & !D2 & !D1 & D0` |
-| V | `D3 | D2 | D1 | D0` |
+| V | `D3 \| D2 \| D1 \| D0` |
 
 | D3 | D2 | D1 | D0 | Y3 | Y2 | Y1 | Y0 | V |
 |---|---|---|---|---|---|---|---|---|
@@ -85,6 +85,24 @@ Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 36 transis
 
 Stated swing: full (within 10% of the rails).
 No single kit cell computes this function.
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 416 | 454 | 514 | 651 | 964 | 0.062 | 10.09 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 617 | 672 | 758 | 955 | 1404 | 0.091 | 9.95 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 319 | 350 | 399 | 512 | 769 | 0.107 | 10.19 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

@@ -10,7 +10,7 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 18 transis
 
 | output | function |
 |---|---|
-| COUT | `(A & B) | (C & (A | B))` |
+| COUT | `(A & B) \| (C & (A \| B))` |
 
 | A | B | C | COUT |
 |---|---|---|---|
@@ -56,6 +56,33 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 18 transis
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_4 | 1.600 / 0.000 | 542.8 | 395.5 | 19.09 | 44.3 |
 
 Stated swing: full (within 10% of the rails).
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__maj3_4 from its own Liberty at the same points.
+
+| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 287 | 334 | 385 | 521 | 992 | 0.021 | 4.58 |
+| delab130__majm_2 | 286 | 324 | 365 | 436 | 733 | 0.021 | 5.24 |
+| **delab130__majm_4** | 342 | 370 | 400 | 450 | 537 | 0.030 | 5.86 |
+| sky130_fd_sc_hd__maj3_4 | 351 | 380 | 410 | 463 | 547 | 0.004 | 4.96 |
+
+| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 432 | 504 | 585 | 777 | 1453 | 0.019 | 4.49 |
+| delab130__majm_2 | 418 | 473 | 532 | 639 | 1029 | 0.025 | 5.15 |
+| **delab130__majm_4** | 499 | 538 | 582 | 655 | 783 | 0.039 | 5.77 |
+| sky130_fd_sc_hd__maj3_4 | 633 | 687 | 753 | 845 | 1010 | 6.111 | 5.00 |
+
+| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 208 | 242 | 279 | 392 | 757 | 0.032 | 4.64 |
+| delab130__majm_2 | 216 | 244 | 274 | 338 | 627 | 0.035 | 5.30 |
+| **delab130__majm_4** | 266 | 287 | 310 | 349 | 413 | 0.053 | 5.93 |
+| sky130_fd_sc_hd__maj3_4 | 229 | 247 | 270 | 310 | 372 | 0.020 | 4.88 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

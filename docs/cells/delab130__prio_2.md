@@ -11,7 +11,7 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transist
 | output | function |
 |---|---|
 | G | `R & !HI` |
-| HO | `R | HI` |
+| HO | `R \| HI` |
 
 | R | HI | G | HO |
 |---|---|---|---|
@@ -52,6 +52,30 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transist
 
 Stated swing: full (within 10% of the rails).
 Kit cell sky130_fd_sc_hd__nor2b_2: not on this bench (it does not compute the same function with the same pins).
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__nor2b_2 from its own Liberty at the same points.
+
+| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 217 | 245 | 291 | 392 | 625 | 0.036 | 4.43 |
+| **delab130__prio_2** | 227 | 249 | 274 | 338 | 498 | 0.037 | 5.01 |
+| sky130_fd_sc_hd__nor2b_2 | 170 | 186 | 219 | 341 | 621 | 0.003 | 4.33 |
+
+| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 320 | 370 | 437 | 582 | 916 | 0.035 | 4.34 |
+| **delab130__prio_2** | 325 | 357 | 393 | 484 | 702 | 0.047 | 4.92 |
+| sky130_fd_sc_hd__nor2b_2 | 312 | 343 | 380 | 566 | 1026 | 6.246 | 4.34 |
+
+| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 165 | 185 | 217 | 296 | 477 | 0.058 | 4.50 |
+| **delab130__prio_2** | 178 | 194 | 214 | 273 | 416 | 0.064 | 5.08 |
+| sky130_fd_sc_hd__nor2b_2 | 120 | 132 | 150 | 236 | 434 | 0.007 | 4.33 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
 ## Pins (li1) and access points
 

@@ -49,6 +49,30 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__mux2_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 219 | 230 | 245 | 292 | 450 | 0.030 | 7.94 |
+| delab130__tgmux2_2 | 234 | 241 | 252 | 271 | 319 | 0.034 | 7.96 |
+| sky130_fd_sc_hd__mux2_1 | 308 | 330 | 356 | 400 | 479 | 0.004 | 3.40 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 308 | 324 | 346 | 416 | 632 | 0.040 | 8.08 |
+| delab130__tgmux2_2 | 329 | 339 | 355 | 383 | 455 | 0.044 | 8.10 |
+| sky130_fd_sc_hd__mux2_1 | 666 | 711 | 763 | 854 | 1002 | 6.128 | 3.27 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 172 | 180 | 191 | 247 | 388 | 0.049 | 7.78 |
+| delab130__tgmux2_2 | 185 | 190 | 199 | 213 | 270 | 0.058 | 7.81 |
+| sky130_fd_sc_hd__mux2_1 | 191 | 206 | 224 | 254 | 310 | 0.003 | 3.56 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

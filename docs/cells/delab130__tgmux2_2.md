@@ -51,6 +51,30 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 11 transist
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__mux2_2 from its own Liberty at the same points.
+
+| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 222 | 242 | 275 | 412 | 728 | 0.030 | 7.94 |
+| **delab130__tgmux2_2** | 236 | 250 | 267 | 300 | 459 | 0.034 | 7.96 |
+| sky130_fd_sc_hd__mux2_2 | 330 | 356 | 384 | 429 | 506 | 0.004 | 3.21 |
+
+| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 312 | 341 | 394 | 580 | 1011 | 0.040 | 8.08 |
+| **delab130__tgmux2_2** | 331 | 352 | 377 | 429 | 646 | 0.044 | 8.10 |
+| sky130_fd_sc_hd__mux2_2 | 660 | 711 | 759 | 842 | 993 | 6.320 | 3.15 |
+
+| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 174 | 189 | 232 | 354 | 638 | 0.049 | 7.78 |
+| **delab130__tgmux2_2** | 186 | 197 | 210 | 252 | 396 | 0.058 | 7.81 |
+| sky130_fd_sc_hd__mux2_2 | 196 | 213 | 232 | 263 | 343 | 0.016 | 3.31 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

@@ -51,6 +51,30 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 16 transis
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_2 from its own Liberty at the same points.
+
+| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 169 | 243 | 361 | 633 | 1259 | 0.028 | 15.85 |
+| **delab130__xnor2m2_2** | 287 | 307 | 338 | 408 | 567 | 0.042 | 17.14 |
+| sky130_fd_sc_hd__xnor2_2 | 150 | 185 | 245 | 381 | 693 | 0.008 | 8.68 |
+
+| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 231 | 338 | 507 | 895 | 1793 | 0.037 | 15.38 |
+| **delab130__xnor2m2_2** | 419 | 449 | 491 | 586 | 803 | 0.057 | 16.57 |
+| sky130_fd_sc_hd__xnor2_2 | 231 | 275 | 371 | 590 | 1092 | 9.459 | 8.75 |
+
+| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 140 | 200 | 298 | 521 | 1036 | 0.046 | 15.92 |
+| **delab130__xnor2m2_2** | 222 | 239 | 267 | 329 | 473 | 0.071 | 17.25 |
+| sky130_fd_sc_hd__xnor2_2 | 114 | 142 | 185 | 284 | 512 | 0.025 | 8.62 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

@@ -47,6 +47,27 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 12 transis
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 188 | 226 | 285 | 422 | 734 | 0.022 | 7.03 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 174 | 227 | 349 | 630 | 0.002 | 4.56 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 261 | 314 | 398 | 593 | 1042 | 0.035 | 6.93 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 260 | 349 | 552 | 1018 | 3.128 | 4.45 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 153 | 184 | 233 | 345 | 601 | 0.035 | 7.10 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 130 | 168 | 253 | 448 | 0.008 | 4.55 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

@@ -51,6 +51,33 @@ Size: 4.60 x 5.44 um (25.02 um2, 10 sites of 0.46 um, double height), 12 transis
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_1 from its own Liberty at the same points.
+
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 296 | 321 | 354 | 484 | 727 | 0.275 | 8.62 |
+| delab130__xor3tg_2 | 407 | 417 | 434 | 469 | 549 | 0.289 | 10.38 |
+| delab130__xor3tg_4 | 430 | 436 | 445 | 466 | 508 | 0.298 | 10.38 |
+| sky130_fd_sc_hd__xor3_1 | 385 | 412 | 442 | 493 | 624 | 0.015 | 5.28 |
+
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 941 | 1005 | 1080 | 1448 | 2075 | 0.192 | 8.79 |
+| delab130__xor3tg_2 | 1164 | 1178 | 1201 | 1250 | 1359 | 0.212 | 10.46 |
+| delab130__xor3tg_4 | 1200 | 1208 | 1221 | 1250 | 1309 | 0.224 | 10.47 |
+| sky130_fd_sc_hd__xor3_1 | 769 | 814 | 867 | 963 | 1125 | 19.504 | 5.37 |
+
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 200 | 211 | 227 | 261 | 405 | 0.429 | 8.46 |
+| delab130__xor3tg_2 | 269 | 278 | 293 | 324 | 396 | 0.455 | 10.26 |
+| delab130__xor3tg_4 | 300 | 304 | 310 | 323 | 354 | 0.472 | 10.26 |
+| sky130_fd_sc_hd__xor3_1 | 243 | 260 | 282 | 328 | 428 | 0.029 | 5.29 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

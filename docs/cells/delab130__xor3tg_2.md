@@ -57,6 +57,33 @@ Size: 6.44 x 5.44 um (35.03 um2, 14 sites of 0.46 um, double height), 18 transis
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_2 from its own Liberty at the same points.
+
+| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 301 | 346 | 446 | 668 | 1154 | 0.275 | 8.62 |
+| **delab130__xor3tg_2** | 409 | 430 | 461 | 530 | 689 | 0.289 | 10.38 |
+| delab130__xor3tg_4 | 431 | 443 | 461 | 498 | 582 | 0.298 | 10.38 |
+| sky130_fd_sc_hd__xor3_2 | 414 | 448 | 486 | 542 | 672 | 0.016 | 5.28 |
+
+| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 956 | 1062 | 1327 | 1925 | 3178 | 0.192 | 8.79 |
+| **delab130__xor3tg_2** | 1167 | 1196 | 1239 | 1333 | 1550 | 0.212 | 10.46 |
+| delab130__xor3tg_4 | 1202 | 1218 | 1244 | 1295 | 1409 | 0.224 | 10.47 |
+| sky130_fd_sc_hd__xor3_2 | 842 | 903 | 961 | 1061 | 1240 | 20.582 | 5.37 |
+
+| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 203 | 223 | 253 | 365 | 698 | 0.429 | 8.46 |
+| **delab130__xor3tg_2** | 271 | 289 | 317 | 379 | 522 | 0.455 | 10.26 |
+| delab130__xor3tg_4 | 301 | 309 | 320 | 345 | 419 | 0.472 | 10.26 |
+| sky130_fd_sc_hd__xor3_2 | 256 | 276 | 301 | 350 | 456 | 0.033 | 5.29 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

@@ -61,6 +61,33 @@ Size: 7.36 x 5.44 um (40.04 um2, 16 sites of 0.46 um, double height), 22 transis
 
 Stated swing: full (within 10% of the rails).
 
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_4 from its own Liberty at the same points.
+
+| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 313 | 415 | 618 | 1038 | 2010 | 0.275 | 8.62 |
+| delab130__xor3tg_2 | 414 | 454 | 514 | 651 | 969 | 0.289 | 10.38 |
+| **delab130__xor3tg_4** | 434 | 457 | 490 | 562 | 726 | 0.298 | 10.38 |
+| sky130_fd_sc_hd__xor3_4 | 488 | 530 | 573 | 646 | 779 | 0.017 | 5.28 |
+
+| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 985 | 1222 | 1795 | 2878 | 5385 | 0.192 | 8.79 |
+| delab130__xor3tg_2 | 1174 | 1228 | 1311 | 1498 | 1931 | 0.212 | 10.46 |
+| **delab130__xor3tg_4** | 1206 | 1238 | 1283 | 1382 | 1605 | 0.224 | 10.47 |
+| sky130_fd_sc_hd__xor3_4 | 1013 | 1085 | 1168 | 1280 | 1474 | 22.595 | 5.36 |
+
+| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 208 | 246 | 330 | 618 | 1285 | 0.429 | 8.46 |
+| delab130__xor3tg_2 | 276 | 310 | 364 | 488 | 773 | 0.455 | 10.26 |
+| **delab130__xor3tg_4** | 303 | 318 | 337 | 402 | 549 | 0.472 | 10.26 |
+| sky130_fd_sc_hd__xor3_4 | 287 | 311 | 341 | 400 | 520 | 0.039 | 5.29 |
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
 ## Pins (li1) and access points
 
 | pin | access points (x, y um) |

@@ -1,0 +1,118 @@
+# delab130__mcc4_1
+
+4-bit Manchester carry chain, precharged (dynamic), feedback keepers, static output inverters (27 transistors)
+
+Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 27 transistors. Checks (verify/check_cell): all PASS.
+
+![layout](delab130__mcc4_1.png)
+
+## Function
+
+| output | function |
+|---|---|
+| C1 | `CLK & (G0 \| (P0 & CIN))` |
+| C2 | `CLK & (G1 \| (P1 & (G0 \| (P0 & CIN))))` |
+| C3 | `CLK & (G2 \| (P2 & (G1 \| (P1 & (G0 \| (P0 & CIN))))))` |
+| C4 | `CLK & (G3 \| (P3 & (G2 \| (P2 & (G1 \| (P1 & (G0 \| (P0 & CIN))))))))` |
+
+(10 inputs: the truth table has 1024 rows; the expressions above are the function.)
+
+## Transistors (W/L in um)
+
+| device | type and W/L |
+|---|---|
+| MNF | nfet_01v8 0.61/0.15 |
+| MNCI | nfet_01v8 0.61/0.15 |
+| MNP0 | nfet_01v8 0.61/0.15 |
+| MNP1 | nfet_01v8 0.61/0.15 |
+| MNP2 | nfet_01v8 0.61/0.15 |
+| MNP3 | nfet_01v8 0.61/0.15 |
+| MNG0 | nfet_01v8 0.42/0.15 |
+| MNG1 | nfet_01v8 0.42/0.15 |
+| MNG2 | nfet_01v8 0.42/0.15 |
+| MNG3 | nfet_01v8 0.42/0.15 |
+| MPR0 | pfet_01v8_hvt 0.42/0.15 |
+| MPR1 | pfet_01v8_hvt 0.42/0.15 |
+| MPR2 | pfet_01v8_hvt 0.42/0.15 |
+| MPR3 | pfet_01v8_hvt 0.42/0.15 |
+| MPR4 | pfet_01v8_hvt 0.42/0.15 |
+| MPK1 | pfet_01v8_hvt 0.42/0.55 |
+| MPK2 | pfet_01v8_hvt 0.42/0.55 |
+| MPK3 | pfet_01v8_hvt 0.42/0.55 |
+| MPK4 | pfet_01v8_hvt 0.42/0.55 |
+| MNO1 | nfet_01v8 0.42/0.15 |
+| MNO2 | nfet_01v8 0.42/0.15 |
+| MNO3 | nfet_01v8 0.42/0.15 |
+| MNO4 | nfet_01v8 0.42/0.15 |
+| MPO1 | pfet_01v8_hvt 0.42/0.15 |
+| MPO2 | pfet_01v8_hvt 0.42/0.15 |
+| MPO3 | pfet_01v8_hvt 0.42/0.15 |
+| MPO4 | pfet_01v8_hvt 0.42/0.15 |
+
+## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
+
+Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify/sim_dynamic.tcl, R+C extraction, kit inv_2 drivers, 5 fF loads) runs every valid input pattern through a precharge/evaluate cycle, and holds the dynamic nodes against leakage.
+
+| check | measured | result |
+|---|---|---|
+| sim_tt_function | 162 cycles (pre+eval 4.0 ns), RC | PASS |
+| sim_tt_swing | high 1.800 low 0.000 V | PASS |
+| | stated: >=1.620 <=0.180 | |
+| sim_tt_precharge | nodes >= 1.799 V at its end | PASS |
+| | stated: >=1.620 | |
+| sim_tt_charge | held node >= 1.615 V, out <= 0.006 V | PASS |
+| | stated: >=1.530, out <=0.180; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
+| sim_tt_delay | worst 1016.0 ps CLK->C4 rise, per output C1 601.9 C2 808.0 C3 953.4 C4 1016.0, reset 301.9 ps | info |
+| sim_tt_energy | 118.71 fJ/cycle | info |
+| sim_ss_function | 162 cycles (pre+eval 6.0 ns), RC | PASS |
+| sim_ss_swing | high 1.596 low 0.000 V | PASS |
+| | stated: >=1.440 <=0.160 | |
+| sim_ss_precharge | nodes >= 1.599 V at its end | PASS |
+| | stated: >=1.440 | |
+| sim_ss_charge | held node >= 1.455 V, out <= 0.006 V | PASS |
+| | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=1 G0=0 G1=1 G2=0 G3=0 | |
+| sim_ss_delay | worst 2007.1 ps CLK->C4 rise, per output C1 1098.2 C2 1538.0 C3 1873.0 C4 2007.1, reset 502.4 ps | info |
+| sim_ss_energy | 96.46 fJ/cycle | info |
+| keeper_ss | held node >= 1.597 V for 100 us, out <= 0.000 V | PASS |
+| | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
+| | no keeper: 1.237 V 1 ns into evaluate, 1.052 V at 100 us; below the stated level 0.13 ns into evaluate, below VDD/2 never in 100 us | |
+| keeper_leak | held node >= 1.598 V for 100 us, out <= 0.000 V | PASS |
+| | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
+| | no keeper: 1.207 V 1 ns into evaluate, 0.350 V at 100 us; below the stated level 0.09 ns into evaluate, below VDD/2 at 28.79 us | |
+
+Stated swing: full (within 10% of the rails).
+No single kit cell computes this function.
+
+## From the Liberty (NLDM, our ngspice runs on the R+C extraction)
+
+Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
+
+tt: delab130__mcc4_1 is not in lib/delab130__tt_025C_1v80.lib.
+
+ss: delab130__mcc4_1 is not in lib/delab130__ss_100C_1v60.lib.
+
+ff: delab130__mcc4_1 is not in lib/delab130__ff_n40C_1v95.lib.
+
+Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
+
+## Pins (li1) and access points
+
+| pin | access points (x, y um) |
+|---|---|
+| CLK | 2: (0.23,1.19) (0.69,1.19) |
+| CIN | 2: (1.15,1.19) (1.61,1.19) |
+| P0 | 2: (2.07,1.19) (2.07,1.53) |
+| P1 | 2: (2.99,1.19) (2.99,1.53) |
+| P2 | 2: (3.45,1.19) (3.45,1.53) |
+| P3 | 2: (4.37,1.19) (4.37,1.53) |
+| G3 | 2: (5.29,1.19) (5.29,1.53) |
+| G2 | 2: (5.75,1.19) (5.75,1.53) |
+| G0 | 2: (6.67,1.19) (6.67,1.53) |
+| G1 | 2: (7.59,1.19) (7.59,1.53) |
+| C1 | 2: (0.23,3.23) (0.23,3.57) |
+| C2 | 2: (3.91,3.23) (3.91,3.57) |
+| C3 | 2: (4.37,3.23) (4.37,3.57) |
+| C4 | 2: (8.05,3.23) (8.05,3.57) |
+
+A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
+
