@@ -12,7 +12,8 @@
 SHELL := /bin/bash
 TOP := ..
 B := $(TOP)/build/char
-CELLS := $(sort $(notdir $(wildcard $(TOP)/cells/delab130__*)))
+# the cells the Liberty covers (verify/row_views_cells: not the clocked mcc4_1 yet)
+CELLS := $(shell $(TOP)/verify/row_views_cells)
 CORNERS := tt ss ff
 LIBNAME_tt := delab130__tt_025C_1v80
 LIBNAME_ss := delab130__ss_100C_1v60
@@ -58,7 +59,7 @@ save: data
 define LIB_RULE
 $(TOP)/lib/$(LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(D)/$(c)/$(1).txt.gz) write_lib.tcl common.tcl libfmt.tcl
 	@mkdir -p $(TOP)/lib
-	tclsh write_lib.tcl $(1) $$@ $(D)
+	tclsh write_lib.tcl $(1) $$@ $(D) $(CELLS)
 endef
 $(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(k))))
 

@@ -14,7 +14,8 @@ proc readmeta {f} {
     return $d
 }
 set N 6
-set cells [lsort [lmap d [glob -directory $top/cells -type d delab130__*] {file tail $d}]]
+# every cell the timing views cover (verify/row_views_cells: not the clocked mcc4_1 yet)
+set cells [exec $top/verify/row_views_cells]
 set ports {}; set body {}
 set k 0
 foreach c $cells {
