@@ -9,7 +9,7 @@ double-height cells for sky130_fd_sc_hd rows from the kit's own device generator
     make          # build the whole library: every cell from source with its checks (build/cells/<cell>/),
                   # its views: LEF (lib/delab130.lef), Liberty at tt, ss, ff (lib/delab130__*.lib),
                   # Verilog (lib/delab130.v), and datasheets (docs/cells/)
-    make test     # run all tests; ends with a summary and "N passed, N failed" (TIME_2CORES on 2 cores)
+    make test     # run all tests; ends with a summary and "N passed, N failed" (see the CI note below for the time on 2 cores)
 
 They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
 netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, tclsh 8.6, GNU make,
@@ -19,7 +19,7 @@ machine as named.
 
 `make` re-characterizes (ngspice, `char/`) only the cells whose extracted netlist differs from the one
 their committed measurements (`char/data/<cell>/<corner>.txt.gz`, with the netlist's fingerprint) were
-taken on; a full characterization of every cell at three corners takes about CHAR_TIME on 8 cores.
+taken on; a full characterization of every cell at three corners took 26 min as 6 parallel jobs (145 CPU-minutes): `make` skips it while the netlists are unchanged.
 `make blocks` runs the three test blocks (`blocks/README.md`).
 
 ## Layout of the tree
@@ -89,3 +89,9 @@ committed Liberty equals the one written from the measurements.
 Blocks (`blocks/tests/run`): csa8, inc8prio and allcells from RTL to a merged GDS with zero routing
 violations, KLayout DRC clean and netgen LVS match; a pdngen VPWR/VGND short, a LEF with VPWR and VGND
 swapped and a mapped netlist with a mux's inputs swapped are each caught.
+
+## CI
+
+`.ci/run` checks the tools and runs `make test` on a clean clone (every cell rebuilt from source, no
+cached build). Measured on this machine's kind with `taskset -c 0,1` (2 cores): see the last stop's
+note in the issue tracker; the stages print their own times at the end of the run.
