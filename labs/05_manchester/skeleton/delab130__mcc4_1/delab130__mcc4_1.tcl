@@ -96,10 +96,15 @@ mcc::pin lo CLK input 0.145 1.075 0.775 1.285
 mcc::pin lo CIN input 1.065 1.075 1.695 1.285
 # P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
 foreach {name xp t} {P0 2.03 2.07  P1 2.81 2.99  P2 3.59 3.45  P3 4.37 4.37
-                     G3 5.15 5.29  G2 5.86 5.75  G0 6.38 6.67  G1 7.36 7.59} {
+                     G3 5.15 5.29  G2 5.86 5.75  G0 6.38 6.67} {
     mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
     mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
 }
+# G1: along the band to the last two tracks (x 7.59, 8.05). On the 7.59 track alone a router's via
+# pad (met1 0.29 x 0.23) comes 0.035 from the X2b stack's met1 at x 7.47 (met1.2 asks 0.14): OpenROAD
+# found no access point there; at 8.05 the met1 is free.
+mcc::li lo 7.275 1.075 7.675 1.285
+mcc::pin lo G1 input 7.505 1.075 8.135 1.285
 # C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
 # widened 0.12 onto a track
 foreach {name x t} {C1 0.35 0.23  C2 3.79 3.91  C3 4.49 4.37  C4 7.93 8.05} {
