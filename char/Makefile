@@ -12,8 +12,9 @@
 SHELL := /bin/bash
 TOP := ..
 B := $(TOP)/build/char
-# the cells the Liberty covers (verify/row_views_cells: not the clocked mcc4_1 yet)
-CELLS := $(shell $(TOP)/verify/row_views_cells)
+# the cells the Liberty covers: every cell of cells/ (common.tcl liberty_cells); the clocked mcc4_1
+# has arcs from its clock only (README.md)
+CELLS := $(sort $(notdir $(wildcard $(TOP)/cells/delab130__*)))
 CORNERS := tt ss ff
 LIBNAME_tt := delab130__tt_025C_1v80
 LIBNAME_ss := delab130__ss_100C_1v60

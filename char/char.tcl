@@ -29,7 +29,17 @@
 #               that window; shared equally by the outputs that switch
 #   charge      into the switching pin over the window (the pin capacitance is derived from it)
 #   pin slew    20-80 % at the pin (what was actually reached)
-# Output: OUTFILE, one Tcl list a line: header fields, then "point" and "static" records.
+# Dynamic cells (.meta kind dynamic: clock, valid; common.tcl cell_arcs): arcs from the clock only, in
+# the data states `valid` allows; static copies only for valid data states (both clock phases). A
+# data state in evaluate can hold a node high that the same inputs could also hold low (the keeper
+# loop is bistable): every copy has a .nodeset of each dynamic node at its evaluate level (low where
+# its carry is 1, else VDD), so an operating point in evaluate is the one precharge leaves; in
+# precharge (clock 0) the operating point is unique (every node pulled to VDD), whatever the guess.
+# The start levels of the transients' outputs are checked against the static copies. The data pins
+# have no arcs: their capacitance comes from "cap" copies (a third circuit), one per data pin and side
+# state whose both ends are valid, in precharge and in evaluate where the edge changes no output, run
+# once at the writer's capacitance point (3rd input transition, smallest load).
+# Output: OUTFILE, one Tcl list a line: header fields, then "point", "static" (and "pincap") records.
 
 set t_start [clock milliseconds]
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -43,15 +53,25 @@ set vdd $C(vdd)
 set meta [read_meta [file join $TOP cells $cell $cell.meta]]
 set netlist [file join $TOP build cells $cell $cell.rc.spice]
 if {![file exists $netlist]} { puts stderr "char: $netlist missing (run make in the top folder)"; exit 1 }
+set netname [file tail $netlist]
+set workdir [file dirname [file normalize $outfile]]
+set tag $corner
+file mkdir $workdir
+# every deck includes this corner's copy of the netlist, taken now: a run of hours must not see a
+# netlist rebuilt meanwhile (the measurement file names the netlist it was taken on)
+file copy -force $netlist [file join $workdir ${tag}_$netname]
+set netlist [file join $workdir ${tag}_$netname]
 set inputs [dict get $meta inputs]
 set outputs [dict get $meta outputs]
 set n [llength $inputs]
 set LOADS [cell_loads $cell]
 set ports [netlist_ports $netlist $cell]
 set arcs [cell_arcs $meta]
-set workdir [file dirname [file normalize $outfile]]
-set tag $corner
-file mkdir $workdir
+set dynamic [is_dynamic $meta]
+if {$dynamic} {
+    set clk [dict get $meta clock]
+    set XNODE [dynamic_nodes $netlist $cell $outputs]
+}
 proc progress {msg} {
     global nth count cell corner
     puts "char: cell $nth of $count ($cell), corner $corner: $msg"
@@ -81,16 +101,43 @@ foreach a $arcs {
     incr k
 }
 for {set s 0} {$s < (1 << $n)} {incr s} {
-    lappend copies [dict create name s$s kind static state $s vals [state_dict $inputs $s]]
+    set vals [state_dict $inputs $s]
+    # a dynamic cell is only ever in the states its convention allows (both clock phases)
+    if {$dynamic && ![state_valid $meta $vals]} continue
+    lappend copies [dict create name s$s kind static state $s vals $vals]
+}
+# data-pin capacitance of a dynamic cell: an edge of the pin between two valid states, in precharge
+# (where the convention lets data change) and in evaluate where the edge changes no output (the
+# gate charge there can be larger: the channel may be on); the writer takes the largest
+if {$dynamic} {
+    set ncap 0
+    foreach p $inputs {
+        if {$p eq $clk} continue
+        set side [lsearch -all -inline -not -exact $inputs $p]
+        for {set s 0} {$s < (1 << ($n - 1))} {incr s} {
+            set sd [state_dict $side $s]
+            set a [dict merge $sd [dict create $p 0]]; set b [dict merge $sd [dict create $p 1]]
+            if {![state_valid $meta $a] || ![state_valid $meta $b]} continue
+            if {[dict get $sd $clk]} {
+                set same 1
+                foreach {o e} [dict get $meta function] { if {[eval_fn $e $a] != [eval_fn $e $b]} { set same 0 } }
+                if {!$same} continue
+            }
+            lappend copies [dict create name k$ncap kind cap pin $p vals $a]
+            incr ncap
+        }
+    }
 }
 
-# two decks, two circuits in the one ngspice: the static copies (operating points only) and the arc
-# copies (transients), so that the transients carry no idle copies
+# Decks: the static copies (operating points only), the arc copies (transients) and a dynamic cell's
+# cap copies, each kind in circuits of its own so that the transients carry no idle copies. A kind with
+# more than BATCH copies is split into circuits of at most BATCH copies, run one after the other, each
+# in a fresh ngspice: an instance of the kit's devices holds its own model card (mismatch parameters),
+# about 18 MB per copy of a 27-transistor cell, so hundreds of copies in one circuit would take many GB.
+set BATCH 40
 set head [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
     ".include [file normalize $netlist]" ".temp $C(temp)" ".option scale=1 klu [expr {[info exists env(CHAR_TMAX)] ? "" : "trtol=0.1 reltol=1e-4"}]"]
-set deck(static) [concat [list "* delab130 characterization: $cell at $corner, static copies"] $head]
-set deck(arc) [concat [list "* delab130 characterization: $cell at $corner, arc copies"] $head]
-set saves {}
+array set WHAT {static "static copies" arc "arc copies" cap "data-pin capacitance copies"}
 foreach cp $copies {
     set nm [dict get $cp name]
     set kind [dict get $cp kind]
@@ -107,7 +154,7 @@ foreach cp $copies {
     }
     foreach p $inputs {
         set v [expr {[dict get $cp vals $p] ? $vdd : 0}]
-        if {$kind eq "arc" && $p eq [dict get $cp pin]} {
+        if {$kind in {arc cap} && $p eq [dict get $cp pin]} {
             lappend d "VS_${nm}_$p s_${nm}_$p 0 PWL(0 $v 1 $v)"
         } else {
             lappend d "VS_${nm}_$p s_${nm}_$p 0 DC $v"
@@ -116,39 +163,76 @@ foreach cp $copies {
     }
     lappend d "X_$nm $conn $cell"
     foreach o $outputs { lappend d "CL_${nm}_$o o_${nm}_$o 0 1f" }
-    if {$kind eq "arc"} {
-        foreach o $outputs { lappend saves v(o_${nm}_$o) }
-        lappend saves VP_$nm#branch
-        foreach p $inputs { lappend saves v(p_${nm}_$p) VI_${nm}_$p#branch }
+    if {$dynamic} {
+        # each dynamic node's evaluate level in this copy (an arc copy's end state: its clock at 1)
+        set fv [dict get $cp vals]
+        if {$kind eq "arc"} { dict set fv [dict get $cp pin] 1 }
+        set ns {}
+        foreach o $outputs {
+            lappend ns "v(x_$nm.[dict get $XNODE $o])=[expr {[eval_fn [dict get $meta function $o] $fv] ? 0 : $vdd}]"
+        }
+        lappend d ".nodeset [join $ns]"
     }
-    set deck($kind) [concat $deck($kind) $d]
+    set SAVE($nm) {}
+    if {$kind in {arc cap}} {
+        foreach o $outputs { lappend SAVE($nm) v(o_${nm}_$o) }
+        lappend SAVE($nm) VP_$nm#branch
+        foreach p $inputs { lappend SAVE($nm) v(p_${nm}_$p) VI_${nm}_$p#branch }
+    }
+    set LINES($nm) $d
+    lappend NAMES($kind) $nm
 }
-foreach kind {static arc} {
-    lappend deck($kind) ".end"
-    writefile [file join $workdir ${tag}_$kind.spice] [join $deck($kind) \n]\n
+# BATCHES(kind): list of {deck file, copy names}
+foreach kind {static arc cap} {
+    set BATCHES($kind) {}
+    if {![info exists NAMES($kind)]} continue
+    set nb [expr {([llength $NAMES($kind)] + $BATCH - 1) / $BATCH}]
+    for {set b 0} {$b < $nb} {incr b} {
+        set names [lrange $NAMES($kind) [expr {$b * $BATCH}] [expr {($b + 1) * $BATCH - 1}]]
+        set f ${tag}_$kind[expr {$nb > 1 ? "_[expr {$b + 1}]" : ""}].spice
+        set deck [concat [list "* delab130 characterization: $cell at $corner, $WHAT($kind)[expr {$nb > 1 ? " ([expr {$b + 1}] of $nb)" : ""}]"] $head]
+        foreach nm $names { set deck [concat $deck $LINES($nm)] }
+        lappend deck ".end"
+        writefile [file join $workdir $f] [join $deck \n]\n
+        lappend BATCHES($kind) [list $f $names]
+    }
 }
 write_spiceinit $workdir
 
 # ---- ngspice in pipe mode ----
 cd $workdir
 set logfh [open $tag.log w]
-set ng [open "|timeout 3600 ngspice -p 2>@1" r+]
-fconfigure $ng -buffering line
+set ng ""
 set marker 0
-# send commands, return ngspice's output lines up to our marker
+# a fresh ngspice (pipe mode) with one deck loaded; a hung process is ended after NG_TIMEOUT s (a batch
+# of 40 copies of mcc4 over the 30 table points runs about an hour at ss)
+set NG_TIMEOUT 14400
+proc ng_open {deck} {
+    global ng NG_TIMEOUT
+    if {$ng ne ""} { puts $ng quit; flush $ng; catch {close $ng} }
+    set ng [open "|timeout $NG_TIMEOUT ngspice -p 2>@1" r+]
+    fconfigure $ng -buffering line
+    ng [list "source $deck"]
+}
+# send commands, return ngspice's output lines up to our marker. In chunks of NG_CHUNK commands, each
+# read back to its own marker: a long list (hundreds of copies) would otherwise fill both pipes, ngspice
+# blocked writing its output while this script is still writing commands (a deadlock).
+set NG_CHUNK 100
 proc ng {cmds} {
-    global ng marker logfh
-    incr marker
+    global ng marker logfh NG_CHUNK
     set t0 [clock milliseconds]
-    foreach c $cmds { puts $ng $c; puts $logfh "> $c" }
-    puts $ng "echo @@END $marker"
-    flush $ng
     set out {}
-    while {1} {
-        if {[gets $ng line] < 0} { error "ngspice ended unexpectedly (see [file join [pwd] $::tag.log])" }
-        puts $logfh $line
-        if {[regexp "@@END $marker\$" $line] && ![string match *echo* $line]} break
-        lappend out $line
+    for {set i 0} {$i == 0 || $i < [llength $cmds]} {incr i $NG_CHUNK} {
+        incr marker
+        foreach c [lrange $cmds $i [expr {$i + $NG_CHUNK - 1}]] { puts $ng $c; puts $logfh "> $c" }
+        puts $ng "echo @@END $marker"
+        flush $ng
+        while {1} {
+            if {[gets $ng line] < 0} { error "ngspice ended unexpectedly (see [file join [pwd] $::tag.log])" }
+            puts $logfh $line
+            if {[regexp "@@END $marker\$" $line] && ![string match *echo* $line]} break
+            lappend out $line
+        }
     }
     puts $logfh "# [expr {[clock milliseconds] - $t0}] ms"
     return $out
@@ -161,23 +245,22 @@ proc meas_values {lines} {
     return $r
 }
 
-ng [list "source ${tag}_static.spice"]
-
 # static copies: settled output level and static power of every input state (one operating point)
-set lines [ng [concat op [lmap cp $copies {
-    if {[dict get $cp kind] ne "static"} continue
-    set nm [dict get $cp name]
-    set pe "$vdd*(-i(VP_$nm))"
-    foreach p $inputs { append pe " + v(p_${nm}_$p)*i(VI_${nm}_$p)" }
-    set x "let lk_$nm = $pe"
-}] [lmap cp $copies {
-    if {[dict get $cp kind] ne "static"} continue
-    set nm [dict get $cp name]
-    set l "print lk_$nm"
-    foreach o $outputs { append l " v(o_${nm}_$o)" }
-    set l
-}]]]
-set opv [meas_values $lines]
+set opv [dict create]
+foreach bt $BATCHES(static) {
+    lassign $bt f names
+    ng_open $f
+    set lines [ng [concat op [lmap nm $names {
+        set pe "$vdd*(-i(VP_$nm))"
+        foreach p $inputs { append pe " + v(p_${nm}_$p)*i(VI_${nm}_$p)" }
+        set x "let lk_$nm = $pe"
+    }] [lmap nm $names {
+        set l "print lk_$nm"
+        foreach o $outputs { append l " v(o_${nm}_$o)" }
+        set l
+    }]]]
+    set opv [dict merge $opv [meas_values $lines]]
+}
 set static {}
 foreach cp $copies {
     if {[dict get $cp kind] ne "static"} continue
@@ -200,7 +283,6 @@ foreach cp $copies {
         if {($got > $vdd / 2) != $want} { error "static state [dict get $cp vals]: $o = $got V, expected $want" }
     }
 }
-ng [list "destroy all" "source ${tag}_arc.spice"]
 
 # per arc copy: its start and end states; per arc and edge: output direction and reduced swing
 proc state_of {vals} {
@@ -241,15 +323,20 @@ foreach cp $copies {
 }
 
 # ---- table points ----
-set copynames {}
-set ARC [dict create]
-set arcedges {}
-foreach cp $copies {
-    if {[dict get $cp kind] ne "arc"} continue
-    set cn [dict get $cp name]
-    lappend copynames $cn
-    dict set ARC $cn $cp
-    foreach k [dict get $cp arcs] { lappend arcedges [list a$k $cn] }
+# the copies of one transient circuit (a batch of arc copies, or of a dynamic cell's cap copies)
+proc use_copies {names} {
+    global copies copynames ARC arcedges saves SAVE
+    set copynames $names
+    set ARC [dict create]
+    set arcedges {}
+    set saves {}
+    foreach cp $copies {
+        set cn [dict get $cp name]
+        if {$cn ni $names} continue
+        dict set ARC $cn $cp
+        if {[dict get $cp kind] eq "arc"} { foreach k [dict get $cp arcs] { lappend arcedges [list a$k $cn] } }
+    }
+    foreach cn $names { set saves [concat $saves $SAVE($cn)] }
 }
 set v20 [expr {$TH_LO * $vdd}]; set v50 [expr {$TH_MID * $vdd}]; set v80 [expr {$TH_HI * $vdd}]
 set t1 50e-12
@@ -262,151 +349,221 @@ set points {}
 set npts [expr {[llength $SLEWS] * [llength $LOADS]}]
 set ipt 0
 set ntran 0
-foreach slew $SLEWS {
-    set target [expr {$slew * 1e-9}]
-    foreach load $LOADS {
-        incr ipt
-        set cl [expr {$load * 1e-12}]
-        set li [lsearch -exact $LOADS $load]
-        set alters {}
-        foreach cn $copynames { foreach o $outputs { lappend alters "alter CL_${cn}_$o $cl" } }
-        ng $alters
-        set runs 0
-        foreach e {r f} {
-            set dir [expr {$e eq "r" ? "rise" : "fall"}]
-            # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load at the
-            # previous input transition, scaled; else the previous load's; else target / 0.6
-            foreach cn $copynames {
-                if {[info exists TROW($cn,$e,$li)]} {
-                    lassign $TROW($cn,$e,$li) tp sp
-                    set T($cn) [expr {$tp * $target / $sp}]
-                } elseif {[info exists TLAST($cn,$e)]} {
-                    set T($cn) $TLAST($cn,$e)
+
+# One edge (e: r = every copy's pin rises, f = falls) of the current copies at one table point (input
+# transition target in s, load index li): transients re-run until every pin's transition is on target
+# and every output has settled inside the window. Leaves the ramps in T and the pin transitions
+# reached in ACH; returns {measurements t2 runs}.
+proc run_edge {e target li} {
+    global copynames ARC arcedges saves inputs arcs vdd v20 v50 v80 t1 WMIN TMIN SLEW_TOL LOADS env
+    global TROW TLAST NEED T ACH OUTDIR REDUCED ntran dynamic outputs outv
+    set load [lindex $LOADS $li]
+    set dir [expr {$e eq "r" ? "rise" : "fall"}]
+    # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load at the
+    # previous input transition, scaled; else the previous load's; else target / 0.6
+    foreach cn $copynames {
+        if {[info exists TROW($cn,$e,$li)]} {
+            lassign $TROW($cn,$e,$li) tp sp
+            set T($cn) [expr {$tp * $target / $sp}]
+        } elseif {[info exists TLAST($cn,$e)]} {
+            set T($cn) $TLAST($cn,$e)
+        } else {
+            set T($cn) [expr {$target / 0.6}]
+        }
+    }
+    set done 0
+    set runs 0
+    set W $WMIN
+    if {[info exists NEED($li,$e)]} { set W [expr {max($W, 1.3 * $NEED($li,$e))}] }
+    if {$li > 0 && [info exists NEED([expr {$li-1}],$e)]} {
+        set W [expr {max($W, 1.3 * $NEED([expr {$li-1}],$e) * $load / [lindex $LOADS [expr {$li-1}]])}]
+    }
+    for {set iter 1} {$iter <= 10} {incr iter} {
+        # every copy's ramp starts at t1; the run stops at t2
+        set Tm 0
+        foreach cn $copynames { set Tm [expr {max($Tm, $T($cn))}] }
+        set t2 [expr {$t1 + $Tm + $W}]
+        set cmds {}
+        foreach cn $copynames {
+            set cp [dict get $ARC $cn]
+            set p [dict get $cp pin]
+            lassign [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}] va vb
+            lappend cmds "alter @VS_${cn}_$p\[pwl\] = \[ 0 $va $t1 $va [expr {$t1 + $T($cn)}] $vb \]"
+        }
+        # time steps: a tight truncation-error control (trtol=0.1 reltol=1e-4 in the deck) instead of
+        # a small fixed step (measured against 2 ps steps: char/README.md)
+        set tmax 100e-12
+        # (validation only: CHAR_TMAX=seconds forces a fixed maximum step, e.g. 2e-12)
+        if {[info exists env(CHAR_TMAX)]} { set tmax $env(CHAR_TMAX) }
+        lappend cmds "save [string tolower [join $saves]]" "tran 1e-12 $t2 0 $tmax"
+        foreach cn $copynames {
+            set cp [dict get $ARC $cn]
+            set p [dict get $cp pin]
+            set pv v(p_${cn}_$p)
+            lassign [expr {$e eq "r" ? [list $v20 $v80] : [list $v80 $v20]}] a b
+            set pe "$vdd*(-i(VP_$cn))"
+            foreach q $inputs { append pe " + v(p_${cn}_$q)*i(VI_${cn}_$q)" }
+            lappend cmds "meas tran ${cn}_ps trig $pv val=$a $dir=1 targ $pv val=$b $dir=1" \
+                "let pw_${cn} = $pe" \
+                "meas tran ${cn}_e integ pw_${cn} from=$t1 to=$t2" \
+                "meas tran ${cn}_q integ i(VI_${cn}_$p) from=$t1 to=$t2"
+            foreach k [expr {[dict exists $cp arcs] ? [dict get $cp arcs] : {}}] {
+                set nm a$k
+                set ov v(o_${cn}_[dict get [lindex $arcs $k] out])
+                set od $OUTDIR($nm,$e)
+                lappend cmds "meas tran ${nm}_d$e trig $pv val=$v50 $dir=1 targ $ov val=$v50 td=$t1 $od=1"
+                # crossing levels: full swing 20/80 %; reduced high: 20/50 %; reduced low: 50/80 %
+                switch $REDUCED($nm,$e) { 0 { set lv [list $v20 $v80] } high { set lv [list $v20 $v50] } low { set lv [list $v50 $v80] } }
+                if {$od eq "rise"} { lassign $lv a b } else { lassign [lreverse $lv] a b }
+                lappend cmds "meas tran ${nm}_t$e trig $ov val=$a td=$t1 $od=1 targ $ov val=$b td=$t1 $od=1"
+            }
+            # a dynamic cell: every output's level at the start (the transient's operating point), to be
+            # checked against the static copy of the same state (the nodeset took the intended side)
+            if {$dynamic} { foreach o $outputs { lappend cmds "meas tran ${cn}_v0_$o find v(o_${cn}_$o) at=0" } }
+        }
+        lappend cmds "destroy all"
+        set mv [meas_values [ng $cmds]]
+        incr ntran; incr runs
+        # every measurement present? if not, the window was too short for the slowest output
+        set missing {}
+        foreach cn $copynames { foreach q {ps e q} { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } } }
+        foreach ae $arcedges {
+            lassign $ae nm
+            foreach q [list d$e t$e] { if {![dict exists $mv ${nm}_$q]} { lappend missing ${nm}_$q } }
+        }
+        if {[llength $missing]} {
+            if {$W > 64e-9} { error "point slew [expr {$target * 1e9}] load $load: no result for [join $missing] (window [expr {$W*1e9}] ns)" }
+            set W [expr {$W * 2}]
+            continue
+        }
+        # window long enough for every copy to settle?
+        set need 0
+        foreach ae $arcedges {
+            lassign $ae nm cn
+            set need [expr {max($need, [dict get $mv ${nm}_d$e] + 3 * [dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1) + $T($cn) - $Tm)}]
+        }
+        if {$need > $W} { set W [expr {1.3 * $need}]; continue }
+        set NEED($li,$e) $need
+        # pin transitions on target? adjust the ramps: first step from the model
+        # pin^2 = (0.6 T)^2 + floor^2 (an RC behind the source), then secant steps on (T, pin)
+        set ok 1
+        foreach cn $copynames {
+            set m [dict get $mv ${cn}_ps]
+            set ACH($cn) $m
+            if {abs($m / $target - 1) <= $SLEW_TOL} continue
+            set Tc $T($cn)
+            if {[info exists PREV($cn)] && abs($m - [lindex $PREV($cn) 1]) > 1e-15} {
+                lassign $PREV($cn) Tp mp
+                set new [expr {$Tc + ($target - $m) * ($Tc - $Tp) / ($m - $mp)}]
+            } else {
+                set ramp [expr {0.6 * $Tc}]
+                set floor2 [expr {$m*$m - $ramp*$ramp}]
+                if {$floor2 > 0 && $target * $target > $floor2} {
+                    set new [expr {sqrt($target*$target - $floor2) / 0.6}]
                 } else {
-                    set T($cn) [expr {$target / 0.6}]
+                    set new [expr {$Tc * $target / $m}]
                 }
             }
-            set done 0
-            array unset PREV
-            set W $WMIN
-            if {[info exists NEED($li,$e)]} { set W [expr {max($W, 1.3 * $NEED($li,$e))}] }
-            if {$li > 0 && [info exists NEED([expr {$li-1}],$e)]} {
-                set W [expr {max($W, 1.3 * $NEED([expr {$li-1}],$e) * $load / [lindex $LOADS [expr {$li-1}]])}]
-            }
-            for {set iter 1} {$iter <= 10} {incr iter} {
-                # every copy's ramp starts at t1; the run stops at t2
-                set Tm 0
-                foreach cn $copynames { set Tm [expr {max($Tm, $T($cn))}] }
-                set t2 [expr {$t1 + $Tm + $W}]
-                set cmds {}
-                foreach cn $copynames {
-                    set cp [dict get $ARC $cn]
-                    set p [dict get $cp pin]
-                    lassign [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}] va vb
-                    lappend cmds "alter @VS_${cn}_$p\[pwl\] = \[ 0 $va $t1 $va [expr {$t1 + $T($cn)}] $vb \]"
-                }
-                # time steps: a tight truncation-error control (trtol=0.1 reltol=1e-4 in the deck) instead of
-                # a small fixed step (measured against 2 ps steps: char/README.md)
-                set tmax 100e-12
-                # (validation only: CHAR_TMAX=seconds forces a fixed maximum step, e.g. 2e-12)
-                if {[info exists env(CHAR_TMAX)]} { set tmax $env(CHAR_TMAX) }
-                lappend cmds "save [string tolower [join $saves]]" "tran 1e-12 $t2 0 $tmax"
-                foreach cn $copynames {
-                    set cp [dict get $ARC $cn]
-                    set p [dict get $cp pin]
-                    set pv v(p_${cn}_$p)
-                    lassign [expr {$e eq "r" ? [list $v20 $v80] : [list $v80 $v20]}] a b
-                    set pe "$vdd*(-i(VP_$cn))"
-                    foreach q $inputs { append pe " + v(p_${cn}_$q)*i(VI_${cn}_$q)" }
-                    lappend cmds "meas tran ${cn}_ps trig $pv val=$a $dir=1 targ $pv val=$b $dir=1" \
-                        "let pw_${cn} = $pe" \
-                        "meas tran ${cn}_e integ pw_${cn} from=$t1 to=$t2" \
-                        "meas tran ${cn}_q integ i(VI_${cn}_$p) from=$t1 to=$t2"
-                    foreach k [dict get $cp arcs] {
-                        set nm a$k
-                        set ov v(o_${cn}_[dict get [lindex $arcs $k] out])
-                        set od $OUTDIR($nm,$e)
-                        lappend cmds "meas tran ${nm}_d$e trig $pv val=$v50 $dir=1 targ $ov val=$v50 td=$t1 $od=1"
-                        # crossing levels: full swing 20/80 %; reduced high: 20/50 %; reduced low: 50/80 %
-                        switch $REDUCED($nm,$e) { 0 { set lv [list $v20 $v80] } high { set lv [list $v20 $v50] } low { set lv [list $v50 $v80] } }
-                        if {$od eq "rise"} { lassign $lv a b } else { lassign [lreverse $lv] a b }
-                        lappend cmds "meas tran ${nm}_t$e trig $ov val=$a td=$t1 $od=1 targ $ov val=$b td=$t1 $od=1"
-                    }
-                }
-                lappend cmds "destroy all"
-                set mv [meas_values [ng $cmds]]
-                incr ntran; incr runs
-                # every measurement present? if not, the window was too short for the slowest output
-                set missing {}
-                foreach cn $copynames { foreach q {ps e q} { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } } }
-                foreach ae $arcedges {
-                    lassign $ae nm
-                    foreach q [list d$e t$e] { if {![dict exists $mv ${nm}_$q]} { lappend missing ${nm}_$q } }
-                }
-                if {[llength $missing]} {
-                    if {$W > 64e-9} { error "point slew $slew load $load: no result for [join $missing] (window [expr {$W*1e9}] ns)" }
-                    set W [expr {$W * 2}]
-                    continue
-                }
-                # window long enough for every copy to settle?
-                set need 0
-                foreach ae $arcedges {
-                    lassign $ae nm cn
-                    set need [expr {max($need, [dict get $mv ${nm}_d$e] + 3 * [dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1) + $T($cn) - $Tm)}]
-                }
-                if {$need > $W} { set W [expr {1.3 * $need}]; continue }
-                set NEED($li,$e) $need
-                # pin transitions on target? adjust the ramps: first step from the model
-                # pin^2 = (0.6 T)^2 + floor^2 (an RC behind the source), then secant steps on (T, pin)
-                set ok 1
-                foreach cn $copynames {
-                    set m [dict get $mv ${cn}_ps]
-                    set ACH($cn) $m
-                    if {abs($m / $target - 1) <= $SLEW_TOL} continue
-                    set Tc $T($cn)
-                    if {[info exists PREV($cn)] && abs($m - [lindex $PREV($cn) 1]) > 1e-15} {
-                        lassign $PREV($cn) Tp mp
-                        set new [expr {$Tc + ($target - $m) * ($Tc - $Tp) / ($m - $mp)}]
-                    } else {
-                        set ramp [expr {0.6 * $Tc}]
-                        set floor2 [expr {$m*$m - $ramp*$ramp}]
-                        if {$floor2 > 0 && $target * $target > $floor2} {
-                            set new [expr {sqrt($target*$target - $floor2) / 0.6}]
-                        } else {
-                            set new [expr {$Tc * $target / $m}]
-                        }
-                    }
-                    set new [expr {min(2.0 * $Tc, max(0.5 * $Tc, $new, $TMIN))}]
-                    if {$Tc <= $TMIN && $m > $target} continue
-                    set PREV($cn) [list $Tc $m]
-                    set T($cn) $new
-                    set ok 0
-                }
-                if {$ok} { set done 1; break }
-            }
-            foreach cn $copynames { set TROW($cn,$e,$li) [list $T($cn) $target]; set TLAST($cn,$e) $T($cn) }
-            if {!$done} {
-                set off [lmap k [array names ACH] { if {abs($ACH($k) / $target - 1) <= $SLEW_TOL} continue; set k }]
-                error "point slew $slew ns load $load pF: not settled after [expr {$iter - 1}] runs (pin transition off target: [join $off]; window [expr {$W * 1e9}] ns)"
-            }
-            # one record per arc and edge; pin transition, charge and energy are the copy's. The copy's
-            # energy is shared equally by the arcs that switch on its edge (a multi-output cell switches
-            # several outputs on one edge; STA adds the internal power of each).
-            foreach ae $arcedges {
-                lassign $ae nm cn
-                set nsw [llength [dict get $ARC $cn arcs]]
-                set m $ACH($cn)
-                set win [expr {$t2 - $t1}]
-                set e_cell [expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * $win}]
-                lappend points [list point $nm edge $e slew $slew load $load copy $cn \
-                    pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp $T($cn) \
-                    delay [dict get $mv ${nm}_d$e] transition [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}] \
-                    energy [expr {$e_cell / $nsw}] energy_copy $e_cell shared_by $nsw \
-                    charge [dict get $mv ${cn}_q] window $win]
+            set new [expr {min(2.0 * $Tc, max(0.5 * $Tc, $new, $TMIN))}]
+            if {$Tc <= $TMIN && $m > $target} continue
+            set PREV($cn) [list $Tc $m]
+            set T($cn) $new
+            set ok 0
+        }
+        if {$ok} { set done 1; break }
+    }
+    foreach cn $copynames { set TROW($cn,$e,$li) [list $T($cn) $target]; set TLAST($cn,$e) $T($cn) }
+    if {!$done} {
+        set off [lmap k [array names ACH] { if {abs($ACH($k) / $target - 1) <= $SLEW_TOL} continue; set k }]
+        error "point slew [expr {$target * 1e9}] ns load $load pF: not settled after [expr {$iter - 1}] runs (pin transition off target: [join $off]; window [expr {$W * 1e9}] ns)"
+    }
+    # a dynamic cell: each copy's outputs started where the static copy of its starting state settles
+    if {$dynamic} {
+        foreach cn $copynames {
+            set sv [dict get $ARC $cn vals]
+            if {$e eq "f"} { dict set sv [dict get $ARC $cn pin] 1 }
+            set st [state_of $sv]
+            foreach o $outputs {
+                set v [dict get $mv ${cn}_v0_[string tolower $o]]
+                set want [dict get $outv($st) $o]
+                if {($v > $vdd / 2) != ($want > $vdd / 2)} { error "copy $cn ($e): $o starts at $v V, its state settles at $want V" }
             }
         }
-        progress "point $ipt of $npts (slew $slew ns, load $load pF): pin transitions on target, $runs run(s)"
     }
+    return [list $mv $t2 $runs]
+}
+
+# alter every load of the current copies to load (pF)
+proc set_loads {load} {
+    global copynames outputs
+    set alters {}
+    foreach cn $copynames { foreach o $outputs { lappend alters "alter CL_${cn}_$o [expr {$load * 1e-12}]" } }
+    ng $alters
+}
+
+set nbatch [llength $BATCHES(arc)]
+set ib 0
+foreach bt $BATCHES(arc) {
+    incr ib
+    lassign $bt f names
+    ng_open $f
+    use_copies $names
+    set ipt 0
+    foreach slew $SLEWS {
+        set target [expr {$slew * 1e-9}]
+        foreach load $LOADS {
+            incr ipt
+            set li [lsearch -exact $LOADS $load]
+            set_loads $load
+            set runs 0
+            foreach e {r f} {
+                lassign [run_edge $e $target $li] mv t2 n
+                incr runs $n
+                # one record per arc and edge; pin transition, charge and energy are the copy's. The copy's
+                # energy is shared equally by the arcs that switch on its edge (a multi-output cell switches
+                # several outputs on one edge; STA adds the internal power of each).
+                foreach ae $arcedges {
+                    lassign $ae nm cn
+                    set nsw [llength [dict get $ARC $cn arcs]]
+                    set m $ACH($cn)
+                    set win [expr {$t2 - $t1}]
+                    set e_cell [expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * $win}]
+                    lappend points [list point $nm edge $e slew $slew load $load copy $cn \
+                        pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp $T($cn) \
+                        delay [dict get $mv ${nm}_d$e] transition [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}] \
+                        energy [expr {$e_cell / $nsw}] energy_copy $e_cell shared_by $nsw \
+                        charge [dict get $mv ${cn}_q] window $win]
+                }
+            }
+            progress "[expr {$nbatch > 1 ? "arc batch $ib of $nbatch: " : ""}]point $ipt of $npts (slew $slew ns, load $load pF): pin transitions on target, $runs run(s)"
+        }
+    }
+}
+
+# a dynamic cell's data pins: one point (the writer's capacitance point), both edges, on the cap copies
+set pincaps {}
+set ib 0
+foreach bt $BATCHES(cap) {
+    incr ib
+    lassign $bt f names
+    ng_open $f
+    use_copies $names
+    array unset NEED
+    set slew [lindex $SLEWS 2]; set target [expr {$slew * 1e-9}]; set load [lindex $LOADS 0]
+    set_loads $load
+    set runs 0
+    foreach e {r f} {
+        lassign [run_edge $e $target 0] mv t2 n
+        incr runs $n
+        foreach cn $copynames {
+            set cp [dict get $ARC $cn]
+            set m $ACH($cn)
+            lappend pincaps [list pincap [dict get $cp pin] edge $e side [dict remove [dict get $cp vals] [dict get $cp pin]] \
+                slew $slew load $load copy $cn pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] \
+                charge [dict get $mv ${cn}_q] window [expr {$t2 - $t1}]]
+        }
+    }
+    progress "data-pin capacitance batch $ib of [llength $BATCHES(cap)]: [llength $copynames] copies (slew $slew ns, load $load pF), $runs run(s)"
 }
 puts $ng quit
 flush $ng
@@ -416,7 +573,7 @@ close $logfh
 # ---- write ----
 set out {}
 lappend out [list cell $cell corner $corner vdd $vdd temp $C(temp) lib $C(lib) rs_ohm $RS_OHM \
-    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist [file tail $netlist]]
+    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist $netname]
 set k 0
 foreach a $arcs {
     set nm a$k
@@ -427,6 +584,7 @@ foreach a $arcs {
 }
 foreach s $static { lappend out $s }
 foreach p $points { lappend out $p }
+foreach p $pincaps { lappend out $p }
 set secs [expr {([clock milliseconds] - $t_start) / 1000.0}]
 lappend out [list runtime_s $secs transients $ntran]
 writefile $outfile [join $out \n]\n

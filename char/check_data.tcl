@@ -2,13 +2,13 @@
 #
 #   tclsh char/check_data.tcl
 #
-# For every cell the Liberty covers (verify/row_views_cells): char/data/<cell>/ holds a measurement file for every corner (.txt.gz), and its
+# For every cell the Liberty covers (common.tcl liberty_cells: every cell of cells/, the dynamic one too):
+# char/data/<cell>/ holds a measurement file for every corner (.txt.gz), and its
 # netlist.fp equals the fingerprint (fingerprint.tcl) of build/cells/<cell>/<cell>.rc.spice, the
 # R+C extraction of this run. A layout, device or extraction change without a new characterization
 # (make -C char save libs) fails here. Prints one line a stale cell and a last line PASS or FAIL.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-# the cells the Liberty covers (verify/row_views_cells)
-set cells [exec [file join $TOP verify row_views_cells]]
+set cells [liberty_cells]
 set bad {}
 foreach cell $cells {
     set d [file join $CHAR_DIR data $cell]

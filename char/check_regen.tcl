@@ -16,7 +16,7 @@ foreach corner $CORNER_LIST {
     set name delab130__$C(name).lib
     set new [file join $dir $name]
     set old [file join $TOP lib $name]
-    if {[catch {exec tclsh [file join $CHAR_DIR write_lib.tcl] $corner $new [file join $CHAR_DIR data] {*}[exec [file join $TOP verify row_views_cells]]} err]} {
+    if {[catch {exec tclsh [file join $CHAR_DIR write_lib.tcl] $corner $new [file join $CHAR_DIR data] {*}[liberty_cells]} err]} {
         lappend fails "$name: writer failed: [lindex [split $err \n] 0]"; continue
     }
     if {![file exists $old]} { lappend fails "$name: not in lib/"; continue }

@@ -17,7 +17,7 @@ if {![llength $libs]} { puts "FAIL sta: no Liberty files"; exit 1 }
 
 # the netlist uses the cells of the first Liberty file; every file must hold the same cells, and every
 # cell of cells/ must be there
-set cells [exec [file join $TOP verify row_views_cells]]   ;# the cells the Liberty covers
+set cells [liberty_cells]   ;# the cells the Liberty covers (common.tcl)
 set fails {}
 set libcells {}
 foreach lib $libs {

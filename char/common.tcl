@@ -39,6 +39,13 @@ set TH_LO 0.2
 set TH_MID 0.5
 set TH_HI 0.8
 
+# The cells the Liberty covers: every cell of cells/; a dynamic cell (.meta kind dynamic) is covered by
+# arcs from its clock only (cell_arcs).
+proc liberty_cells {} {
+    global TOP
+    return [lsort [lmap d [glob -directory [file join $TOP cells] -type d delab130__*] { file tail $d }]]
+}
+
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # a measurement file: <corner>.txt (build/char) or <corner>.txt.gz (char/data, kept compressed: gzip -n)
 proc data_file {dir corner} {
@@ -85,21 +92,35 @@ proc when_text {pins vals} {
     return [join $t &]
 }
 
+# Dynamic (precharge/evaluate) cells: the .meta says `kind dynamic`, names the `clock`, and may restrict
+# the data inputs to the states its convention allows (`valid`, e.g. Gi and Pi never both 1).
+proc is_dynamic {meta} { expr {[dict exists $meta kind] && [dict get $meta kind] eq "dynamic"} }
+proc state_valid {meta vals} {
+    if {![dict exists $meta valid]} { return 1 }
+    return [eval_fn [dict get $meta valid] $vals]
+}
+
 # Arcs of a cell derived from its function. For input `pin` -> output `out`, each side-input state
 # (every other input fixed) either sensitizes the arc (output follows or inverts the pin) or not.
 # Returns a list of dicts: pin out side (dict of side inputs) sense (positive_unate/negative_unate),
 # plus the arc's overall sense over all side states: positive_unate, negative_unate or non_unate.
+# A dynamic cell has arcs from its clock only, in the side states its `valid` allows: its data inputs
+# change only while the clock is 0 (precharge, every output 0), and a data input falling during
+# evaluate cannot recharge a discharged node, so a data -> output arc would be false.
 proc cell_arcs {meta} {
     set inputs [dict get $meta inputs]
     set n [llength $inputs]
+    set dynamic [is_dynamic $meta]
+    set pins [expr {$dynamic ? [list [dict get $meta clock]] : $inputs}]
     set arcs {}
     foreach {out e} [dict get $meta function] {
-        foreach pin $inputs {
+        foreach pin $pins {
             set side [lsearch -all -inline -not -exact $inputs $pin]
             set senses {}
             set groups {}
             for {set s 0} {$s < (1 << ($n - 1))} {incr s} {
                 set sd [state_dict $side $s]
+                if {$dynamic && ![state_valid $meta $sd]} continue
                 set f0 [eval_fn $e [dict merge $sd [dict create $pin 0]]]
                 set f1 [eval_fn $e [dict merge $sd [dict create $pin 1]]]
                 if {$f0 == $f1} continue
@@ -116,9 +137,35 @@ proc cell_arcs {meta} {
     return $arcs
 }
 
-# the subckt port list of a netlist
+# The dynamic node of each output of a dynamic cell: the gate of the nfet between the output and VGND
+# (its static output inverter), found in the extracted netlist as verify/sim_dynamic.tcl finds it.
+# Returns a dict output -> node name inside the subckt (as the device line writes it).
+proc dynamic_nodes {netlist cell outputs} {
+    set text [readfile $netlist]
+    regsub -all {\n\+} $text { } text
+    set in 0
+    set res [dict create]
+    foreach l [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $l]} break
+        if {![regexp -nocase {^x} $l]} continue
+        lassign $l - d g s - model
+        if {![string match *nfet* $model]} continue
+        set nd [lindex [split $d .] 0]; set ns [lindex [split $s .] 0]
+        foreach o $outputs {
+            if {![dict exists $res $o] && (($nd eq $o && $ns eq "VGND") || ($ns eq $o && $nd eq "VGND"))} { dict set res $o $g }
+        }
+    }
+    foreach o $outputs { if {![dict exists $res $o]} { error "$cell: no nfet from $o to VGND in $netlist (no dynamic node)" } }
+    return $res
+}
+
+# the subckt port list of a netlist (a long list continues on "+" lines)
 proc netlist_ports {netlist cell} {
-    if {![regexp -nocase "(?n)^\\.subckt\\s+$cell\\s+(.*)$" [readfile $netlist] -> ports]} {
+    set text [readfile $netlist]
+    regsub -all {\n\+} $text { } text
+    if {![regexp -nocase "(?n)^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "no .subckt $cell in $netlist"
     }
     return [string trim $ports]

@@ -11,7 +11,8 @@
 # The bench is separate from char.tcl: one copy of the cell in its own deck, batch ngspice with .meas,
 # the side inputs set from the group's `when`, the pin driven as the Liberty header states (ideal ramp
 # behind the source resistance of common.tcl), its ramp re-run until the pin's 20-80 % transition is the
-# point's within 1 %. Cells run in parallel, one tclsh + ngspice each.
+# point's within 1 %. A dynamic cell's group is its clock rising, from precharge. Cells run in parallel,
+# one tclsh + ngspice each.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $CHAR_DIR libfmt.tcl]
@@ -57,6 +58,15 @@ proc one {lib corner cell} {
         set when "([when_text [dict keys $side] $side])"
     }
     switch $sense { positive_unate { set pdir rise } negative_unate { set pdir fall } default { error "$cell: group sense $sense" } }
+    # a dynamic cell: the group must be a rising-clock arc in a data state of the cell's convention. The
+    # bench then starts in precharge (clock 0: every dynamic node pulled to VDD, a unique operating
+    # point) with the data inputs already at the when state (they change only in precharge), and the
+    # clock rising evaluates
+    if {[is_dynamic $meta]} {
+        if {$rel ne [dict get $meta clock] || $pdir ne "rise"} { error "$cell: first group is $rel $pdir, not the clock rising" }
+        foreach p $inputs { if {$p ne $rel && ![dict exists $side $p]} { error "$cell: when $when does not set $p" } }
+        if {![state_valid $meta $side]} { error "$cell: when $when breaks the cell's convention" }
+    }
     set netlist [file join $TOP build cells $cell $cell.rc.spice]
     set ports [netlist_ports $netlist $cell]
     set dir [file join $TOP build char resim [file rootname [file tail $lib]] $cell]
@@ -120,7 +130,7 @@ if {[lindex $argv 0] eq "--one"} {
 lassign $argv lib corner
 set cells [lrange $argv 2 end]
 if {$lib eq "" || ![info exists CORNERS($corner)]} { puts stderr "usage: resim.tcl LIB CORNER \[CELL ...\]"; exit 2 }
-if {![llength $cells]} { set cells [lsort [lmap d [glob -directory [file join $TOP cells] -type d delab130__*] { file tail $d }]] }
+if {![llength $cells]} { set cells [liberty_cells] }
 set lib [file normalize $lib]
 # one process per cell, in parallel
 set pipes {}

@@ -13,7 +13,7 @@ if {$outfile eq ""} { puts stderr "usage: write_lib.tcl CORNER OUTFILE \[DATADIR
 if {$datadir eq ""} { set datadir [file join $CHAR_DIR data] }
 array set C $CORNERS($corner)
 set libname delab130__$C(name)
-set cells [lsort [lmap d [glob -nocomplain -directory [file join $TOP cells] -type d delab130__*] { file tail $d }]]
+set cells [liberty_cells]
 if {[llength $only]} { set cells [lsort $only] }
 
 # ---- number formats (units: ns, pF, pJ, nW) ----
@@ -31,7 +31,7 @@ set BASE_LOADS $LOADS
 
 # ---- read one cell's measurements ----
 proc read_data {file} {
-    set D [dict create arcs {} static {} points [dict create]]
+    set D [dict create arcs {} static {} points [dict create] pincaps {}]
     foreach line [split [string trim [read_data_text $file]] \n] {
         switch [lindex $line 0] {
             cell { dict set D head $line }
@@ -41,6 +41,7 @@ proc read_data {file} {
                 set r [lrange $line 2 end]
                 dict set D points [lindex $line 1],[dict get $r edge],[dict get $r slew],[dict get $r load] $r
             }
+            pincap { dict lappend D pincaps [dict create pin [lindex $line 1] {*}[lrange $line 2 end]] }
             runtime_s { dict set D runtime $line }
         }
     }
@@ -82,6 +83,33 @@ proc out_table {ind kind template t conv} {
     set sep ", \\\n[string repeat { } [expr {4 * ($ind + 1) + 7}]]"
     out [expr {$ind+1}] "values([join $rows $sep]);"
     out $ind "\}"
+}
+
+# the comment of a dynamic (precharge/evaluate) cell: its convention and what its model says
+proc dynamic_comment {meta} {
+    global SLEWS
+    set clk [dict get $meta clock]
+    set data [lsearch -all -inline -not -exact [dict get $meta inputs] $clk]
+    set valid [expr {[dict exists $meta valid] ? [dict get $meta valid] : 1}]
+    foreach l [list \
+        "/* Dynamic (precharge/evaluate) cell, clock $clk. $clk = 0: precharge, every output 0;" \
+        " * $clk = 1: evaluate, the outputs take the function's value." \
+        " * Convention: the data inputs [join $data {, }] change only while $clk = 0" \
+        " * and are stable while $clk = 1, in states where" \
+        " *   $valid." \
+        " * Timing: arcs from $clk only, positive_unate: $clk rising evaluates (an output whose function" \
+        " * is 1 rises), $clk falling precharges (it falls). One timing group per data state that" \
+        " * sensitizes the output and keeps the convention, with its when. The data inputs carry no arc" \
+        " * (a data input falling in evaluate cannot recharge a discharged node: a data -> output arc" \
+        " * would be false) and no timing check (no setup/hold is characterized): a design must keep" \
+        " * them stable while $clk = 1." \
+        " * Transients start from DC operating points: $clk rising from precharge (every dynamic node" \
+        " * at VDD, unique); $clk falling from evaluate, each dynamic node set (.nodeset) to the level" \
+        " * precharge and evaluate leave it: low where its output is 1, else high, held by its keeper." \
+        " * Leakage: every data state of the convention, in both phases. Data pin capacitance: largest" \
+        " * over the pin's edges between valid states in precharge and in evaluate where the edge" \
+        " * changes no output, at [lindex $SLEWS 2] ns and the smallest load. */" \
+        ] { out 2 $l }
 }
 
 # ---- header ----
@@ -204,8 +232,10 @@ foreach cell $cells {
     if {![regexp -line {^boundary\s+([0-9.]+) x ([0-9.]+) um} [readfile $rep] -> bw bh]} { puts stderr "write_lib: no boundary in $rep"; exit 1 }
     set area [expr {$bw * $bh}]
 
+    set dynamic [is_dynamic $meta]
     out 1 "cell (\"$cell\") \{"
     out 2 "/* [dict get $meta title]; measured on [dict get $head netlist] */"
+    if {$dynamic} { dynamic_comment $meta }
     set leaks {}
     foreach s [dict get $D static] {
         lassign $s - st vals - lw
@@ -218,6 +248,9 @@ foreach cell $cells {
     out 2 "area : [fmt $area 7];"
     out 2 "cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";"
     out 2 "cell_leakage_power : [nw [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]];"
+    # a dynamic cell's function reads like a gate's (CLK & ...): no synthesis or sizing tool may pick it
+    # for logic; it is instantiated by hand, with its clock
+    if {$dynamic} { out 2 "dont_use : true;" }
     out 2 "pg_pin (\"VGND\") \{"
     out 3 {pg_type : "primary_ground";}
     out 3 {related_bias_pin : "VNB";}
@@ -239,11 +272,24 @@ foreach cell $cells {
     out 3 {voltage_name : "VPWR";}
     out 2 "\}"
 
-    # input pins: capacitance from the pin charge of its arc copies
+    # input pins: capacitance from the pin charge of its arc copies (a dynamic cell's data pins: of its
+    # cap copies, measured at the smallest load only: they have no arc, so no channel to an output)
     set arcs [dict get $D arcs]
     set si [lindex $SLEWS 2]; set l0 [lindex $LOADS 0]; set lN [lindex $LOADS end]
     foreach p $inputs {
         set cr 0; set cf 0; set crN 0; set cfN 0
+        set data [expr {$dynamic && $p ne [dict get $meta clock]}]
+        if {$data} {
+            set n 0
+            foreach r [dict get $D pincaps] {
+                if {[dict get $r pin] ne $p} continue
+                if {![dict get $r pin_slew_ok]} { puts stderr "write_lib: $cell $corner: $p pin transition [dict get $r pin_slew] s off its index"; exit 1 }
+                if {[dict get $r slew] != $si || [dict get $r load] != $l0} { puts stderr "write_lib: $f: $p capacitance not at [fmt $si 7] ns, [fmt $l0 7] pF"; exit 1 }
+                if {[dict get $r edge] eq "r"} { set cr [expr {max($cr, [dict get $r charge] / $vdd)}] } else { set cf [expr {max($cf, -[dict get $r charge] / $vdd)}] }
+                incr n
+            }
+            if {!$n} { puts stderr "write_lib: $f: no capacitance measurement of data pin $p (re-run char)"; exit 1 }
+        }
         foreach a $arcs {
             if {[dict get $a pin] ne $p} continue
             set nm [dict get $a arc]
@@ -254,11 +300,14 @@ foreach cell $cells {
             set cfN [expr {max($cfN, -[dict get $pts $nm,f,$si,$lN charge] / $vdd)}]
         }
         out 2 "pin (\"$p\") \{"
+        if {$data} {
+            out 3 "/* data input of a dynamic cell: no timing arc, no timing check; stable while [dict get $meta clock] = 1 (see the cell's comment) */"
+        }
         if {max($crN, $cfN) > 1.5 * max($cr, $cf)} {
             out 3 "/* feeds a channel: at the largest load ([fmt $lN 7] pF) this pin takes [pf $crN] pF rising, [pf $cfN] pF falling */"
         }
         out 3 "capacitance : [pf [expr {max($cr, $cf)}]];"
-        out 3 {clock : "false";}
+        out 3 "clock : \"[expr {$dynamic && $p eq [dict get $meta clock] ? "true" : "false"}]\";"
         out 3 {direction : "input";}
         out 3 "fall_capacitance : [pf $cf];"
         out 3 "max_transition : [fmt [lindex $SLEWS end] 7];"

@@ -12,6 +12,9 @@
 # smaller). Where the Liberty splits an arc (several timing groups for one pin pair: when
 # conditions, unate senses) the largest value of each of rise and fall is taken. An input->output
 # pair with no Liberty arc is an error.
+# A dynamic (precharged) cell (.meta kind dynamic) has paths from the pins of its Liberty arcs only,
+# which must be its clock: its data inputs change only while the clock is 0 and carry no arc (a data
+# input falling in evaluate cannot recharge a node), so a data -> output path would be false.
 
 set SLEW_NS 0.05    ;# input transition (ns)
 set LOAD_PF 0.005   ;# output load (pF): 5 fF, the load of the cell bench (verify/sim.tcl)
@@ -39,6 +42,7 @@ proc depends {e inputs i} {
     return 0
 }
 proc vnum {x} { return [format %.3f $x] }
+proc dynamic {meta} { expr {[dict exists $meta kind] && [dict get $meta kind] eq "dynamic"} }
 
 proc module {tree meta} {
     global SLEW_NS LOAD_PF
@@ -49,8 +53,14 @@ proc module {tree meta} {
     set arcs [lib::arcs $tree $cell]
     set sp ""
     set pts {}
+    set from $ins
+    if {[dynamic $meta]} {
+        set from [lsort -unique [lmap a $arcs { dict get $a from }]]
+        if {$from ne [list [dict get $meta clock]]} { error "$cell: dynamic, but its Liberty arcs start at {$from}, not at its clock [dict get $meta clock] only" }
+        append sp "        // dynamic cell: paths from its clock only (the Liberty's arcs); data inputs change while [dict get $meta clock] = 0\n"
+    }
     foreach o $outs {
-        foreach i $ins {
+        foreach i $from {
             if {![dict exists $fn $o] || ![depends [dict get $fn $o] $ins $i]} continue
             set rise {}; set fall {}
             foreach a $arcs {

@@ -1,6 +1,7 @@
 # vpaths.tcl: does every module of MODELS.v have exactly one specify path for every input->output
 # pair of its cell's .meta where the output depends on the input (by the function), and no other,
-# each with rise and fall > 0? (tclsh)
+# each with rise and fall > 0? (tclsh) For a dynamic cell (.meta kind dynamic) the inputs are its clock
+# only: its Liberty has arcs from the clock alone (data inputs change while the clock is 0; views/verilog.tcl).
 #   tclsh views/vpaths.tcl MODELS.v META...
 # Prints one line a problem, then "<paths> paths <problems>"; exit 1 on a problem.
 # does output expression e depend on input i (some state where toggling i changes it)?
@@ -34,8 +35,10 @@ foreach f [lrange $argv 1 end] {
     set c [dict get $d cell]
     if {![dict exists $paths $c]} { puts "$c: no module"; incr bad; continue }
     set want {}
+    set from [dict get $d inputs]
+    if {[dict exists $d kind] && [dict get $d kind] eq "dynamic"} { set from [list [dict get $d clock]] }
     foreach o [dict get $d outputs] {
-        foreach i [dict get $d inputs] {
+        foreach i $from {
             if {[depends [dict get $d function $o] [dict get $d inputs] $i]} { lappend want "$i->$o" }
         }
     }

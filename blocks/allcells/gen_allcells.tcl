@@ -14,8 +14,17 @@ proc readmeta {f} {
     return $d
 }
 set N 6
-# every cell the timing views cover (verify/row_views_cells: not the clocked mcc4_1 yet)
-set cells [exec $top/verify/row_views_cells]
+# every cell of the library (cells/delab130__*) but a dynamic one (.meta kind dynamic: mcc4_1). mcc4_1
+# is not routable yet: its pins P3, G3, G2 and G0 sit under the cell's own met2 (the X1..X4 levels of
+# the lower row) between its met1 columns, so a router's only way out is met1 across the VPWR rail
+# (a one-cell block, blocks of 25 and 50 % utilisation: 3 shorts each after 3 to 6 minutes of
+# detailed routing). tests/run prints it on a NOT COVERED line.
+proc dynamic {c} {
+    global top
+    set fh [open $top/cells/$c/$c.meta]; set t [read $fh]; close $fh
+    return [regexp -line {^kind\s+dynamic(\s|$)} $t]
+}
+set cells [lsort [lmap d [glob -directory $top/cells -type d delab130__*] { set c [file tail $d]; if {[dynamic $c]} continue; set c }]]
 set ports {}; set body {}
 set k 0
 foreach c $cells {

@@ -24,7 +24,8 @@ Writes `lib/delab130__tt_025C_1v80.lib`, `lib/delab130__ss_100C_1v60.lib`,
 ## Conventions (also in every Liberty header)
 
 - Netlist: Magic's R+C extraction (`<cell>.rc.spice`), which over-counts capacitance (see
-  `../shared/notes/flow-facts.md`): tables are slower than the layout is likely to be.
+  `../shared/notes/flow-facts.md`): tables are slower than the layout is likely to be. A run copies
+  it into its work folder when it starts (a netlist rebuilt during a run of hours is not mixed in).
 - Driver: every input pin is an ideal ramp behind 300 ohm (`RS_OHM`). The ramp is re-run until the
   pin's own 20-80 % transition equals the table index within 1 %. Pass-gate and transmission-gate
   inputs feed a channel, so the driver also charges the load through the cell: the stated source
@@ -44,6 +45,37 @@ Writes `lib/delab130__tt_025C_1v80.lib`, `lib/delab130__ss_100C_1v60.lib`,
   A pin feeding a channel also carries the load when the channel is on; such pins have a comment with
   their capacitance at the largest load.
 - Loads: 0.0005 .. 0.0332 pF for drive 1, times N for a `_N` cell; input transitions 0.01 .. 1.5 ns.
+
+## Dynamic cells (`kind dynamic` in the `.meta`: `delab130__mcc4_1`)
+
+A precharge/evaluate cell names its `clock` and the input states its convention allows (`valid`); its
+data inputs change only while the clock is 0. What changes against a static cell (`common.tcl`
+`cell_arcs`, `char.tcl`, `write_lib.tcl`):
+
+- Arcs only from the clock, positive_unate, `timing_type combinational`: the rising edge evaluates (an
+  output whose function is 1 rises), the falling edge precharges (it falls). One timing group per data
+  state that sensitizes the output and satisfies `valid` (81 per output of mcc4), with its `when`. The
+  clock pin says `clock : "true"`.
+- No data -> output arcs (a data input falling in evaluate cannot recharge a discharged node: the arc
+  would be false) and no setup/hold checks: the cell's comment states the convention a design must keep.
+- Operating points: in evaluate a node whose carry is 0 floats high, held by its keeper, and the
+  keeper loop is bistable (without a guess ngspice can settle it low, output 1). Every copy carries a
+  `.nodeset` of each dynamic node at its evaluate level (low where the output is 1, else VDD); in
+  precharge the operating point is unique. The static copies' outputs are checked against the
+  function (both phases) and every transient's starting outputs against the static copy of its state.
+- Leakage: every valid data state in both phases (324 states for mcc4); `cell_leakage_power` their mean.
+- `dont_use : true`: the function (`CLK&(...)`) reads like a gate's; no synthesis or sizing tool may
+  pick the cell for logic. It is instantiated by hand.
+- Data pin capacitance from "cap" copies (`pincap` records): every edge of the pin between two valid
+  states in precharge, and in evaluate where the edge changes no output; run once, at the 3rd input
+  transition and the smallest load; the largest.
+- Copies are run in circuits of at most 40 (`BATCH`), each in a fresh ngspice: every kit device instance
+  carries its own model card, about 18 MB per copy of mcc4 (138 arc copies, 324 static, 675 cap).
+- `resim.tcl` re-simulates the first group (clock rising in its `when` state, from precharge);
+  `views/verilog.tcl` writes specify paths from the clock only.
+- The Liberty covers every cell of `cells/` (`common.tcl` `liberty_cells`; the Makefile, `check_data`,
+  `check_sta`, `check_regen`, `resim` and `views/check_verilog` use it): the static cells of
+  the static cells and the dynamic one; the all-cells block (`blocks/allcells`) places every one.
 
 ## Run time and accuracy
 

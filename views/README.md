@@ -42,7 +42,10 @@ Not written: ANTENNAGATEAREA / ANTENNADIFFAREA (the kit's LEF has them).
 reader). One module a cell: outputs then inputs as in the .meta; VPWR VGND VPB VNB under
 `` `ifdef USE_POWER_PINS `` (else supply1/supply0 nets, as the kit's models); each output an assign of
 the .meta function, X unless VPWR = 1 and VGND = 0; a specify block with one path `(I => O) = (rise, fall)`
-for every input->output pair where the output depends on the input (by the function).
+for every input->output pair where the output depends on the input (by the function). A dynamic cell
+(`.meta` `kind dynamic`: mcc4) has paths from the pins of its Liberty arcs only, which must be its clock:
+its data inputs change only while the clock is 0 and have no arc (`char/README.md`); `vpaths.tcl`
+expects the same.
 
 Delays: cell_rise / cell_fall at the table entry whose input-transition index is nearest 0.05 ns and
 whose load index is nearest 0.005 pF (5 fF, the cell bench's load); where the Liberty has several timing
