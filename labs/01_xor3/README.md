@@ -17,6 +17,9 @@ most passes through one stage only, and A, B settle the first stage's output X, 
 - `delab130__xor3pg_1`, pass gate, 8 transistors: two method-1 XNOR2 stages (lab 02): X = XNOR(A, B),
   Y = XNOR(X, C). Both stages pass a 1 through an nmos, so the high levels are weak, and the second stage
   sees the first one's weak X on its gates and channels: its stated swing per corner is in its `.meta`.
+  Its four pass nmos are each drawn as four parallel fingers of 0.61 um (the table still counts 8
+  transistors, as the paper does; LVS merges the fingers): the weak high's slow edge broke the 1.5 ns
+  max_transition at ss with one or two fingers (the cell's header has the numbers).
 - `delab130__xor3tg_1`, transmission gate, 12 transistors: stage 1 as above; inverters make Xn (which also
   restores X) and Cn; a TG passes C when X = 1, another passes Cn when X = 0. Full swing.
 - `delab130__xnor2s_1`: the 12-transistor static CMOS XNOR2 (inverters plus a complex gate).
