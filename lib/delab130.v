@@ -487,6 +487,74 @@ endmodule
 `endcelldefine
 
 `celldefine
+module delab130__mcc4_1 (
+    C1,
+    C2,
+    C3,
+    C4,
+    CLK,
+    CIN,
+    P0,
+    P1,
+    P2,
+    P3,
+    G0,
+    G1,
+    G2,
+    G3
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output C1;
+    output C2;
+    output C3;
+    output C4;
+    input  CLK;
+    input  CIN;
+    input  P0;
+    input  P1;
+    input  P2;
+    input  P3;
+    input  G0;
+    input  G1;
+    input  G2;
+    input  G3;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign C1 = pwrgood ? (CLK & (G0 | (P0 & CIN))) : 1'bx;
+    assign C2 = pwrgood ? (CLK & (G1 | (P1 & (G0 | (P0 & CIN))))) : 1'bx;
+    assign C3 = pwrgood ? (CLK & (G2 | (P2 & (G1 | (P1 & (G0 | (P0 & CIN))))))) : 1'bx;
+    assign C4 = pwrgood ? (CLK & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & (G0 | (P0 & CIN))))))))) : 1'bx;
+
+    // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
+    // load 0.0062 pF
+    specify
+        // dynamic cell: paths from its clock only (the Liberty's arcs); data inputs change while CLK = 0
+        (CLK => C1) = (0.639, 0.298);
+        (CLK => C2) = (0.858, 0.319);
+        (CLK => C3) = (1.000, 0.313);
+        (CLK => C4) = (1.061, 0.288);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module delab130__prio_1 (
     G,
     HO,
@@ -858,9 +926,9 @@ module delab130__xor3pg_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0062 pF
     specify
-        (A => Y) = (0.396, 0.337);
-        (B => Y) = (0.395, 0.334);
-        (C => Y) = (0.200, 0.098);
+        (A => Y) = (0.588, 0.401);
+        (B => Y) = (0.568, 0.380);
+        (C => Y) = (0.311, 0.064);
     endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,8 @@
 # gen_allcells.tcl OUT: writes the allcells block RTL from every cell's .meta (cells/delab130__*).
-# One instance of each cell. Inputs come from the block's inputs x[0..5]: input j of the k-th cell
-# (in name order) is x[(j + k) % 6], so the cells see different input orders. Each output of a
+# One instance of each cell. Inputs come from the block's inputs x[0..11]: input j of the k-th cell
+# (in name order) is x[(j + k) % 12], so the cells see different input orders. Twelve inputs, not
+# fewer: each then feeds about six cell pins, the fanout of a real net (six inputs made a fanout of
+# twelve from one inv_2 driver, 0.5 ns input transitions at ss). Each output of a
 # full-swing cell is a block output y_<cell>_<pin>. A reduced-swing cell (its .meta states a swing
 # other than full: the method-1 XNOR2 and the pass-gate XOR3) drives a port only through an inverter
 # (synthesis maps it onto a kit hd inverter, a restoring static gate); that output is inverted.
@@ -13,7 +15,7 @@ proc readmeta {f} {
     foreach l [split $t \n] { if {![regexp {^\s*#} $l]} { append d $l\n } }
     return $d
 }
-set N 6
+set N 12
 # every cell of the library (cells/delab130__*) but a dynamic one (.meta kind dynamic: mcc4_1). mcc4_1
 # is not routable yet: its pins P3, G3, G2 and G0 sit under the cell's own met2 (the X1..X4 levels of
 # the lower row) between its met1 columns, so a router's only way out is met1 across the VPWR rail

@@ -32,4 +32,10 @@ set ws NA; set wsh NA
 regexp {worst slack max (-?[0-9.]+)} $t -> ws
 regexp {worst slack min (-?[0-9.]+)} $t -> wsh
 if {![string is double -strict $ws]} { puts "sta $corner: no constrained path (worst slack $ws)"; exit 1 }
-puts "sta $corner: worst setup slack $ws ns (period $period ns: worst path [format %.3f [expr {$period - $ws}]] ns), hold slack $wsh ns"
+# the worst transition against its limit, violated or not: the margin a student reads in the report
+set sf $out/sta_${corner}_slew.txt
+report_check_types -max_slew -digits 3 > $sf
+set fh [open $sf]; set st [read $fh]; close $fh
+set slew ""
+if {[regexp -line {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+(-?[0-9.]+)} $st -> sp slim sv ss]} { set slew ", worst transition $sv ns at $sp (limit $slim)" }
+puts "sta $corner: worst setup slack $ws ns (period $period ns: worst path [format %.3f [expr {$period - $ws}]] ns), hold slack $wsh ns$slew"

@@ -60,10 +60,10 @@ Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify
 | | stated: >=1.620 <=0.180 | |
 | sim_tt_precharge | nodes >= 1.799 V at its end | PASS |
 | | stated: >=1.620 | |
-| sim_tt_charge | held node >= 1.615 V, out <= 0.006 V | PASS |
+| sim_tt_charge | held node >= 1.617 V, out <= 0.006 V | PASS |
 | | stated: >=1.530, out <=0.180; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_tt_delay | worst 1016.0 ps CLK->C4 rise, per output C1 601.9 C2 808.0 C3 953.4 C4 1016.0, reset 301.9 ps | info |
-| sim_tt_energy | 118.71 fJ/cycle | info |
+| sim_tt_delay | worst 1015.9 ps CLK->C4 rise, per output C1 601.6 C2 807.9 C3 953.3 C4 1015.9, reset 302.0 ps | info |
+| sim_tt_energy | 118.75 fJ/cycle | info |
 | sim_ss_function | 162 cycles (pre+eval 6.0 ns), RC | PASS |
 | sim_ss_swing | high 1.596 low 0.000 V | PASS |
 | | stated: >=1.440 <=0.160 | |
@@ -71,7 +71,7 @@ Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify
 | | stated: >=1.440 | |
 | sim_ss_charge | held node >= 1.455 V, out <= 0.006 V | PASS |
 | | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=1 G0=0 G1=1 G2=0 G3=0 | |
-| sim_ss_delay | worst 2007.1 ps CLK->C4 rise, per output C1 1098.2 C2 1538.0 C3 1873.0 C4 2007.1, reset 502.4 ps | info |
+| sim_ss_delay | worst 2007.4 ps CLK->C4 rise, per output C1 1098.1 C2 1538.4 C3 1873.4 C4 2007.4, reset 502.3 ps | info |
 | sim_ss_energy | 96.46 fJ/cycle | info |
 | keeper_ss | held node >= 1.597 V for 100 us, out <= 0.000 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
@@ -87,11 +87,17 @@ No single kit cell computes this function.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
 
-tt: delab130__mcc4_1 is not in lib/delab130__tt_025C_1v80.lib.
+| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 847 | 943 | 1082 | 1368 | 1959 | 0.076 | 6.99 |
 
-ss: delab130__mcc4_1 is not in lib/delab130__ss_100C_1v60.lib.
+| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 1638 | 1834 | 2117 | 2705 | 3947 | 0.081 | 6.86 |
 
-ff: delab130__mcc4_1 is not in lib/delab130__ff_n40C_1v95.lib.
+| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 522 | 583 | 673 | 860 | 1248 | 0.110 | 7.09 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
@@ -108,7 +114,7 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 | G3 | 2: (5.29,1.19) (5.29,1.53) |
 | G2 | 2: (5.75,1.19) (5.75,1.53) |
 | G0 | 2: (6.67,1.19) (6.67,1.53) |
-| G1 | 2: (7.59,1.19) (7.59,1.53) |
+| G1 | 2: (7.59,1.19) (8.05,1.19) |
 | C1 | 2: (0.23,3.23) (0.23,3.57) |
 | C2 | 2: (3.91,3.23) (3.91,3.57) |
 | C3 | 2: (4.37,3.23) (4.37,3.57) |
