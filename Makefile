@@ -30,6 +30,9 @@ blocks: views
 datasheets: cells views
 	docs/make_datasheets
 
+# a cell drawn by a sibling cell's procedure depends on that file too
+build/cells/delab130__incbit_1/report.txt: cells/delab130__ha_1/ha.tcl
+
 cells: $(REPORTS)
 	@verify/summary $(CELLS)
 

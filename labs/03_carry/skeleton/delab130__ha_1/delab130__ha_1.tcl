@@ -29,30 +29,13 @@
 #   stands alone in the lower row at the right (strips 2.55 rails, 2.99 SUM).
 #   The band of a 0.44-pitch chain holds only pads set 0.23 poly apart (poly.2 0.21), so the output
 #   strips that cannot run through the band (COUT, X, k) are joined on met1.
+#   No via sits on a poly-contact licon: X's via lands on li1 extended from its pad.
+# The drawing is ha_draw in ha.tcl, one procedure for this cell and delab130__incbit_1 (lab 04),
+# which draws the same circuit with pins A, CI, CO, S.
 package require delab
-set wn 0.61 ;# all nmos
-set wp 0.96 ;# all pmos
 delab::cell_begin delab130__ha_1 8
-
-set cn 0.55; set ca 0.99; set cb 1.43   ;# gate columns nab, A, B
-set xx 2.77                             ;# X column / SUM inverter gate
-set xbp 2.07                            ;# B pin strip (site track)
-# S/D strips of the chains
-set s0 [expr {$cn - 0.22}]; set s1 [expr {$cn + 0.22}]; set s2 [expr {$ca + 0.22}]; set s3 [expr {$cb + 0.22}]
-set xs [expr {$xx + 0.22}]              ;# SUM strip
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
 # and hints tell you what is still missing.
-
-# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
-# A: li1 in the upper band from A's pad out to the cell edge (tracks x = 0.23, 0.69)
-delab::li 0.145 [delab::my hi 1.285] [expr {$ca + 0.165}] [delab::my hi 1.075]
-delab::pin A input 0.145 [delab::my hi 1.285] 0.78 [delab::my hi 1.075]
-# B: li1 strip from the band down into the free upper nmos area (tracks y = 4.25, 4.59, 4.93)
-delab::pin B input [expr {$xbp - 0.085}] [delab::my hi 1.285] [expr {$xbp + 0.085}] [delab::my hi 0.315]
-# COUT: the pmos strip s0 above its via, widened left to the track x=0.23 (tracks y = 1.87, 2.21)
-delab::pin COUT output 0.145 1.72 [expr {$s0 + 0.085}] 2.445
-# SUM: the SUM inverter's output strip x=2.99, nmos to pmos (tracks y = 0.51 .. 2.21)
-delab::pin SUM output [expr {$xs - 0.085}] 0.275 [expr {$xs + 0.085}] 2.445
 delab::cell_end

@@ -35,31 +35,13 @@
 #   stands alone in the lower row at the right (strips 2.55 rails, 2.99 S).
 #   The band of a 0.44-pitch chain holds pads 0.50 apart at most two in a row (poly.2 0.21 between
 #   0.27 poly pads), so the output strips that cannot run through the band (CO, X, k) join on met1.
-#   No via sits on a poly-contact licon: X's via lands on li1 extended from its pad (see below).
+#   No via sits on a poly-contact licon: X's via lands on li1 extended from its pad.
+# The drawing is ha_draw in ../delab130__ha_1/ha.tcl, the half adder of lab 03, with the pins
+# A, CI, CO, S (its b = CI: the second operand is on the NAND2 nmos next to the output node).
 package require delab
-set wn 0.61 ;# all nmos
-set wp 0.96 ;# all pmos
 delab::cell_begin delab130__incbit_1 8
-
-set cn 0.55; set ca 0.99; set cc 1.43   ;# gate columns nac, A, CI
-set xx 2.77                             ;# X column / S inverter gate
-set xcp 2.07                            ;# CI pin strip (site track x = 2.07)
-# S/D strips of the chains (0.22 either side of a gate)
-set s0 [expr {$cn - 0.22}]; set s1 [expr {$cn + 0.22}]; set s2 [expr {$ca + 0.22}]; set s3 [expr {$cc + 0.22}]
-set xs [expr {$xx + 0.22}]              ;# S strip
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
 # and hints tell you what is still missing.
-
-# pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
-# A: li1 in the upper band from A's pad out to the cell edge (tracks x = 0.23, 0.69)
-delab::li 0.145 [delab::my hi 1.285] [expr {$ca + 0.165}] [delab::my hi 1.075]
-delab::pin A input 0.145 [delab::my hi 1.285] 0.78 [delab::my hi 1.075]
-# CI: li1 strip from the band down into the free upper nmos area (tracks y = 4.25, 4.59, 4.93)
-delab::pin CI input [expr {$xcp - 0.085}] [delab::my hi 1.285] [expr {$xcp + 0.085}] [delab::my hi 0.315]
-# CO: the pmos strip s0 above its via, widened left to the track x=0.23 (tracks y = 1.87, 2.21)
-delab::pin CO output 0.145 1.72 [expr {$s0 + 0.085}] 2.445
-# S: the S inverter's output strip x=2.99, nmos to pmos (tracks y = 0.51 .. 2.21)
-delab::pin S output [expr {$xs - 0.085}] 0.275 [expr {$xs + 0.085}] 2.445
 delab::cell_end

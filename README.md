@@ -70,8 +70,9 @@ Numbers come from Magic's R+C extraction (extresist), which over-counts capacita
     labs/03_carry/grade [STUDENT_DIR]    mirror majority carry, mirror full adder, half adder, TG mux, group P
     labs/04_incr_prio/grade [STUDENT_DIR] incrementer bit, priority arbiter bit, 4-bit leading-one detector
 
-A student folder holds `<cell>/<cell>.tcl` per lab cell; the schematic and metadata always come from the
-reference. Everything a grader writes goes under `build/labs/`.
+A student folder holds `<cell>/<cell>.tcl` per lab cell, and may hold other cell folders whose helper
+scripts a cell sources (lab 04's incrementer bit calls lab 03's `delab130__ha_1/ha.tcl`); the schematic
+and metadata always come from the reference. Everything a grader writes goes under `build/labs/`.
 
 ## Other checks in `make test`
 

@@ -13,7 +13,11 @@ when every bit of the group propagates: P = P0.P1.P2.P3.
 - `delab130__fa_1`, `_2`: the mirror full adder, carry on one row and sum on the other (the double-height
   template pays off here): COUTn from the mirror carry stage, SUMn = !(A.B.CIN + COUTn.(A + B + CIN)),
   output inverters. x1 and x2 from one procedure.
-- `delab130__ha_1`: half adder, SUM = A ^ B, COUT = A.B (NAND2, OAI21, two inverters).
+- `delab130__ha_1`: half adder, SUM = A ^ B, COUT = A.B (NAND2, OAI21, two inverters). Draw it as a
+  procedure `ha_draw {a b cout sum}` (pin names as arguments) in `delab130__ha_1/ha.tcl`, sourced and
+  called by `delab130__ha_1.tcl` as `ha_draw A B COUT SUM`: lab 04's incrementer bit is the same
+  circuit and calls your procedure again with its own pin names. Put the second operand B on the
+  NAND2 nmos next to the output node (lab 04 feeds the late carry in there).
 - `delab130__tgmux2_1`: the carry-skip mux, Y = S ? A1 : A0, two transmission gates and a two-inverter
   output buffer that restores the level after the TGs (full swing; see the cell header).
 - `delab130__gp4_1`: the group propagate P = P0.P1.P2.P3 as two NAND2 and a NOR2 (no stack over two).

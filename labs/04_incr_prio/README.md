@@ -4,6 +4,12 @@
 
 - `delab130__incbit_1`: one bit of an incrementer, S = A ^ CI, CO = A . CI. An 8-bit incrementer is a
   ripple of eight (CI of bit 0 = 1); it is a half adder, so it is compared with the kit's `ha_1`.
+  You do not draw it again: it reuses your lab 03 half adder drawing. Copy your lab 03
+  `delab130__ha_1` folder (with its `ha.tcl`) into your lab 04 folder, and in
+  `delab130__incbit_1.tcl` source it and call it with this cell's pin names:
+  `source [file join [file dirname [info script]] .. delab130__ha_1 ha.tcl]` and
+  `ha_draw A CI CO S`. CI is the late input of the ripple: check that your drawing puts the second
+  operand on the NAND2 nmos next to the output node, and see what the carry chain's delay is.
 - `delab130__prio_1`, `_2`: one bit of a ripple priority arbiter. R is this bit's request, HI says that a
   higher-priority bit requests; the bit grants G = R . !HI and passes HO = R + HI down the chain. x1 and x2
   from one drawing procedure with a drive parameter.
