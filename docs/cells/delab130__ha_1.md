@@ -45,7 +45,7 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 14 transist
 |---|---|---|---|---|---|---|
 | tt (1.80 V, 25 C) | delab130__ha_1 | 1.800 / 0.000 | 234.6 | 175.9 | 34.55 | 26.8 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__ha_1 | 1.800 / 0.000 | 307.4 | 224.9 | 30.34 | 28.4 |
-| ss (1.60 V, 100 C) | delab130__ha_1 | 1.600 / 0.000 | 352.1 | 268.1 | 27.57 | 37.1 |
+| ss (1.60 V, 100 C) | delab130__ha_1 | 1.600 / 0.000 | 352.3 | 268.2 | 27.57 | 37.1 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__ha_1 | 1.600 / 0.000 | 510.5 | 375.1 | 24.10 | 30.6 |
 
 Stated swing: full (within 10% of the rails).
@@ -61,12 +61,12 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|
-| **delab130__ha_1** | 337 | 366 | 408 | 502 | 719 | 0.037 | 5.00 |
+| **delab130__ha_1** | 337 | 366 | 408 | 503 | 719 | 0.037 | 5.00 |
 | sky130_fd_sc_hd__ha_1 | 609 | 650 | 698 | 785 | 931 | 9.259 | 2.90 |
 
 | ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|
-| **delab130__ha_1** | 190 | 207 | 234 | 296 | 438 | 0.047 | 5.15 |
+| **delab130__ha_1** | 190 | 207 | 234 | 296 | 438 | 0.047 | 5.14 |
 | sky130_fd_sc_hd__ha_1 | 197 | 209 | 226 | 262 | 347 | 0.008 | 3.17 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
