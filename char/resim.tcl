@@ -11,8 +11,10 @@
 # The bench is separate from char.tcl: one copy of the cell in its own deck, batch ngspice with .meas,
 # the side inputs set from the group's `when`, the pin driven as the Liberty header states (ideal ramp
 # behind the source resistance of common.tcl), its ramp re-run until the pin's 20-80 % transition is the
-# point's within 1 %. A dynamic cell's group is its clock rising, from precharge. Cells run in parallel,
-# one tclsh + ngspice each.
+# point's within 1 %. A dynamic cell's group is its clock rising, from precharge; that group (no when)
+# is the pointwise maximum over the data states, so the bench runs the state whose own measured
+# cell_rise (char/data, the measurements the Liberty is written from), interpolated at the point, is
+# the largest. Cells run in parallel, one tclsh + ngspice each.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $CHAR_DIR libfmt.tcl]
@@ -21,6 +23,34 @@ set TOL 0.10
 # where inside the table: this fraction of the way from the 3rd to the 4th index, both axes
 set FRAC 0.25
 if {[lindex $argv 0] eq "--frac"} { set FRAC [lindex $argv 1]; set argv [lrange $argv 2 end] }
+
+# A dynamic cell's clock arc rel -> out: the data state (dict pin -> bit) whose measured cell_rise (output
+# rising), interpolated at (slew ns, load pF), is the largest; and the number of states measured
+proc worst_state {cell corner rel out slew load} {
+    global CHAR_DIR
+    set f [data_file [file join $CHAR_DIR data $cell] $corner]
+    set sides [dict create]; set P [dict create]
+    foreach line [split [string trim [read_data_text $f]] \n] {
+        set r [lrange $line 2 end]
+        switch [lindex $line 0] {
+            cell { set slews [dict get $r slews]; set loads [dict get $r loads] }
+            arc {
+                if {[dict get $r pin] eq $rel && [dict get $r out] eq $out && [dict get $r outdir_r] eq "rise"} {
+                    dict set sides [lindex $line 1] [dict get $r side]
+                }
+            }
+            point { if {[dict get $r edge] eq "r"} { dict set P [lindex $line 1],[dict get $r slew],[dict get $r load] [dict get $r delay] } }
+        }
+    }
+    if {![dict size $sides]} { error "$cell: no $rel -> $out rising arc in [file tail $f]" }
+    set best ""; set worst -1
+    dict for {nm side} $sides {
+        set t [lmap s $slews { lmap l $loads { dict get $P $nm,$s,$l } }]
+        set d [interp2 $slews $loads $t $slew $load]
+        if {$d > $worst} { set worst $d; set best $side }
+    }
+    return [list $best [dict size $sides]]
+}
 
 proc one {lib corner cell} {
     global CORNERS TOP RS_OHM TH_LO TH_MID TH_HI env FRAC
@@ -50,7 +80,11 @@ proc one {lib corner cell} {
         if {$term eq ""} continue
         if {[string index $term 0] eq "!"} { dict set side [string range $term 1 end] 0 } else { dict set side $term 1 }
     }
-    if {$when eq ""} {
+    if {$when eq "" && [is_dynamic $meta]} {
+        # a dynamic cell's single group: the state worst at this point in the measurements
+        lassign [worst_state $cell $corner $rel $out $slew $load] side n
+        set when "(worst of $n: [when_text [dict keys $side] $side])"
+    } elseif {$when eq ""} {
         # no condition: the arc has a single sensitizing side-input state; take it from the function
         set st [lmap a [cell_arcs $meta] { if {[dict get $a pin] ne $rel || [dict get $a out] ne $out} continue; dict get $a side }]
         if {[llength $st] != 1} { error "$cell: $rel -> $out has no when and [llength $st] sensitizing states" }

@@ -98,11 +98,13 @@ proc dynamic_comment {meta} {
         " * and are stable while $clk = 1, in states where" \
         " *   $valid." \
         " * Timing: arcs from $clk only, positive_unate: $clk rising evaluates (an output whose function" \
-        " * is 1 rises), $clk falling precharges (it falls). One timing group per data state that" \
-        " * sensitizes the output and keeps the convention, with its when. The data inputs carry no arc" \
-        " * (a data input falling in evaluate cannot recharge a discharged node: a data -> output arc" \
-        " * would be false) and no timing check (no setup/hold is characterized): a design must keep" \
-        " * them stable while $clk = 1." \
+        " * is 1 rises), $clk falling precharges (it falls). One timing group (and one internal_power" \
+        " * group) per output, without a when: every table is, point by point, the maximum over all the" \
+        " * measured data states that sensitize the output and keep the convention (STA takes the" \
+        " * maximum over parallel arcs anyway); each group's comment names the worst state of each table" \
+        " * at its middle point. The data inputs carry no arc (a data input falling in evaluate cannot" \
+        " * recharge a discharged node: a data -> output arc would be false) and no timing check (no" \
+        " * setup/hold is characterized): a design must keep them stable while $clk = 1." \
         " * Transients start from DC operating points: $clk rising from precharge (every dynamic node" \
         " * at VDD, unique); $clk falling from evaluate, each dynamic node set (.nodeset) to the level" \
         " * precharge and evaluate leave it: low where its output is 1, else high, held by its keeper." \
@@ -110,6 +112,31 @@ proc dynamic_comment {meta} {
         " * over the pin's edges between valid states in precharge and in evaluate where the edge" \
         " * changes no output, at [lindex $SLEWS 2] ns and the smallest load. */" \
         ] { out 2 $l }
+}
+
+# A dynamic cell's clock arc has one group: every table the pointwise maximum over its data states.
+# The middle table point (3rd of 6 input transitions, 3rd of 5 loads), where the comment names the worst
+proc mid_point {} {
+    global SLEWS LOADS
+    return [list [expr {([llength $SLEWS] - 1) / 2}] [expr {([llength $LOADS] - 1) / 2}]]
+}
+# the data state (when text) of the member whose table (of the list ts, one a member) is largest there
+proc worst_state {members ts} {
+    lassign [mid_point] i j
+    set k 0
+    for {set m 1} {$m < [llength $ts]} {incr m} { if {[lindex $ts $m $i $j] > [lindex $ts $k $i $j]} { set k $m } }
+    set side [dict get [lindex $members $k] side]
+    return [when_text [dict keys $side] $side]
+}
+# the group's comment: what its tables are, and worst (dict table -> state) at the middle point
+proc max_comment {ind p o n worst} {
+    global SLEWS LOADS
+    lassign [mid_point] i j
+    out $ind "/* $p -> $o: one group, no when; each table is the pointwise maximum over the $n measured"
+    out $ind " * data states that sensitize $o and keep the convention. The worst state at the middle"
+    out $ind " * point ([fmt [lindex $SLEWS $i] 7] ns, [fmt [lindex $LOADS $j] 7] pF), per table:"
+    set ts [dict keys $worst]
+    foreach t $ts { out $ind " *   [format %-16s $t] [dict get $worst $t][expr {$t eq [lindex $ts end] ? " */" : ""}]" }
 }
 
 # ---- header ----
@@ -139,7 +166,8 @@ lappend L "/* $libname: delab130 standard cells (double height, sky130_fd_sc_hd 
 " *    (or 2 x (50 -> 80 %) for a reduced low); such timing groups say so in a comment." \
 " *  - timing_sense from the function. An arc that more than one side-input state sensitizes (every" \
 " *    non-unate arc, e.g. an XOR input or a mux select) has one timing group per such state, with its" \
-" *    when; the group's timing_sense is the arc's sense in that state." \
+" *    when; the group's timing_sense is the arc's sense in that state. A dynamic cell's clock arcs" \
+" *    have one group each, the pointwise maximum over the states (see the cell's comment)." \
 " *  - internal_power = energy from VPWR plus the energy the input drivers deliver into all input pins" \
 " *    over the edge (static power removed), minus 1/2 C_load VDD^2 (the switching part STA adds per" \
 " *    output edge). A pass-gate input delivers charge to the load through the cell, so a falling" \
@@ -328,8 +356,12 @@ foreach cell $cells {
             if {![llength $mine]} continue
             set overall [dict get [lindex $mine 0] overall]
             # groups: one per sensitizing side-input state, with its when when there is more than one
-            # (always so for a non-unate arc); a single sensitizing state needs no condition
-            if {[llength $mine] > 1} {
+            # (always so for a non-unate arc); a single sensitizing state needs no condition. A dynamic
+            # cell: one group of every state (positive_unate clock arcs), tables their pointwise maximum
+            if {$dynamic} {
+                if {$overall ne "positive_unate"} { puts stderr "write_lib: $cell: $p -> $o is $overall, not positive_unate"; exit 1 }
+                set groups [list [list $mine "" $overall]]
+            } elseif {[llength $mine] > 1} {
                 set groups [lmap a $mine { list [list $a] [when_text [dict keys [dict get $a side]] [dict get $a side]] [dict get $a sense] }]
             } else {
                 set groups [list [list $mine "" [dict get [lindex $mine 0] sense]]]
@@ -337,7 +369,9 @@ foreach cell $cells {
             foreach g $groups {
                 lassign $g members when sense
                 # internal energy per output direction, from the edge of each member's pin that makes the
-                # output go that way: measured energy minus 1/2 C_load VDD^2 (per load column), mean over members
+                # output go that way: measured energy minus 1/2 C_load VDD^2 (per load column), mean over
+                # members (a dynamic cell's: maximum)
+                set worst [dict create]
                 foreach dir {rise fall} {
                     set ens {}
                     foreach a $members {
@@ -346,9 +380,15 @@ foreach cell $cells {
                         set t [table $D $nm $edge energy]
                         lappend ens [lmap row $t { lmap x $row l $LOADS { expr {$x - 0.5 * $l * 1e-12 * $vdd * $vdd} } }]
                     }
-                    set EN($dir) [tavg $ens]
+                    if {$dynamic} {
+                        set EN($dir) [tmax $ens]
+                        dict set worst ${dir}_power [worst_state $members $ens]
+                    } else {
+                        set EN($dir) [tavg $ens]
+                    }
                 }
                 out 3 "internal_power () \{"
+                if {$dynamic} { max_comment 4 $p $o [llength $members] [dict merge {fall_power {} rise_power {}} $worst] }
                 out_table 4 fall_power $ptmpl $EN(fall) pj
                 out 4 "related_pin : \"$p\";"
                 out_table 4 rise_power $ptmpl $EN(rise) pj
@@ -366,12 +406,7 @@ foreach cell $cells {
             foreach g $GROUPS($p) {
                 lassign $g members when sense
                 set overall [dict get [lindex $members 0] overall]
-                out 3 "timing () \{"
-                if {$overall eq "non_unate"} {
-                    out 4 "/* $p -> $o is non_unate; this group: $when, where it is $sense */"
-                } elseif {$when ne ""} {
-                    out 4 "/* $p -> $o is $overall; one group per sensitizing side-input state */"
-                }
+                set worst [dict create cell_fall {} cell_rise {} fall_transition {} rise_transition {}]
                 foreach dir {rise fall} {
                     set dl {}; set tr {}; set red {}
                     foreach a $members {
@@ -382,6 +417,18 @@ foreach cell $cells {
                         if {[dict get $a reduced_$edge] ne "0"} { lappend red [dict get $a reduced_$edge] }
                     }
                     set DL($dir) [tmax $dl]; set TR($dir) [tmax $tr]; set RED($dir) [lsort -unique $red]
+                    if {$dynamic} {
+                        dict set worst cell_$dir [worst_state $members $dl]
+                        dict set worst ${dir}_transition [worst_state $members $tr]
+                    }
+                }
+                out 3 "timing () \{"
+                if {$overall eq "non_unate"} {
+                    out 4 "/* $p -> $o is non_unate; this group: $when, where it is $sense */"
+                } elseif {$when ne ""} {
+                    out 4 "/* $p -> $o is $overall; one group per sensitizing side-input state */"
+                } elseif {$dynamic} {
+                    max_comment 4 $p $o [llength $members] $worst
                 }
                 foreach dir {rise fall} {
                     foreach r $RED($dir) {
