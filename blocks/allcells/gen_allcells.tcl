@@ -16,17 +16,10 @@ proc readmeta {f} {
     return $d
 }
 set N 12
-# every cell of the library (cells/delab130__*) but a dynamic one (.meta kind dynamic: mcc4_1). mcc4_1
-# is not routable yet: its pins P3, G3, G2 and G0 sit under the cell's own met2 (the X1..X4 levels of
-# the lower row) between its met1 columns, so a router's only way out is met1 across the VPWR rail
-# (a one-cell block, blocks of 25 and 50 % utilisation: 3 shorts each after 3 to 6 minutes of
-# detailed routing). tests/run prints it on a NOT COVERED line.
-proc dynamic {c} {
-    global top
-    set fh [open $top/cells/$c/$c.meta]; set t [read $fh]; close $fh
-    return [regexp -line {^kind\s+dynamic(\s|$)} $t]
-}
-set cells [lsort [lmap d [glob -directory $top/cells -type d delab130__*] { set c [file tail $d]; if {[dynamic $c]} continue; set c }]]
+# every cell of the library (cells/delab130__*), the dynamic mcc4_1 too: its CLK and data pins come
+# from the block inputs like any other (the Liberty times it from CLK; a block input stays where the
+# test puts it, so the convention that data change only while CLK = 0 is the test's to keep)
+set cells [lsort [lmap d [glob -directory $top/cells -type d delab130__*] { file tail $d }]]
 set ports {}; set body {}
 set k 0
 foreach c $cells {

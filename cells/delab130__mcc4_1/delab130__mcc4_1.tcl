@@ -40,32 +40,39 @@
 #     (X1 between a falling X0 and X2 dips to 0.90 VDD in the extracted cell, and without its
 #     keeper stays near 0.77 VDD). The bench measures it (verify/sim_dynamic.tcl).
 #
-# Floor plan (18 sites, 8.28 um; gate columns x; rows described lower-row style, the upper row is
-# the mirror image about the VPWR rail):
-#   lower row, nmos, the evaluate network as two diffusion chains:
-#     VGND |CLK .79| F |CIN 1.23| X0 |P0 2.03| X1 |P1 2.81| X2 |P2 3.59| X3 |P3 4.37| X4 |G3 5.15| F |G2 5.59| X3
-#     X1 |G0 6.65| F |G1 7.09| X2
-#     Strips between two contacted gates are wide (0.78 apart, two licon columns); two gates 0.44
-#     apart only where one contact can go outward, at a chain end (CLK, G2, G0, G1: 0.27 out).
+# Floor plan (19 sites, 8.74 um; gate columns x; rows described lower-row style, the upper row is
+# the mirror image about the VPWR rail). Drawn so that a router reaches every pin: the cell's own
+# met1 stays low in the nmos part or high under the VPWR rail, and its met2 runs only up and down.
+#   lower row, nmos, the evaluate network as two diffusion runs (one path through the network's
+#   graph, broken once; each X net's strips lie a few gates apart):
+#     VGND |CLK .79| F |CIN 1.23| X0 |P0 2.07| X1 |G0 2.99| F |G1 3.45| X2 |P1 4.37| X1
+#     X2 |P2 5.75| X3 |G2 6.67| F |G3 7.13| X4 |P3 8.05| X3
+#     P0..P3 and G0..G3 sit on routing tracks (x = 0.23 + 0.46 k); a strip between two of them 0.92
+#     apart is wide (two licon columns) and its middle is a track too, 0.46 from both pins' tracks.
+#     Around an F strip the two generates are 0.46 apart, contacts 0.06 out each (0.17 of li1
+#     between); CLK is 0.44 from CIN, its contact 0.27 out to the left.
 #   lower row, pmos: MPR0 on the CLK column (VPWR |MPR0| X0); the rest of the row is routing.
-#   upper row: two mirrored pairs of slices around a shared VPWR strip q (2.07 and 6.21), pmos
+#   upper row: two mirrored pairs of slices around a shared VPWR strip q (2.07 and 6.67), pmos
 #     C |MPO| VPWR |MPK| X |MPR| VPWR |MPR| X |MPK| VPWR |MPO| C,  nmos  C |MNO| VGND  VGND |MNO| C
 #     with MPR at q -+ 0.22, X at q -+ 0.44, MPK (L 0.55) at q -+ 0.86, MPO/MNO at q -+ 1.50.
+#     Slices left to right: X2 (C2), X1 (C1), X3 (C3), X4 (C4).
 #   CLK: one gate contact (lower band, left of the foot). The foot column runs on through MPR0 to a
 #     poly bar at y 2.35 .. 2.50 that the four upper MPR columns reach across the VPWR rail.
-#   Routing: every nmos strip is reached by a via on the nmos track (y 0.60). F: li1-met1-met2
-#     stacks and met2 along y 0.60. X0: met1 up and over to MPR0's drain. X1..X4: met1 up from
-#     the strips to a met2 level each (y 0.98 X1, 1.36 X2, 1.74 X4, 2.12 X3: in this order every
-#     net's met2 rise to the upper row misses the levels above it), met2 up across the VPWR rail
-#     to a stack on the upper X strip. In a slice, X reaches the inverter's contact on met1 in the
-#     band (the keeper's contact is in the way for li1), and C joins its two strips and the
-#     keeper's gate on met1 (via on li1 over the keeper's gate: the inverter's contact blocks li1).
+#   Routing: every nmos strip is reached by a via on the nmos track (y 0.60); a run-end strip (0.22
+#     from its gate) through an li1 tab out to the next track. F: li1-met1-met2 stacks and met2
+#     along y 0.60. X0: met1 up and over to MPR0's drain. X1..X4: a short met1 stub from each strip
+#     to a via1 at y 0.98, met2 straight up to the net's met1 level under the VPWR rail (y 1.87: X1
+#     and X3; y 2.21: X2 and X4; two nets on a level lie apart), and from the level met2 straight up
+#     across the VPWR rail to a stack on the upper X strip. In a slice, X reaches the inverter's
+#     contact on met1 in the band (the keeper's contact is in the way for li1), and C joins its two
+#     strips and the keeper's gate on met1 (via on li1 over the keeper's gate: the inverter's
+#     contact blocks li1).
 #   No mcon sits on a poly contact's licon: a via onto a contact goes on its li1 beside the licon.
 #   Pins (li1, two or more track crossings each): CLK and CIN along the lower band, P0..P3, G0..G3
-#     from their contacts up into the lower pmos row, C1..C4 on the upper pmos output strips
-#     above their vias, widened 0.12 onto a track.
+#     from their contacts up their own track into the lower pmos row, C1..C4 on the upper pmos
+#     output strips above their vias, widened 0.12 onto a track.
 package require delab
-delab::cell_begin delab130__mcc4_1 18
+delab::cell_begin delab130__mcc4_1 19
 
 namespace eval mcc {
     variable wn  0.61    ;# foot, CIN, pass nmos
@@ -131,6 +138,13 @@ proc mcc::wide {dl dr} {
 }
 # x of the middle of strip i of device d (a wide strip: the middle of its two licon columns)
 proc mcc::mid {a b} { expr {([lindex [delab::sd $a end] 0] + [lindex [delab::sd $b 0] 0]) / 2.0} }
+# li1 tab on the nmos track (y 0.60) from a run-end strip at x to the track 0.46 further from its
+# gate (d = +-0.46 from the gate, i.e. the strip's x + d - +-0.22); returns the tab's via x
+proc mcc::tab {x d} {
+    set xv [expr {$x + $d - ($d > 0 ? 0.22 : -0.22)}]
+    mcc::li lo [expr {min($x, $xv) - 0.085}] 0.515 [expr {max($x, $xv) + 0.085}] 0.685
+    return $xv
+}
 
 # CLK poly bar (real y) and a precharge column's run to it from its diffusion edge y
 set ybar0 2.35; set ybar1 2.50
@@ -139,37 +153,41 @@ proc mcc::to_bar {x yedge} {
 }
 
 # ---------------- lower row: the evaluate network ----------------
-set cols {F 0.79 CI 1.23 P0 2.03 P1 2.81 P2 3.59 P3 4.37 G3 5.15 G2 5.59 G0 6.65 G1 7.09}
+# Two diffusion runs (a path through the network's graph, broken once):
+#   VGND |CLK| F |CIN| X0 |P0| X1 |G0| F |G1| X2 |P1| X1   and   X2 |P2| X3 |G2| F |G3| X4 |P3| X3
+# so every net's strips lie close together: X1, X2, X3 each have two strips a few gates apart.
+set cols {F 0.79 CI 1.23 P0 2.07 G0 2.99 G1 3.45 P1 4.37 P2 5.75 G2 6.67 G3 7.13 P3 8.05}
 # MPR0 first: the CLK column's poly (gate_poly) then runs from the foot up through MPR0
 set PR0 [delab::fet pfethvt lo 0.79 $mcc::wpr]
 foreach {k x} $cols {
     set N($k) [delab::fet nfet lo $x [expr {[string match G* $k] ? $mcc::wg : $mcc::wn}]]
     delab::gate_poly lo $x
 }
-foreach {a b} {CI P0 P0 P1 P1 P2 P2 P3 P3 G3} { mcc::wide $N($a) $N($b) }
+foreach {a b} {CI P0 P0 G0 G0 G1 G1 P1 P2 G2 G2 G3 G3 P3} { mcc::wide $N($a) $N($b) }
 mcc::to_bar 0.79 [dict get $PR0 y1]
-# contacts: on the column, or 0.27 out at a chain end
-foreach k {CI P0 P1 P2 P3 G3} { delab::gate_pad lo [dict get $N($k) x] }
+# contacts: on the column; G0/G1 and G2/G3 (0.46 apart around an F strip) 0.06 apart each (0.17 li1
+# between the pads, li.3); CLK's 0.27 out to the left (0.44 from CIN)
+foreach {k dx} {CI 0 P0 0 G0 -0.06 G1 0.06 P1 0 P2 0 G2 -0.06 G3 0.06 P3 0} { delab::gate_pad lo [expr {[dict get $N($k) x] + $dx}] }
 set xpad(CLK) [mcc::end_pad lo 0.79 -1]
-set xpad(G2)  [mcc::end_pad lo 5.59 1]
-set xpad(G0)  [mcc::end_pad lo 6.65 -1]
-set xpad(G1)  [mcc::end_pad lo 7.09 1]
 # rails: foot source to VGND, MPR0 source to VPWR
 delab::to_rail [delab::sd $N(F) 0] VGND
 delab::to_rail [delab::sd $PR0 0] VPWR
-# strips (x): F, X0..X4, and the second strips of X3, X1, X2
+# strips (x): F, X0..X4, and the second strips of X1, X2, X3 (the run ends). Gates P0..P3, G0..G3
+# sit on routing tracks (x = 0.23 + 0.46 k) 0.92 apart, so every strip's middle is a track too, 0.46
+# from the gate tracks the pins use: no via of a strip comes near a pin's access points. A run-end
+# strip is 0.22 from its gate: an li1 tab takes its via out to the next track (over field oxide).
 set yn 0.60
 set s(F1)  [lindex [delab::sd $N(F) 1] 0]
 set s(X0)  [mcc::mid $N(CI) $N(P0)]
-set s(X1)  [mcc::mid $N(P0) $N(P1)]
-set s(X2)  [mcc::mid $N(P1) $N(P2)]
-set s(X3)  [mcc::mid $N(P2) $N(P3)]
-set s(X4)  [mcc::mid $N(P3) $N(G3)]
-set s(F2)  [lindex [delab::sd $N(G3) 1] 0]
-set s(X3b) [lindex [delab::sd $N(G2) 1] 0]
-set s(X1b) [lindex [delab::sd $N(G0) 0] 0]
-set s(F3)  [lindex [delab::sd $N(G0) 1] 0]
-set s(X2b) [lindex [delab::sd $N(G1) 1] 0]
+set s(X1)  [mcc::mid $N(P0) $N(G0)]
+set s(F2)  [mcc::mid $N(G0) $N(G1)]
+set s(X2)  [mcc::mid $N(G1) $N(P1)]
+set s(X1b) [mcc::tab [lindex [delab::sd $N(P1) 1] 0] 0.46]
+set s(X2b) [mcc::tab [lindex [delab::sd $N(P2) 0] 0] -0.46]
+set s(X3)  [mcc::mid $N(P2) $N(G2)]
+set s(F3)  [mcc::mid $N(G2) $N(G3)]
+set s(X4)  [mcc::mid $N(G3) $N(P3)]
+set s(X3b) [mcc::tab [lindex [delab::sd $N(P3) 1] 0] 0.46]
 # F: stacks on the nmos track, met2 along it
 foreach k {F1 F2 F3} { mcc::stack lo $s($k) $yn }
 mcc::m2 [list $s(F1) $yn $s(F3) $yn]
@@ -178,15 +196,22 @@ set xd [lindex [delab::sd $PR0 1] 0]
 mcc::via lo $s(X0) $yn v
 mcc::via lo $xd 1.70 v
 mcc::m1 lo [list $s(X0) $yn $s(X0) 1.70 $xd 1.70]
-# X1..X4: met1 from every strip up to its net's met2 level
-array set lvl {X1 0.98 X2 1.36 X4 1.74 X3 2.12}
+# X1..X4: every strip gets a short stub (mcon on the nmos track, met1 up to a via1 at y 0.98, just
+# above F's met2), then met2 straight up to its net's met1 level in the empty pmos part of the row:
+# level A (y 1.87) holds X1 and X3, level B (y 2.21) X2 and X4, each net's level short and apart
+# from the other net's on it. Nothing else of the cell's met1 lies above y 1.11 there, and its met2
+# is vertical: a router reaches every input pin on met1 along y 1.53 or on met2 straight up.
+# A 0.14 met1 level at 1.87 and 2.21 with 0.26 via1 pads keeps 0.14 (met1.2) from each other and from
+# the VPWR rail (bottom edge 2.48).
+array set lvl {X1 1.87 X3 1.87 X2 2.21 X4 2.21}
 foreach {k net} {X1 X1 X1b X1 X2 X2 X2b X2 X3 X3 X3b X3 X4 X4} {
     mcc::via lo $s($k) $yn v
     # as wide as the via's pad: no notch under 0.14 (met1.2) beside it and the via1 pad
-    mcc::m1 lo [list $s($k) $yn $s($k) $lvl($net)] 0.23
+    mcc::m1 lo [list $s($k) $yn $s($k) 0.98] 0.23
+    mcc::v12 lo $s($k) 0.98
+    mcc::m2 [list $s($k) 0.98 $s($k) $lvl($net)]
     mcc::v12 lo $s($k) $lvl($net)
 }
-
 # ---------------- upper row: precharge, keepers, output inverters ----------------
 # the keeper of a slice: pmos at x (L 0.55) and its gate contact on its column
 proc mcc::keeper {x} {
@@ -229,21 +254,22 @@ proc mcc::slice {q s} {
     return $xx
 }
 set ux {}
-foreach q {2.07 6.21} {
+foreach q {2.07 6.67} {
     lappend ux [mcc::slice $q -1] [mcc::slice $q 1]
     # the two precharge devices share the VPWR strip at q
     delab::li [expr {$q - 0.085}] $delab::MID [expr {$q + 0.085}] [delab::my hi 1.925]
 }
 # CLK bar: from the foot column to the last upper precharge column
-delab::rect poly [expr {0.79 - 0.075}] $ybar0 [expr {6.21 + 0.22 + 0.075}] $ybar1
-# met2: each X level from its upper stack (real y 3.52) to its lower strips
+delab::rect poly [expr {0.79 - 0.075}] $ybar0 [expr {6.67 + 0.22 + 0.075}] $ybar1
+# each upper X column: met2 from its stack (real y 3.52) down to its net's level, and the level in
+# met1 from the column to the net's lower strips. Columns left to right serve X2, X1, X3, X4.
 set ys [delab::my hi 1.92]
-lassign $ux ux1 ux2 ux3 ux4
-mcc::m2 [list $ux1 $ys $ux1 $lvl(X1) $s(X1b) $lvl(X1)]
-mcc::m2 [list $ux2 $ys $ux2 $lvl(X2) $s(X2b) $lvl(X2)]
-mcc::m2 [list $ux3 $ys $ux3 $lvl(X3) $s(X3) $lvl(X3)]
-mcc::m2 [list $s(X3) $lvl(X3) $s(X3b) $lvl(X3)]
-mcc::m2 [list $ux4 $ys $ux4 $lvl(X4) $s(X4) $lvl(X4)]
+foreach net {X2 X1 X3 X4} x $ux strips {{X2 X2b} {X1 X1b} {X3 X3b} {X4}} {
+    mcc::m2 [list $x $ys $x $lvl($net)]
+    mcc::v12 lo $x $lvl($net)
+    set xs [concat $x [lmap k $strips { set s($k) }]]
+    mcc::m1 lo [list [tcl::mathfunc::min {*}$xs] $lvl($net) [tcl::mathfunc::max {*}$xs] $lvl($net)]
+}
 # --- student: end
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
@@ -251,19 +277,14 @@ mcc::m2 [list $ux4 $ys $ux4 $lvl(X4) $s(X4) $lvl(X4)]
 mcc::pin lo CLK input 0.145 1.075 0.775 1.285
 mcc::pin lo CIN input 1.065 1.075 1.695 1.285
 # P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
-foreach {name xp t} {P0 2.03 2.07  P1 2.81 2.99  P2 3.59 3.45  P3 4.37 4.37
-                     G3 5.15 5.29  G2 5.86 5.75  G0 6.38 6.67} {
+foreach {name xp t} {P0 2.07 2.07  G0 2.93 2.99  G1 3.51 3.45  P1 4.37 4.37
+                     P2 5.75 5.75  G2 6.61 6.67  G3 7.19 7.13  P3 8.05 8.05} {
     mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
     mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
 }
-# G1: along the band to the last two tracks (x 7.59, 8.05). On the 7.59 track alone a router's via
-# pad (met1 0.29 x 0.23) comes 0.035 from the X2b stack's met1 at x 7.47 (met1.2 asks 0.14): OpenROAD
-# found no access point there; at 8.05 the met1 is free.
-mcc::li lo 7.275 1.075 7.675 1.285
-mcc::pin lo G1 input 7.505 1.075 8.135 1.285
 # C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
 # widened 0.12 onto a track
-foreach {name x t} {C1 0.35 0.23  C2 3.79 3.91  C3 4.49 4.37  C4 7.93 8.05} {
+foreach {name x t} {C2 0.35 0.23  C1 3.79 3.91  C3 4.95 4.83  C4 8.39 8.51} {
     mcc::pin hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
 }
 delab::cell_end

@@ -40,32 +40,39 @@
 #     (X1 between a falling X0 and X2 dips to 0.90 VDD in the extracted cell, and without its
 #     keeper stays near 0.77 VDD). The bench measures it (verify/sim_dynamic.tcl).
 #
-# Floor plan (18 sites, 8.28 um; gate columns x; rows described lower-row style, the upper row is
-# the mirror image about the VPWR rail):
-#   lower row, nmos, the evaluate network as two diffusion chains:
-#     VGND |CLK .79| F |CIN 1.23| X0 |P0 2.03| X1 |P1 2.81| X2 |P2 3.59| X3 |P3 4.37| X4 |G3 5.15| F |G2 5.59| X3
-#     X1 |G0 6.65| F |G1 7.09| X2
-#     Strips between two contacted gates are wide (0.78 apart, two licon columns); two gates 0.44
-#     apart only where one contact can go outward, at a chain end (CLK, G2, G0, G1: 0.27 out).
+# Floor plan (19 sites, 8.74 um; gate columns x; rows described lower-row style, the upper row is
+# the mirror image about the VPWR rail). Drawn so that a router reaches every pin: the cell's own
+# met1 stays low in the nmos part or high under the VPWR rail, and its met2 runs only up and down.
+#   lower row, nmos, the evaluate network as two diffusion runs (one path through the network's
+#   graph, broken once; each X net's strips lie a few gates apart):
+#     VGND |CLK .79| F |CIN 1.23| X0 |P0 2.07| X1 |G0 2.99| F |G1 3.45| X2 |P1 4.37| X1
+#     X2 |P2 5.75| X3 |G2 6.67| F |G3 7.13| X4 |P3 8.05| X3
+#     P0..P3 and G0..G3 sit on routing tracks (x = 0.23 + 0.46 k); a strip between two of them 0.92
+#     apart is wide (two licon columns) and its middle is a track too, 0.46 from both pins' tracks.
+#     Around an F strip the two generates are 0.46 apart, contacts 0.06 out each (0.17 of li1
+#     between); CLK is 0.44 from CIN, its contact 0.27 out to the left.
 #   lower row, pmos: MPR0 on the CLK column (VPWR |MPR0| X0); the rest of the row is routing.
-#   upper row: two mirrored pairs of slices around a shared VPWR strip q (2.07 and 6.21), pmos
+#   upper row: two mirrored pairs of slices around a shared VPWR strip q (2.07 and 6.67), pmos
 #     C |MPO| VPWR |MPK| X |MPR| VPWR |MPR| X |MPK| VPWR |MPO| C,  nmos  C |MNO| VGND  VGND |MNO| C
 #     with MPR at q -+ 0.22, X at q -+ 0.44, MPK (L 0.55) at q -+ 0.86, MPO/MNO at q -+ 1.50.
+#     Slices left to right: X2 (C2), X1 (C1), X3 (C3), X4 (C4).
 #   CLK: one gate contact (lower band, left of the foot). The foot column runs on through MPR0 to a
 #     poly bar at y 2.35 .. 2.50 that the four upper MPR columns reach across the VPWR rail.
-#   Routing: every nmos strip is reached by a via on the nmos track (y 0.60). F: li1-met1-met2
-#     stacks and met2 along y 0.60. X0: met1 up and over to MPR0's drain. X1..X4: met1 up from
-#     the strips to a met2 level each (y 0.98 X1, 1.36 X2, 1.74 X4, 2.12 X3: in this order every
-#     net's met2 rise to the upper row misses the levels above it), met2 up across the VPWR rail
-#     to a stack on the upper X strip. In a slice, X reaches the inverter's contact on met1 in the
-#     band (the keeper's contact is in the way for li1), and C joins its two strips and the
-#     keeper's gate on met1 (via on li1 over the keeper's gate: the inverter's contact blocks li1).
+#   Routing: every nmos strip is reached by a via on the nmos track (y 0.60); a run-end strip (0.22
+#     from its gate) through an li1 tab out to the next track. F: li1-met1-met2 stacks and met2
+#     along y 0.60. X0: met1 up and over to MPR0's drain. X1..X4: a short met1 stub from each strip
+#     to a via1 at y 0.98, met2 straight up to the net's met1 level under the VPWR rail (y 1.87: X1
+#     and X3; y 2.21: X2 and X4; two nets on a level lie apart), and from the level met2 straight up
+#     across the VPWR rail to a stack on the upper X strip. In a slice, X reaches the inverter's
+#     contact on met1 in the band (the keeper's contact is in the way for li1), and C joins its two
+#     strips and the keeper's gate on met1 (via on li1 over the keeper's gate: the inverter's
+#     contact blocks li1).
 #   No mcon sits on a poly contact's licon: a via onto a contact goes on its li1 beside the licon.
 #   Pins (li1, two or more track crossings each): CLK and CIN along the lower band, P0..P3, G0..G3
-#     from their contacts up into the lower pmos row, C1..C4 on the upper pmos output strips
-#     above their vias, widened 0.12 onto a track.
+#     from their contacts up their own track into the lower pmos row, C1..C4 on the upper pmos
+#     output strips above their vias, widened 0.12 onto a track.
 package require delab
-delab::cell_begin delab130__mcc4_1 18
+delab::cell_begin delab130__mcc4_1 19
 
 namespace eval mcc {
     variable wn  0.61    ;# foot, CIN, pass nmos
@@ -95,19 +102,14 @@ proc mcc::pin {half name class x0 y0 x1 y1} {
 mcc::pin lo CLK input 0.145 1.075 0.775 1.285
 mcc::pin lo CIN input 1.065 1.075 1.695 1.285
 # P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
-foreach {name xp t} {P0 2.03 2.07  P1 2.81 2.99  P2 3.59 3.45  P3 4.37 4.37
-                     G3 5.15 5.29  G2 5.86 5.75  G0 6.38 6.67} {
+foreach {name xp t} {P0 2.07 2.07  G0 2.93 2.99  G1 3.51 3.45  P1 4.37 4.37
+                     P2 5.75 5.75  G2 6.61 6.67  G3 7.19 7.13  P3 8.05 8.05} {
     mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
     mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
 }
-# G1: along the band to the last two tracks (x 7.59, 8.05). On the 7.59 track alone a router's via
-# pad (met1 0.29 x 0.23) comes 0.035 from the X2b stack's met1 at x 7.47 (met1.2 asks 0.14): OpenROAD
-# found no access point there; at 8.05 the met1 is free.
-mcc::li lo 7.275 1.075 7.675 1.285
-mcc::pin lo G1 input 7.505 1.075 8.135 1.285
 # C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
 # widened 0.12 onto a track
-foreach {name x t} {C1 0.35 0.23  C2 3.79 3.91  C3 4.49 4.37  C4 7.93 8.05} {
+foreach {name x t} {C2 0.35 0.23  C1 3.79 3.91  C3 4.95 4.83  C4 8.39 8.51} {
     mcc::pin hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
 }
 delab::cell_end
