@@ -118,10 +118,10 @@ proc fa_draw {drive} {
     # the inverter's contact
     set xsn [expr {$n - 0.22}]
     majm::cross hi $xsn $wn $wp
-    majm::via hi $xsn $yp1
+    delab::via_at hi $xsn $yp1
     set xsv [expr {$xs - 0.17}]
-    majm::via hi $xsv $yb v
-    majm::m1 hi [list $xsn $yp1 $xsv $yp1 $xsv $yb]
+    delab::via_at hi $xsv $yb v
+    delab::m1_at hi [list $xsn $yp1 $xsv $yp1 $xsv $yb]
     # --- SUM: the inverter's middle strip through the band
     set xso [expr {$s + 0.22}]
     majm::cross hi $xso $win $wip
@@ -129,26 +129,26 @@ proc fa_draw {drive} {
     if {$nfi == 4} {
         set xso2 [expr {$s + 1.10}]
         majm::cross hi $xso2 $win $wip
-        majm::li hi [expr {$xso - 0.085}] 1.075 [expr {$xso2 + 0.085}] 1.285
+        delab::li_at hi [expr {$xso - 0.085}] 1.075 [expr {$xso2 + 0.085}] 1.285
     }
 
     # --- s3 (nmos strips B2+0.22 and N+0.22) on the nmos track; its pmos twin on the track 1.92
     set xl [expr {$b2 + 0.22}]; set xr [expr {$n + 0.22}]
     foreach y [list $yn $yp2] {
-        majm::via hi $xl $y
-        majm::via hi $xr $y
-        majm::m1 hi [list $xl $y $xr $y]
+        delab::via_at hi $xl $y
+        delab::via_at hi $xr $y
+        delab::m1_at hi [list $xl $y $xr $y]
     }
     # --- CIN to C': met1 along the band from a via left of CIN's contact to one left of C''s
     set xcv [expr {$c - 0.17}]; set xq6v [expr {$xq6 - 0.17}]
-    majm::via hi $xcv $yb v
-    majm::via hi $xq6v $yb v
-    majm::m1 hi [list $xcv $yb $xq6v $yb]
+    delab::via_at hi $xcv $yb v
+    delab::via_at hi $xq6v $yb v
+    delab::m1_at hi [list $xcv $yb $xq6v $yb]
 
     # --- pins in the upper band (tracks y = 4.25)
     # CIN: CIN's contact li1 out to the left over the B1 and A1 columns (tracks 2.07, 2.53)
-    majm::pin hi CIN input [expr {$c - 0.785}] 1.075 [expr {$c + 0.165}] 1.285
+    delab::pin_at hi CIN input [expr {$c - 0.785}] 1.075 [expr {$c + 0.165}] 1.285
     # SUM: from the output strip out to the right over S' (tracks 5.29, 5.75)
-    majm::pin hi SUM output [expr {$xso - 0.085}] 1.075 [expr {$w - 0.145}] 1.285
+    delab::pin_at hi SUM output [expr {$xso - 0.085}] 1.075 [expr {$w - 0.145}] 1.285
     return $r
 }

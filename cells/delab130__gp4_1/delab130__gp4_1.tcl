@@ -47,15 +47,7 @@ set hp [expr {$h2 + 0.20}]              ;# n01 pad
 set u0 [expr {$h1 - 0.22}]; set u1 [expr {$h1 + 0.22}]   ;# NOR2 strips: P (pmos) | P (nmos)
 
 # --- student: begin (place the devices, their gates and the wiring)
-# li1 / via / m1 helpers in lower-row coordinates, mirrored for the upper row (local procs)
 namespace eval gp4 {}
-proc gp4::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
-proc gp4::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc gp4::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
 
 # NAND2 in one half: nmos VGND |in1| x |in2| out, pmos VPWR |in1| out |in2| VPWR; pads for in1 (on
 # its column) and in2 (at xp); its output on met1 out to the pad of the gate it drives, at xout.
@@ -77,10 +69,10 @@ proc gp4::nand2 {half g1 g2 xp xout} {
     # out: pmos strip g1+0.22 (y 1.90) and nmos strip g2+0.22 (y 0.60) on met1, then along y 0.60
     # (its via pad 0.245 above the VGND rail's met1, met1.2 0.14) to the pad at xout
     set tp [expr {$g1 + 0.22}]; set tn [expr {$g2 + 0.22}]
-    gp4::via $half $tp 1.90
-    gp4::via $half $tn 0.60
-    gp4::via $half $xout 1.18 v
-    gp4::m1 $half [list $tp 1.90 $tn 1.90 $tn 0.60 $xout 0.60 $xout 1.18]
+    delab::via_at $half $tp 1.90
+    delab::via_at $half $tn 0.60
+    delab::via_at $half $xout 1.18 v
+    delab::m1_at $half [list $tp 1.90 $tn 1.90 $tn 0.60 $xout 0.60 $xout 1.18]
 }
 
 # ---- lower row: NAND2a (P0, P1 -> n01) and NOR2 (n23, n01 -> P)

@@ -25,16 +25,6 @@
 #   0.27 poly pads), so the output strips that cannot run through the band (cout, X, k) join on met1.
 #   No via sits on a poly-contact licon: X's via lands on li1 extended from its pad (see below).
 
-# li1 / via / m1 helpers in lower-row coordinates, mirrored for the upper row
-namespace eval ha {}
-proc ha::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
-proc ha::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc ha::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
-
 proc ha_draw {a b cout sum} {
     set wn 0.61 ;# all nmos
     set wp 0.96 ;# all pmos
@@ -80,9 +70,9 @@ proc ha_draw {a b cout sum} {
     delab::li [expr {$s2 - 0.085}] 1.285 [expr {$s2 + 0.085}] 1.47
     delab::li [expr {$s3 - 0.085}] 0.90  [expr {$s3 + 0.085}] 1.075
     # cout: nmos and pmos strips s0, joined on met1 over the nab pad's li1
-    ha::via lo $s0 0.60
-    ha::via lo $s0 1.55
-    ha::m1 lo [list $s0 0.60 $s0 1.55]
+    delab::via_at lo $s0 0.60
+    delab::via_at lo $s0 1.55
+    delab::m1_at lo [list $s0 0.60 $s0 1.55]
     # sum inverter
     delab::to_rail [delab::sd $ns 0] VGND
     delab::to_rail [delab::sd $ps 0] VPWR
@@ -93,20 +83,20 @@ proc ha_draw {a b cout sum} {
     delab::to_rail [delab::sd $P(hi,$cn) 0] VPWR
     delab::to_rail [delab::sd $P(hi,$cb) 1] VPWR
     # k (between the nab nmos and the a|b pair): nmos strips s1 and s3 on met1
-    ha::via hi $s1 0.60 v
-    ha::via hi $s3 0.60 v
-    ha::m1 hi [list $s1 0.60 $s3 0.60]
+    delab::via_at hi $s1 0.60 v
+    delab::via_at hi $s3 0.60 v
+    delab::m1_at hi [list $s1 0.60 $s3 0.60]
     # X: nmos strip s0, pmos strip s1 and X's pad on met1: up at s0 (over the a pin's li1), across the
     # pmos at y 1.90, down to X's pad. The via must not sit on the pad's licon (Magic would cut the
     # mcon to a sliver, with no DRC or LVS error): the pad's li1 is extended 0.25 towards the pmos
     # (over the X poly column, no device there) and the via centred 0.29 from the licon, at y 1.45.
-    ha::via hi $s0 0.60 v
-    ha::via hi $s1 1.90
-    ha::li hi [expr {$xx - 0.085}] 1.245 [expr {$xx + 0.085}] 1.535
-    ha::via hi $xx 1.45 v
-    ha::m1 hi [list $s0 0.60 $s0 1.90 $xx 1.90 $xx 1.45]
+    delab::via_at hi $s0 0.60 v
+    delab::via_at hi $s1 1.90
+    delab::li_at hi [expr {$xx - 0.085}] 1.245 [expr {$xx + 0.085}] 1.535
+    delab::via_at hi $xx 1.45 v
+    delab::m1_at hi [list $s0 0.60 $s0 1.90 $xx 1.90 $xx 1.45]
     # b: its pad's li1 right along the band to the pin strip
-    ha::li hi [expr {$cb + 0.06 - 0.165}] 1.075 [expr {$xbp + 0.085}] 1.285
+    delab::li_at hi [expr {$cb + 0.06 - 0.165}] 1.075 [expr {$xbp + 0.085}] 1.285
 
     # ---------------- pins ----------------
     # each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)

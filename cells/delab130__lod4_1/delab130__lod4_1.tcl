@@ -64,24 +64,8 @@ set c0 0.63; set c1 1.07; set c2 1.51      ;# lower: Z2 | D1 (through to the upp
 set cj 1.83                                ;# upper: Y2n (inverter)
 set k_ 3.03; set k0 3.47; set k1 3.91; set k2 4.35   ;# upper D2 | Z3 | D2 | D3; lower Z3 | - | D3
 set a0 5.59; set a1 6.03; set a2 6.47; set a3 6.91; set a4 7.35   ;# Z10 | Z2 | D0 | D1 | Y0a
-# li1 rectangles and pins in lower-row coordinates, mirrored for the upper row (used by the pins)
-namespace eval lod4 {}
-# lower-row coordinates, mirrored for the upper row
-proc lod4::li {half x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::li $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc lod4::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
 # --- student: begin (devices, gates, wiring and pins)
-proc lod4::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc lod4::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
+namespace eval lod4 {}
 # Poly from a gate column at x to a contact centred at xp, full contact height (0.33): a 0.15 bar
 # would leave a notch under 0.21 (poly.2) between column and pad.
 proc lod4::pad_link {half x xp} {
@@ -101,13 +85,13 @@ proc lod4::wide {dl dr} {
 }
 # li1 from the nmos strip at x up through the band to the pmos strip (an output strip pair)
 proc lod4::cross {half x} {
-    lod4::li $half [expr {$x - 0.085}] [expr {$delab::N_TOP - $::wn - 0.02}] \
-                   [expr {$x + 0.085}] [expr {$delab::P_BOT + $::wp + 0.02}]
+    delab::li_at $half [expr {$x - 0.085}] [expr {$delab::N_TOP - $::wn - 0.02}] \
+                       [expr {$x + 0.085}] [expr {$delab::P_BOT + $::wp + 0.02}]
 }
 # li1 from a strip at x into the band only (nmos side "n" or pmos side "p")
 proc lod4::to_band {half x side} {
     if {$side eq "n"} { set y0 0.90; set y1 1.285 } else { set y0 1.075; set y1 1.47 }
-    lod4::li $half [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    delab::li_at $half [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
 # Output strip pair at x joined by a li1 jog through the band at x-track xt (the strip's own x
 # is too close to a contact): li1 along both strips out to the jog, the jog 0.17 wide centred on
@@ -116,23 +100,11 @@ proc lod4::jog {half x xt} {
     set yn0 [expr {$delab::N_TOP - $::wn - 0.02}]; set yn1 [expr {$delab::N_TOP + 0.02}]
     set yp0 [expr {$delab::P_BOT - 0.02}];         set yp1 [expr {$delab::P_BOT + $::wp + 0.02}]
     set xa [expr {min($x, $xt) - 0.085}]; set xb [expr {max($x, $xt) + 0.085}]
-    lod4::li $half $xa $yn0 $xb $yn1
-    lod4::li $half $xa $yp0 $xb $yp1
-    lod4::li $half [expr {$xt - 0.085}] $yn0 [expr {$xt + 0.085}] $yp1
+    delab::li_at $half $xa $yn0 $xb $yn1
+    delab::li_at $half $xa $yp0 $xb $yp1
+    delab::li_at $half [expr {$xt - 0.085}] $yn0 [expr {$xt + 0.085}] $yp1
     return [list [expr {$xt - 0.085}] $yn0 [expr {$xt + 0.085}] $yp1]
 }
-# li1 -> met1 -> met2 stack at (x, y): mcon + via1 (0.26 square: cut 0.15, via.1a, enclosed
-# 0.055, via.4a), met1 0.32 x 0.26 and met2 0.26 x 0.32 (the 0.03 end extensions of via.5a and
-# the met2 via rule), as in delab130__xor3s_1.
-proc lod4::stack {half x y} {
-    set y [delab::my $half $y]
-    delab::via $x $y
-    delab::rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    delab::rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    delab::rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-}
-# met2 wire, 0.14 wide (met2.1), real coordinates
-proc lod4::m2 {pts} { delab::path metal2 0.14 $pts }
 set yn 0.60; set yp 1.90; set yb 1.18   ;# met1 tracks: nmos, pmos, band
 
 # ---------------- devices ----------------
@@ -190,21 +162,21 @@ foreach {half k i rail} {
 # on met1 to a via on that li1
 set t [expr {$c0 + 0.22}]
 lod4::to_band lo $t p
-lod4::li lo [expr {$t - 0.085}] 1.075 [expr {$c2 - 0.02 + 0.165}] 1.285
-lod4::via lo [expr {$c0 - 0.22}] $yn
-lod4::via lo $t $yb v
-lod4::m1 lo [list [expr {$c0 - 0.22}] $yn $t $yn $t $yb]
+delab::li_at lo [expr {$t - 0.085}] 1.075 [expr {$c2 - 0.02 + 0.165}] 1.285
+delab::via_at lo [expr {$c0 - 0.22}] $yn
+delab::via_at lo $t $yb v
+delab::m1_at lo [list [expr {$c0 - 0.22}] $yn $t $yn $t $yb]
 # Y1: output strips (c2 + 0.22) joined by a jog on the x track 2.07 (the Y1n contact's li1 is
 # 0.17 from the strip's own column)
 set y1jog [lod4::jog lo [expr {$c2 + 0.22}] 2.07]
 # Z2 via (met2 drop) beside its contact's licon
 set vz1 [expr {$c0 - 0.37}]
-lod4::li lo [expr {$vz1 - 0.085}] 1.075 [expr {$c0 - 0.20}] 1.285
-lod4::stack lo $vz1 $yb
+delab::li_at lo [expr {$vz1 - 0.085}] 1.075 [expr {$c0 - 0.20}] 1.285
+delab::stack_at lo $vz1 $yb
 # D1 (x 1.07): via beside its contact in the upper band (met2 from the D1 pin)
 set vd1 [expr {$c1 + 0.17}]
-lod4::li hi $c1 1.075 [expr {$vd1 + 0.085}] 1.285
-lod4::stack hi $vd1 $yb
+delab::li_at hi $c1 1.075 [expr {$vd1 + 0.085}] 1.285
+delab::stack_at hi $vd1 $yb
 
 # ---------------- lower row: Y3 = !Z3 (x k0), Z3 = !D3 (x k2) ----------------
 #   nmos Y3 |Z3| VGND (wide) VGND |D3| Z3 ;  pmos likewise with VPWR
@@ -215,7 +187,7 @@ lod4::wide $P(lo,k0) $P(lo,k2)
 # Z3: output strip (k2 + 0.22) crosses the band, li1 left along it to the Z3 contact
 set t [expr {$k2 + 0.22}]
 lod4::cross lo $t
-lod4::li lo [expr {$k0 + 0.02 - 0.165}] 1.075 [expr {$t + 0.085}] 1.285
+delab::li_at lo [expr {$k0 + 0.02 - 0.165}] 1.075 [expr {$t + 0.085}] 1.285
 # Y3: jog on the x track 2.99
 set y3jog [lod4::jog lo [expr {$k0 - 0.22}] 2.99]
 
@@ -228,19 +200,19 @@ set y3jog [lod4::jog lo [expr {$k0 - 0.22}] 2.99]
 set t [expr {$cj - 0.22}]
 lod4::cross hi $t                                ;# Y2 output strip
 set vy2 [expr {$cj + 0.37}]                      ;# Y2n via beside the inverter's contact
-lod4::li hi [expr {$cj + 0.20}] 1.075 [expr {$vy2 + 0.085}] 1.285
-lod4::via hi $vy2 $yb v
+delab::li_at hi [expr {$cj + 0.20}] 1.075 [expr {$vy2 + 0.085}] 1.285
+delab::via_at hi $vy2 $yb v
 # Y2n loop: nmos strip (k_ - 0.22) and pmos strip (k_ + 0.22) to the via
 set ln [expr {$k_ - 0.22}]; set lp [expr {$k_ + 0.22}]
-lod4::via hi $ln $yn
-lod4::via hi $lp $yp
-lod4::m1 hi [list $ln $yn $vy2 $yn $vy2 $yp $lp $yp]
+delab::via_at hi $ln $yn
+delab::via_at hi $lp $yp
+delab::m1_at hi [list $ln $yn $vy2 $yn $vy2 $yp $lp $yp]
 # Z2: nmos strip (k1 + 0.22) and pmos strip (k2 + 0.22) each on a met2 stack, joined on met2 (a
 # met1 join would cross the band over the D3 pin), then down to the trunk over the VPWR rail
 set zn [expr {$k1 + 0.22}]; set zp [expr {$k2 + 0.22}]
-lod4::stack hi $zn $yn
-lod4::stack hi $zp $yp
-lod4::m2 [list $zn [delab::my hi $yn] $zn [delab::my hi $yp] $zp [delab::my hi $yp]]
+delab::stack_at hi $zn $yn
+delab::stack_at hi $zp $yp
+delab::m2 [list $zn [delab::my hi $yn] $zn [delab::my hi $yp] $zp [delab::my hi $yp]]
 
 # ---------------- upper row: V = !(Z10 & Z2), Z10 = !(D0 | D1) ----------------
 #   nmos V |Z10| y |Z2| VGND |D0| Z10 |D1| VGND ;  pmos VPWR |Z10| V |Z2| VPWR |D0| m |D1| Z10
@@ -248,72 +220,72 @@ lod4::m2 [list $zn [delab::my hi $yn] $zn [delab::my hi $yp] $zp [delab::my hi $
 # (a3 + 0.22) on met1 to a via on that li1
 set t [expr {$a2 + 0.22}]
 lod4::to_band hi $t n
-lod4::li hi [expr {$a0 - 0.06 - 0.165}] 1.075 [expr {$t + 0.085}] 1.285
-lod4::via hi [expr {$a3 + 0.22}] $yp
-lod4::via hi $t $yb v
-lod4::m1 hi [list [expr {$a3 + 0.22}] $yp $t $yp $t $yb]
+delab::li_at hi [expr {$a0 - 0.06 - 0.165}] 1.075 [expr {$t + 0.085}] 1.285
+delab::via_at hi [expr {$a3 + 0.22}] $yp
+delab::via_at hi $t $yb v
+delab::m1_at hi [list [expr {$a3 + 0.22}] $yp $t $yp $t $yb]
 # V: nmos strip (a0 - 0.22), pmos strip (a0 + 0.22) on met1; the pmos via at y 1.55 leaves the
 # strip above it free for the V pin (a label over a via is cut short by Magic)
-lod4::via hi [expr {$a0 - 0.22}] $yn
-lod4::via hi [expr {$a0 + 0.22}] 1.55
-lod4::m1 hi [list [expr {$a0 - 0.22}] $yn [expr {$a0 - 0.22}] 1.55 [expr {$a0 + 0.22}] 1.55]
+delab::via_at hi [expr {$a0 - 0.22}] $yn
+delab::via_at hi [expr {$a0 + 0.22}] 1.55
+delab::m1_at hi [list [expr {$a0 - 0.22}] $yn [expr {$a0 - 0.22}] 1.55 [expr {$a0 + 0.22}] 1.55]
 # D1 via (met2 to the lower NAND2's D1) beside its contact
 set vd1b [expr {$a3 + 0.20 + 0.17}]
-lod4::stack hi $vd1b $yb
+delab::stack_at hi $vd1b $yb
 
 # ---------------- lower row: Y0 = !(Y0a | D1), Y0a = !(Z2 & D0) ----------------
 #   nmos Y0a |Z2| x |D0| VGND |D1| Y0 |Y0a| VGND ;  pmos VPWR |Z2| Y0a |D0| VPWR |D1| m |Y0a| Y0
 # Z2 via (met2 drop) beside its contact
 set vz2 [expr {$a1 - 0.06 - 0.17}]
-lod4::li lo [expr {$vz2 - 0.085}] 1.075 [expr {$a1 - 0.06}] 1.285
-lod4::stack lo $vz2 $yb
+delab::li_at lo [expr {$vz2 - 0.085}] 1.075 [expr {$a1 - 0.06}] 1.285
+delab::stack_at lo $vz2 $yb
 # Y0a: nmos strip (a1 - 0.22), pmos strip (a1 + 0.22) on met1; met2 to the via beside Y0a's contact
 set t [expr {$a1 + 0.22}]
-lod4::via lo [expr {$a1 - 0.22}] $yn
-lod4::stack lo $t $yp
-lod4::m1 lo [list [expr {$a1 - 0.22}] $yn $t $yn $t $yp]
+delab::via_at lo [expr {$a1 - 0.22}] $yn
+delab::stack_at lo $t $yp
+delab::m1_at lo [list [expr {$a1 - 0.22}] $yn $t $yn $t $yp]
 set vy0 [expr {$a4 + 0.20 + 0.17}]
-lod4::li lo [expr {$a4 + 0.20}] 1.075 [expr {$vy0 + 0.085}] 1.285
-lod4::stack lo $vy0 $yb
-lod4::m2 [list $t $yp $vy0 $yp $vy0 $yb]
+delab::li_at lo [expr {$a4 + 0.20}] 1.075 [expr {$vy0 + 0.085}] 1.285
+delab::stack_at lo $vy0 $yb
+delab::m2 [list $t $yp $vy0 $yp $vy0 $yb]
 # Y0: nmos strip (a3 + 0.22), pmos strip (a4 + 0.22): met1 loop around the Y0a via; the pmos via
 # at y 1.60 (its met1 0.175 above the Y0a via's met1) leaves the strip above it for the Y0 pin
 set t [expr {$a3 + 0.22}]; set u [expr {$a4 + 0.22}]; set lx [expr {$a4 + 0.76}]
-lod4::via lo $t $yn
-lod4::via lo $u 1.60
-lod4::m1 lo [list $t $yn $lx $yn $lx 1.60 $u 1.60]
+delab::via_at lo $t $yn
+delab::via_at lo $u 1.60
+delab::m1_at lo [list $t $yn $lx $yn $lx 1.60 $u 1.60]
 
 # ---------------- met2: Z2 trunk and D1 ----------------
 set ytr $delab::MID
-lod4::m2 [list $zp [delab::my hi $yp] $zp $ytr]
-lod4::m2 [list $vz1 $yb $vz1 $ytr $vz2 $ytr $vz2 $yb]
+delab::m2 [list $zp [delab::my hi $yp] $zp $ytr]
+delab::m2 [list $vz1 $yb $vz1 $ytr $vz2 $ytr $vz2 $yb]
 set yd1 5.21   ;# 0.14 above the Z2 stack's met2 (upper nmos track)
-lod4::m2 [list $vd1 [delab::my hi $yb] $vd1 $yd1 $vd1b $yd1 $vd1b [delab::my hi $yb]]
+delab::m2 [list $vd1 [delab::my hi $yb] $vd1 $yd1 $vd1b $yd1 $vd1b [delab::my hi $yb]]
 # output strips widened onto the pins' routing tracks (Y0 x 7.59, V x 5.75)
-lod4::li lo [expr {$a4 + 0.22 - 0.085}] 1.465 7.675 2.465
-lod4::li hi 5.665 1.465 [expr {$a0 + 0.22}] 2.465
+delab::li_at lo [expr {$a4 + 0.22 - 0.085}] 1.465 7.675 2.465
+delab::li_at hi 5.665 1.465 [expr {$a0 + 0.22}] 2.465
 # --- student: end
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # D2: upper band li1 over both D2 contacts (tracks x 2.53, 2.99, 3.45, 3.91; y 4.25)
-lod4::pin hi D2 input 2.455 1.075 [expr {$k1 + 0.165}] 1.285
+delab::pin_at hi D2 input 2.455 1.075 [expr {$k1 + 0.165}] 1.285
 # D3: upper band li1 from the D3 contact to the right (x 4.37, 4.83)
-lod4::pin hi D3 input [expr {$k2 + 0.06 - 0.165}] 1.075 5.195 1.285
+delab::pin_at hi D3 input [expr {$k2 + 0.06 - 0.165}] 1.075 5.195 1.285
 # D1: upper band li1 from the D1 contact to the right (x 7.13, 7.59)
-lod4::pin hi D1 input [expr {$a3 + 0.035}] 1.075 7.675 1.285
+delab::pin_at hi D1 input [expr {$a3 + 0.035}] 1.075 7.675 1.285
 # D0: lower band li1 around the D0 contact (x 6.67, 7.13; y 1.19)
-lod4::pin lo D0 input [expr {$a2 - 0.165}] 1.075 [expr {$a3 + 0.305}] 1.285
+delab::pin_at lo D0 input [expr {$a2 - 0.165}] 1.075 [expr {$a3 + 0.305}] 1.285
 # Y2: the upper inverter's output strip x 1.61
-lod4::pin hi Y2 output [expr {$cj - 0.22 - 0.085}] 0.275 [expr {$cj - 0.22 + 0.085}] 2.445
+delab::pin_at hi Y2 output [expr {$cj - 0.22 - 0.085}] 0.275 [expr {$cj - 0.22 + 0.085}] 2.445
 # Y3, Y1: the jogs on x 2.99 and 2.07 (lower row)
 set Y3jog [list [expr {2.99 - 0.085}] 0.275 [expr {2.99 + 0.085}] 2.445]
 set Y1jog [list [expr {2.07 - 0.085}] 0.275 [expr {2.07 + 0.085}] 2.445]
-lod4::pin lo Y3 output {*}$Y3jog
-lod4::pin lo Y1 output {*}$Y1jog
+delab::pin_at lo Y3 output {*}$Y3jog
+delab::pin_at lo Y1 output {*}$Y1jog
 # Y0: its pmos output strip (x 7.57, widened 0.02 right onto the track x 7.59), above its via
 # (y 1.87, 2.21)
-lod4::pin lo Y0 output 7.505 1.78 7.675 2.445
+delab::pin_at lo Y0 output 7.505 1.78 7.675 2.445
 # V: its pmos output strip (x 5.81, widened 0.06 left onto the track x 5.75), above its via
 # (upper row: y 3.23, 3.57)
-lod4::pin hi V output 5.665 1.78 5.835 2.445
+delab::pin_at hi V output 5.665 1.78 5.835 2.445
 delab::cell_end

@@ -82,17 +82,6 @@ proc majm::sizes {drive} {
 proc majm::fingers {drive} { return [expr {$drive >= 4 ? 4 : 2}] }
 
 # --- helpers: coordinates given for the lower row, mirrored about y = 2.72 for half hi ---
-proc majm::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
-proc majm::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc majm::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc majm::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
 # Poly from a gate column at x to a contact centred at xp, the full contact height (0.33): a 0.15
 # bar would leave a notch under 0.21 (poly.2) between the column and the contact's poly.
 proc majm::pad_link {half x xp} {
@@ -121,7 +110,7 @@ proc majm::wide {dl dr {li 1}} {
 proc majm::cross {half x {wn 0} {wp 0}} {
     set y0 [expr {$delab::N_TOP - $wn - 0.02}]
     set y1 [expr {$delab::P_BOT + $wp + 0.02}]
-    majm::li $half [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    delab::li_at $half [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
 
 # Draw the carry row in half lo (the lower row). opts:

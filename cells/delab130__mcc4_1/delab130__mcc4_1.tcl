@@ -83,34 +83,7 @@ namespace eval mcc {
     variable win 0.42    ;# output inverter nmos
     variable wip 0.42    ;# output inverter pmos
 }
-# lower-row coordinates, mirrored for the upper row
-proc mcc::li {half x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::li $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc mcc::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
 # --- student: begin (devices, gates, wiring)
-proc mcc::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc mcc::m1 {half pts {w 0.14}} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p $w
-}
-# met2 wire, 0.14 wide (met2.1), real coordinates
-proc mcc::m2 {pts} { delab::path metal2 0.14 $pts }
-# met1 -> met2 at (x, y): via1 0.26 square (cut 0.15, via.1a, enclosed 0.055, via.4a), met1 0.32 x
-# 0.26, met2 0.26 x 0.32 (as lod4 and xor3s); no li1
-proc mcc::v12 {half x y} {
-    set y [delab::my $half $y]
-    delab::rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    delab::rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    delab::rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-}
-# li1 -> met1 -> met2 stack
-proc mcc::stack {half x y} { mcc::via $half $x $y; mcc::v12 $half $x $y }
 # Poly from a gate column at x to a contact centred at xp, the full contact height (0.33): a 0.15
 # bar would leave a notch under 0.21 (poly.2) between column and pad
 proc mcc::pad_link {half x xp} {
@@ -142,7 +115,7 @@ proc mcc::mid {a b} { expr {([lindex [delab::sd $a end] 0] + [lindex [delab::sd 
 # gate (d = +-0.46 from the gate, i.e. the strip's x + d - +-0.22); returns the tab's via x
 proc mcc::tab {x d} {
     set xv [expr {$x + $d - ($d > 0 ? 0.22 : -0.22)}]
-    mcc::li lo [expr {min($x, $xv) - 0.085}] 0.515 [expr {max($x, $xv) + 0.085}] 0.685
+    delab::li_at lo [expr {min($x, $xv) - 0.085}] 0.515 [expr {max($x, $xv) + 0.085}] 0.685
     return $xv
 }
 
@@ -189,13 +162,13 @@ set s(F3)  [mcc::mid $N(G2) $N(G3)]
 set s(X4)  [mcc::mid $N(G3) $N(P3)]
 set s(X3b) [mcc::tab [lindex [delab::sd $N(P3) 1] 0] 0.46]
 # F: stacks on the nmos track, met2 along it
-foreach k {F1 F2 F3} { mcc::stack lo $s($k) $yn }
-mcc::m2 [list $s(F1) $yn $s(F3) $yn]
+foreach k {F1 F2 F3} { delab::stack_at lo $s($k) $yn }
+delab::m2 [list $s(F1) $yn $s(F3) $yn]
 # X0: met1 from its strip up to y 1.70 and left to a via on MPR0's drain strip
 set xd [lindex [delab::sd $PR0 1] 0]
-mcc::via lo $s(X0) $yn v
-mcc::via lo $xd 1.70 v
-mcc::m1 lo [list $s(X0) $yn $s(X0) 1.70 $xd 1.70]
+delab::via_at lo $s(X0) $yn v
+delab::via_at lo $xd 1.70 v
+delab::m1_at lo [list $s(X0) $yn $s(X0) 1.70 $xd 1.70]
 # X1..X4: every strip gets a short stub (mcon on the nmos track, met1 up to a via1 at y 0.98, just
 # above F's met2), then met2 straight up to its net's met1 level in the empty pmos part of the row:
 # level A (y 1.87) holds X1 and X3, level B (y 2.21) X2 and X4, each net's level short and apart
@@ -205,12 +178,12 @@ mcc::m1 lo [list $s(X0) $yn $s(X0) 1.70 $xd 1.70]
 # the VPWR rail (bottom edge 2.48).
 array set lvl {X1 1.87 X3 1.87 X2 2.21 X4 2.21}
 foreach {k net} {X1 X1 X1b X1 X2 X2 X2b X2 X3 X3 X3b X3 X4 X4} {
-    mcc::via lo $s($k) $yn v
+    delab::via_at lo $s($k) $yn v
     # as wide as the via's pad: no notch under 0.14 (met1.2) beside it and the via1 pad
-    mcc::m1 lo [list $s($k) $yn $s($k) 0.98] 0.23
-    mcc::v12 lo $s($k) 0.98
-    mcc::m2 [list $s($k) 0.98 $s($k) $lvl($net)]
-    mcc::v12 lo $s($k) $lvl($net)
+    delab::m1_at lo [list $s($k) $yn $s($k) 0.98] 0.23
+    delab::v12_at lo $s($k) 0.98
+    delab::m2 [list $s($k) 0.98 $s($k) $lvl($net)]
+    delab::v12_at lo $s($k) $lvl($net)
 }
 # ---------------- upper row: precharge, keepers, output inverters ----------------
 # the keeper of a slice: pmos at x (L 0.55) and its gate contact on its column
@@ -236,21 +209,21 @@ proc mcc::slice {q s} {
     delab::to_rail [delab::sd $ip $i0] VPWR
     delab::to_rail [delab::sd $in $i0] VGND
     # C: nmos and pmos output strips on met1 (x xc), on to a via on li1 over the keeper's gate
-    mcc::li hi [expr {$xk - 0.085}] 1.075 [expr {$xk + 0.085}] 1.635
-    mcc::via hi $xc 0.60 v
-    mcc::via hi $xc 1.55 v
+    delab::li_at hi [expr {$xk - 0.085}] 1.075 [expr {$xk + 0.085}] 1.635
+    delab::via_at hi $xc 0.60 v
+    delab::via_at hi $xc 1.55 v
     # the pmos output strip's li1 on up to 0.17 below the rail's li1: the pin's second track
-    mcc::li hi [expr {$xc - 0.085}] 1.465 [expr {$xc + 0.085}] 2.465
-    mcc::via hi $xk 1.55
-    mcc::m1 hi [list $xc 0.60 $xc 1.55 $xk 1.55]
+    delab::li_at hi [expr {$xc - 0.085}] 1.465 [expr {$xc + 0.085}] 2.465
+    delab::via_at hi $xk 1.55
+    delab::m1_at hi [list $xc 0.60 $xc 1.55 $xk 1.55]
     # X: strip li1 down into the band, via; met1 to a via beside the inverter's contact; stack
     # for the met2 from the lower row
-    mcc::li hi [expr {$xx - 0.085}] 1.075 [expr {$xx + 0.085}] 1.925
-    mcc::via hi $xx 1.16
-    mcc::via hi $xv 1.16
-    mcc::m1 hi [list $xx 1.16 $xv 1.16]
-    mcc::m1 hi [list $xx 1.16 $xx 1.92]
-    mcc::stack hi $xx 1.92
+    delab::li_at hi [expr {$xx - 0.085}] 1.075 [expr {$xx + 0.085}] 1.925
+    delab::via_at hi $xx 1.16
+    delab::via_at hi $xv 1.16
+    delab::m1_at hi [list $xx 1.16 $xv 1.16]
+    delab::m1_at hi [list $xx 1.16 $xx 1.92]
+    delab::stack_at hi $xx 1.92
     return $xx
 }
 set ux {}
@@ -265,26 +238,26 @@ delab::rect poly [expr {0.79 - 0.075}] $ybar0 [expr {6.67 + 0.22 + 0.075}] $ybar
 # met1 from the column to the net's lower strips. Columns left to right serve X2, X1, X3, X4.
 set ys [delab::my hi 1.92]
 foreach net {X2 X1 X3 X4} x $ux strips {{X2 X2b} {X1 X1b} {X3 X3b} {X4}} {
-    mcc::m2 [list $x $ys $x $lvl($net)]
-    mcc::v12 lo $x $lvl($net)
+    delab::m2 [list $x $ys $x $lvl($net)]
+    delab::v12_at lo $x $lvl($net)
     set xs [concat $x [lmap k $strips { set s($k) }]]
-    mcc::m1 lo [list [tcl::mathfunc::min {*}$xs] $lvl($net) [tcl::mathfunc::max {*}$xs] $lvl($net)]
+    delab::m1_at lo [list [tcl::mathfunc::min {*}$xs] $lvl($net) [tcl::mathfunc::max {*}$xs] $lvl($net)]
 }
 # --- student: end
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # CLK, CIN: lower band li1 from the contact out to a second track (x 0.23 and 0.69; 1.15 and 1.61)
-mcc::pin lo CLK input 0.145 1.075 0.775 1.285
-mcc::pin lo CIN input 1.065 1.075 1.695 1.285
+delab::pin_at lo CLK input 0.145 1.075 0.775 1.285
+delab::pin_at lo CIN input 1.065 1.075 1.695 1.285
 # P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
 foreach {name xp t} {P0 2.07 2.07  G0 2.93 2.99  G1 3.51 3.45  P1 4.37 4.37
                      P2 5.75 5.75  G2 6.61 6.67  G3 7.19 7.13  P3 8.05 8.05} {
-    mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
-    mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
+    delab::li_at lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
+    delab::pin_at lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
 }
 # C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
 # widened 0.12 onto a track
 foreach {name x t} {C2 0.35 0.23  C1 3.79 3.91  C3 4.95 4.83  C4 8.39 8.51} {
-    mcc::pin hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
+    delab::pin_at hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
 }
 delab::cell_end

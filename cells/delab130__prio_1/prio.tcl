@@ -84,17 +84,6 @@ proc prio::sizes {drive} {
 }
 
 # --- helpers: coordinates given for the lower row, mirrored about y = 2.72 for half hi ---
-proc prio::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
-proc prio::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc prio::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc prio::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
 # Poly from a gate column at x to a contact centred at xp, the full contact height (0.33): a 0.15
 # bar would leave a notch under 0.21 (poly.2) between the column and the contact's poly.
 proc prio::pad_link {half x xp} {
@@ -116,8 +105,8 @@ proc prio::wide {dl dr} {
 }
 # li1 from an nmos strip through the gate band to the pmos strip at x, the strips' full length
 proc prio::cross {half x wn wp} {
-    prio::li $half [expr {$x - 0.085}] [expr {$delab::N_TOP - $wn - 0.02}] \
-                   [expr {$x + 0.085}] [expr {$delab::P_BOT + $wp + 0.02}]
+    delab::li_at $half [expr {$x - 0.085}] [expr {$delab::N_TOP - $wn - 0.02}] \
+                       [expr {$x + 0.085}] [expr {$delab::P_BOT + $wp + 0.02}]
 }
 
 # Output inverter in one half: fingers at n and n + 0.44 sharing the output strip n + 0.22; the
@@ -136,8 +125,8 @@ proc prio::inverter {half n win wip} {
     prio::pad_link $half $n $xp
     delab::gate_pad $half $xp
     set xv [expr {$xp - 0.17}]
-    prio::li $half [expr {$xv - 0.085}] 1.075 $xp 1.285
-    prio::via $half $xv $prio::yb v
+    delab::li_at $half [expr {$xv - 0.085}] 1.075 $xp 1.285
+    delab::via_at $half $xv $prio::yb v
     foreach s [list [delab::sd $a 0] [delab::sd $b 1]] { delab::to_rail $s VGND }
     foreach s [list [delab::sd $c 0] [delab::sd $d 1]] { delab::to_rail $s VPWR }
     set xo [expr {$n + 0.22}]
@@ -149,9 +138,9 @@ proc prio::inverter {half n win wip} {
 # beside an inverter's contact.
 proc prio::loop {half xn xp xv} {
     set yn $prio::yn; set yp $prio::yp
-    prio::via $half $xn $yn
-    prio::via $half $xp $yp
-    prio::m1 $half [list $xn $yn $xv $yn $xv $yp $xp $yp]
+    delab::via_at $half $xn $yn
+    delab::via_at $half $xp $yp
+    delab::m1_at $half [list $xn $yn $xv $yn $xv $yp $xp $yp]
 }
 
 proc prio_draw {drive} {
@@ -195,7 +184,7 @@ proc prio_draw {drive} {
     # HIn: output strip (x = HI + 0.22) across the upper band, then band li1 left to its contact
     set xhn [expr {$cH + 0.22}]
     prio::cross hi $xhn $wnu $wpu
-    prio::li hi [expr {$cN - 0.165}] 1.075 [expr {$xhn + 0.085}] 1.285
+    delab::li_at hi [expr {$cN - 0.165}] 1.075 [expr {$xhn + 0.085}] 1.285
     # output inverters; HOn and Gn loops to their contacts' vias
     lassign [prio::inverter lo $cI $win $wip] xo xv
     prio::inverter hi $cI $win $wip
@@ -204,14 +193,14 @@ proc prio_draw {drive} {
 
     # ---------------- pins (two or more routing-track crossings each) ----------------
     # R: upper band li1 from R's contact out to the cell edge (tracks x = 0.23, 0.69; y = 4.25)
-    prio::pin hi R input 0.145 1.075 [expr {$cR - 0.06 + 0.165}] 1.285
+    delab::pin_at hi R input 0.145 1.075 [expr {$cR - 0.06 + 0.165}] 1.285
     # HI: lower band li1 from HI's contact out to the cell edge (x = 0.23 .. 1.61; y = 1.19)
-    prio::pin lo HI input 0.145 1.075 [expr {$cH + 0.165}] 1.285
+    delab::pin_at lo HI input 0.145 1.075 [expr {$cH + 0.165}] 1.285
     # HO, G: the output strips (x = 2.99), nmos contact to pmos contact (y 0.85 .. 1.87 / mirrored)
     set y0 [expr {$delab::N_TOP - $win - 0.02}]
     set y1 [expr {$delab::P_BOT + $wip + 0.02}]
-    prio::pin lo HO output [expr {$xo - 0.085}] $y0 [expr {$xo + 0.085}] $y1
-    prio::pin hi G  output [expr {$xo - 0.085}] $y0 [expr {$xo + 0.085}] $y1
+    delab::pin_at lo HO output [expr {$xo - 0.085}] $y0 [expr {$xo + 0.085}] $y1
+    delab::pin_at hi G  output [expr {$xo - 0.085}] $y0 [expr {$xo + 0.085}] $y1
     set xend [expr {$cI + 0.44 + 0.5}]
     if {$xend > [delab::width]} { error "prio: row ends at $xend, past the cell ([delab::width])" }
 }

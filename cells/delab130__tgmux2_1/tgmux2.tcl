@@ -22,15 +22,6 @@ proc tgmux::sites {drive} {
         default { error "tgmux2: drive must be 1 or 2, got '$drive'" }
     }
 }
-# li1 / via / m1 helpers in lower-row coordinates, mirrored for the upper row (local procs)
-proc tgmux::li {half x0 y0 x1 y1} { delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1] }
-proc tgmux::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
-proc tgmux::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
-}
-
 proc tgmux2_draw {drive} {
     if {$delab::nsites != [tgmux::sites $drive]} {
         error "tgmux2: drive $drive is [tgmux::sites $drive] sites wide, the cell has $delab::nsites"
@@ -87,9 +78,9 @@ proc tgmux2_draw {drive} {
     delab::li [expr {$xm - 0.305}] 1.075 [expr {$xbp + 0.165}] 1.285
     delab::gate_pad lo $xbp
     # Y: nmos and pmos strips x=2.64 (xb + 0.22) joined on met1 over mb's pad
-    tgmux::via lo $xy 0.60
-    tgmux::via lo $xy 1.55
-    tgmux::m1 lo [list $xy 0.60 $xy 1.55]
+    delab::via_at lo $xy 0.60
+    delab::via_at lo $xy 1.55
+    delab::m1_at lo [list $xy 0.60 $xy 1.55]
 
     # ---------------- poly between the rows ----------------
     # lower pmos tops: S inverter 1.485 + 0.64 = 2.125, buffer 1.485 + 0.96 = 2.445;
@@ -112,23 +103,23 @@ proc tgmux2_draw {drive} {
     delab::gate_poly hi $cs
     delab::gate_poly hi $cn
     # m: both middle strips x=1.03 through the band, li1 right over the Sn column to m's pad
-    tgmux::li hi 0.945 0.90 1.115 1.47
-    tgmux::li hi 0.945 1.075 [expr {$xm + 0.165}] 1.285
+    delab::li_at hi 0.945 0.90 1.115 1.47
+    delab::li_at hi 0.945 1.075 [expr {$xm + 0.165}] 1.285
     delab::gate_pad hi $xm
     # A1: pin strip x=0.23 (li1 left of the pmos chain) down into the band, over to the nmos strip 0.59
-    tgmux::li hi 0.145 1.075 0.675 1.285
-    tgmux::li hi 0.145 1.075 0.315 2.465
-    tgmux::li hi 0.505 0.90 0.675 1.285
+    delab::li_at hi 0.145 1.075 0.675 1.285
+    delab::li_at hi 0.145 1.075 0.315 2.465
+    delab::li_at hi 0.505 0.90 0.675 1.285
     # A1 to the pmos strip x=1.47: met1 up from the band at x=0.23 and across at y 2.20 (its via pad
     # 0.165 below the VPWR rail's met1, met1.2 0.14)
-    tgmux::via hi 0.23 1.18 v
-    tgmux::via hi 1.47 2.20
-    tgmux::m1 hi {0.23 1.18 0.23 2.20 1.47 2.20}
+    delab::via_at hi 0.23 1.18 v
+    delab::via_at hi 1.47 2.20
+    delab::m1_at hi {0.23 1.18 0.23 2.20 1.47 2.20}
     # A0: its pin li1 (below) on the nmos strip x=1.47; met1 from there (y 0.75) left to x=0.59 and up
     # to the pmos strip x=0.59 (y 1.70: 0.315 under A1's met1). 0.175 clear of A1's band via (met1.2).
-    tgmux::via hi 1.47 0.75
-    tgmux::via hi 0.59 1.70
-    tgmux::m1 hi {1.47 0.75 0.59 0.75 0.59 1.70}
+    delab::via_at hi 1.47 0.75
+    delab::via_at hi 0.59 1.70
+    delab::m1_at hi {1.47 0.75 0.59 0.75 0.59 1.70}
 
     # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
     # S: li1 in the lower band from the S pad out to the cell edge (tracks x = 0.23, 0.69)

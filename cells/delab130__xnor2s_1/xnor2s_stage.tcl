@@ -36,26 +36,11 @@ namespace eval xnor2s {
     variable gap 1.0       ;# gate pitch across a diffusion break: 0.365 + 0.27 (difftap.3) + 0.365
 }
 
-# li1 rectangle given in lower-row coordinates, mirrored into the upper row for half hi
-proc xnor2s::li {half x0 y0 x1 y1} {
-    delab::li $x0 [delab::my $half $y0] $x1 [delab::my $half $y1]
-}
-# li1 pin (rectangle normalised so that y0 < y1 after mirroring)
-proc xnor2s::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc xnor2s::via {half x y {dir h}} { delab::via $x [delab::my $half $y] $dir }
 # Poly from a gate column (x, 0.15 wide) to a pad centred at xp, the full pad height (0.33): a plain
 # 0.15 bar would leave a notch narrower than the 0.21 poly space (poly.2) between column and pad.
 proc xnor2s::pad_link {half x xp} {
     set yb [delab::my $half $delab::BAND]
     delab::rect poly [expr {$x - 0.075}] [expr {$yb - 0.165}] $xp [expr {$yb + 0.165}]
-}
-proc xnor2s::m1 {half pts} {
-    set p {}
-    foreach {x y} $pts { lappend p $x [delab::my $half $y] }
-    delab::m1 $p
 }
 
 # Draw one stage. half lo|hi, x0 = x of the first gate column (c0).
@@ -111,54 +96,54 @@ proc xnor2s_stage {half x0 {pins {}}} {
 
     # --- An: output strip t3 (nmos and pmos joined through the band) to the c1 pad, li1 in the band
     set t3 [dict get $x t3]
-    xnor2s::li $half [expr {$t3-0.085}] 0.90 [expr {$t3+0.085}] 1.47
-    xnor2s::li $half [expr {$c1 + 0.06 - 0.165}] 1.075 [expr {$t3+0.085}] 1.285
+    delab::li_at $half [expr {$t3-0.085}] 0.90 [expr {$t3+0.085}] 1.47
+    delab::li_at $half [expr {$c1 + 0.06 - 0.165}] 1.075 [expr {$t3+0.085}] 1.285
     # --- Bn: output strip t7 joined through the band, li1 left to the Bn pad
     set t7 [dict get $x t7]
-    xnor2s::li $half [expr {$t7-0.085}] 0.90 [expr {$t7+0.085}] 1.47
-    xnor2s::li $half [expr {$xbn - 0.165}] 1.075 [expr {$t7+0.085}] 1.285
+    delab::li_at $half [expr {$t7-0.085}] 0.90 [expr {$t7+0.085}] 1.47
+    delab::li_at $half [expr {$xbn - 0.165}] 1.075 [expr {$t7+0.085}] 1.285
 
     # --- A: li1 in the band between the An join (t3) and the Bn pad, 0.17 from each (li.3);
     # 0.63 long so that two track crossings (x = 0.23 + 0.46k, y = 1.19) lie on it
     set ax0 [expr {$c2 + 0.075}]; set ax1 [expr {$c2 + 0.705}]
     if {[dict exists $pins A]} {
-        xnor2s::pin $half [dict get $pins A] input $ax0 1.075 $ax1 1.285
+        delab::pin_at $half [dict get $pins A] input $ax0 1.075 $ax1 1.285
     } else {
-        xnor2s::li $half $ax0 1.075 $ax1 1.285
+        delab::li_at $half $ax0 1.075 $ax1 1.285
     }
     # --- B: li1 in the band from the c0 pad out to the cell's left track (x = 0.23): two tracks
     set bx0 0.145
     set bx1 [expr {$c0 - 0.06 + 0.165}]
     if {[dict exists $pins B]} {
-        xnor2s::pin $half [dict get $pins B] input $bx0 1.075 $bx1 1.285
+        delab::pin_at $half [dict get $pins B] input $bx0 1.075 $bx1 1.285
     } else {
-        xnor2s::li $half $bx0 1.075 $bx1 1.285
+        delab::li_at $half $bx0 1.075 $bx1 1.285
     }
     # B crosses the stage on met1 to iB's pad: up at x = 0.23 into the pmos region, along y = 1.88
     # (0.145 above the Y via pad, 0.155 below the m via pads; met1.2 0.14), down onto the iB pad
-    xnor2s::via $half 0.23 1.18 v
-    xnor2s::via $half $xib 1.18 v
-    xnor2s::m1 $half [list 0.23 1.18 0.23 1.88 $xib 1.88 $xib 1.18]
+    delab::via_at $half 0.23 1.18 v
+    delab::via_at $half $xib 1.18 v
+    delab::m1_at $half [list 0.23 1.18 0.23 1.88 $xib 1.88 $xib 1.18]
 
     # --- m (pull-up middle node): pmos strips t0, t2, t5 on met1 at y = 2.22 (pad 0.145 below the
     # VPWR met1 rail)
     set ym 2.22
-    foreach t {t0 t2 t5} { xnor2s::via $half [dict get $x $t] $ym }
-    xnor2s::m1 $half [list [dict get $x t0] $ym [dict get $x t5] $ym]
+    foreach t {t0 t2 t5} { delab::via_at $half [dict get $x $t] $ym }
+    delab::m1_at $half [list [dict get $x t0] $ym [dict get $x t5] $ym]
 
     # --- Y: nmos strips t2, t6 on met1 at y = 0.52 (via pads 0.145+ above the VGND rail), then up
     # at x = t1 to the pmos strip t1 (no via at the corner: the nmos strip below it is n2)
     set yn 0.52; set yp 1.55
     set t1 [dict get $x t1]
-    xnor2s::via $half [dict get $x t2] $yn
-    xnor2s::via $half [dict get $x t6] $yn
-    xnor2s::via $half $t1 $yp
-    xnor2s::m1 $half [list $t1 $yp $t1 $yn [dict get $x t6] $yn]
+    delab::via_at $half [dict get $x t2] $yn
+    delab::via_at $half [dict get $x t6] $yn
+    delab::via_at $half $t1 $yp
+    delab::m1_at $half [list $t1 $yp $t1 $yn [dict get $x t6] $yn]
     # Y pin: the pmos strip t1 itself (x = t1 on a track for x0 = 0.93; tracks y = 1.87, 2.21), from
     # y 1.72 .. 2.385, i.e. only over the strip's contact area (pdiffc), clear of the Y via's mcon:
     # the label box then lies on one tile type (a box over the mcon was seen clipped to the mcon)
     if {[dict exists $pins Y]} {
-        xnor2s::pin $half [dict get $pins Y] output [expr {$t1-0.085}] 1.72 [expr {$t1+0.085}] 2.385
+        delab::pin_at $half [dict get $pins Y] output [expr {$t1-0.085}] 1.72 [expr {$t1+0.085}] 2.385
     }
     return [dict create a_band [list $ax0 $ax1 [delab::my $half 1.18]] \
                 y_line [list $t1 [dict get $x t6] [delab::my $half $yn]] \

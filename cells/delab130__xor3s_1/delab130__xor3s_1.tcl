@@ -22,14 +22,10 @@ delab::cell_begin delab130__xor3s_1 11
 source [file join [file dirname [info script]] .. delab130__xnor2s_1 xnor2s_stage.tcl]
 
 # met2 crossing: via1 on met1 at (x, ylo), met2 strip up to (x, yhi), via1 + mcon onto li1 there.
-# Magic draws via1 as its 0.26 square met1/met2 overlap (cut 0.15, via.1a, enclosed 0.055,
-# via.4a); met1 and met2 extend 0.03 more in one direction (via.5a, met2 via rule) -> 0.32 x 0.26.
+# Each via1 is delab::v12: the 0.26 square (cut 0.15, via.1a, enclosed 0.055, via.4a), met1 and met2
+# 0.03 longer in one direction (via.5a, met2 via rule): 0.32 x 0.26.
 proc xor3s_met2_cross {x ylo yhi} {
-    foreach y [list $ylo $yhi] {
-        delab::rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-        delab::rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-        delab::rect metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    }
+    foreach y [list $ylo $yhi] { delab::v12 $x $y }
     # met2 wire, 0.14 wide (met2.1)
     delab::rect metal2 [expr {$x-0.07}] $ylo [expr {$x+0.07}] $yhi
     # top end lands on li1: mcon 0.17 (ct.1) under the via1; the 0.32 x 0.26 met1 pad encloses it

@@ -5,6 +5,7 @@
 #   delab::cell_begin delab130__xnor2m1_1 6     ;# name, width in 0.46 um sites
 #   set n1 [delab::fet nfet lo 0.92 0.61]       ;# devices from magic::gencell
 #   ... delab::gate, delab::li, delab::m1, delab::via, delab::pin ...
+#   ... delab::li_at lo|hi ..., via_at, m1_at, pin_at ...  ;# lower-row y, mirrored for hi
 #   delab::cell_end
 # All numbers are microns. The cell is written into $delab::outdir (build/...).
 

@@ -12,6 +12,12 @@ proc delab::pin {name class x0 y0 x1 y1} {
     lappend pins [list $name $class signal locali $x0 $y0 $x1 $y1]
 }
 
+# A signal pin in lower-row coordinates, mirrored for half hi (stored with y0 < y1).
+proc delab::pin_at {half name class x0 y0 x1 y1} {
+    set ya [my $half $y0]; set yb [my $half $y1]
+    pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
+}
+
 # Power ports: VGND on both outer met1 rails, VPWR on the middle rail, VPB on nwell, VNB on pwell.
 proc delab::power_pins {} {
     variable pins; variable H; variable MID

@@ -64,17 +64,6 @@ set c0 0.63; set c1 1.07; set c2 1.51      ;# lower: Z2 | D1 (through to the upp
 set cj 1.83                                ;# upper: Y2n (inverter)
 set k_ 3.03; set k0 3.47; set k1 3.91; set k2 4.35   ;# upper D2 | Z3 | D2 | D3; lower Z3 | - | D3
 set a0 5.59; set a1 6.03; set a2 6.47; set a3 6.91; set a4 7.35   ;# Z10 | Z2 | D0 | D1 | Y0a
-# li1 rectangles and pins in lower-row coordinates, mirrored for the upper row (used by the pins)
-namespace eval lod4 {}
-# lower-row coordinates, mirrored for the upper row
-proc lod4::li {half x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::li $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc lod4::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
@@ -82,24 +71,24 @@ proc lod4::pin {half name class x0 y0 x1 y1} {
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # D2: upper band li1 over both D2 contacts (tracks x 2.53, 2.99, 3.45, 3.91; y 4.25)
-lod4::pin hi D2 input 2.455 1.075 [expr {$k1 + 0.165}] 1.285
+delab::pin_at hi D2 input 2.455 1.075 [expr {$k1 + 0.165}] 1.285
 # D3: upper band li1 from the D3 contact to the right (x 4.37, 4.83)
-lod4::pin hi D3 input [expr {$k2 + 0.06 - 0.165}] 1.075 5.195 1.285
+delab::pin_at hi D3 input [expr {$k2 + 0.06 - 0.165}] 1.075 5.195 1.285
 # D1: upper band li1 from the D1 contact to the right (x 7.13, 7.59)
-lod4::pin hi D1 input [expr {$a3 + 0.035}] 1.075 7.675 1.285
+delab::pin_at hi D1 input [expr {$a3 + 0.035}] 1.075 7.675 1.285
 # D0: lower band li1 around the D0 contact (x 6.67, 7.13; y 1.19)
-lod4::pin lo D0 input [expr {$a2 - 0.165}] 1.075 [expr {$a3 + 0.305}] 1.285
+delab::pin_at lo D0 input [expr {$a2 - 0.165}] 1.075 [expr {$a3 + 0.305}] 1.285
 # Y2: the upper inverter's output strip x 1.61
-lod4::pin hi Y2 output [expr {$cj - 0.22 - 0.085}] 0.275 [expr {$cj - 0.22 + 0.085}] 2.445
+delab::pin_at hi Y2 output [expr {$cj - 0.22 - 0.085}] 0.275 [expr {$cj - 0.22 + 0.085}] 2.445
 # Y3, Y1: the jogs on x 2.99 and 2.07 (lower row)
 set Y3jog [list [expr {2.99 - 0.085}] 0.275 [expr {2.99 + 0.085}] 2.445]
 set Y1jog [list [expr {2.07 - 0.085}] 0.275 [expr {2.07 + 0.085}] 2.445]
-lod4::pin lo Y3 output {*}$Y3jog
-lod4::pin lo Y1 output {*}$Y1jog
+delab::pin_at lo Y3 output {*}$Y3jog
+delab::pin_at lo Y1 output {*}$Y1jog
 # Y0: its pmos output strip (x 7.57, widened 0.02 right onto the track x 7.59), above its via
 # (y 1.87, 2.21)
-lod4::pin lo Y0 output 7.505 1.78 7.675 2.445
+delab::pin_at lo Y0 output 7.505 1.78 7.675 2.445
 # V: its pmos output strip (x 5.81, widened 0.06 left onto the track x 5.75), above its via
 # (upper row: y 3.23, 3.57)
-lod4::pin hi V output 5.665 1.78 5.835 2.445
+delab::pin_at hi V output 5.665 1.78 5.835 2.445
 delab::cell_end

@@ -83,15 +83,6 @@ namespace eval mcc {
     variable win 0.42    ;# output inverter nmos
     variable wip 0.42    ;# output inverter pmos
 }
-# lower-row coordinates, mirrored for the upper row
-proc mcc::li {half x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::li $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
-proc mcc::pin {half name class x0 y0 x1 y1} {
-    set ya [delab::my $half $y0]; set yb [delab::my $half $y1]
-    delab::pin $name $class $x0 [expr {min($ya,$yb)}] $x1 [expr {max($ya,$yb)}]
-}
 # TODO (student): place the transistors with delab::fet, join their gates with
 # delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
 # delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
@@ -99,17 +90,17 @@ proc mcc::pin {half name class x0 y0 x1 y1} {
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # CLK, CIN: lower band li1 from the contact out to a second track (x 0.23 and 0.69; 1.15 and 1.61)
-mcc::pin lo CLK input 0.145 1.075 0.775 1.285
-mcc::pin lo CIN input 1.065 1.075 1.695 1.285
+delab::pin_at lo CLK input 0.145 1.075 0.775 1.285
+delab::pin_at lo CIN input 1.065 1.075 1.695 1.285
 # P0..P3, G0..G3: li1 from the contact along the band to a track, then up the track (y 1.19, 1.53)
 foreach {name xp t} {P0 2.07 2.07  G0 2.93 2.99  G1 3.51 3.45  P1 4.37 4.37
                      P2 5.75 5.75  G2 6.61 6.67  G3 7.19 7.13  P3 8.05 8.05} {
-    mcc::li lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
-    mcc::pin lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
+    delab::li_at lo [expr {min($xp, $t) - 0.085}] 1.075 [expr {max($xp, $t) + 0.085}] 1.285
+    delab::pin_at lo $name input [expr {$t - 0.085}] 1.075 [expr {$t + 0.085}] 1.62
 }
 # C1..C4: the upper pmos output strips above their vias (real y 2.98 .. 3.66: tracks 3.23, 3.57),
 # widened 0.12 onto a track
 foreach {name x t} {C2 0.35 0.23  C1 3.79 3.91  C3 4.95 4.83  C4 8.39 8.51} {
-    mcc::pin hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
+    delab::pin_at hi $name output [expr {min($x, $t) - 0.085}] 1.78 [expr {max($x, $t) + 0.085}] 2.465
 }
 delab::cell_end

@@ -25,7 +25,7 @@ taken on; a full characterization of every cell at three corners took 26 min as 
 ## Layout of the tree
 
     tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates),
-                      wiring.tcl (li1, met1, vias), pins.tcl (ports), views.tcl (finish, write .mag/.gds)
+                      wiring.tcl (li1, met1, met2, vias), pins.tcl (ports), views.tcl (finish, write .mag/.gds)
     cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
                       <cell>.meta (pins, function, sizing, stated swing)
     labs/<nn>_<name>/ README.md handout, cells.txt, grade, skeleton/ (derived from the reference)

@@ -4,7 +4,9 @@ One folder a cell, named as the kit names its cells: `delab130__<function>_<driv
 
 - `<cell>.tcl`: the layout script. It calls the delab package (`package require delab`):
   `cell_begin NAME SITES`, devices (`fet`), gates (`gate`, `gate_poly`, `gate_pad`, `poly_bar`),
-  wiring (`li`, `li_path`, `m1`, `via`, `to_rail`), pins (`pin`), `cell_end`. Numbers are microns.
+  wiring (`li`, `li_path`, `m1`, `via`, `m2`, `v12`, `to_rail`), pins (`pin`), `cell_end`. Numbers are
+  microns. `li_at`, `via_at`, `m1_at`, `v12_at`, `stack_at` (li1 -> met1 -> met2) and `pin_at` take
+  lower-row coordinates and mirror them into the upper row for half `hi`.
   The lines between `# --- student: begin` and `# --- student: end` are what the lab skeleton leaves out.
 - `<cell>.cdl`: the schematic, written by hand from the circuit (not from the layout), X-prefixed devices
   with the kit's model names. LVS compares the extraction with it.

@@ -69,11 +69,13 @@ instead of the static one, on your extracted layout with R and C, at tt (1.80 V,
 
 ## What you draw
 
-Your skeleton (`skeleton/delab130__mcc4_1/delab130__mcc4_1.tcl`) has the frame, the pins (li1, already
-on the routing tracks) and two helpers that mirror lower-row coordinates into the upper row. You place
-the 27 transistors (`delab::fet`), their gates (`delab::gate`, `gate_poly`, `gate_pad`), the wiring
-(`delab::li`, `via`, `m1`, `to_rail`, and met2 where nets cross the cell) and nothing else; the floor
-plan in the reference header is one way to do it. Work on a copy:
+Your skeleton (`skeleton/delab130__mcc4_1/delab130__mcc4_1.tcl`) has the frame and the pins (li1,
+already on the routing tracks, drawn with `delab::pin_at`). You place the 27 transistors (`delab::fet`),
+their gates (`delab::gate`, `gate_poly`, `gate_pad`), the wiring (`delab::li`, `via`, `m1`, `to_rail`,
+and met2 where nets cross the cell: `delab::m2`, `v12`) and nothing else; the floor plan in the
+reference header is one way to do it. `delab::li_at`, `via_at`, `m1_at`, `v12_at` and `stack_at`
+(li1 -> met1 -> met2) take lower-row coordinates and mirror them into the upper row for half `hi`.
+Work on a copy:
 
     cp -r labs/05_manchester/skeleton ~/mcc && labs/05_manchester/grade ~/mcc
 
