@@ -19,7 +19,8 @@ machine as named.
 
 `make` re-characterizes (ngspice, `char/`) only the cells whose extracted netlist differs from the one
 their committed measurements (`char/data/<cell>/<corner>.txt.gz`, with the netlist's fingerprint) were
-taken on; a full characterization of every cell at three corners took 26 min as 6 parallel jobs (145 CPU-minutes): `make` skips it while the netlists are unchanged.
+taken on; a full characterization of every cell at three corners took 26 min as 6 parallel jobs (145 CPU-minutes): `make` skips it while the netlists are unchanged. A cell and corner runs as parts in
+parallel (`char/run_parts`; the dynamic mcc4_1's three corners take about 15 min on 8 cores).
 `make blocks` runs the three test blocks (`blocks/README.md`).
 
 ## Layout of the tree
@@ -77,7 +78,9 @@ and metadata always come from the reference. Everything a grader writes goes und
 ## Other checks in `make test`
 
 The committed LEF equals the regenerated one, every LEF pin is a pin shape of the layout, a LEF pin moved
-0.2 um is caught, OpenROAD reads the LEF; a KLayout XOR of diffusion, poly and met1 finds no cell (either
+0.2 um is caught, OpenROAD reads the LEF, and routes every macro alone in a block of its own with each
+signal pin on a port (`views/lef_route`: a router reaches every pin; the mcc4_1 macro of an earlier
+layout, whose pins it could not reach, is caught); a KLayout XOR of diffusion, poly and met1 finds no cell (either
 half, any site offset) equal to a sky130_fd_sc_hd cell, and fires on a copy with the kit's inv_1 planted in;
 damaged copies (tests/cases/damage.txt) are each caught by the named check.
 
@@ -89,7 +92,8 @@ re-simulated within 10 % at tt, ss and ff, a copy with one delay halved caught f
 committed Liberty equals the one written from the measurements.
 Blocks (`blocks/tests/run`): csa8, inc8prio and allcells from RTL to a merged GDS with zero routing
 violations, KLayout DRC clean and netgen LVS match; a pdngen VPWR/VGND short, a LEF with VPWR and VGND
-swapped and a mapped netlist with a mux's inputs swapped are each caught.
+swapped and a mapped netlist with a mux's inputs swapped are each caught; allcells holds every cell of
+`cells/` (a cell it leaves out fails `make test`).
 
 ## CI
 

@@ -7,7 +7,7 @@ routed by OpenROAD and signed off on the merged GDS:
 |------------|------------------------------------------------------------------------------------------|
 | `csa8`     | 8-bit carry-skip adder, two 4-bit ripple groups (`fa_1`, `gp4_1`, `tgmux2_1`, hd `xor2`)  |
 | `inc8prio` | 8-bit incrementer (`incbit_1`), ripple priority arbiter (`prio_1`), encoder (`lod4_1`, `tgmux2_1`) |
-| `allcells` | one instance of every row cell (RTL written from the cells' `.meta`)                      |
+| `allcells` | one instance of every cell of the library, the dynamic `mcc4_1` too (RTL written from the cells' `.meta`) |
 
 ## Commands
 
