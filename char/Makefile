@@ -1,6 +1,9 @@
 # char/Makefile: Liberty characterization of every cell (issue 4).
-#   make -C char [-jN]   characterize every cell at tt, ss, ff (one ngspice process per cell and corner)
-#                        and write lib/delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
+#   make -C char [-jN]   characterize every cell at tt, ss, ff and write
+#                        lib/delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; each cell and corner
+#                        runs as parts, one ngspice a batch of copies (char/run_parts): -jN bounds all
+#                        of them together; without -j a target runs CHAR_JOBS (default nproc) at once.
+#                        CHAR_BATCH=N: N copies a batch (default 40; smaller: more, shorter parts)
 #   make -C char save    copy the measurements into char/data/ (committed) with each netlist's fingerprint
 #   make -C char check   the Liberty checks (data current, OpenSTA, re-simulation, damaged copy,
 #                        committed = regenerated from char/data)
@@ -22,7 +25,7 @@ LIBNAME_ff := delab130__ff_n40C_1v95
 LIBS := $(foreach k,$(CORNERS),$(TOP)/lib/$(LIBNAME_$(k)).lib)
 JOBS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(c)/$(k)))
 NJOBS := $(words $(JOBS))
-BENCH := char.tcl common.tcl
+BENCH := char.tcl common.tcl run_parts merge_parts.tcl
 
 .PHONY: all data save libs check times clean
 D := data
@@ -31,18 +34,20 @@ all: libs
 data: $(foreach j,$(JOBS),$(B)/$(j).txt)
 libs: $(LIBS)
 
-# one measurement file per cell and corner; $(3) = the cell's number, for the progress lines
+# one measurement file per cell and corner; $(3) = the cell's number, for the progress lines. run_parts
+# runs its batches as parallel parts and joins them into what one char.tcl process writes; the parts
+# are jobs of this make ("+": they share the -jN slots, so -jN bounds the ngspice processes)
 define CHAR_RULE
 $(B)/$(1)/$(2).txt: $(TOP)/build/cells/$(1)/$(1).rc.spice $(TOP)/cells/$(1)/$(1).meta $(BENCH)
 	@echo "char: cell $(3) of $(words $(CELLS)) ($(1)), corner $(2): start"
-	@tclsh char.tcl $(1) $(2) $$@.tmp $(3) $(words $(CELLS)) > $(B)/$(1)/$(2).out 2>&1 || { tail -5 $(B)/$(1)/$(2).out; exit 1; }
-	@tail -1 $(B)/$(1)/$(2).out
+	+@./run_parts $(1) $(2) $$@.tmp $(3) $(words $(CELLS))
 	@mv $$@.tmp $$@
 endef
 count :=
 $(foreach c,$(CELLS),$(eval count += x)$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(c),$(k),$(words $(count))))))
 
-# progress lines appear as each job starts; the full per-point log is in build/char/<cell>/<corner>.out
+# progress lines appear as each job starts and each part ends; the full per-point log is in
+# build/char/<cell>/<corner>.out (the parts' work folders: build/char/<cell>/<corner>.parts/)
 $(foreach j,$(JOBS),$(B)/$(j).txt): | dirs
 dirs:
 	@mkdir -p $(foreach c,$(CELLS),$(B)/$(c))

@@ -1,4 +1,5 @@
-# char.tcl: NLDM characterization of one extracted cell at one corner, in one ngspice process.
+# char.tcl: NLDM characterization of one extracted cell at one corner (a fresh ngspice a batch of
+# copies), or one part of it (CHAR_PART, below; char/run_parts runs the parts in parallel).
 #
 #   tclsh char/char.tcl CELL CORNER OUTFILE [N M]
 #     CELL     a cell of cells/ (its .meta gives inputs, outputs, function)
@@ -40,27 +41,42 @@
 # state whose both ends are valid, in precharge and in evaluate where the edge changes no output, run
 # once at the writer's capacitance point (3rd input transition, smallest load).
 # Output: OUTFILE, one Tcl list a line: header fields, then "point", "static" (and "pincap") records.
+#
+# Parts (char/run_parts runs them in parallel, char/merge_parts.tcl joins them into the file above):
+#   CHAR_PART=list          print the parts, one a line: static, arc 1 .. arc N, cap 1 .. cap M
+#   CHAR_PART="arc 3"       run the static copies and only that batch (likewise "cap 12", "static");
+#                           OUTFILE is then a part file: a "part" record, that batch's records (part
+#                           static: header, arc and static records) and runtime_s
+#   CHAR_BATCH=N            at most N arc (cap) copies a circuit, default BATCH; each batch starts
+#                           fresh, so its numbers do not depend on the batches run before it
+#   CHAR_NETLIST=FILE       read FILE instead of build/cells/CELL/CELL.rc.spice (run_parts: its copy)
+#   CHAR_STATIC=FILE        an arc or cap part: the static copies' results from part static's FILE
+#                           (same cell, corner, netlist md5) instead of running them again
 
 set t_start [clock milliseconds]
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 lassign $argv cell corner outfile nth count
-if {$outfile eq ""} { puts stderr "usage: char.tcl CELL CORNER OUTFILE \[N M\]"; exit 2 }
+if {$outfile eq ""} { puts stderr "usage: \[CHAR_PART=list|static|\"arc I\"|\"cap I\"\] char.tcl CELL CORNER OUTFILE \[N M\]"; exit 2 }
 set outfile [file normalize $outfile]
 if {$nth eq ""} { set nth 1; set count 1 }
+set part [expr {[info exists env(CHAR_PART)] ? [string trim $env(CHAR_PART)] : ""}]
 array set C $CORNERS($corner)
 set vdd $C(vdd)
 set meta [read_meta [file join $TOP cells $cell $cell.meta]]
 set netlist [file join $TOP build cells $cell $cell.rc.spice]
+if {[info exists env(CHAR_NETLIST)]} { set netlist [file normalize $env(CHAR_NETLIST)] }
 if {![file exists $netlist]} { puts stderr "char: $netlist missing (run make in the top folder)"; exit 1 }
 set netname [file tail $netlist]
 set workdir [file dirname [file normalize $outfile]]
 set tag $corner
-file mkdir $workdir
-# every deck includes this corner's copy of the netlist, taken now: a run of hours must not see a
-# netlist rebuilt meanwhile (the measurement file names the netlist it was taken on)
-file copy -force $netlist [file join $workdir ${tag}_$netname]
-set netlist [file join $workdir ${tag}_$netname]
+if {$part ne "list"} {
+    file mkdir $workdir
+    # every deck includes this corner's copy of the netlist, taken now: a run of hours must not see a
+    # netlist rebuilt meanwhile (the measurement file names the netlist it was taken on)
+    file copy -force $netlist [file join $workdir ${tag}_$netname]
+    set netlist [file join $workdir ${tag}_$netname]
+}
 set inputs [dict get $meta inputs]
 set outputs [dict get $meta outputs]
 set n [llength $inputs]
@@ -72,6 +88,11 @@ if {$dynamic} {
     set clk [dict get $meta clock]
     set XNODE [dynamic_nodes $netlist $cell $outputs]
 }
+# a batch as a part name: "arc 3" (what CHAR_PART takes to run it alone)
+proc part_name {kind b} { return [expr {$kind eq "static" ? "static" : "$kind $b"}] }
+# a computed number in a record: 7 significant digits, as ngspice prints its measurements (full
+# doubles only made the measurement files larger)
+proc g7 {v} { format %.6e $v }
 proc progress {msg} {
     global nth count cell corner
     puts "char: cell $nth of $count ($cell), corner $corner: $msg"
@@ -134,7 +155,17 @@ if {$dynamic} {
 # more than BATCH copies is split into circuits of at most BATCH copies, run one after the other, each
 # in a fresh ngspice: an instance of the kit's devices holds its own model card (mismatch parameters),
 # about 18 MB per copy of a 27-transistor cell, so hundreds of copies in one circuit would take many GB.
+# The static copies are always in circuits of BATCH (operating points: the size bounds the memory only);
+# CHAR_BATCH sets the arc and cap circuits (smaller ones: more parts to run in parallel). A dynamic
+# cell's transients default to circuits of 10: every copy takes every time step of its circuit, and
+# mcc4's copies (27 devices, a keeper loop each) ran 9-11 s a copy in circuits of 10 against 29 s in
+# circuits of 40 (values within 0.03 % delay, 0.4 % transition). The header records the size used.
 set BATCH 40
+set TBATCH [expr {$dynamic ? 10 : $BATCH}]
+if {[info exists env(CHAR_BATCH)]} {
+    set TBATCH $env(CHAR_BATCH)
+    if {![string is integer -strict $TBATCH] || $TBATCH < 1} { puts stderr "char: CHAR_BATCH=$TBATCH is not a positive integer"; exit 2 }
+}
 set head [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
     ".include [file normalize $netlist]" ".temp $C(temp)" ".option scale=1 klu [expr {[info exists env(CHAR_TMAX)] ? "" : "trtol=0.1 reltol=1e-4"}]"]
 array set WHAT {static "static copies" arc "arc copies" cap "data-pin capacitance copies"}
@@ -186,15 +217,75 @@ foreach cp $copies {
 foreach kind {static arc cap} {
     set BATCHES($kind) {}
     if {![info exists NAMES($kind)]} continue
-    set nb [expr {([llength $NAMES($kind)] + $BATCH - 1) / $BATCH}]
+    set bs [expr {$kind eq "static" ? $BATCH : $TBATCH}]
+    set nb [expr {([llength $NAMES($kind)] + $bs - 1) / $bs}]
     for {set b 0} {$b < $nb} {incr b} {
-        set names [lrange $NAMES($kind) [expr {$b * $BATCH}] [expr {($b + 1) * $BATCH - 1}]]
+        set names [lrange $NAMES($kind) [expr {$b * $bs}] [expr {($b + 1) * $bs - 1}]]
         set f ${tag}_$kind[expr {$nb > 1 ? "_[expr {$b + 1}]" : ""}].spice
-        set deck [concat [list "* delab130 characterization: $cell at $corner, $WHAT($kind)[expr {$nb > 1 ? " ([expr {$b + 1}] of $nb)" : ""}]"] $head]
+        lappend BATCHES($kind) [list $f $names]
+    }
+}
+if {$part eq "list"} {
+    puts static
+    foreach kind {arc cap} { for {set b 1} {$b <= [llength $BATCHES($kind)]} {incr b} { puts [part_name $kind $b] } }
+    exit 0
+}
+# the part to run: every batch, or the static copies and one batch
+if {$part ne ""} {
+    lassign $part pkind pidx
+    set ok [expr {$part eq "static"}]
+    if {$pkind in {arc cap} && [llength $part] == 2 && [string is integer -strict $pidx]} {
+        set ok [expr {$pidx >= 1 && $pidx <= [llength $BATCHES($pkind)]}]
+    }
+    if {!$ok} { puts stderr "char: CHAR_PART=\"$part\" is not a part of $cell (CHAR_PART=list lists them)"; exit 2 }
+}
+# An arc or cap part takes the static copies' results from the static part's file when CHAR_STATIC
+# names it (run_parts does: the same operating points, not run again in every part; 3 min for mcc4).
+set static_from ""
+if {[info exists env(CHAR_STATIC)] && $part ni {"" static}} { set static_from [file normalize $env(CHAR_STATIC)] }
+# run batch b (1-based) of kind? the static copies always (levels, leakage, start-state checks),
+# unless taken from CHAR_STATIC
+proc wanted {kind b} {
+    global part static_from
+    if {$kind eq "static"} { return [expr {$static_from eq ""}] }
+    expr {$part eq "" || [part_name $kind $b] eq $part}
+}
+# the static part's records as the values its ngspice printed (lk_<copy>, v(o_<copy>_<out>)), if it was
+# taken on this cell, corner and netlist
+proc static_values {file} {
+    global cell corner netlist copies
+    set lines [split [string trim [readfile $file]] \n]
+    set P [lrange [lindex $lines 0] 1 end]
+    set md5 [lindex [exec md5sum $netlist] 0]
+    if {[lindex $lines 0 0] ne "part" || [dict get $P kind] ne "static" || [dict get $P cell] ne $cell ||
+        [dict get $P corner] ne $corner || [dict get $P md5] ne $md5} {
+        error "CHAR_STATIC=$file is not the static part of $cell at $corner on this netlist"
+    }
+    set opv [dict create]
+    foreach l $lines {
+        if {[lindex $l 0] ne "static"} continue
+        lassign $l - st vals - lv - ov
+        dict set opv lk_s$st $lv
+        foreach {o v} $ov { dict set opv [string tolower v(o_s${st}_$o)] $v }
+    }
+    foreach cp $copies {
+        if {[dict get $cp kind] eq "static" && ![dict exists $opv lk_[dict get $cp name]]} {
+            error "CHAR_STATIC=$file has no record of static copy [dict get $cp name]"
+        }
+    }
+    return $opv
+}
+foreach kind {static arc cap} {
+    set nb [llength $BATCHES($kind)]
+    set b 0
+    foreach bt $BATCHES($kind) {
+        incr b
+        if {![wanted $kind $b]} continue
+        lassign $bt f names
+        set deck [concat [list "* delab130 characterization: $cell at $corner, $WHAT($kind)[expr {$nb > 1 ? " ($b of $nb)" : ""}]"] $head]
         foreach nm $names { set deck [concat $deck $LINES($nm)] }
         lappend deck ".end"
         writefile [file join $workdir $f] [join $deck \n]\n
-        lappend BATCHES($kind) [list $f $names]
     }
 }
 write_spiceinit $workdir
@@ -208,7 +299,8 @@ set marker 0
 # of 40 copies of mcc4 over the 30 table points runs about an hour at ss)
 set NG_TIMEOUT 14400
 proc ng_open {deck} {
-    global ng NG_TIMEOUT
+    global ng NG_TIMEOUT curdeck
+    set curdeck $deck
     if {$ng ne ""} { puts $ng quit; flush $ng; catch {close $ng} }
     set ng [open "|timeout $NG_TIMEOUT ngspice -p 2>@1" r+]
     fconfigure $ng -buffering line
@@ -247,7 +339,8 @@ proc meas_values {lines} {
 
 # static copies: settled output level and static power of every input state (one operating point)
 set opv [dict create]
-foreach bt $BATCHES(static) {
+if {$static_from ne ""} { set opv [static_values $static_from] }
+foreach bt [expr {$static_from eq "" ? $BATCHES(static) : {}}] {
     lassign $bt f names
     ng_open $f
     set lines [ng [concat op [lmap nm $names {
@@ -325,8 +418,12 @@ foreach cp $copies {
 # ---- table points ----
 # the copies of one transient circuit (a batch of arc copies, or of a dynamic cell's cap copies)
 proc use_copies {names} {
-    global copies copynames ARC arcedges saves SAVE
+    global copies copynames ARC arcedges saves SAVE NEED ACH
     set copynames $names
+    # a batch starts fresh (no window guesses from another batch): run alone, as a part, it gives the
+    # same numbers as in a run of every batch
+    array unset NEED
+    array unset ACH
     set ARC [dict create]
     set arcedges {}
     set saves {}
@@ -356,7 +453,7 @@ set ntran 0
 # reached in ACH; returns {measurements t2 runs}.
 proc run_edge {e target li} {
     global copynames ARC arcedges saves inputs arcs vdd v20 v50 v80 t1 WMIN TMIN SLEW_TOL LOADS env
-    global TROW TLAST NEED T ACH OUTDIR REDUCED ntran dynamic outputs outv
+    global TROW TLAST NEED T ACH OUTDIR REDUCED ntran dynamic outputs outv curdeck curpart workdir
     set load [lindex $LOADS $li]
     set dir [expr {$e eq "r" ? "rise" : "fall"}]
     # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load at the
@@ -422,8 +519,14 @@ proc run_edge {e target li} {
             if {$dynamic} { foreach o $outputs { lappend cmds "meas tran ${cn}_v0_$o find v(o_${cn}_$o) at=0" } }
         }
         lappend cmds "destroy all"
-        set mv [meas_values [ng $cmds]]
+        set lines [ng $cmds]
         incr ntran; incr runs
+        # an aborted transient has no trustworthy results: stop, naming the part to re-run and its deck
+        set abort [lsearch -inline -regexp -nocase $lines {timestep too small|simulation\(s\) aborted}]
+        if {$abort ne ""} {
+            error "part \"$curpart\": ngspice transient aborted at point slew [expr {$target * 1e9}] ns load $load pF, edge $e: [string trim $abort] (deck [file join $workdir $curdeck])"
+        }
+        set mv [meas_values $lines]
         # every measurement present? if not, the window was too short for the slowest output
         set missing {}
         foreach cn $copynames { foreach q {ps e q} { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } } }
@@ -505,6 +608,8 @@ set nbatch [llength $BATCHES(arc)]
 set ib 0
 foreach bt $BATCHES(arc) {
     incr ib
+    if {![wanted arc $ib]} continue
+    set curpart [part_name arc $ib]
     lassign $bt f names
     ng_open $f
     use_copies $names
@@ -529,10 +634,10 @@ foreach bt $BATCHES(arc) {
                     set win [expr {$t2 - $t1}]
                     set e_cell [expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * $win}]
                     lappend points [list point $nm edge $e slew $slew load $load copy $cn \
-                        pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp $T($cn) \
-                        delay [dict get $mv ${nm}_d$e] transition [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}] \
-                        energy [expr {$e_cell / $nsw}] energy_copy $e_cell shared_by $nsw \
-                        charge [dict get $mv ${cn}_q] window $win]
+                        pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp [g7 $T($cn)] \
+                        delay [dict get $mv ${nm}_d$e] transition [g7 [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}]] \
+                        energy [g7 [expr {$e_cell / $nsw}]] energy_copy [g7 $e_cell] shared_by $nsw \
+                        charge [dict get $mv ${cn}_q] window [g7 $win]]
                 }
             }
             progress "[expr {$nbatch > 1 ? "arc batch $ib of $nbatch: " : ""}]point $ipt of $npts (slew $slew ns, load $load pF): pin transitions on target, $runs run(s)"
@@ -545,10 +650,11 @@ set pincaps {}
 set ib 0
 foreach bt $BATCHES(cap) {
     incr ib
+    if {![wanted cap $ib]} continue
+    set curpart [part_name cap $ib]
     lassign $bt f names
     ng_open $f
     use_copies $names
-    array unset NEED
     set slew [lindex $SLEWS 2]; set target [expr {$slew * 1e-9}]; set load [lindex $LOADS 0]
     set_loads $load
     set runs 0
@@ -560,7 +666,7 @@ foreach bt $BATCHES(cap) {
             set m $ACH($cn)
             lappend pincaps [list pincap [dict get $cp pin] edge $e side [dict remove [dict get $cp vals] [dict get $cp pin]] \
                 slew $slew load $load copy $cn pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] \
-                charge [dict get $mv ${cn}_q] window [expr {$t2 - $t1}]]
+                charge [dict get $mv ${cn}_q] window [g7 [expr {$t2 - $t1}]]]
         }
     }
     progress "data-pin capacitance batch $ib of [llength $BATCHES(cap)]: [llength $copynames] copies (slew $slew ns, load $load pF), $runs run(s)"
@@ -571,21 +677,32 @@ catch {close $ng}
 close $logfh
 
 # ---- write ----
-set out {}
-lappend out [list cell $cell corner $corner vdd $vdd temp $C(temp) lib $C(lib) rs_ohm $RS_OHM \
-    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist $netname]
+# the records every part but a batch's carries: header, arcs (with the levels from the static copies), static
+set heading [list [list cell $cell corner $corner vdd $vdd temp $C(temp) lib $C(lib) rs_ohm $RS_OHM \
+    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist $netname batch $TBATCH]]
 set k 0
 foreach a $arcs {
     set nm a$k
-    lappend out [list arc $nm pin [dict get $a pin] out [dict get $a out] side [dict get $a side] \
+    lappend heading [list arc $nm pin [dict get $a pin] out [dict get $a out] side [dict get $a side] \
         sense [dict get $a sense] overall [dict get $a overall] \
         outdir_r $OUTDIR($nm,r) outdir_f $OUTDIR($nm,f) reduced_r $REDUCED($nm,r) reduced_f $REDUCED($nm,f)]
     incr k
 }
-foreach s $static { lappend out $s }
+set heading [concat $heading $static]
+# the whole file; a part file: its "part" record (what merge_parts.tcl checks), then only its records
+if {$part eq ""} {
+    set out $heading
+} else {
+    lassign [concat $part 1] pkind pidx
+    set md5 [lindex [exec md5sum $netlist] 0]
+    set out [list [list part kind $pkind index $pidx of [expr {$pkind eq "static" ? 1 : [llength $BATCHES($pkind)]}] \
+        batch $TBATCH cell $cell corner $corner netlist $netname md5 $md5 \
+        batches [list arc [llength $BATCHES(arc)] cap [llength $BATCHES(cap)]]]]
+    if {$pkind eq "static"} { set out [concat $out $heading] }
+}
 foreach p $points { lappend out $p }
 foreach p $pincaps { lappend out $p }
 set secs [expr {([clock milliseconds] - $t_start) / 1000.0}]
 lappend out [list runtime_s $secs transients $ntran]
 writefile $outfile [join $out \n]\n
-progress "done in [format %.1f $secs] s ($ntran transients)"
+progress "[expr {$part eq "" ? "" : "part $part "}]done in [format %.1f $secs] s ($ntran transients)"

@@ -546,10 +546,10 @@ module delab130__mcc4_1 (
     // load 0.0062 pF
     specify
         // dynamic cell: paths from its clock only (the Liberty's arcs); data inputs change while CLK = 0
-        (CLK => C1) = (0.639, 0.298);
-        (CLK => C2) = (0.858, 0.319);
-        (CLK => C3) = (1.000, 0.313);
-        (CLK => C4) = (1.061, 0.288);
+        (CLK => C1) = (0.650, 0.305);
+        (CLK => C2) = (0.863, 0.322);
+        (CLK => C3) = (1.014, 0.307);
+        (CLK => C4) = (1.078, 0.282);
     endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 # char: Liberty characterization
 
     make                  # first: the cells (build/cells/<cell>/<cell>.rc.spice)
-    make -C char -j2      # characterize every cell at tt, ss, ff and write lib/*.lib
+    make -C char -j2      # characterize every cell at tt, ss, ff and write lib/*.lib (-jN: N ngspice at once)
     make -C char check    # the Liberty checks, one PASS/FAIL line each
     make -C char times    # time per cell and corner
 
@@ -11,11 +11,13 @@ Writes `lib/delab130__tt_025C_1v80.lib`, `lib/delab130__ss_100C_1v60.lib`,
 | file | what |
 |---|---|
 | `common.tcl` | corners (tt 1.80 V 25 C, ss 1.60 V 100 C, ff 1.95 V -40 C), table indices, driver convention, arcs from the function |
-| `char.tcl` | bench: one ngspice process (pipe mode) per cell and corner, all arcs and table points in it |
+| `char.tcl` | bench: one cell and corner, a fresh ngspice (pipe mode) per batch of copies; or one part of it (`CHAR_PART`) |
+| `run_parts` | one cell and corner as parts run in parallel, merged (what the Makefile runs; below) |
+| `merge_parts.tcl` | joins the part files into the file one `char.tcl` process writes, same records, same order |
 | `write_lib.tcl` | Liberty writer (numbers rounded here: same measurements, same text) |
 | `libfmt.tcl`, `libtext.tcl` | Liberty function text; reading a Liberty file back for the checks |
 | `check_sta.tcl` | OpenSTA reads every lib and times a chain that uses every cell |
-| `resim.tcl` | fresh bench: one cell_rise arc per cell at a point inside the table, within 10 % |
+| `resim.tcl` | fresh bench: one cell_rise arc per cell at a point inside the table, within 10 % (a dynamic cell: its worst data state there) |
 | `check_damage.tcl` | a copy with one cell_rise value halved, per cell, must fail `resim.tcl` |
 | `check_regen.tcl` | lib/*.lib equal the writer's output from the current measurements |
 | `check_all` | the four checks (resim at all three corners) |
@@ -37,7 +39,8 @@ Writes `lib/delab130__tt_025C_1v80.lib`, `lib/delab130__ss_100C_1v60.lib`,
   of 95 % of its rail, e.g. a high passed through an nmos) is timed 2 x (20 -> 50 %) (or 2 x (50 -> 80 %)).
 - Arcs and timing_sense from the `.meta` function. An arc that more than one side-input state
   sensitizes (all XOR/XNOR inputs, the mux select, majority inputs) gets one timing group per state
-  with its `when`; the group's sense is the arc's sense in that state.
+  with its `when`; the group's sense is the arc's sense in that state. (A dynamic cell's clock arcs:
+  one group each, the pointwise maximum over the states; below.)
 - internal_power: energy from VPWR plus what the drivers put into the input pins, over the edge,
   static power removed, minus 1/2 C_load VDD^2 (the kit's split convention: falling-output values go
   negative at large loads).
@@ -53,9 +56,14 @@ data inputs change only while the clock is 0. What changes against a static cell
 `cell_arcs`, `char.tcl`, `write_lib.tcl`):
 
 - Arcs only from the clock, positive_unate, `timing_type combinational`: the rising edge evaluates (an
-  output whose function is 1 rises), the falling edge precharges (it falls). One timing group per data
-  state that sensitizes the output and satisfies `valid` (81 per output of mcc4), with its `when`. The
-  clock pin says `clock : "true"`.
+  output whose function is 1 rises), the falling edge precharges (it falls). One timing group and one
+  internal_power group per output, without a `when`: at every table point (input transition, load)
+  each table (cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power) is the
+  maximum over all the measured data states that sensitize the output and satisfy `valid` (81 per
+  output of mcc4). STA takes the maximum over parallel arcs anyway: this is the conservative single
+  arc, and it keeps each Liberty file at about 1.15 MB (one group per state made it 2.6 MB). The group's
+  comment names, per table, the state that is worst at the table's middle point (3rd input transition,
+  3rd load); the per-state measurements stay in `data/`. The clock pin says `clock : "true"`.
 - No data -> output arcs (a data input falling in evaluate cannot recharge a discharged node: the arc
   would be false) and no setup/hold checks: the cell's comment states the convention a design must keep.
 - Operating points: in evaluate a node whose carry is 0 floats high, held by its keeper, and the
@@ -69,21 +77,53 @@ data inputs change only while the clock is 0. What changes against a static cell
 - Data pin capacitance from "cap" copies (`pincap` records): every edge of the pin between two valid
   states in precharge, and in evaluate where the edge changes no output; run once, at the 3rd input
   transition and the smallest load; the largest.
-- Copies are run in circuits of at most 40 (`BATCH`), each in a fresh ngspice: every kit device instance
-  carries its own model card, about 18 MB per copy of mcc4 (138 arc copies, 324 static, 675 cap).
-- `resim.tcl` re-simulates the first group (clock rising in its `when` state, from precharge);
-  `views/verilog.tcl` writes specify paths from the clock only.
+- Copies are run in circuits of at most 10 (arc and cap copies; static copies 40), each in a fresh
+  ngspice: every kit device instance carries its own model card, about 18 MB per copy of mcc4 (138
+  arc copies, 324 static, 675 cap), and a copy's cost grows with its circuit (Parts, below).
+- `resim.tcl` re-simulates the first output's group (clock rising, from precharge) in the data state
+  whose own measured cell_rise (`data/`), interpolated at the point it checks, is the largest, against
+  the maximum table; `views/verilog.tcl` writes specify paths from the clock only.
 - The Liberty covers every cell of `cells/` (`common.tcl` `liberty_cells`; the Makefile, `check_data`,
-  `check_sta`, `check_regen`, `resim` and `views/check_verilog` use it): the static cells of
-  the static cells and the dynamic one; the all-cells block (`blocks/allcells`) places every one.
+  `check_sta`, `check_regen`, `resim` and `views/check_verilog` use it): the static cells and the
+  dynamic one; the all-cells block (`blocks/allcells`) places every one.
 
 ## Run time and accuracy
 
-One ngspice process per cell and corner holds one copy of the cell per (input, sensitizing side-input
-state) plus one per input state for the operating points; each table point is two transients (pin
+The circuits of a cell and corner hold one copy of the cell per (input, sensitizing side-input
+state) plus one per input state for the operating points (at most 40 copies a circuit, below); each table point is two transients (pin
 rising, pin falling), re-run while a pin transition is off its index or an output has not settled
 (delay + 3 x transition inside the window). Time steps come from ngspice's truncation-error control
 (`trtol=0.1 reltol=1e-4`, at most 100 ps) rather than a small fixed step. Checked against 2 ps fixed
 steps on fa_1 at tt (all 30 points, 18 arcs, `CHAR_TMAX=2e-12`): delay within 0.1 %, output transition
 within 1.2 %, energy within 0.6 %, pin charge within 0.2 %, at a fifth of the run time. The default
 trtol with 40-100 ps steps was 15-35 % off on fast output transitions after slow inputs.
+
+## Parts
+
+`run_parts CELL CORNER OUTFILE` (the Makefile's rule for every cell) runs one cell and corner as parts,
+each a `char.tcl` (`CHAR_PART`) with a fresh ngspice: `static` (the operating point of every input
+state: header, arc and static records), then one part per circuit of arc copies (`arc I`) and of a
+dynamic cell's cap copies (`cap I`), which take the output levels and leakage from part static's file
+(`CHAR_STATIC`) instead of solving the operating points again (mcc4: 324 of them, 3 CPU-minutes).
+The parts are the jobs of a small make: under `make -C char -jN` the parts of every target share the
+N job slots; alone, `CHAR_JOBS` (default `nproc`) run at once. `merge_parts.tcl` writes the records
+in the order one process writes them; its `runtime_s` and transients are the sums over the parts
+(CPU time, not wall). A failed part (say a transient aborted, "timestep too small": `char.tcl` stops
+on it) is named with its deck and the commands to re-run it alone and merge.
+
+Each batch starts fresh (no settling-window guess from the batch before), so at the same batch size
+the merged file equals the single process's record for record (checked on ha_1 and tgmux2_1 at tt,
+40 and 2 copies a batch, and on mcc4's static and first arc and cap parts against `data/`). The batch
+size itself moves the numbers by the variable-step noise (the copies of a circuit share its time steps
+and settling window): ha_1 and tgmux2_1 at tt, 2 against 40 copies a batch, at most delay 0.14 %,
+transition 0.9 %, energy 0.4 %, pin charge 0.07 %; either batch size is as far from 2 ps fixed steps.
+
+Run time: a copy costs more in a larger circuit (every copy takes every time step). mcc4 at tt, one
+part alone on 8 cores: static 170-190 s; an arc part of 5 copies 40 s, of 10 about 100 s, of 20
+360 s, of 40 about 1400 s; a cap part of 10 copies 7 s, of 40 18 s. So `CHAR_BATCH=10` (14 arc
+parts, 68 cap parts): about 2100 CPU-s a corner against 6300 in one process, and all three corners
+in about 15 min on 8 cores. A dynamic cell's arc and cap circuits therefore default to 10 copies
+(`char.tcl`; `CHAR_BATCH` overrides it); the static cells' default stays 40: they have at most 40
+copies a kind, one circuit each, as their committed measurements were taken. Every measurement
+file's header records the batch size it was taken with (`batch`), and its computed numbers (ramp,
+transition, energy, window) carry 7 significant digits, as ngspice prints its measurements.

@@ -2,7 +2,7 @@
 
 4-bit Manchester carry chain, precharged (dynamic), feedback keepers, static output inverters (27 transistors)
 
-Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 27 transistors. Checks (verify/check_cell): all PASS.
+Size: 8.74 x 5.44 um (47.55 um2, 19 sites of 0.46 um, double height), 27 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__mcc4_1.png)
 
@@ -60,25 +60,25 @@ Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify
 | | stated: >=1.620 <=0.180 | |
 | sim_tt_precharge | nodes >= 1.799 V at its end | PASS |
 | | stated: >=1.620 | |
-| sim_tt_charge | held node >= 1.617 V, out <= 0.006 V | PASS |
+| sim_tt_charge | held node >= 1.621 V, out <= 0.006 V | PASS |
 | | stated: >=1.530, out <=0.180; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_tt_delay | worst 1015.9 ps CLK->C4 rise, per output C1 601.6 C2 807.9 C3 953.3 C4 1015.9, reset 302.0 ps | info |
-| sim_tt_energy | 118.75 fJ/cycle | info |
+| sim_tt_delay | worst 1034.1 ps CLK->C4 rise, per output C1 613.0 C2 813.3 C3 968.9 C4 1034.1, reset 304.8 ps | info |
+| sim_tt_energy | 119.55 fJ/cycle | info |
 | sim_ss_function | 162 cycles (pre+eval 6.0 ns), RC | PASS |
-| sim_ss_swing | high 1.596 low 0.000 V | PASS |
+| sim_ss_swing | high 1.594 low 0.000 V | PASS |
 | | stated: >=1.440 <=0.160 | |
 | sim_ss_precharge | nodes >= 1.599 V at its end | PASS |
 | | stated: >=1.440 | |
-| sim_ss_charge | held node >= 1.455 V, out <= 0.006 V | PASS |
-| | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=1 G0=0 G1=1 G2=0 G3=0 | |
-| sim_ss_delay | worst 2007.4 ps CLK->C4 rise, per output C1 1098.1 C2 1538.4 C3 1873.4 C4 2007.4, reset 502.3 ps | info |
-| sim_ss_energy | 96.46 fJ/cycle | info |
+| sim_ss_charge | held node >= 1.457 V, out <= 0.006 V | PASS |
+| | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
+| sim_ss_delay | worst 2036.6 ps CLK->C4 rise, per output C1 1118.0 C2 1542.2 C3 1899.0 C4 2036.6, reset 510.0 ps | info |
+| sim_ss_energy | 97.19 fJ/cycle | info |
 | keeper_ss | held node >= 1.597 V for 100 us, out <= 0.000 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
-| | no keeper: 1.237 V 1 ns into evaluate, 1.052 V at 100 us; below the stated level 0.13 ns into evaluate, below VDD/2 never in 100 us | |
-| keeper_leak | held node >= 1.598 V for 100 us, out <= 0.000 V | PASS |
+| | no keeper: 1.288 V 1 ns into evaluate, 1.077 V at 100 us; below the stated level 0.16 ns into evaluate, below VDD/2 never in 100 us | |
+| keeper_leak | held node >= 1.597 V for 100 us, out <= 0.001 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
-| | no keeper: 1.207 V 1 ns into evaluate, 0.350 V at 100 us; below the stated level 0.09 ns into evaluate, below VDD/2 at 28.79 us | |
+| | no keeper: 1.266 V 1 ns into evaluate, 0.343 V at 100 us; below the stated level 0.11 ns into evaluate, below VDD/2 at 30.42 us | |
 
 Stated swing: full (within 10% of the rails).
 No single kit cell computes this function.
@@ -89,15 +89,15 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 847 | 943 | 1082 | 1368 | 1959 | 0.076 | 6.99 |
+| **delab130__mcc4_1** | 861 | 958 | 1098 | 1387 | 1982 | 0.076 | 7.15 |
 
 | ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 1638 | 1834 | 2117 | 2705 | 3947 | 0.081 | 6.86 |
+| **delab130__mcc4_1** | 1664 | 1861 | 2147 | 2740 | 3989 | 0.084 | 7.02 |
 
 | ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 522 | 583 | 673 | 860 | 1248 | 0.110 | 7.09 |
+| **delab130__mcc4_1** | 530 | 592 | 683 | 871 | 1263 | 0.110 | 7.25 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
@@ -108,17 +108,17 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 | CLK | 2: (0.23,1.19) (0.69,1.19) |
 | CIN | 2: (1.15,1.19) (1.61,1.19) |
 | P0 | 2: (2.07,1.19) (2.07,1.53) |
-| P1 | 2: (2.99,1.19) (2.99,1.53) |
-| P2 | 2: (3.45,1.19) (3.45,1.53) |
-| P3 | 2: (4.37,1.19) (4.37,1.53) |
-| G3 | 2: (5.29,1.19) (5.29,1.53) |
-| G2 | 2: (5.75,1.19) (5.75,1.53) |
-| G0 | 2: (6.67,1.19) (6.67,1.53) |
-| G1 | 2: (7.59,1.19) (8.05,1.19) |
-| C1 | 2: (0.23,3.23) (0.23,3.57) |
-| C2 | 2: (3.91,3.23) (3.91,3.57) |
-| C3 | 2: (4.37,3.23) (4.37,3.57) |
-| C4 | 2: (8.05,3.23) (8.05,3.57) |
+| G0 | 2: (2.99,1.19) (2.99,1.53) |
+| G1 | 2: (3.45,1.19) (3.45,1.53) |
+| P1 | 2: (4.37,1.19) (4.37,1.53) |
+| P2 | 2: (5.75,1.19) (5.75,1.53) |
+| G2 | 2: (6.67,1.19) (6.67,1.53) |
+| G3 | 2: (7.13,1.19) (7.13,1.53) |
+| P3 | 2: (8.05,1.19) (8.05,1.53) |
+| C2 | 2: (0.23,3.23) (0.23,3.57) |
+| C1 | 2: (3.91,3.23) (3.91,3.57) |
+| C3 | 2: (4.83,3.23) (4.83,3.57) |
+| C4 | 2: (8.51,3.23) (8.51,3.57) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 
