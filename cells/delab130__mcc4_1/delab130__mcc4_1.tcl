@@ -146,9 +146,10 @@ set xpad(CLK) [mcc::end_pad lo 0.79 -1]
 delab::to_rail [delab::sd $N(F) 0] VGND
 delab::to_rail [delab::sd $PR0 0] VPWR
 # strips (x): F, X0..X4, and the second strips of X1, X2, X3 (the run ends). Gates P0..P3, G0..G3
-# sit on routing tracks (x = 0.23 + 0.46 k) 0.92 apart, so every strip's middle is a track too, 0.46
-# from the gate tracks the pins use: no via of a strip comes near a pin's access points. A run-end
-# strip is 0.22 from its gate: an li1 tab takes its via out to the next track (over field oxide).
+# sit on routing tracks (x = 0.23 + 0.46 k); an X strip lies between two of them 0.92 apart, so its
+# middle is a track too, 0.46 from the gate tracks the pins use: no via of an X strip comes near a
+# pin's access points. (An F strip's via stays down on the nmos track.) A run-end strip is 0.22
+# from its gate: an li1 tab takes its via out to the next track (over field oxide).
 set yn 0.60
 set s(F1)  [lindex [delab::sd $N(F) 1] 0]
 set s(X0)  [mcc::mid $N(CI) $N(P0)]
