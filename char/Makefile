@@ -3,7 +3,7 @@
 #                        lib/delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; each cell and corner
 #                        runs as parts, one ngspice a batch of copies (char/run_parts): -jN bounds all
 #                        of them together; without -j a target runs CHAR_JOBS (default nproc) at once.
-#                        CHAR_BATCH=N: N copies a batch (default 40; smaller: more, shorter parts)
+#                        CHAR_BATCH=N: N copies a batch (default 40, a dynamic cell 10: char.tcl)
 #   make -C char save    copy the measurements into char/data/ (committed) with each netlist's fingerprint
 #   make -C char check   the Liberty checks (data current, OpenSTA, re-simulation, damaged copy,
 #                        committed = regenerated from char/data)
