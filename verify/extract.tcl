@@ -35,4 +35,26 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -o $cell.rc.spice
+
+# Magic writes the capacitors in hash order, different from run to run (the same set of elements).
+# ngspice's numbers depend slightly on element order (mcc4_1's clock delay moved by 0.3 %), so the
+# capacitors are written in one order: nodes of each sorted, lines sorted, numbered again.
+proc canon_caps {file} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set caps {}; set first -1; set rest {}
+    foreach l $lines {
+        if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+(.+)$} $l -> a b v]} {
+            if {$first < 0} { set first [llength $rest] }
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+            continue
+        }
+        lappend rest $l
+    }
+    if {$first < 0} return
+    set i 0; set out {}
+    foreach c [lsort -unique $caps] { lappend out "C$i [join $c]"; incr i }
+    set fh [open $file w]; puts -nonewline $fh [join [linsert $rest $first {*}$out] \n]; close $fh
+}
+canon_caps $cell.c.spice
+canon_caps $cell.rc.spice
 quit -noprompt
