@@ -12,6 +12,16 @@
 
 set UNIT 0.005   ;# .mag units with magscale 1 2
 lassign $argv mag report
+# the template's limits (verify/limits.txt), in .mag units
+source [file join [file dirname [info script]] limits.tcl]
+proc um {x} { return [regsub {(\.\d\d)0$} [format %.3f $x] {\1}] }   ;# 5.44, 5.445
+proc units {um} { return [expr {int(round($um / $::UNIT))}] }
+set H     [units [limit gate cell_height]]       ;# 1088: two hd rows
+set SITE  [units [limit gate site_width]]        ;# 92: the unithd site
+set RAIL  [units [limit gate rail_width]]        ;# 96: met1 rail width
+set PITCH [units [limit gate pin_track_pitch]]   ;# 68: hd horizontal routing pitch
+set NACC  [limit gate pin_access_min]            ;# access points a pin needs
+set MCON  17                                     ;# half of the 0.17 um mcon a router drops on a pin
 set fails 0
 set out {}
 proc line {check value ok} {
@@ -94,12 +104,12 @@ if {$bbox eq ""} {
 }
 lassign $bbox bx0 by0 bx1 by1
 set w [expr {($bx1 - $bx0) * $UNIT}]; set h [expr {($by1 - $by0) * $UNIT}]
-line boundary "[format %.2f $w] x [format %.2f $h] um" \
-    [expr {$bx0 == 0 && $by0 == 0 && $by1 == 1088 && ($bx1 % 92) == 0 && $bx1 > 0}]
-foreach {name yc} {VGND_bottom 0 VPWR_middle 544 VGND_top 1088} {
-    # 0.48 um = 96 units, centred on the rail line, the whole width
-    line "rail_$name" "met1 0.48 um at y=[format %.2f [expr {$yc*$UNIT}]]" \
-        [covered metal1 [list 0 [expr {$yc - 48}] $bx1 [expr {$yc + 48}]]]
+line boundary "[um $w] x [um $h] um" \
+    [expr {$bx0 == 0 && $by0 == 0 && $by1 == $H && ($bx1 % $SITE) == 0 && $bx1 > 0}]
+foreach {name yc} [list VGND_bottom 0 VPWR_middle [expr {$H / 2}] VGND_top $H] {
+    # the rail width centred on the rail line, the whole width
+    line "rail_$name" "met1 [limit gate rail_width] um at y=[format %.2f [expr {$yc*$UNIT}]]" \
+        [covered metal1 [list 0 [expr {$yc - $RAIL / 2}] $bx1 [expr {$yc + $RAIL / 2}]]]
 }
 set sc 0
 foreach t {scnmos scpmos scpmoshvt} { if {[info exists rects($t)]} { set sc 1 } }
@@ -130,16 +140,16 @@ foreach lb $labels {
     if {![covered locali $r]} { line "pin_$n" "label not wholly on li1 paint" 0; continue }
     lassign $r x0 y0 x1 y1
     set pts {}
-    # site tracks x = 46 + 92 k, routing tracks y = 34 + 68 j (units of 5 nm); mcon half-size 17
-    for {set x 46} {$x <= $bx1} {incr x 92} {
-        for {set y 34} {$y <= $by1} {incr y 68} {
-            if {$x - 17 >= $x0 && $x + 17 <= $x1 && $y - 17 >= $y0 && $y + 17 <= $y1} {
+    # site tracks x = SITE/2 + SITE k, routing tracks y = PITCH/2 + PITCH j
+    for {set x [expr {$SITE / 2}]} {$x <= $bx1} {incr x $SITE} {
+        for {set y [expr {$PITCH / 2}]} {$y <= $by1} {incr y $PITCH} {
+            if {$x - $MCON >= $x0 && $x + $MCON <= $x1 && $y - $MCON >= $y0 && $y + $MCON <= $y1} {
                 lappend pts "([format %.2f [expr {$x*$UNIT}]],[format %.2f [expr {$y*$UNIT}]])"
             }
         }
     }
     set k [llength $pts]
-    line "pin_access_$n" "$k points [join [lrange $pts 0 2] " "][expr {$k > 3 ? " ..." : ""}]" [expr {$k >= 2}]
+    line "pin_access_$n" "$k points [join [lrange $pts 0 2] " "][expr {$k > 3 ? " ..." : ""}]" [expr {$k >= $NACC}]
 }
 if {$nsig == 0} { line signal_pins "no signal pins" 0 }
 finish
