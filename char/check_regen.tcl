@@ -3,8 +3,8 @@
 #   tclsh char/check_regen.tcl
 #
 # Writes every corner's Liberty from the committed measurements char/data/<cell>/<corner>.txt into
-# build/char/regen/ and compares it byte for byte with lib/. That the measurements belong to the
-# layouts built now is char/check_data.tcl's part.
+# build/char/regen/ and compares it byte for byte with lib/ (verify/same_file). That the measurements
+# belong to the layouts built now is char/check_data.tcl's part.
 # Prints one line: PASS or FAIL.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -20,11 +20,12 @@ foreach corner $CORNER_LIST {
         lappend fails "$name: writer failed: [lindex [split $err \n] 0]"; continue
     }
     if {![file exists $old]} { lappend fails "$name: not in lib/"; continue }
-    if {[readfile $old] ne [readfile $new]} {
-        set a [split [readfile $old] \n]; set b [split [readfile $new] \n]
-        set ln 0
-        foreach x $a y $b { incr ln; if {$x ne $y} break }
-        lappend fails "$name: differs from build/char/regen/$name from line $ln"
+    # the comparison every committed = regenerated check shares (exit 0 same, 1 differ, 2 unreadable)
+    if {[catch {exec [file join $TOP verify same_file] $old $new} r]} {
+        set r [split [regsub {\nchild process exited abnormally$} $r ""] \n]
+        if {![regexp {from line (\d+)} [lindex $r 0] -> ln]} { lappend fails "$name: [lindex $r 0]"; continue }
+        # one entry a file: its first line, then the first differing line of each
+        lappend fails [join [concat [list "$name: differs from build/char/regen/$name from line $ln"] [lrange $r 1 2]] "\n  "]
     }
 }
 if {[llength $fails]} {

@@ -6,7 +6,12 @@
 #     transition index and between the 3rd and 4th load index of LIB's own table), interpolated
 #     bilinearly as STA does, against a new ngspice run of that arc at that point.
 #     Prints a line per cell and one final line "PASS resim ..." or "FAIL resim ..."; exit 1 on FAIL.
-#     A cell passes when |simulated / table - 1| <= 10 %.
+#     A cell passes when |table / simulated - 1| <= gate resim_tolerance_pct of verify/limits.txt: the
+#     simulation is the reference, so a table k times what the bench measures is off by k - 1 either way.
+#   tclsh char/resim.tcl --one LIB CORNER CELL
+#     Measures one cell, no verdict: prints one line, "RESULT " and a Tcl list
+#     {cell rel when pdir slew_ns load_pF table_ns sim_ns pin_slew_ns runs} (or {cell ERROR msg}).
+#   RESIM_WORK (optional): the folder for the benches (default build/char/resim), <lib>/<cell> under it.
 #
 # The bench is separate from char.tcl: one copy of the cell in its own deck, batch ngspice with .meas,
 # the side inputs set from the group's `when`, the pin driven as the Liberty header states (ideal ramp
@@ -19,7 +24,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $CHAR_DIR libfmt.tcl]
 source [file join $CHAR_DIR libtext.tcl]
-set TOL 0.10
+source [file join $TOP verify limits.tcl]
+# the tolerance, a fraction (limits.txt holds percent)
+set TOL [expr {[limit gate resim_tolerance_pct] / 100.0}]
 # where inside the table: this fraction of the way from the 3rd to the 4th index, both axes
 set FRAC 0.25
 if {[lindex $argv 0] eq "--frac"} { set FRAC [lindex $argv 1]; set argv [lrange $argv 2 end] }
@@ -103,7 +110,9 @@ proc one {lib corner cell} {
     }
     set netlist [file join $TOP build cells $cell $cell.rc.spice]
     set ports [netlist_ports $netlist $cell]
-    set dir [file join $TOP build char resim [file rootname [file tail $lib]] $cell]
+    set work [file join $TOP build char resim]
+    if {[info exists env(RESIM_WORK)]} { set work [file normalize $env(RESIM_WORK)] }
+    set dir [file join $work [file rootname [file tail $lib]] $cell]
     file mkdir $dir
     write_spiceinit $dir
     set target [expr {$slew * 1e-9}]
@@ -146,7 +155,7 @@ proc one {lib corner cell} {
         cd $here
         set log [readfile [file join $dir resim.log]]
         if {![regexp -line {^pslew\s*=\s*(\S+)} $log -> m] || ![regexp -line {^dly\s*=\s*(\S+)} $log -> dly]} {
-            return [list $cell ERROR "no measurement (see [file join build char resim [file tail $dir] resim.log])"]
+            return [list $cell ERROR "no measurement (see [file join $dir resim.log])"]
         }
         if {abs($m / $target - 1) <= 0.01} break
         set T [expr {$T * $target / $m}]
@@ -175,16 +184,19 @@ foreach p $pipes cell $cells {
     if {![regexp {RESULT (.*)$} $res -> r]} { puts "  $cell: no result"; incr fails; continue }
     if {[lindex $r 1] eq "ERROR"} { puts "  $cell: [lrange $r 2 end]"; incr fails; continue }
     lassign $r - rel when pdir slew load expect sim pslew runs
-    set err [expr {$sim / $expect - 1}]
+    # the verdict: the table's error relative to what the bench measures
+    set err [expr {$expect / $sim - 1}]
     set worst [expr {max($worst, abs($err))}]
     set ok [expr {abs($err) <= $TOL}]
     if {!$ok} { incr fails }
-    puts [format "  %-22s %s %-4s when %-8s slew %.4f ns load %.5f pF: table %.4f ns, sim %.4f ns (%+.1f %%) %s" \
+    puts [format "  %-22s %s %-4s when %-8s slew %.4f ns load %.5f pF: table %.4f ns, sim %.4f ns, table %+.2f %% off sim %s" \
         $cell $rel $pdir $when $slew $load $expect $sim [expr {$err * 100}] [expr {$ok ? "ok" : "OFF"}]]
 }
 set name [file tail $lib]
 if {$fails} {
-    puts "FAIL resim $name: $fails of [llength $cells] cells off their table by more than [expr {round($TOL*100)}] %"
+    puts [format "FAIL resim %s: %d of %d cells' tables off the simulation by more than %g %% (worst %.2f %%)" \
+        $name $fails [llength $cells] [expr {$TOL * 100}] [expr {$worst * 100}]]
     exit 1
 }
-puts [format "PASS resim %s: %d cells, one cell_rise arc each within %d %% (worst %.1f %%)" $name [llength $cells] [expr {round($TOL*100)}] [expr {$worst * 100}]]
+puts [format "PASS resim %s: %d cells, one cell_rise arc each, table within %g %% of the simulation (worst %.2f %%)" \
+    $name [llength $cells] [expr {$TOL * 100}] [expr {$worst * 100}]]

@@ -30,8 +30,8 @@ parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
 Checks (`check_lef`): `lef_regenerated` (committed = regenerated), `lef_pins` and `lef_pins_committed`
 (`lef_pins.tcl`, its own reading of LEF and .mag: every pin RECT is a port-label shape of the layout and
 lies on li1/met1 paint, a signal pin's met1 lies on its own net, no OBS met1 covers a signal net's met1,
-and no layout pin shape is missing), `lef_damage` (in each macro a pin moved
-0.2 um: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
+and no layout pin shape is missing), `lef_damage` (in each macro a signal pin's li1 RECT moved
+0.005 um, one grid step: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
 without an error; every macro loads on delab130_dh).
 
 Not written: ANTENNAGATEAREA / ANTENNADIFFAREA (the kit's LEF has them).
