@@ -1,4 +1,4 @@
-# datasheet.tcl CELL: write docs/cells/CELL.md, the cell's one-page datasheet (run with tclsh from the top).
+# datasheet.tcl CELL: write docs/cells/CELL.md (or $DOCS_OUT/CELL.md), the cell's one-page datasheet (run with tclsh from the top).
 # Reads cells/CELL/CELL.meta, build/cells/CELL/{report.txt,sim_tt.txt,sim_ss.txt} (from verify/check_cell),
 # the kit cell's bench results build/kit/<kitcell>/sim_*.txt (from verify/kit_sim) and, when present,
 # lib/delab130__tt_025C_1v80.lib for delay against load. The picture docs/cells/CELL.png is rendered by
@@ -188,4 +188,6 @@ foreach l [split $rep \n] {
 }
 lappend out "" "A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon\
     there lies wholly on the pin." ""
-set fh [open docs/cells/$cell.md w]; puts $fh [join $out \n]; close $fh
+# DOCS_OUT: the folder written (docs/cells; docs/check_datasheets writes build/docs/cells to compare)
+set dir [expr {[info exists env(DOCS_OUT)] ? $env(DOCS_OUT) : "docs/cells"}]
+set fh [open $dir/$cell.md w]; puts $fh [join $out \n]; close $fh
