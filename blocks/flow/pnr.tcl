@@ -3,7 +3,7 @@
 #   BLK_TOP, BLK_OUT        top module; folder holding the mapped netlist <top>.v, gets every output
 #   TECH_LEF, HD_LEF        the kit's tech LEF and hd cell LEF
 #   DELAB_LEF               our LEF (SITE delab130_dh and our macros)
-#   BLK_UTIL                core utilisation in percent (70)
+#   BLK_UTIL                core utilisation in percent (default: gate block_utilisation of verify/limits.txt)
 #   BLK_PDN_WORKAROUND      1 (default): double rows removed around tapcell/pdngen and recreated after;
 #                           0: left in (the pdngen fault: VPWR rails where our cells have VGND)
 # Steps, each timed into <out>/pnr_times.txt ("step seconds"); every check that fails makes the run
@@ -12,10 +12,11 @@
 #   power-pin check (pgcheck.tcl), global + detailed placement, check_placement, fillers,
 #   global + detailed routing (0 violations), outputs (DEF, Verilog with power, ODB), figures.
 source [file join [file dirname [info script]] pgcheck.tcl]
+source [file join [file dirname [info script]] util.tcl]
 
 set top  $::env(BLK_TOP)
 set out  $::env(BLK_OUT)
-set util [expr {[info exists ::env(BLK_UTIL)] ? $::env(BLK_UTIL) : 70}]
+set util [expr {[info exists ::env(BLK_UTIL)] ? $::env(BLK_UTIL) : [limit gate block_utilisation]}]
 set workaround [expr {[info exists ::env(BLK_PDN_WORKAROUND)] ? $::env(BLK_PDN_WORKAROUND) : 1}]
 set TAP sky130_fd_sc_hd__tapvpwrvgnd_1
 set DH  delab130_dh
@@ -183,21 +184,22 @@ set f [open $out/pnr_figures.txt w]
 set core [$block getCoreArea]; set die [$block getDieArea]
 set dbu [$block getDbUnitsPerMicron]
 proc um2 {r dbu} { expr {double([$r dx]) * [$r dy] / $dbu / $dbu} }
-set cellarea 0.0; set kinds [dict create]
+set kinds [dict create]
 foreach i [$block getInsts] {
     set m [$i getMaster]
     set a [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
     set n [$m getName]
-    if {[regexp {__(fill|tap)} $n]} { set kind physical } elseif {[string match delab130__* $n]} { set kind ours } else { set kind hd }
+    if {[physical_cell $n]} { set kind physical } elseif {[string match delab130__* $n]} { set kind ours } else { set kind hd }
     dict incr kinds "$kind $n"
-    if {$kind ne "physical"} { set cellarea [expr {$cellarea + $a}] }
     if {[string match *tapvpwrvgnd* $n]} { set taparea [expr {[info exists taparea] ? $taparea + $a : $a}] }
 }
+# the utilisation the gate judges (util.tcl; run_block runs util_check.tcl on the written ODB)
+lassign [block_utilisation $block] cellarea corearea upct
 puts $f "die_um        [format %.2f [expr {[$die dx] / double($dbu)}]] x [format %.2f [expr {[$die dy] / double($dbu)}]]"
 puts $f "core_um2      [format %.1f [um2 $core $dbu]]"
 puts $f "cell_area_um2 [format %.1f $cellarea]   (logic cells, without taps and fillers)"
 puts $f "tap_area_um2  [format %.1f [expr {[info exists taparea] ? $taparea : 0}]]"
-puts $f "utilisation   [format %.1f [expr {100.0 * $cellarea / [um2 $core $dbu]}]] %   (logic cells / core)"
+puts $f "utilisation   [format %.1f $upct] %   (logic cells / core)"
 puts $f "droute_viol   $nviol"
 foreach k [lsort [dict keys $kinds]] { puts $f "cell          $k [dict get $kinds $k]" }
 close $f

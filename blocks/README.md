@@ -35,8 +35,9 @@ from source (`views/build_mags`).
 | pnr           | OpenROAD  | `pnr.tcl`          | placed, `check_placement` clean, detailed routing 0 violations |
 | pgcheck       | OpenROAD  | `pgcheck.tcl`      | every VPWR/VGND pin shape of every placed instance overlaps a rail/ring of its own net and touches none of the other |
 | pgobs         | OpenROAD  | `pgcheck.tcl`      | no power-grid shape (rail, ring, via pad) touches a cell obstruction or signal pin |
+| util          | OpenROAD  | `util_check.tcl`, `util.tcl` | on the routed database: logic cells (all but taps and fillers) / core area within `gate block_utilisation` +- `block_utilisation_tol` of `verify/limits.txt` (70 +- 2 %) |
 | equiv_routed  | Yosys SAT | `equiv.tcl`        | the routed netlist (without taps and fillers) equals the RTL |
-| sta_tt, sta_ss | OpenSTA  | `sta.tcl`          | kit + our Liberty of the corner, parasitics from global routing; no unconstrained endpoint, no slew/cap violation, no warning |
+| sta_tt, sta_ss | OpenSTA  | `sta.tcl`, `sta_checks.tcl` | kit + our Liberty of the corner, parasitics from global routing; no unconstrained endpoint, no slew/cap violation (the design's max transition is `sdc max_transition` of `verify/limits.txt`, a Liberty pin's limit where lower), no warning |
 | merge         | KLayout   | `merge.py`         | routed DEF (kit layer map) + kit hd GDS + our GDS of this run; every macro from GDS |
 | drc           | KLayout   | kit `sky130A_mr.drc` | `feol`, `beol`, `offgrid`: 0 errors                        |
 | extract       | Magic     | `extract.tcl`      | hierarchical extraction of the merged GDS                   |
@@ -62,7 +63,8 @@ each, and its generator routes their outputs through an inverter (abc maps it on
 
 ### Place and route (`pnr.tcl`)
 
-- Core sized here at 70 % (`BLK_UTIL`) of the logic cell area, an even number of hd rows
+- Core sized here at `gate block_utilisation` of `verify/limits.txt` (70 %; `UTIL` in a block.cfg or
+  `BLK_UTIL` changes the sizing, never the `util` check's target) of the logic cell area, an even number of hd rows
   (`initialize_floorplan -utilization` rounds the height down to whole rows: a 20-cell block came
   out at 89 %); `initialize_floorplan -site unithd -additional_sites delab130_dh`.
 - Double-row workaround (shared/notes/flow-facts.md): the `delab130_dh` rows are destroyed before
@@ -77,7 +79,9 @@ each, and its generator routes their outputs through an inverter (abc maps it on
 ### Timing (`sta.tcl`)
 
 A virtual 10 ns clock, inputs and outputs at its edges, inputs driven by the kit's `inv_2`, 5 fF on
-each output. The report gives the worst setup slack and the worst path (10 ns minus the slack).
+each output, the design's max transition from `verify/limits.txt` (`block_sdc` in `sta_checks.tcl`).
+The report gives the worst setup slack, the worst path (10 ns minus the slack) and the worst transition
+against its limit; a transition over it fails the corner (`max_transition_check`).
 Parasitics are OpenROAD's estimate from global routing (tech LEF layer RC), written as SPEF
 (`spef_units.tcl` restates its S/F units as NS/FF, which OpenSTA reads). STA sees the structural
 worst path: in `csa8` that is the ripple through both groups, a false path of a carry-skip adder.
@@ -93,9 +97,13 @@ worst path: in `csa8` that is the ripple through both groups, a false path of a 
 - `damage equiv_mux`: csa8's mapped netlist with one `tgmux2_1`'s data inputs swapped: the
   equivalence proof must fail.
 
+The gates of the flow's checks at their limits (max transition, utilisation, equivalence, power pins)
+run on small inputs, each check alone: `tests/gates/blocks.rows` (cases in `tests/cases/gates/`).
+
 ## Reports
 
 `build/blocks/<block>/report.txt`: one line a check, cells used by kind (ours, hd, physical),
-area, utilisation, worst slack at tt and ss, wire length by layer, run time per step (and per
+area, utilisation, worst slack and worst transition at tt and ss, wire length by layer, run time per step (and per
 OpenROAD step at the end). Intermediate files beside it: `synth.log`, `<top>.v`, `pnr.log`,
-`pgcheck*.txt`, `pgobs.txt`, `<top>.def`, `<top>.gds`, `drc.xml`, `ext/`, `lvs.out`, `sta_<corner>.txt`.
+`pgcheck*.txt`, `pgobs.txt`, `util.log`, `<top>.def`, `<top>.gds`, `drc.xml`, `ext/`, `lvs.out`, `sta_<corner>.txt`,
+`sta_<corner>_slew.txt`.
