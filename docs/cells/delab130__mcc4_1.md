@@ -62,16 +62,16 @@ Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify
 | | stated: >=1.620 | |
 | sim_tt_charge | held node >= 1.621 V, out <= 0.006 V | PASS |
 | | stated: >=1.530, out <=0.180; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_tt_delay | worst 1034.1 ps CLK->C4 rise, per output C1 613.0 C2 813.3 C3 968.9 C4 1034.1, reset 304.8 ps | info |
-| sim_tt_energy | 119.55 fJ/cycle | info |
+| sim_tt_delay | worst 1031.5 ps CLK->C4 rise, per output C1 612.1 C2 810.8 C3 966.5 C4 1031.5, reset 304.8 ps | info |
+| sim_tt_energy | 119.50 fJ/cycle | info |
 | sim_ss_function | 162 cycles (pre+eval 6.0 ns), RC | PASS |
-| sim_ss_swing | high 1.594 low 0.000 V | PASS |
+| sim_ss_swing | high 1.595 low 0.000 V | PASS |
 | | stated: >=1.440 <=0.160 | |
 | sim_ss_precharge | nodes >= 1.599 V at its end | PASS |
 | | stated: >=1.440 | |
 | sim_ss_charge | held node >= 1.457 V, out <= 0.006 V | PASS |
 | | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_ss_delay | worst 2036.6 ps CLK->C4 rise, per output C1 1118.0 C2 1542.2 C3 1899.0 C4 2036.6, reset 510.0 ps | info |
+| sim_ss_delay | worst 2032.6 ps CLK->C4 rise, per output C1 1118.0 C2 1538.4 C3 1895.2 C4 2032.6, reset 510.0 ps | info |
 | sim_ss_energy | 97.19 fJ/cycle | info |
 | keeper_ss | held node >= 1.597 V for 100 us, out <= 0.000 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
