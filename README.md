@@ -41,7 +41,8 @@ parallel (`char/run_parts`; the dynamic mcc4_1's three corners take about 15 min
                       delab130.v
     blocks/           Yosys + OpenROAD blocks (csa8, inc8prio, allcells) and their sign-off (blocks/README.md)
     docs/             datasheet writer (make_datasheets, datasheet.tcl, render.py); docs/cells/ the datasheets
-    tests/            run (the test command), damage.tcl, cases/ (damaged copies we write), kit_xor_plant.py
+    tests/            run (the test command), gates.txt (every gate at its limit) and gates/ (its runner and
+                      drivers), spec (limits = sign-off spec), damage.tcl, cases/ (inputs we write)
 
 ## The template
 
@@ -55,7 +56,9 @@ npc band of its row (centre y = 1.16 or 4.28).
 
 build; Magic DRC `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid) on the
 cell between kit tap columns and on an abutment array (itself, mirrored, flipped, stacked, beside the kit's
-inv_1); Magic extraction and netgen LVS against the hand CDL; template checks (rails, size, areaid, ports)
+inv_1); Magic extraction and netgen LVS against the hand CDL (`verify/lvs`: every device's W, L and
+model equal to the CDL's, tolerance 1e-4 instead of the kit's 1 %, so one 0.005 um grid step fails and
+the report line names the device and both values); template checks (rails, size, areaid, ports)
 and pin access (>= 2 track crossings per li1 pin); ngspice on the R+C-extracted netlist at tt (1.80 V,
 25 C) and ss (1.60 V, 100 C): every input vector against the function in the .meta, swing against the
 stated swing, worst/average delay over all single-input toggles, energy per toggle, static power.
@@ -78,7 +81,7 @@ and metadata always come from the reference. Everything a grader writes goes und
 ## Other checks in `make test`
 
 The committed LEF equals the regenerated one, every LEF pin is a pin shape of the layout, a LEF pin moved
-0.2 um is caught, OpenROAD reads the LEF, and routes every macro alone in a block of its own with each
+0.005 um is caught, OpenROAD reads the LEF, and routes every macro alone in a block of its own with each
 signal pin on a port (`views/lef_route`: a router reaches every pin; the mcc4_1 macro of an earlier
 layout, whose pins it could not reach, is caught); a KLayout XOR of diffusion, poly and met1 finds no cell (either
 half, any site offset) equal to a sky130_fd_sc_hd cell, and fires on a copy with the kit's inv_1 planted in;
@@ -94,6 +97,18 @@ Blocks (`blocks/tests/run`): csa8, inc8prio and allcells from RTL to a merged GD
 violations, KLayout DRC clean and netgen LVS match; a pdngen VPWR/VGND short, a LEF with VPWR and VGND
 swapped and a mapped netlist with a mux's inputs swapped are each caught; allcells holds every cell of
 `cells/` (a cell it leaves out fails `make test`).
+
+## Gates at their limits
+
+Every pass/fail gate the project has is a row group of `tests/gates.txt`: its limit, the check that
+applies it, and for each side of the limit a case just past it (must fail) and one just inside (must
+pass), each run alone on the smallest input that shows it (`tests/gates/run`, in `make test`):
+template (height 5.44, width a multiple of 0.46, rails 0.48, pin access >= 2, the 0.34 track pitch),
+stated swing (1 mV either side of the measured level), LVS device sizes and model, one DRC rule of each
+drawn layer (5 nm under / at the rule), STA max_transition, block utilisation 70 +- 2 %, block
+equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, kit XOR, and
+committed = regenerated for LEF, Liberty, Verilog and datasheets. The limits the checks apply are read
+from `verify/limits.txt`; `tests/spec` compares it with the sign-off spec (../shared/spec/signoff.txt).
 
 ## CI
 
