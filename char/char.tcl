@@ -295,14 +295,14 @@ cd $workdir
 set logfh [open $tag.log w]
 set ng ""
 set marker 0
-# a fresh ngspice (pipe mode) with one deck loaded; a hung process is ended after NG_TIMEOUT s (a batch
-# of 40 copies of mcc4 over the 30 table points runs about an hour at ss)
-set NG_TIMEOUT 14400
+# a fresh ngspice (pipe mode) with one deck loaded, under verify/limit: NG_CPU s of CPU (a batch of
+# 10 copies of mcc4 over the 30 table points uses well under an hour at ss), a hang guard 10x that
+set NG_CPU 7200
 proc ng_open {deck} {
-    global ng NG_TIMEOUT curdeck
+    global ng NG_CPU curdeck TOP
     set curdeck $deck
     if {$ng ne ""} { puts $ng quit; flush $ng; catch {close $ng} }
-    set ng [open "|timeout $NG_TIMEOUT ngspice -p 2>@1" r+]
+    set ng [open "|[file join $TOP verify limit] $NG_CPU ngspice -p 2>@1" r+]
     fconfigure $ng -buffering line
     ng [list "source $deck"]
 }

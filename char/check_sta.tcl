@@ -73,7 +73,7 @@ foreach lib $libs {
     }
     lappend s "report_checks -path_delay max -format full" "puts STA_DONE" "exit"
     writefile [file join $dir $name.sta] [join $s \n]\n
-    set rc [catch {exec timeout 300 sta -no_init -no_splash -exit [file join $dir $name.sta] > [file join $dir $name.log] 2>@1} err]
+    set rc [catch {exec [file join $TOP verify limit] 300 sta -no_init -no_splash -exit [file join $dir $name.sta] > [file join $dir $name.log] 2>@1} err]
     set log [readfile [file join $dir $name.log]]
     if {![string match *STA_DONE* $log]} { lappend fails "$name: sta did not finish (build/char/sta/$name.log)"; continue }
     set bad [regexp -all -inline -line {^.*(?:Error|Warning|error|warning).*$} $log]

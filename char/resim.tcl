@@ -151,7 +151,7 @@ proc one {lib corner cell} {
             ".meas tran dly trig v(in_$rel) val=$mid $pdir=1 targ v(out) val=$mid rise=1" ".end"
         writefile [file join $dir resim.spice] [join $d \n]\n
         set here [pwd]; cd $dir
-        catch {exec timeout 600 ngspice -b resim.spice > resim.log 2>@1}
+        catch {exec [file join $TOP verify limit] 600 ngspice -b resim.spice > resim.log 2>@1}
         cd $here
         set log [readfile [file join $dir resim.log]]
         if {![regexp -line {^pslew\s*=\s*(\S+)} $log -> m] || ![regexp -line {^dly\s*=\s*(\S+)} $log -> dly]} {

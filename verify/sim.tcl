@@ -20,6 +20,7 @@
 #   leakage   static power of every input state (a DC operating point each), average over the states
 # Writes OUTDIR/sim_CORNER.txt (key value lines) and a summary line on stdout.
 
+set VERIFY [file dirname [file normalize [info script]]]   ;# verify/limit: ngspice's CPU limit
 set LOAD_FF 5.0
 array set CORNERS {
     tt {lib tt vdd 1.80 temp 25  step 2.5e-9}
@@ -171,7 +172,7 @@ set fh [open [file join $outdir .spiceinit] w]
 puts $fh "$spinit\nset num_threads=1"
 close $fh
 set here [pwd]; cd $outdir
-set rc [catch {exec timeout 900 ngspice -b sim_$corner.spice > sim_$corner.log 2>@1} err]
+set rc [catch {exec [file join $::VERIFY limit] 900 ngspice -b sim_$corner.spice > sim_$corner.log 2>@1} err]
 cd $here
 if {![file exists $data]} { puts "ERROR: ngspice failed for $cell at $corner (see sim_$corner.log)"; exit 1 }
 

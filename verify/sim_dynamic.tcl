@@ -42,6 +42,7 @@
 # Files: OUTDIR/dyn_MODE.txt (key value lines); decks, logs and the netlist copies in OUTDIR/dyn_MODE/.
 
 lassign $argv cell meta netlist mode outdir
+set VERIFY [file dirname [file normalize [info script]]]   ;# verify/limit: ngspice's CPU limit
 set LOAD_FF 5.0
 array set CORNERS {
     tt {lib tt vdd 1.80 temp 25}
@@ -131,7 +132,7 @@ proc run_deck {name deck} {
     global wdir
     writefile [file join $wdir $name.spice] [join $deck \n]\n
     set here [pwd]; cd $wdir
-    catch {exec timeout 600 ngspice -b $name.spice > $name.log 2>@1}
+    catch {exec [file join $::VERIFY limit] 600 ngspice -b $name.spice > $name.log 2>@1}
     cd $here
     set res [dict create]
     foreach l [split [readfile [file join $wdir $name.log]] \n] {
