@@ -2,14 +2,22 @@
 #   make          build every cell from source (GDS, .mag, extracted netlists) with its checks,
 #                 then its views (lib/delab130.lef, lib/*.lib, lib/delab130.v) and datasheets (docs/cells/)
 #   make blocks   the test blocks (Yosys, OpenROAD, sign-off): build/blocks/<block>/report.txt
-#   make test     every test: cells, lab graders, skeletons, damaged copies; summary at the end
+#   make test     every test: cells, gates at their limits, lab graders, skeletons, damaged copies,
+#                 views, blocks; summary, the unmet list (tests/unmet.txt) and "N passed, N failed" at the end
+#   make release  refuses while tests/unmet.txt holds a row
 #   make grade-02_xnor2 (etc.)   run one lab's grader on the reference
 SHELL := /bin/bash
+# the kit: one line, not a failure deep inside a tool, when it is not where PDK_ROOT says
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error PDK_ROOT='$(PDK_ROOT)' holds no sky130A kit ($$PDK_ROOT/sky130A/libs.tech, libs.ref/sky130_fd_sc_hd): set PDK_ROOT to the folder holding sky130A)
+endif
+endif
 CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
 LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
 REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
 
-.PHONY: all cells views liberty blocks datasheets test skeletons clean $(addprefix grade-,$(LABS))
+.PHONY: all cells views liberty blocks datasheets test skeletons release clean $(addprefix grade-,$(LABS))
 all: cells views datasheets
 
 # views written from the layouts into lib/ (commit them): LEF, Liberty (tt, ss, ff), Verilog
@@ -37,9 +45,10 @@ cells: $(REPORTS)
 	@verify/summary $(CELLS)
 
 # a cell's report depends on its sources and on the package; a failing check still leaves the report
+# (every cell is checked; `cells` then fails on any report that is not all PASS)
 build/cells/%/report.txt: cells/%/*.tcl cells/%/*.cdl cells/%/*.meta tcl/delab/*.tcl verify/*
 	@echo "cell $*: build and check"
-	@verify/check_cell $* > /dev/null || true
+	@verify/check_cell $* > /dev/null || echo "cell $*: a check FAILS (build/cells/$*/report.txt)"
 
 # student skeletons are derived from the reference scripts
 skeletons:
@@ -51,6 +60,14 @@ $(addprefix grade-,$(LABS)): grade-%:
 
 test:
 	tests/run
+
+# a release is cut only when every figure is met: tests/unmet.txt (UNMET) must hold no row
+UNMET ?= tests/unmet.txt
+release:
+	@n=$$(grep -v -c -E '^\s*(#|$$)' $(UNMET)); \
+	if [ "$$n" != 0 ]; then echo "release: refused, $(UNMET) holds $$n unmet figure(s):"; \
+	    grep -v -E '^\s*(#|$$)' $(UNMET) | cut -d'|' -f1,2 | sed 's/^/  /'; exit 1; fi; \
+	echo "release: $(UNMET) is empty; run make test on a clean clone, then tag"
 
 clean:
 	rm -rf build
