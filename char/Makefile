@@ -63,7 +63,7 @@ save: data
 	@echo "char: $(words $(CELLS)) cells saved into char/$(D)/"
 
 define LIB_RULE
-$(TOP)/lib/$(LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(D)/$(c)/$(1).txt.gz) write_lib.tcl common.tcl libfmt.tcl
+$(TOP)/lib/$(LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(D)/$(c)/$(1).txt.gz) write_lib.tcl common.tcl libfmt.tcl $(TOP)/verify/limits.txt
 	@mkdir -p $(TOP)/lib
 	tclsh write_lib.tcl $(1) $$@ $(D) $(CELLS)
 endef

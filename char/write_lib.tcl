@@ -27,6 +27,25 @@ proc pf {v} { fmt [expr {$v * 1e12}] 6 }     ;# farads -> pF, 1 aF
 proc pj {v} { fmt [expr {$v * 1e12}] 6 }     ;# joules -> pJ, 1 aJ
 proc nw {v} { fmt [expr {$v * 1e9}] 7 }      ;# watts -> nW
 proc idx {l} { return [join [lmap x $l { fmt $x 7 }] ", "] }
+
+# ---- the header's conventions: the lib lines of verify/limits.txt (tests/spec compares them with the
+# sign-off spec). The numbers above are written in ns, pF, pJ and nW and the indices (SLEWS, LOADS of
+# common.tcl) are in ns and pF, so a unit these do not write is refused, never written unscaled; the
+# tables end at the last input-transition index, so default_max_transition may not lie beyond it.
+source [file join $TOP verify limits.tcl]
+proc lib_unit {key unit} {
+    set v [limit lib $key]
+    if {$v ne $unit} { puts stderr "write_lib: verify/limits.txt lib $key $v: the tables are written in $unit"; exit 1 }
+    return $v
+}
+set TIME_UNIT [lib_unit time_unit 1ns]
+set LEAK_UNIT [lib_unit leakage_power_unit 1nW]
+regexp {^([0-9.]+)(\w+)$} [lib_unit capacitive_load_unit 1pf] -> CAP_N CAP_U
+set MAX_TR [limit lib default_max_transition]
+if {$MAX_TR > [lindex $SLEWS end]} {
+    puts stderr "write_lib: verify/limits.txt lib default_max_transition $MAX_TR ns is beyond the last index [lindex $SLEWS end] ns"; exit 1
+}
+set SLEW_DERATE [limit lib slew_derate_from_library]
 set BASE_LOADS $LOADS
 
 # ---- read one cell's measurements ----
@@ -183,18 +202,18 @@ foreach l [list \
     {technology ("cmos");} \
     {delay_model : "table_lookup";} \
     {bus_naming_style : "%s[%d]";} \
-    {time_unit : "1ns";} \
+    "time_unit : \"$TIME_UNIT\";" \
     {voltage_unit : "1V";} \
-    {leakage_power_unit : "1nW";} \
+    "leakage_power_unit : \"$LEAK_UNIT\";" \
     {current_unit : "1mA";} \
     {pulling_resistance_unit : "1kohm";} \
-    {capacitive_load_unit(1.0000000000, "pf");} \
+    "capacitive_load_unit([fmt $CAP_N 10], \"$CAP_U\");" \
     {revision : 1.0000000000;} \
     {default_cell_leakage_power : 0.0000000000;} \
     {default_fanout_load : 1.0000000000;} \
     {default_inout_pin_cap : 0.0000000000;} \
     {default_input_pin_cap : 0.0000000000;} \
-    "default_max_transition : [fmt [lindex $SLEWS end] 7];" \
+    "default_max_transition : [fmt $MAX_TR 7];" \
     {default_output_pin_cap : 0.0000000000;} \
     {default_leakage_power_density : 0.0000000000;} \
     "default_operating_conditions : \"$C(name)\";" \
@@ -209,7 +228,7 @@ foreach l [list \
     "slew_lower_threshold_pct_rise : [fmt [expr {$TH_LO * 100}] 7];" \
     "slew_upper_threshold_pct_fall : [fmt [expr {$TH_HI * 100}] 7];" \
     "slew_upper_threshold_pct_rise : [fmt [expr {$TH_HI * 100}] 7];" \
-    {slew_derate_from_library : 1.0000000000;} \
+    "slew_derate_from_library : [fmt $SLEW_DERATE 10];" \
     ] { out 1 $l }
 out 1 "operating_conditions (\"$C(name)\") \{"
 out 2 "process : [fmt $C(process) 7];"

@@ -1,21 +1,25 @@
 # sta_checks.tcl: the block constraints and the transition gate (OpenSTA), sourced by sta.tcl and by
 # the gate's cases (tests/gates/sta_slew), so both run this code.
-#   block_sdc PERIOD        the combinational blocks' SDC: a virtual clock, inputs and outputs at its
-#                           edges, inputs driven by the kit's inv_2, 5 fF on each output, and the
-#                           design's max transition (sdc max_transition of verify/limits.txt)
+#   block_sdc               the combinational blocks' SDC, every value from the sdc lines of
+#                           verify/limits.txt: a virtual clock (clock, clock_period), inputs and outputs
+#                           at its edges (input_delay, output_delay), inputs driven by a kit cell
+#                           (driving_cell), a load on each output (load, pF) and the design's max
+#                           transition (max_transition); tests/spec checks the SDC it writes
 #   max_transition_check F  {count line}: the pins whose transition exceeds their limit (the SDC's, or a
 #                           Liberty pin's where it is lower), and a line with the worst transition
 #                           against its limit; the report goes to file F
 source [file join [file dirname [info script]] ../../verify/limits.tcl]
 
-proc block_sdc {period} {
+proc block_sdc {} {
     set ins [all_inputs]
     set outs [all_outputs]
-    create_clock -name vclk -period $period
-    set_input_delay 0 -clock vclk $ins
-    set_output_delay 0 -clock vclk $outs
-    set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $ins
-    set_load 0.005 $outs
+    set clk [limit sdc clock]
+    create_clock -name $clk -period [limit sdc clock_period]
+    set_input_delay [limit sdc input_delay] -clock $clk $ins
+    set_output_delay [limit sdc output_delay] -clock $clk $outs
+    # no -pin: OpenSTA drives from the cell's one output (and refuses a cell with several)
+    set_driving_cell -lib_cell [limit sdc driving_cell] $ins
+    set_load [limit sdc load] $outs
     # every pin and port of the design, whatever its Liberty says (a pin without a limit of its own,
     # like a block's output port, has no other)
     set_max_transition [limit sdc max_transition] [current_design]
