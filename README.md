@@ -13,9 +13,11 @@ double-height cells for sky130_fd_sc_hd rows from the kit's own device generator
 
 They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
 netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, tclsh 8.6, GNU make,
-coreutils (`timeout`, `md5sum`), gzip and bc. CI runs `.ci/run`, which checks these and calls
-`make test`. Nothing is downloaded; every package named by the statement of work is served on this
-machine as named.
+coreutils (`md5sum`), gzip, bc and bubblewrap. CI runs `.ci/run`, which installs the Debian packages
+among these that the machine lacks (apt-get, quietly; nothing when all are there), checks the EDA tools
+(one line each) and calls `make test` with an empty HOME. Every package named by the statement of work
+is served on this machine as named. With PDK_ROOT pointing elsewhere than a sky130A kit, `make` and the
+graders stop with one line that says so.
 
 `make` re-characterizes (ngspice, `char/`) only the cells whose extracted netlist differs from the one
 their committed measurements (`char/data/<cell>/<corner>.txt.gz`, with the netlist's fingerprint) were
@@ -108,10 +110,17 @@ stated swing (1 mV either side of the measured level), LVS device sizes and mode
 drawn layer (5 nm under / at the rule), STA max_transition, block utilisation 70 +- 2 %, block
 equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, kit XOR, and
 committed = regenerated for LEF, Liberty, Verilog and datasheets. The limits the checks apply are read
-from `verify/limits.txt`; `tests/spec` compares it with the sign-off spec (../shared/spec/signoff.txt).
+from `verify/limits.txt`. `tests/spec` compares every value of the sign-off spec
+(../shared/spec/signoff.txt: corners, Liberty conventions, SDC, derates, RC pairs, gate limits) with the
+place the project states or uses it: each Liberty header, the corner tables the simulations use, the SDC
+the block flow writes, and for what is not done yet the rows of `tests/unmet.txt`.
 
 ## CI
 
-`.ci/run` checks the tools and runs `make test` on a clean clone (every cell rebuilt from source, no
-cached build). Measured on this machine's kind with `taskset -c 0,1` (2 cores): see the last stop's
+`.ci/run` installs what is missing, checks the tools and runs `make test` on a clean clone with an empty
+HOME (every cell rebuilt from source, no cached build). The run ends with `tests/unmet.txt`, the one list
+of figures not met yet (what, target, measured, where it will be met), then "N passed, N failed";
+`make release` refuses while that list holds a row, and `tests/skips` fails on any other way a check
+could skip itself. Every tool runs under `verify/limit`: a CPU-time limit (`ulimit -t`) with a wall-clock
+hang guard ten times above it, so no verdict depends on how loaded the machine is. Measured on this machine's kind with `taskset -c 0,1` (2 cores): see the last stop's
 note in the issue tracker; the stages print their own times at the end of the run.
