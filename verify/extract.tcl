@@ -2,8 +2,10 @@
 #   env DELAB_OUT   folder with <cell>.mag (extraction files are written there, never beside a source)
 #   env DELAB_CELL  cell name
 #   env DELAB_PATH  optional: a folder to add to Magic's search path (kit cells read at run time)
-# Writes <cell>.lvs.spice (devices only, for netgen), <cell>.c.spice (devices + C) and
-# <cell>.rc.spice (devices + R + C, from extresist).
+# Writes <cell>.lvs.spice (devices only, for netgen), <cell>.c.spice (devices + C),
+# <cell>.rc_raw.spice (devices + R + C as extresist writes it: each net's capacitance counted about
+# twice) and <cell>.rc.spice (devices + R network + each net pair's capacitance once, from the C-only
+# extraction: verify/cap_once.tcl). Every figure of the project comes from <cell>.rc.spice.
 set out $env(DELAB_OUT)
 set cell $env(DELAB_CELL)
 if {[info exists env(DELAB_PATH)]} { addpath $env(DELAB_PATH) }
@@ -34,7 +36,7 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
-ext2spice -o $cell.rc.spice
+ext2spice -o $cell.rc_raw.spice
 
 # Magic writes the capacitors in hash order, different from run to run (the same set of elements).
 # ngspice's numbers depend slightly on element order (mcc4_1's clock delay moved by 0.3 %), so the
@@ -56,5 +58,8 @@ proc canon_caps {file} {
     set fh [open $file w]; puts -nonewline $fh [join [linsert $rest $first {*}$out] \n]; close $fh
 }
 canon_caps $cell.c.spice
-canon_caps $cell.rc.spice
+
+# 4. the R network of (3) with the capacitance of (2), each net's once
+source [file join [file dirname [info script]] cap_once.tcl]
+cap_once $cell.c.spice $cell.rc_raw.spice $cell.rc.spice
 quit -noprompt

@@ -1,0 +1,73 @@
+# cap_once.tcl: an R+C netlist that counts each net's capacitance once.
+# Magic's extresist keeps the lumped capacitance of every net AND adds each resistor node's own
+# capacitance to the substrate (about 1.7-1.9x the C-only extraction; ../shared/notes/flow-facts.md).
+# cap_once CONLY RCRAW OUT keeps RCRAW's devices and R network and takes the capacitance of every pair
+# of nets from CONLY (the C-only extraction of the same layout): the capacitors RCRAW has between the
+# nodes of two nets are scaled so that they add up to CONLY's capacitance between those nets (the
+# split over the R network's nodes stays RCRAW's); a pair RCRAW lacks gets CONLY's capacitor between the
+# nets' own nodes. Every net's total then equals CONLY's (verify/cap_check.tcl checks it).
+# Sourced by verify/extract.tcl (inside Magic) and by verify/cap_check.tcl (tclsh).
+
+# net of a node: extresist names a net's nodes NET.n<k> and NET.t<k>
+proc cap_net {node} { regsub {\.[nt][0-9]+$} $node {} }
+# capacitance in farads from a SPICE value (0.26234f, 1.2p, 3e-15, 0)
+proc cap_value {v} {
+    array set sc {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6}
+    if {[regexp -nocase {^([-+0-9.eE]+)([afpnu])?$} $v -> x s]} {
+        return [expr {$x * ($s eq "" ? 1.0 : $sc([string tolower $s]))}]
+    }
+    error "cap_once: capacitor value '$v'"
+}
+# the capacitor lines of a netlist: {a b farads} each
+proc cap_lines {file} {
+    set fh [open $file]; set caps {}
+    foreach l [split [read $fh] \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} { lappend caps [list $a $b [cap_value $v]] }
+    }
+    close $fh
+    return $caps
+}
+proc cap_pair {a b} { lsort [list [cap_net $a] [cap_net $b]] }
+# total capacitance per net pair {netA netB} (sorted), nets of the nodes
+proc cap_pairs {caps} {
+    set d [dict create]
+    foreach c $caps { lassign $c a b v; if {[cap_net $a] ne [cap_net $b]} { cap_add d [cap_pair $a $b] $v } }
+    return $d
+}
+# add v to the value of key in the dict variable dv
+proc cap_add {dv key v} {
+    upvar 1 $dv d
+    dict set d $key [expr {([dict exists $d $key] ? [dict get $d $key] : 0.0) + $v}]
+}
+
+proc cap_once {conly rcraw out} {
+    set want [cap_pairs [cap_lines $conly]]
+    set rcc [cap_lines $rcraw]
+    set have [cap_pairs $rcc]
+    set caps {}
+    foreach c $rcc {
+        lassign $c a b v
+        set k [cap_pair $a $b]
+        if {[lindex $k 0] eq [lindex $k 1] || ![dict exists $want $k] || [dict get $have $k] <= 0} continue
+        lappend caps [list {*}[lsort [list $a $b]] [expr {$v * [dict get $want $k] / [dict get $have $k]}]]
+    }
+    dict for {k v} $want {
+        if {![dict exists $have $k] || [dict get $have $k] <= 0} { lappend caps [list {*}$k $v] }
+    }
+    # the netlist: every line of RCRAW but its capacitors, which come (in one sorted order) where the
+    # first of them stood
+    set fh [open $rcraw]; set lines [split [read $fh] \n]; close $fh
+    set rest {}; set at -1
+    foreach l $lines {
+        if {[regexp {^C\S*\s} $l]} { if {$at < 0} { set at [llength $rest] }; continue }
+        lappend rest $l
+    }
+    if {$at < 0} { set at [expr {[llength $rest] - 2}] }
+    set i 0; set cl {}
+    foreach c [lsort $caps] {
+        lassign $c a b v
+        if {$v <= 0} continue
+        lappend cl [format "C%d %s %s %.6gf" $i $a $b [expr {$v * 1e15}]]; incr i
+    }
+    set fh [open $out w]; puts -nonewline $fh [join [linsert $rest $at {*}$cl] \n]; close $fh
+}
