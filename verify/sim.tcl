@@ -208,22 +208,25 @@ proc val {c t} {
     if {$t1 == $t0} { return [lindex $r0 $c] }
     return [expr {[lindex $r0 $c] + ([lindex $r1 $c] - [lindex $r0 $c]) * ($t - $t0) / ($t1 - $t0)}]
 }
-# first time in [ta, tb] where column c crosses level lv (either direction)
-proc cross {c lv ta tb} {
+# first (or, with which = last, the last) time in [ta, tb] where column c crosses level lv (either
+# direction)
+proc cross {c lv ta tb {which first}} {
     global rows nrow
     set i [idx_at $ta]
     set prev [lindex $rows $i]
+    set found ""
     for {incr i} {$i < $nrow} {incr i} {
         set r [lindex $rows $i]
         if {[lindex $r 0] > $tb} break
         set a [expr {[lindex $prev $c] - $lv}]; set b [expr {[lindex $r $c] - $lv}]
         if {($a < 0 && $b >= 0) || ($a > 0 && $b <= 0)} {
             set t0 [lindex $prev 0]; set t1 [lindex $r 0]
-            return [expr {$t0 + ($t1 - $t0) * $a / ($a - $b)}]
+            set found [expr {$t0 + ($t1 - $t0) * $a / ($a - $b)}]
+            if {$which eq "first"} { return $found }
         }
         set prev $r
     }
-    return ""
+    return $found
 }
 # integral of the power into the cell over [ta, tb]: vdd*(-i(VDUT)) + sum v(in)*i(VI) (trapezoid)
 set pw_cols [list [col i(vdut)]]
@@ -277,7 +280,10 @@ for {set k 0} {$k < $nstep} {incr k} {
     array set before [expect $prev]
     foreach {o e} [expect $s] {
         if {$e == $before($o) || $tin eq ""} continue
-        set tout [cross [col v(out_[string tolower $o])] $half $tin [expr {$t0 + $T}]]
+        # the output's last crossing of VDD/2 in the step, which may come before the input's: a
+        # reduced-swing output passed from a falling input through an nmos (xor3pg_1's C) falls past
+        # VDD/2 while the input is still above it, a negative 50-50 delay
+        set tout [cross [col v(out_[string tolower $o])] $half $t0 [expr {$t0 + $T}] last]
         if {$tout eq ""} { lappend fails "$tp toggle: $o did not cross VDD/2 within the step"; continue }
         set d [expr {$tout - $tin}]
         lappend delays $d
