@@ -255,7 +255,7 @@ proc energy {ta tb} {
 
 set fails {}
 set minhigh 1e9; set maxlow -1e9
-set delays {}; set worst 0; set worst_arc ""
+set delays {}; set worst 0; set worst_arc ""; set worst_from ""; set worst_slew 0
 set leak {}
 set half [expr {$vdd / 2.0}]
 for {set k 0} {$k < $nstep} {incr k} {
@@ -287,7 +287,17 @@ for {set k 0} {$k < $nstep} {incr k} {
         if {$tout eq ""} { lappend fails "$tp toggle: $o did not cross VDD/2 within the step"; continue }
         set d [expr {$tout - $tin}]
         lappend delays $d
-        if {$d > $worst} { set worst $d; set worst_arc "$tp->$o [expr {$e ? "rise" : "fall"}]" }
+        if {$d > $worst} {
+            set worst $d; set worst_arc "$tp->$o [expr {$e ? "rise" : "fall"}]"
+            # the conditions of the worst arc, for a comparison with the Liberty: the input state it
+            # starts from and the input's 20-80 % transition at the pin
+            set worst_from {}; set i 0
+            foreach p $inputs { lappend worst_from $p=[bit $prev $i]; incr i }
+            set ci [col v(in_[string tolower $tp])]
+            set ta [cross $ci [expr {0.2 * $vdd}] $t0 [expr {$t0 + $T}]]
+            set tb [cross $ci [expr {0.8 * $vdd}] $t0 [expr {$t0 + $T}]]
+            set worst_slew [expr {$ta ne "" && $tb ne "" ? abs($tb - $ta) : 0}]
+        }
     }
 }
 set ntog [expr {$nstep - 1}]
@@ -323,6 +333,7 @@ set res [list \
     min_high [format %.3f $minhigh] max_low [format %.3f $maxlow] \
     swing_stated [list $swing_stated] swing $swing_ok \
     worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
+    worst_from [list $worst_from] worst_slew_ps [format %.1f [expr {$worst_slew * 1e12}]] \
     avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \
     energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] \
     leakage_pw [format %.1f [expr {$avgleak * 1e12}]] \
