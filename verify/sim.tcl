@@ -297,6 +297,7 @@ for {set k 0} {$k < $nstep} {incr k} {
             set ta [cross $ci [expr {0.2 * $vdd}] $t0 [expr {$t0 + $T}]]
             set tb [cross $ci [expr {0.8 * $vdd}] $t0 [expr {$t0 + $T}]]
             set worst_slew [expr {$ta ne "" && $tb ne "" ? abs($tb - $ta) : 0}]
+            set worst_step $k
         }
     }
 }
@@ -309,6 +310,12 @@ foreach l [split [readfile [file join $outdir sim_$corner.log]] \n] {
 }
 if {[llength $leak] != (1 << $n)} { lappend fails "static power: [llength $leak] of [expr {1 << $n}] operating points" }
 set avgleak [expr {[llength $leak] ? [tcl::mathop::+ {*}$leak] / [llength $leak] : 0}]
+# the worst arc's energy: over its step, less the static power of the state it ends in
+set worst_energy 0
+if {[info exists worst_step] && [llength $leak] == (1 << $n)} {
+    set tw [expr {$worst_step * $T}]
+    set worst_energy [expr {[energy $tw [expr {$tw + $T}]] - [lindex $leak [lindex $states $worst_step]] * $T}]
+}
 
 # stated swing: "full" = within 10% of the rails; a reduced-swing cell states its own per corner
 set sw [expr {[dict exists $M swing] ? [dict get $M swing] : "full"}]
@@ -334,6 +341,7 @@ set res [list \
     swing_stated [list $swing_stated] swing $swing_ok \
     worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
     worst_from [list $worst_from] worst_slew_ps [format %.1f [expr {$worst_slew * 1e12}]] \
+    worst_energy_fj [format %.2f [expr {$worst_energy * 1e15}]] \
     avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \
     energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] \
     leakage_pw [format %.1f [expr {$avgleak * 1e12}]] \

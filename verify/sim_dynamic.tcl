@@ -216,6 +216,8 @@ if {$mode in {tt ss}} {
     set pw "$vdd*(-i(VDUT))"
     foreach p $inputs { append pw " + v(in_$p)*i(VI_$p)" }
     lappend deck "let pw = $pw" "meas tran m_energy integ pw from=0 to=[ns $tstop]"
+    # the clock's 20-80 % rise at the pin (its first evaluate edge), for a comparison with the Liberty
+    lappend deck "meas tran m_clk_tr trig v(in_$clk) val=[expr {0.2 * $vdd}] rise=1 targ v(in_$clk) val=[expr {0.8 * $vdd}] rise=1"
     set g 0.02e-9
     for {set k 0} {$k < $ncyc} {incr k} {
         set t0 [expr {$k * $T}]
@@ -304,6 +306,7 @@ if {$mode in {tt ss}} {
         worst_delay_ps [format %.1f [expr {$wr($last) * 1e12}]] worst_arc [list "$clk->$last rise"] \
         worst_pattern [list $wr_at($last)] delay_rise_ps [list $delays] \
         reset_delay_ps [format %.1f [expr {$pf * 1e12}]] \
+        clk_slew_ps [format %.1f [expr {[dict exists $m m_clk_tr] ? [dict get $m m_clk_tr] * 1e12 : 0}]] \
         energy_fj [format %.2f [expr {[dict get $m m_energy] / $ncyc * 1e15}]]]
     set out [file join $outdir dyn_$mode.txt]
     set fh [open $out w]; foreach {k v} $res { puts $fh [format "%-18s %s" $k $v] }; close $fh
