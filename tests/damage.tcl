@@ -5,6 +5,7 @@ lassign $argv cases outdir
 set only [lrange $argv 2 end]
 set fh [open $cases]; set text [read $fh]; close $fh
 set bad 0
+set jobs {}
 foreach line [split $text \n] {
     if {[regexp {^\s*(#|$)} $line]} continue
     lassign $line name cell edit expect
@@ -43,8 +44,17 @@ foreach line [split $text \n] {
         default { error "unknown edit [lindex $edit 0]" }
     }
     set fh [open $script w]; puts -nonewline $fh $s; close $fh
-    set out [file join $outdir $name out]
-    catch {exec [file join $top verify check_cell] $cell $src $out >/dev/null 2>@1}
+    lappend jobs [list $name $cell $src [file join $outdir $name out] $expect]
+}
+# every damaged copy checked at once, one check_cell a core (verify/check_cell CELL SRC OUT)
+file mkdir $outdir
+set fh [open [file join $outdir jobs.txt] w]
+foreach j $jobs { lassign $j name cell src out; puts $fh "$cell $src $out" }
+close $fh
+set ncpu [exec nproc]
+catch {exec xargs -P $ncpu -L 1 [file join $top verify check_cell] < [file join $outdir jobs.txt] >/dev/null 2>@1}
+foreach j $jobs {
+    lassign $j name cell src out expect
     set rep {}
     catch {set fh [open [file join $out report.txt]]; set rep [read $fh]; close $fh}
     set caught {}
