@@ -1,7 +1,10 @@
 # report_lib.tcl: the figures of each cell's report (verify/sim.tcl, the cell check and the lab graders'
 # bench: kit inv_2 drivers, 5 fF) against the Liberty at the report's own conditions (run with tclsh).
 #
-#   tclsh verify/report_lib.tcl [CELL ...]        (default: every cell of cells/)
+#   tclsh verify/report_lib.tcl [-build DIR] [-corners LIST] [CELL ...]   (default: every cell of cells/)
+#     -build DIR     the cell reports under DIR/<cell>/ (default build/cells; the gate cases use a copy)
+#     -corners LIST  tt, ss or both (default)
+#     -swing 0       leave out the swing re-simulation (a gate case of another figure runs only its own)
 #
 # For each cell and each corner of its report (tt, ss; Liberty lib/delab130__<corner>.lib):
 #   worst delay   the report's worst arc (input, output edge, the input state it starts from, the
@@ -14,6 +17,10 @@
 #                 VDD^2 (the part the Liberty leaves to STA): within 15 % above 2 fJ, 0.3 fJ below
 #   leakage       the average static power over the input states against cell_leakage_power: within
 #                 5 % (1 pW below 20 pW)
+#   swing         the lowest settled high and highest settled low, each re-simulated directly: the edge
+#                 the report found it after (min_high_at, max_low_at), ideal sources at the pins, the
+#                 level one step after the edge (step_ns): within 5 % (20 mV near 0); one ngspice run a
+#                 corner holds every cell
 # A clocked cell (kind dynamic): its worst clock -> output delay at the clock's transition, against the
 # output's clock group (the Liberty's maximum over the data states).
 # Prints one line per cell and corner; the last line "report_lib: ..."; exit 1 when a figure is outside.
@@ -79,15 +86,23 @@ proc ratio_line {what got want tol floor unit} {
     return [list $ok [format "%s %.4g/%.4g %s (x%.3f)" $what $got $want $unit $r]]
 }
 
+set BUILD [file join $top build cells]; set CORNERS_RUN {tt ss}; set SWING 1
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -build { set BUILD [file normalize [lindex $argv 1]] } -corners { set CORNERS_RUN [lindex $argv 1] }
+        -swing { set SWING [lindex $argv 1] }
+    }
+    set argv [lrange $argv 2 end]
+}
 set cells [expr {[llength $argv] ? $argv : [lmap d [lsort [glob -dir [file join $top cells] delab130__*]] {file tail $d}]}]
 set nbad 0; set n 0
 foreach cell $cells {
     set meta [readfile [file join $top cells $cell $cell.meta]]
     set dynamic [regexp -line {^kind\s+dynamic} $meta]
-    foreach corner {tt ss} {
+    foreach corner $CORNERS_RUN {
         set lib [file join $top lib $LIBNAME($corner).lib]
         set text [readfile $lib]
-        set f [file join $top build cells $cell [expr {$dynamic ? "dyn_$corner.txt" : "sim_$corner.txt"}]]
+        set f [file join $BUILD $cell [expr {$dynamic ? "dyn_$corner.txt" : "sim_$corner.txt"}]]
         if {![file readable $f]} { puts "$cell $corner: no report figures ($f)"; incr nbad; continue }
         set R [kv $f]
         set vdd [dict get $R vdd]; set load [expr {[dict get $R load_ff] * 1e-3}]
@@ -137,5 +152,72 @@ foreach cell $cells {
         puts [format "%-22s %s  %s  %s" [string map {delab130__ {}} $cell] $corner [join $out_line ", "] [expr {$ok ? "ok" : "OFF"}]]
     }
 }
-puts "report_lib: $n cell-corners, report figures against the Liberty (delay 10 %, energy 15 %, leakage 5 %): [expr {$nbad ? "$nbad OFF, FAIL" : "all within, PASS"}]"
+# --- swing: one deck a corner, every static cell twice (its min_high edge, its max_low edge) ---
+set TOL_S 0.05; set S_FLOOR 0.02
+proc ports_of {netlist cell} {
+    foreach l [split [readfile $netlist] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $l -> ps]} { return $ps }
+    }
+    error "no .subckt $cell in $netlist"
+}
+foreach corner [expr {$SWING ? $CORNERS_RUN : {}}] {
+    set deck {}; set meas {}; set inc {}; set vdd ""; set temp ""; set T ""
+    foreach cell $cells {
+        set f [file join $BUILD $cell sim_$corner.txt]
+        if {![file readable $f]} continue
+        set R [kv $f]
+        if {![dict exists $R min_high_at]} continue
+        set vdd [dict get $R vdd]; set temp [dict get $R temp]; set T [expr {[dict get $R step_ns] * 1e-9}]
+        set nl [file join $BUILD $cell $cell.rc.spice]
+        lappend inc ".include $nl"
+        set ins [dict get [regsub -all -line {#.*$} [readfile [file join $top cells $cell $cell.meta]] {}] inputs]
+        foreach kind {min_high max_low} {
+            set at [lindex [dict get $R ${kind}_at] 0]
+            if {$at eq ""} continue
+            lassign $at o prev cur
+            set id [llength $meas]
+            set conn {}
+            foreach p [ports_of $nl $cell] {
+                switch -nocase -- $p { VPWR - VPB { lappend conn vp } VGND - VNB { lappend conn 0 } default {
+                    if {[lsearch -exact -nocase $ins $p] >= 0} { lappend conn i${id}_$p } else { lappend conn o${id}_$p } } }
+            }
+            lappend deck "X$id $conn $cell"
+            foreach kvp $prev kvc $cur {
+                lassign [split $kvp =] p a; lassign [split $kvc =] - b
+                lappend deck "V${id}_$p i${id}_$p 0 PWL(0 [expr {$a * $vdd}] 100p [expr {$a * $vdd}] 150p [expr {$b * $vdd}])"
+            }
+            foreach q [ports_of $nl $cell] { if {[string match o${id}_* [lindex $conn [lsearch -exact [ports_of $nl $cell] $q]]]} { lappend deck "CL$id$q o${id}_$q 0 5f" } }
+            lappend meas [list $id $cell $kind $o [dict get $R $kind]]
+        }
+    }
+    if {![llength $meas]} continue
+    set dir [file join [file dirname $BUILD] report_lib_[file tail $BUILD]]; file mkdir $dir
+    set sp [readfile [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
+    set fh [open [file join $dir .spiceinit] w]; puts $fh "$sp\nset num_threads=1"; close $fh
+    set d [list "* report_lib swing, $corner" ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+        {*}$inc ".temp $temp" ".option scale=1" "VP vp 0 $vdd" {*}$deck ".control" "tran 2p [expr {100e-12 + $T}]"]
+    foreach m $meas {
+        lassign $m id cell kind o
+        lappend d "meas tran L$id find v(o${id}_$o) at=[expr {100e-12 + $T - 20e-12}]"
+    }
+    lappend d "quit" ".endc" ".end"
+    set fh [open [file join $dir swing_$corner.spice] w]; puts $fh [join $d \n]; close $fh
+    set here [pwd]; cd $dir
+    catch {exec [file join $top verify limit] 900 ngspice -b swing_$corner.spice > swing_$corner.log 2>@1}
+    cd $here
+    set got [dict create]
+    foreach l [split [readfile [file join $dir swing_$corner.log]] \n] {
+        if {[regexp -nocase {^l(\d+)\s*=\s*(\S+)} $l -> id v]} { dict set got $id $v }
+    }
+    foreach m $meas {
+        lassign $m id cell kind o rep
+        incr n
+        if {![dict exists $got $id]} { puts [format "%-22s %s  swing %s %s: no re-simulation (build/report_lib)  OFF" [string map {delab130__ {}} $cell] $corner $kind $o]; incr nbad; continue }
+        set v [dict get $got $id]
+        set ok [expr {abs($v - $rep) <= max($TOL_S * abs($rep), $S_FLOOR)}]
+        if {!$ok} { incr nbad }
+        puts [format "%-22s %s  swing %s %s %.3f V, direct %.3f V  %s" [string map {delab130__ {}} $cell] $corner $kind $o $rep $v [expr {$ok ? "ok" : "OFF"}]]
+    }
+}
+puts "report_lib: $n figures of [llength $cells] cells, report figures against the Liberty (delay 10 %, energy 15 %, leakage 5 %) and a direct re-simulation (swing 5 %): [expr {$nbad ? "$nbad OFF, FAIL" : "all within, PASS"}]"
 exit [expr {$nbad ? 1 : 0}]

@@ -264,7 +264,7 @@ for {set k 0} {$k < $nstep} {incr k} {
     if {$k == $nstep - 1} { set tend [expr {$tstop - 20e-12}] }
     foreach {o e} [expect $s] {
         set v [val [col v(out_[string tolower $o])] $tend]
-        if {$e} { if {$v < $minhigh} { set minhigh $v } } else { if {$v > $maxlow} { set maxlow $v } }
+        if {$e} { if {$v < $minhigh} { set minhigh $v; set minhigh_at [list $k $o] } } else { if {$v > $maxlow} { set maxlow $v; set maxlow_at [list $k $o] } }
         if {($v > $half) != $e} {
             set vec {}; set i 0
             foreach p $inputs { lappend vec $p=[bit $s $i]; incr i }
@@ -302,6 +302,19 @@ for {set k 0} {$k < $nstep} {incr k} {
     }
 }
 set ntog [expr {$nstep - 1}]
+# where the swing figures were found: "<output> <input state before the step> <input state of the step>"
+# (report_lib.tcl re-simulates that edge on its own bench)
+proc level_at {at} {
+    global states inputs
+    if {$at eq ""} { return "" }
+    lassign $at k o
+    set cur {}; set prev {}; set i 0
+    foreach p $inputs {
+        lappend cur $p=[bit [lindex $states $k] $i]
+        lappend prev $p=[bit [lindex $states [expr {$k > 0 ? $k - 1 : 0}]] $i]; incr i
+    }
+    return [list $o $prev $cur]
+}
 set etot [energy 0 $tstop]
 set avgd [expr {[llength $delays] ? [tcl::mathop::+ {*}$delays] / [llength $delays] : 0}]
 # static power per input state, from the DC operating points (printed as "STATIC state value")
@@ -338,6 +351,8 @@ set res [list \
     vectors [expr {1 << $n}] toggles $ntog \
     function [expr {[llength $fails] ? "FAIL" : "PASS"}] \
     min_high [format %.3f $minhigh] max_low [format %.3f $maxlow] \
+    min_high_at [list [level_at [expr {[info exists minhigh_at] ? $minhigh_at : ""}]]] \
+    max_low_at [list [level_at [expr {[info exists maxlow_at] ? $maxlow_at : ""}]]] step_ns [expr {$T * 1e9}] \
     swing_stated [list $swing_stated] swing $swing_ok \
     worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
     worst_from [list $worst_from] worst_slew_ps [format %.1f [expr {$worst_slew * 1e12}]] \
