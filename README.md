@@ -65,8 +65,12 @@ and pin access (>= 2 track crossings per li1 pin); ngspice on the R+C-extracted 
 25 C) and ss (1.60 V, 100 C): every input vector against the function in the .meta, swing against the
 stated swing, worst/average delay over all single-input toggles, energy per toggle, static power.
 Bench: inputs driven by the kit's inv_2 (its schematic netlist, read at run time), 5 fF load per output.
-Numbers come from Magic's R+C extraction (extresist), which over-counts capacitance (see
-../shared/notes/flow-facts.md); reports name the netlist used.
+Every figure (reports, labs, datasheets, Liberty) comes from `<cell>.rc.spice`: extresist's R network
+with each pair of nets' capacitance taken once from the C-only extraction (`verify/cap_once.tcl`;
+extresist alone counts it about twice, ../shared/notes/flow-facts.md; its raw output stays as
+`<cell>.rc_raw.spice`). The cell check's `cap_once` line holds every net's total within 2 % of the
+C-only extraction. `verify/report_lib.tcl` compares each report's worst delay, its edge's energy and the
+leakage with the Liberty at the report's own conditions, and the swing with a direct re-simulation.
 
 ## Labs
 
