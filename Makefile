@@ -17,7 +17,7 @@ CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
 LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
 REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
 
-.PHONY: all cells views liberty blocks datasheets test skeletons release clean $(addprefix grade-,$(LABS))
+.PHONY: all cells views liberty blocks datasheets test skeletons release student-kit clean $(addprefix grade-,$(LABS))
 all: cells views datasheets
 
 # views written from the layouts into lib/ (commit them): LEF, Liberty (tt, ss, ff), Verilog
@@ -54,6 +54,11 @@ build/cells/%/report.txt: cells/%/*.tcl cells/%/*.cdl cells/%/*.meta tcl/delab/*
 skeletons:
 	@for l in $(LABS); do for c in $$(grep -v '^#' labs/$$l/cells.txt); do \
 	  tclsh verify/make_skeleton.tcl cells/$$c/$$c.tcl labs/$$l/skeleton/$$c/$$c.tcl || exit 1; done; done
+
+# the student kit, without the reference layouts: build/student-kit/ and build/student-kit.tar.gz
+# (verify/make_kit; tests/student_kit grades a lab in the unpacked kit)
+student-kit:
+	@verify/make_kit build/student-kit
 
 $(addprefix grade-,$(LABS)): grade-%:
 	labs/$*/grade

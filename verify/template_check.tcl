@@ -115,6 +115,103 @@ set sc 0
 foreach t {scnmos scpmos scpmoshvt} { if {[info exists rects($t)]} { set sc 1 } }
 line areaid_standardc [expr {$sc ? "sc device types present" : "no scnmos/scpmos devices"}] $sc
 
+# --- boundary: no shape of any layer past FIXED_BBOX, but for what the frame itself draws there ---
+# The frame (tcl/delab/template.tcl, as the hd cells) puts the rails' met1, li1 and mcons half past the
+# bottom and top edges and the nwell 0.19 um past the sides; its mask hints (MASKHINTS_* properties,
+# written to GDS) reach past the edges too. The allowance is the frame's own shapes: delab::frame and
+# delab::hint_bands are run here for this width with a delab::rect that records instead of painting.
+# A shape's part outside the boundary must lie on the frame's shapes of its own layer.
+namespace eval delab {}
+source [file join [file dirname [file normalize [info script]]] .. tcl delab template.tcl]
+array set frame {}
+proc delab::rect {layer x0 y0 x1 y1} {
+    lappend ::frame($layer) [lsort -integer [list [u $x0] [u $x1]]] [lsort -integer [list [u $y0] [u $y1]]]
+}
+set delab::nsites [expr {double($bx1) / $SITE}]
+delab::frame
+foreach {layer ys} [delab::hint_bands] {
+    foreach {y0 y1} $ys { delab::rect MASKHINTS_$layer 0 $y0 [delab::width] $y1 }
+}
+# {x0 x1} {y0 y1} pairs -> rects
+foreach k [array names frame] {
+    set r {}
+    foreach {xs ys} $frame($k) { lappend r [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]] }
+    set frame($k) $r
+}
+# the mask hints of the .mag: its MASKHINTS_* properties, x0 y0 x1 y1 ...
+set fh [open $mag]; set magtext [read $fh]; close $fh
+foreach {- key vals} [regexp -all -inline -line {^string (MASKHINTS_\S+) (.*)$} $magtext] {
+    foreach {a b c d} $vals { if {$d ne ""} { lappend rects($key) [list $a $b $c $d] } }
+}
+# is rect r covered by the union of the rects in list? (slab sweep, as covered)
+proc covered_by {list r} {
+    lassign $r x0 y0 x1 y1
+    set ys [list $y0 $y1]; set mine {}
+    foreach q $list {
+        lassign $q a b c d
+        if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} continue
+        lappend mine $q
+        if {$b > $y0 && $b < $y1} { lappend ys $b }
+        if {$d > $y0 && $d < $y1} { lappend ys $d }
+    }
+    set ys [lsort -integer -unique $ys]
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set x $x0
+        foreach v [lsort -integer -index 0 [lmap q $mine { lassign $q a b c d; if {$b <= $ya && $d >= $yb} { list $a $c } else continue }]] {
+            lassign $v a c
+            if {$a > $x} break
+            if {$c > $x} { set x $c }
+        }
+        if {$x < $x1} { return 0 }
+    }
+    return 1
+}
+# how far a layer's rects reach past each edge: {x- x+ y- y+}
+proc reach {list} {
+    global bx0 by0 bx1 by1
+    set r {0 0 0 0}
+    foreach q $list {
+        lassign $q a b c d
+        lset r 0 [expr {max([lindex $r 0], $bx0 - $a)}]; lset r 1 [expr {max([lindex $r 1], $c - $bx1)}]
+        lset r 2 [expr {max([lindex $r 2], $by0 - $b)}]; lset r 3 [expr {max([lindex $r 3], $d - $by1)}]
+    }
+    return $r
+}
+array set alias {locali li1 metal1 met1 viali mcon}
+set outside {}; set nall 0
+foreach ly [lsort [array names rects]] {
+    if {$ly eq "checkpaint"} continue
+    set allow [expr {[info exists frame($ly)] ? $frame($ly) : {}}]
+    foreach q $rects($ly) {
+        incr nall
+        lassign $q x0 y0 x1 y1
+        if {$x0 >= $bx0 && $y0 >= $by0 && $x1 <= $bx1 && $y1 <= $by1} continue
+        # the parts outside: below, above (whole width), left, right (within the boundary's height)
+        set parts {}
+        if {$y0 < $by0} { lappend parts [list $x0 $y0 $x1 [expr {min($y1, $by0)}]] }
+        if {$y1 > $by1} { lappend parts [list $x0 [expr {max($y0, $by1)}] $x1 $y1] }
+        set ya [expr {max($y0, $by0)}]; set yb [expr {min($y1, $by1)}]
+        if {$x0 < $bx0 && $ya < $yb} { lappend parts [list $x0 $ya [expr {min($x1, $bx0)}] $yb] }
+        if {$x1 > $bx1 && $ya < $yb} { lappend parts [list [expr {max($x0, $bx1)}] $ya $x1 $yb] }
+        foreach p $parts {
+            if {[covered_by $allow $p]} continue
+            lappend outside [list $ly $q]
+            break
+        }
+    }
+}
+if {![llength $outside]} {
+    line outside_boundary "none of $nall shapes (frame's excepted)" 1
+} else {
+    lassign [lindex $outside 0] ly q
+    set name [expr {[info exists alias($ly)] ? $alias($ly) : $ly}]
+    set far [reach [list $q]]; set ok [reach [expr {[info exists frame($ly)] ? $frame($ly) : {}}]]
+    set worst 0
+    foreach side {x- x+ y- y+} d $far a $ok { if {$d - $a > $worst} { set worst [expr {$d - $a}]; set s $side; set dd $d; set aa $a } }
+    if {$worst == 0} { set s inside; set dd 0; set aa 0 }
+    line outside_boundary "[llength $outside] shapes: $name [um [expr {$dd * $UNIT}]] past $s (frame [um [expr {$aa * $UNIT}]])" 0
+}
+
 # --- ports ---
 array set pw {}
 foreach lb $labels {
