@@ -62,8 +62,10 @@ save: data
 	  tclsh fingerprint.tcl $(TOP)/build/cells/$$c/$$c.rc.spice > $(D)/$$c/netlist.fp; done
 	@echo "char: $(words $(CELLS)) cells saved into char/$(D)/"
 
+# a corner's Liberty reads every corner's measurements: a cell below DONT_USE_CAP at any corner is
+# dont_use in every file (write_lib.tcl)
 define LIB_RULE
-$(TOP)/lib/$(LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(D)/$(c)/$(1).txt.gz) write_lib.tcl common.tcl libfmt.tcl $(TOP)/verify/limits.txt
+$(TOP)/lib/$(LIBNAME_$(1)).lib: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(D)/$(c)/$(k).txt.gz)) write_lib.tcl common.tcl libfmt.tcl libtext.tcl $(TOP)/verify/limits.txt
 	@mkdir -p $(TOP)/lib
 	tclsh write_lib.tcl $(1) $$@ $(D) $(CELLS)
 endef

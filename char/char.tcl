@@ -6,28 +6,39 @@
 #     CORNER   tt | ss | ff (common.tcl)
 #     OUTFILE  measurement file (Tcl list lines, read by write_lib.tcl); N M: "cell N of M" in progress
 #
-# Netlist: build/cells/CELL/CELL.rc.spice (Magic R+C extraction). Work folder: OUTFILE's folder.
+# Netlist: build/cells/CELL/CELL.rc.spice (extresist's R network, each net's capacitance once, from the
+# C-only extraction: verify/cap_once.tcl). Work folder: OUTFILE's folder.
 #
 # Bench. Independent copies of the cell, each with its own VPWR source, in two circuits loaded into one
 # ngspice (pipe mode, driven from this script):
 #   - "arc" copies: one for every input pin, side-input state that sensitizes an output (from the
 #     function, common.tcl cell_arcs) and edge: its pin rises (or falls) once, from the DC operating point
-#     of the starting state; the other inputs are held; it times every output that switches (all outputs
-#     carry the table point's load);
+#     of the starting state; the other inputs are held; it times every output that switches (every
+#     output carries the load of the table point's column in its own index);
 #   - "static" copies: one for every input state: leakage and the settled output level (one operating
 #     point for all).
 # Every input of every copy is driven by an ideal source behind RS_OHM (common.tcl). For each (input
 # transition, load) table point this script sets the loads and every arc copy's source ramps (alter),
 # runs one transient and reads .meas results; ramps are re-adjusted and the point re-run until every
-# pin's 20-80 % transition is the index within SLEW_TOL.
+# pin's 20-80 % transition is the index within SLEW_TOL, and the window widened until every copy's
+# energy has settled (common.tcl SETTLE_*).
+# Loads: each output has its own index (common.tcl load_index), 7 points up to its end load: the
+# largest load up to the kit's (0.151 pF x drive) at which every arc's output transition stays within
+# max_transition at every input transition, found first ("probe": a search at the largest input
+# transition, then the other input transitions at the load found). At table column j every output
+# of a copy carries the j-th load of its own index.
 # Measured for every arc copy and table point:
 #   delay       pin 50 % -> output 50 % of VDD
 #   transition  output 20 -> 80 % of VDD; when a settled output level at either end (from the static
 #               copies) is short of 95 % of its rail (a reduced swing), 2 x (20 -> 50 %) for a weak high,
 #               2 x (50 -> 80 %) for a weak low
 #   energy      from the copy's VPWR plus everything its input sources deliver into its pins, from the
-#               ramp's start to the end of the run, minus the static power of the starting state over
-#               that window; shared equally by the outputs that switch
+#               ramp's start to the end of the run, minus the static power of the starting state until
+#               the ramp's middle and of the end state after it; shared equally by the outputs that
+#               switch. The run ends when the power still drawn (above the end state's static power)
+#               times the window is within 1 % of the copy's energy (or 1 fJ), else at the hang
+#               guard's window (100 ns after the ramps), where the record says settled 0 and gives
+#               the power still drawn (residual_w)
 #   charge      into the switching pin over the window (the pin capacitance is derived from it)
 #   pin slew    20-80 % at the pin (what was actually reached)
 # Dynamic cells (.meta kind dynamic: clock, valid; common.tcl cell_arcs): arcs from the clock only, in
@@ -40,18 +51,21 @@
 # have no arcs: their capacitance comes from "cap" copies (a third circuit), one per data pin and side
 # state whose both ends are valid, in precharge and in evaluate where the edge changes no output, run
 # once at the writer's capacitance point (3rd input transition, smallest load).
-# Output: OUTFILE, one Tcl list a line: header fields, then "point", "static" (and "pincap") records.
+# Output: OUTFILE, one Tcl list a line: header fields, then "arc", "static", "probe" (each batch's load
+# limit per output and the points it ran), "point" (and "pincap") records.
 #
 # Parts (char/run_parts runs them in parallel, char/merge_parts.tcl joins them into the file above):
-#   CHAR_PART=list          print the parts, one a line: static, arc 1 .. arc N, cap 1 .. cap M
-#   CHAR_PART="arc 3"       run the static copies and only that batch (likewise "cap 12", "static");
-#                           OUTFILE is then a part file: a "part" record, that batch's records (part
-#                           static: header, arc and static records) and runtime_s
+#   CHAR_PART=list          print the parts, one a line: static, probe 1 .. probe N, arc 1 .. arc N,
+#                           cap 1 .. cap M
+#   CHAR_PART="arc 3"       run the static copies and only that batch (likewise "probe 3", "cap 12",
+#                           "static"); OUTFILE is then a part file: a "part" record, that batch's
+#                           records (part static: header, arc and static records) and runtime_s
 #   CHAR_BATCH=N            at most N arc (cap) copies a circuit, default BATCH; each batch starts
 #                           fresh, so its numbers do not depend on the batches run before it
 #   CHAR_NETLIST=FILE       read FILE instead of build/cells/CELL/CELL.rc.spice (run_parts: its copy)
-#   CHAR_STATIC=FILE        an arc or cap part: the static copies' results from part static's FILE
-#                           (same cell, corner, netlist md5) instead of running them again
+#   CHAR_STATIC=FILE        a probe, arc or cap part: the static copies' results from part static's
+#                           FILE (same cell, corner, netlist md5) instead of running them again
+#   CHAR_PROBE="FILE ..."   an arc part: the load limits from every probe part's FILE
 
 set t_start [clock milliseconds]
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -80,7 +94,9 @@ if {$part ne "list"} {
 set inputs [dict get $meta inputs]
 set outputs [dict get $meta outputs]
 set n [llength $inputs]
-set LOADS [cell_loads $cell]
+# the largest end load of the outputs' indices (pF) and the transition limit they respect (s)
+set CLIMIT [cell_cap_limit $cell]
+set MAX_TR [expr {[max_transition] * 1e-9}]
 set ports [netlist_ports $netlist $cell]
 set arcs [cell_arcs $meta]
 set dynamic [is_dynamic $meta]
@@ -225,21 +241,23 @@ foreach kind {static arc cap} {
         lappend BATCHES($kind) [list $f $names]
     }
 }
+# a probe part runs the circuit of the arc part of the same number
+set BATCHES(probe) $BATCHES(arc)
 if {$part eq "list"} {
     puts static
-    foreach kind {arc cap} { for {set b 1} {$b <= [llength $BATCHES($kind)]} {incr b} { puts [part_name $kind $b] } }
+    foreach kind {probe arc cap} { for {set b 1} {$b <= [llength $BATCHES($kind)]} {incr b} { puts [part_name $kind $b] } }
     exit 0
 }
 # the part to run: every batch, or the static copies and one batch
 if {$part ne ""} {
     lassign $part pkind pidx
     set ok [expr {$part eq "static"}]
-    if {$pkind in {arc cap} && [llength $part] == 2 && [string is integer -strict $pidx]} {
+    if {$pkind in {probe arc cap} && [llength $part] == 2 && [string is integer -strict $pidx]} {
         set ok [expr {$pidx >= 1 && $pidx <= [llength $BATCHES($pkind)]}]
     }
     if {!$ok} { puts stderr "char: CHAR_PART=\"$part\" is not a part of $cell (CHAR_PART=list lists them)"; exit 2 }
 }
-# An arc or cap part takes the static copies' results from the static part's file when CHAR_STATIC
+# A probe, arc or cap part takes the static copies' results from the static part's file when CHAR_STATIC
 # names it (run_parts does: the same operating points, not run again in every part; 3 min for mcc4).
 set static_from ""
 if {[info exists env(CHAR_STATIC)] && $part ni {"" static}} { set static_from [file normalize $env(CHAR_STATIC)] }
@@ -249,6 +267,28 @@ proc wanted {kind b} {
     global part static_from
     if {$kind eq "static"} { return [expr {$static_from eq ""}] }
     expr {$part eq "" || [part_name $kind $b] eq $part}
+}
+# the load limits an arc part's tables end at: the probe records of every probe part's FILE
+# (CHAR_PROBE, run_parts), each taken on this cell, corner and netlist, every probe part once
+proc probe_records {files} {
+    global cell corner netlist BATCHES
+    set md5 [lindex [exec md5sum $netlist] 0]
+    set recs {}
+    set seen {}
+    foreach file $files {
+        set lines [split [string trim [readfile $file]] \n]
+        set P [lrange [lindex $lines 0] 1 end]
+        if {[lindex $lines 0 0] ne "part" || [dict get $P kind] ne "probe" || [dict get $P cell] ne $cell ||
+            [dict get $P corner] ne $corner || [dict get $P md5] ne $md5} {
+            error "CHAR_PROBE: $file is not a probe part of $cell at $corner on this netlist"
+        }
+        lappend seen [dict get $P index]
+        foreach l $lines { if {[lindex $l 0] eq "probe"} { lappend recs $l } }
+    }
+    set want {}
+    for {set b 1} {$b <= [llength $BATCHES(probe)]} {incr b} { lappend want $b }
+    if {[lsort -integer $seen] ne $want} { error "CHAR_PROBE: probe parts [lsort -integer $seen], the cell has [llength $want]" }
+    return $recs
 }
 # the static part's records as the values its ngspice printed (lk_<copy>, v(o_<copy>_<out>)), if it was
 # taken on this cell, corner and netlist
@@ -280,7 +320,7 @@ foreach kind {static arc cap} {
     set b 0
     foreach bt $BATCHES($kind) {
         incr b
-        if {![wanted $kind $b]} continue
+        if {![wanted $kind $b] && !($kind eq "arc" && [wanted probe $b])} continue
         lassign $bt f names
         set deck [concat [list "* delab130 characterization: $cell at $corner, $WHAT($kind)[expr {$nb > 1 ? " ($b of $nb)" : ""}]"] $head]
         foreach nm $names { set deck [concat $deck $LINES($nm)] }
@@ -390,8 +430,9 @@ foreach cp $copies {
     set pin [dict get $cp pin]
     set s0 [state_of [dict get $cp vals]]
     set s1 [state_of [dict merge [dict get $cp vals] [dict create $pin 1]]]
-    # start state of each edge
+    # start and end state of each edge
     set SFROM($cn,r) $s0; set SFROM($cn,f) $s1
+    set SEND($cn,r) $s1; set SEND($cn,f) $s0
     foreach k [dict get $cp arcs] {
         set nm a$k
         set o [dict get [lindex $arcs $k] out]
@@ -418,12 +459,11 @@ foreach cp $copies {
 # ---- table points ----
 # the copies of one transient circuit (a batch of arc copies, or of a dynamic cell's cap copies)
 proc use_copies {names} {
-    global copies copynames ARC arcedges saves SAVE NEED ACH
+    global copies copynames ARC arcedges saves SAVE NEED ACH TROW TLAST EWIN PREVPT
     set copynames $names
-    # a batch starts fresh (no window guesses from another batch): run alone, as a part, it gives the
-    # same numbers as in a run of every batch
-    array unset NEED
-    array unset ACH
+    # a batch starts fresh (no window or ramp guesses from another batch or from the probe of the same
+    # batch): run alone, as a part, it gives the same numbers as in a run of every part
+    foreach a {NEED ACH TROW TLAST EWIN PREVPT} { array unset $a }
     set ARC [dict create]
     set arcedges {}
     set saves {}
@@ -438,26 +478,44 @@ proc use_copies {names} {
 set v20 [expr {$TH_LO * $vdd}]; set v50 [expr {$TH_MID * $vdd}]; set v80 [expr {$TH_HI * $vdd}]
 set t1 50e-12
 # settling window after the ramps: at least the slowest copy's delay + 3 x its output transition
-# (the output has then settled to about 1 % of its swing, so the energy is complete). Guessed from
-# the neighbouring points (NEED), widened and re-run when a point needs more.
+# (the output has then settled to about 1 % of its swing), and, for the tables, long enough for every
+# copy's energy (common.tcl SETTLE_*). Guessed from the neighbouring points (NEED, EWIN), widened and
+# re-run when a point needs more.
 set WMIN 0.2e-9
 set TMIN 1e-12
-set points {}
-set npts [expr {[llength $SLEWS] * [llength $LOADS]}]
-set ipt 0
+# the longest window a table or cap point may need for its outputs to cross (a missing crossing beyond
+# it is an error), and a probe point (an output that has not switched by then is too slow for its load)
+set TWMAX 64e-9
+set PROBE_WMAX 200e-9
+# hang guard: transients per edge and point (ramp steps, window widenings)
+set EDGE_RUNS 40
 set ntran 0
 
-# One edge (e: r = every copy's pin rises, f = falls) of the current copies at one table point (input
-# transition target in s, load index li): transients re-run until every pin's transition is on target
-# and every output has settled inside the window. Leaves the ramps in T and the pin transitions
-# reached in ACH; returns {measurements t2 runs}.
-proc run_edge {e target li} {
-    global copynames ARC arcedges saves inputs arcs vdd v20 v50 v80 t1 WMIN TMIN SLEW_TOL LOADS env
-    global TROW TLAST NEED T ACH OUTDIR REDUCED ntran dynamic outputs outv curdeck curpart workdir
-    set load [lindex $LOADS $li]
+# the energy of copy cn over an edge e that ends at t2: what its VPWR and input sources delivered,
+# minus the static power of the starting state until the ramp's middle and of the end state after it
+proc copy_energy {mv cn e t2} {
+    global leak SFROM SEND T t1
+    set tm [expr {$t1 + $T($cn) / 2.0}]
+    expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * ($tm - $t1) - $leak($SEND($cn,$e)) * ($t2 - $tm)}
+}
+
+# One edge (e: r = every copy's pin rises, f = falls) of the current copies at one point: input
+# transition target (s), load point li (set by set_loads: a table column 0 .. NLOADS-1, or a probe
+# point). Transients re-run until every pin's transition is on target and every output has settled
+# inside the window; mode "table" also until every copy's energy has settled (common.tcl SETTLE_*: a
+# copy still unsettled when the window reaches SETTLE_WMAX is flagged in UNSET); mode "probe" takes an
+# output that has not switched within PROBE_WMAX as too slow (no measurement) instead of an error;
+# mode "cap" is "table" without the energy. Leaves the ramps in T, the pin transitions reached in
+# ACH, mode table the power still drawn above the end state's static power in RESID; returns
+# {measurements t2 runs}.
+proc run_edge {e target li mode} {
+    global copynames ARC arcedges saves inputs arcs vdd v20 v50 v80 t1 WMIN TMIN SLEW_TOL env
+    global TROW TLAST NEED EWIN PREVPT LSIZE T ACH OUTDIR REDUCED ntran dynamic outputs outv curdeck curpart workdir
+    global TWMAX PROBE_WMAX EDGE_RUNS SETTLE_TOL SETTLE_FLOOR SETTLE_WMAX leak SEND RESID UNSET
+    set load $LSIZE($li)
     set dir [expr {$e eq "r" ? "rise" : "fall"}]
-    # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load at the
-    # previous input transition, scaled; else the previous load's; else target / 0.6
+    # starting ramp (0-100 % duration) per copy: the calibrated ramp of the same load point at the
+    # previous input transition, scaled; else the previous point's; else target / 0.6
     foreach cn $copynames {
         if {[info exists TROW($cn,$e,$li)]} {
             lassign $TROW($cn,$e,$li) tp sp
@@ -472,10 +530,14 @@ proc run_edge {e target li} {
     set runs 0
     set W $WMIN
     if {[info exists NEED($li,$e)]} { set W [expr {max($W, 1.3 * $NEED($li,$e))}] }
-    if {$li > 0 && [info exists NEED([expr {$li-1}],$e)]} {
-        set W [expr {max($W, 1.3 * $NEED([expr {$li-1}],$e) * $load / [lindex $LOADS [expr {$li-1}]])}]
+    if {[info exists PREVPT($li)] && [info exists NEED($PREVPT($li),$e)]} {
+        set W [expr {max($W, 1.3 * $NEED($PREVPT($li),$e) * $load / $LSIZE($PREVPT($li)))}]
     }
-    for {set iter 1} {$iter <= 10} {incr iter} {
+    if {$mode eq "table" && [info exists EWIN($li,$e)]} { set W [expr {max($W, $EWIN($li,$e))}] }
+    set wmax [expr {$mode eq "probe" ? $PROBE_WMAX : $TWMAX}]
+    array unset RESID
+    array unset UNSET
+    for {set iter 1} {$iter <= $EDGE_RUNS} {incr iter} {
         # every copy's ramp starts at t1; the run stops at t2
         set Tm 0
         foreach cn $copynames { set Tm [expr {max($Tm, $T($cn))}] }
@@ -504,6 +566,8 @@ proc run_edge {e target li} {
                 "let pw_${cn} = $pe" \
                 "meas tran ${cn}_e integ pw_${cn} from=$t1 to=$t2" \
                 "meas tran ${cn}_q integ i(VI_${cn}_$p) from=$t1 to=$t2"
+            # the power still drawn at the window's end: its mean over the last tenth
+            if {$mode eq "table"} { lappend cmds "meas tran ${cn}_pe avg pw_${cn} from=[expr {$t2 - 0.1 * ($t2 - $t1)}] to=$t2" }
             foreach k [expr {[dict exists $cp arcs] ? [dict get $cp arcs] : {}}] {
                 set nm a$k
                 set ov v(o_${cn}_[dict get [lindex $arcs $k] out])
@@ -529,20 +593,26 @@ proc run_edge {e target li} {
         set mv [meas_values $lines]
         # every measurement present? if not, the window was too short for the slowest output
         set missing {}
-        foreach cn $copynames { foreach q {ps e q} { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } } }
+        foreach cn $copynames {
+            foreach q [concat {ps e q} [expr {$mode eq "table" ? "pe" : ""}]] { if {![dict exists $mv ${cn}_$q]} { lappend missing ${cn}_$q } }
+        }
+        set slow {}
         foreach ae $arcedges {
             lassign $ae nm
-            foreach q [list d$e t$e] { if {![dict exists $mv ${nm}_$q]} { lappend missing ${nm}_$q } }
+            foreach q [list d$e t$e] { if {![dict exists $mv ${nm}_$q]} { lappend missing ${nm}_$q; lappend slow $nm } }
         }
         if {[llength $missing]} {
-            if {$W > 64e-9} { error "point slew [expr {$target * 1e9}] load $load: no result for [join $missing] (window [expr {$W*1e9}] ns)" }
-            set W [expr {$W * 2}]
-            continue
+            if {$W < $wmax} { set W [expr {min(2 * $W, $wmax)}]; continue }
+            # a probe point: an output that has not switched within PROBE_WMAX is too slow for its load
+            if {$mode ne "probe" || [llength $slow] != [llength $missing]} {
+                error "point slew [expr {$target * 1e9}] load $load: no result for [join $missing] (window [expr {$W*1e9}] ns)"
+            }
         }
         # window long enough for every copy to settle?
         set need 0
         foreach ae $arcedges {
             lassign $ae nm cn
+            if {$nm in $slow} continue
             set need [expr {max($need, [dict get $mv ${nm}_d$e] + 3 * [dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1) + $T($cn) - $Tm)}]
         }
         if {$need > $W} { set W [expr {1.3 * $need}]; continue }
@@ -573,7 +643,23 @@ proc run_edge {e target li} {
             set T($cn) $new
             set ok 0
         }
-        if {$ok} { set done 1; break }
+        if {!$ok} continue
+        # the energy to the end of the edge: every copy's residual power (above its end state's static
+        # power) times the window within SETTLE_TOL of its energy, else a window twice as long, up to
+        # SETTLE_WMAX; a copy still above it then is flagged (its energy counted to that window)
+        if {$mode eq "table"} {
+            set unsettled {}
+            foreach cn $copynames {
+                set r [expr {abs([dict get $mv ${cn}_pe] - $leak($SEND($cn,$e)))}]
+                set RESID($cn) $r
+                if {$r * ($t2 - $t1) > $SETTLE_TOL * max(abs([copy_energy $mv $cn $e $t2]), $SETTLE_FLOOR)} { lappend unsettled $cn }
+            }
+            if {[llength $unsettled] && $W < $SETTLE_WMAX} { set W [expr {min(2 * $W, $SETTLE_WMAX)}]; continue }
+            foreach cn $unsettled { set UNSET($cn) 1 }
+            set EWIN($li,$e) $W
+        }
+        set done 1
+        break
     }
     foreach cn $copynames { set TROW($cn,$e,$li) [list $T($cn) $target]; set TLAST($cn,$e) $T($cn) }
     if {!$done} {
@@ -596,14 +682,176 @@ proc run_edge {e target li} {
     return [list $mv $t2 $runs]
 }
 
-# alter every load of the current copies to load (pF)
-proc set_loads {load} {
-    global copynames outputs
+# load point li: every output o of the current copies carries the load (pF) lds gives it; LSIZE(li)
+# the largest (the window guesses scale with it)
+proc set_loads {li lds} {
+    global copynames outputs LSIZE
     set alters {}
-    foreach cn $copynames { foreach o $outputs { lappend alters "alter CL_${cn}_$o [expr {$load * 1e-12}]" } }
+    foreach cn $copynames { foreach o $outputs { lappend alters "alter CL_${cn}_$o [expr {[dict get $lds $o] * 1e-12}]" } }
     ng $alters
+    set LSIZE($li) [tcl::mathfunc::max {*}[dict values $lds]]
 }
 
+# ---- load limits (part probe) ----
+# Per output, the largest load (pF) up to CLIMIT at which the output transition of every arc of the
+# batch that times it, both edges, stays within MAX_TR at every input transition. Searched first at the
+# largest input transition: a load is taken when its worst transition is within PROBE_LO .. PROBE_HI
+# of MAX_TR, or at CLIMIT when it stays below PROBE_HI there (the margin below MAX_TR keeps the
+# table's own run of that column, with its own time steps, inside it). Next load: the secant on
+# (load, transition) between the nearest loads above and below PROBE_MID x MAX_TR; from a single
+# load above it, the proportional estimate (a quarter when the output did not switch at all). Then
+# the loads taken are run at every other input transition, from the largest down; an output above
+# PROBE_HI x MAX_TR there is searched again at that input transition from that load down.
+# Loads below common.tcl DONT_USE_CAP are not tried: an output still above the limit there (a
+# pass-gate output at 1.5 ns input transition: about the input's at any load) makes the cell dont_use
+# (write_lib.tcl), and its index ends at DONT_USE_CAP, the smallest load a tool may give a gate.
+# Hang guard: PROBE_RUNS loads a search.
+set PROBE_LO 0.97
+set PROBE_MID 0.98
+set PROBE_HI 0.99
+set PROBE_RUNS 12
+set NPROBE 0
+
+# the output an arc (a<k>) times
+proc arc_out {nm} { global arcs; dict get [lindex $arcs [string range $nm 1 end]] out }
+# one probe point: input transition slew (ns), loads lds (dict output -> pF), both edges; returns dict
+# output -> {worst transition (s; 1.0 when an arc's output did not switch within PROBE_WMAX), arc+edge}
+proc probe_point {slew lds} {
+    global NPROBE PREVPT arcedges REDUCED
+    incr NPROBE
+    set li p$NPROBE
+    if {$NPROBE > 1} { set PREVPT($li) p[expr {$NPROBE - 1}] }
+    set_loads $li $lds
+    set worst [dict create]
+    foreach e {r f} {
+        lassign [run_edge $e [expr {$slew * 1e-9}] $li probe] mv
+        foreach ae $arcedges {
+            lassign $ae nm
+            set o [arc_out $nm]
+            set t 1.0
+            if {[dict exists $mv ${nm}_t$e]} { set t [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}] }
+            if {![dict exists $worst $o] || $t > [lindex [dict get $worst $o] 0]} { dict set worst $o [list $t $nm$e] }
+        }
+    }
+    return $worst
+}
+# the next load to try between lo and hi ({load transition} or {}), toward PROBE_MID x MAX_TR
+proc next_load {lo hi} {
+    global PROBE_MID DONT_USE_CAP MAX_TR CLIMIT
+    set tt [expr {$PROBE_MID * $MAX_TR}]
+    if {$lo ne "" && $hi ne ""} {
+        lassign $lo cl tl; lassign $hi ch th
+        set c [expr {$th >= 1.0 ? sqrt($cl * $ch) : $cl + ($tt - $tl) * ($ch - $cl) / ($th - $tl)}]
+        # inside the bracket, at least 5 % of its width from either end
+        set c [expr {min($ch - 0.05 * ($ch - $cl), max($cl + 0.05 * ($ch - $cl), $c))}]
+    } elseif {$hi ne ""} {
+        lassign $hi ch th
+        set c [expr {$th >= 1.0 ? $ch / 4.0 : $ch * $tt / $th}]
+    } else {
+        lassign $lo cl tl
+        set c [expr {min($CLIMIT, $cl * $tt / $tl)}]
+    }
+    return [format %.7f [expr {max($DONT_USE_CAP, $c)}]]
+}
+# search the outputs of dict todo (output -> {load transition} known above the limit, or {}) at input
+# transition slew; CEND holds every output's load, STEPS every point run (output -> {slew load T arc})
+proc probe_search {slew todo} {
+    global CEND STEPS CONV PROBE_LO PROBE_HI PROBE_RUNS DONT_USE_CAP MAX_TR CLIMIT outputs
+    set active {}
+    dict for {o hi} $todo {
+        set LO($o) {}; set HI($o) $hi
+        set CEND($o) [expr {$hi eq "" ? [format %.7f $CLIMIT] : [next_load {} $hi]}]
+        lappend active $o
+    }
+    for {set k 1} {[llength $active] && $k <= $PROBE_RUNS} {incr k} {
+        set w [probe_point $slew [dict create {*}[concat {*}[lmap o $outputs { list $o $CEND($o) }]]]]
+        set still {}
+        foreach o $active {
+            lassign [dict get $w $o] t arc
+            dict lappend STEPS $o [list $slew $CEND($o) [g7 $t] $arc]
+            set c $CEND($o)
+            if {$t <= $PROBE_HI * $MAX_TR && ($t >= $PROBE_LO * $MAX_TR || $c >= $CLIMIT)} continue
+            if {$t > $PROBE_HI * $MAX_TR} { set HI($o) [list $c $t] } else { set LO($o) [list $c $t] }
+            # at DONT_USE_CAP and still too slow: the output drives no usable load within MAX_TR
+            if {$c <= $DONT_USE_CAP && $t > $PROBE_HI * $MAX_TR} { dict set CONV $o below; continue }
+            set CEND($o) [next_load $LO($o) $HI($o)]
+            lappend still $o
+        }
+        set active $still
+    }
+    # not converged within PROBE_RUNS loads: the largest load measured within PROBE_HI, else DONT_USE_CAP
+    foreach o $active {
+        dict set CONV $o runs
+        set CEND($o) [expr {$LO($o) ne "" ? [lindex $LO($o) 0] : [format %.7f $DONT_USE_CAP]}]
+    }
+}
+# the probe of the current batch (number ib): one probe record per output its arcs time
+proc probe_batch {ib} {
+    global CEND STEPS CONV SLEWS MAX_TR PROBE_HI CLIMIT arcedges outputs
+    set STEPS [dict create]; set CONV [dict create]
+    set outs {}
+    foreach ae $arcedges { set o [arc_out [lindex $ae 0]]; if {$o ni $outs} { lappend outs $o } }
+    # outputs this batch does not time carry the largest load
+    foreach o $outputs { set CEND($o) $CLIMIT }
+    set todo [dict create]
+    foreach o $outs { dict set todo $o {} }
+    set slew [lindex $SLEWS end]
+    probe_search $slew $todo
+    foreach s [lrange [lreverse $SLEWS] 1 end] {
+        set w [probe_point $s [dict create {*}[concat {*}[lmap o $outputs { list $o $CEND($o) }]]]]
+        set todo [dict create]
+        foreach o $outs {
+            lassign [dict get $w $o] t arc
+            dict lappend STEPS $o [list $s $CEND($o) [g7 $t] $arc]
+            if {$t > $PROBE_HI * $MAX_TR && ![dict exists $CONV $o]} { dict set todo $o [list $CEND($o) $t] }
+        }
+        if {[dict size $todo]} { probe_search $s $todo }
+    }
+    set recs {}
+    foreach o $outs {
+        lappend recs [list probe $ib out $o cend $CEND($o) limit $CLIMIT max_tr [g7 $MAX_TR] \
+            converged [expr {[dict exists $CONV $o] ? [dict get $CONV $o] : "yes"}] steps [dict get $STEPS $o]]
+    }
+    return $recs
+}
+
+set probes {}
+set ib 0
+foreach bt $BATCHES(probe) {
+    incr ib
+    if {![wanted probe $ib]} continue
+    set curpart [part_name probe $ib]
+    lassign $bt f names
+    ng_open $f
+    use_copies $names
+    set NPROBE 0
+    set recs [probe_batch $ib]
+    set probes [concat $probes $recs]
+    progress "load limits, batch $ib of [llength $BATCHES(probe)]: [join [lmap r $recs { string cat [dict get [lrange $r 2 end] out] " " [dict get [lrange $r 2 end] cend] " pF" }] {, }] ($NPROBE points)"
+}
+
+# every output's load index: to the smallest end load of its probe records (over the batches)
+proc output_indices {recs} {
+    global outputs CLIMIT LIDX
+    foreach o $outputs { set ce($o) $CLIMIT }
+    foreach r $recs {
+        set d [lrange $r 2 end]
+        set o [dict get $d out]
+        set ce($o) [expr {min($ce($o), [dict get $d cend])}]
+    }
+    foreach o $outputs { set LIDX($o) [load_index [format %.7f $ce($o)]] }
+}
+if {$part eq "" || [lindex $part 0] eq "arc"} {
+    if {$part eq ""} {
+        output_indices $probes
+    } else {
+        if {![info exists env(CHAR_PROBE)]} { error "part \"$part\": CHAR_PROBE must name the probe parts' files" }
+        output_indices [probe_records $env(CHAR_PROBE)]
+    }
+}
+
+set points {}
+set npts [expr {[llength $SLEWS] * $NLOADS}]
 set nbatch [llength $BATCHES(arc)]
 set ib 0
 foreach bt $BATCHES(arc) {
@@ -616,13 +864,13 @@ foreach bt $BATCHES(arc) {
     set ipt 0
     foreach slew $SLEWS {
         set target [expr {$slew * 1e-9}]
-        foreach load $LOADS {
+        for {set li 0} {$li < $NLOADS} {incr li} {
             incr ipt
-            set li [lsearch -exact $LOADS $load]
-            set_loads $load
+            if {$li > 0} { set PREVPT($li) [expr {$li - 1}] }
+            set_loads $li [dict create {*}[concat {*}[lmap o $outputs { list $o [lindex $LIDX($o) $li] }]]]
             set runs 0
             foreach e {r f} {
-                lassign [run_edge $e $target $li] mv t2 n
+                lassign [run_edge $e $target $li table] mv t2 n
                 incr runs $n
                 # one record per arc and edge; pin transition, charge and energy are the copy's. The copy's
                 # energy is shared equally by the arcs that switch on its edge (a multi-output cell switches
@@ -631,16 +879,16 @@ foreach bt $BATCHES(arc) {
                     lassign $ae nm cn
                     set nsw [llength [dict get $ARC $cn arcs]]
                     set m $ACH($cn)
-                    set win [expr {$t2 - $t1}]
-                    set e_cell [expr {[dict get $mv ${cn}_e] - $leak($SFROM($cn,$e)) * $win}]
-                    lappend points [list point $nm edge $e slew $slew load $load copy $cn \
+                    set e_cell [copy_energy $mv $cn $e $t2]
+                    lappend points [list point $nm edge $e slew $slew load [lindex $LIDX([arc_out $nm]) $li] li $li copy $cn \
                         pin_slew $m pin_slew_ok [expr {abs($m / $target - 1) <= $SLEW_TOL}] ramp [g7 $T($cn)] \
                         delay [dict get $mv ${nm}_d$e] transition [g7 [expr {[dict get $mv ${nm}_t$e] * ($REDUCED($nm,$e) ne "0" ? 2 : 1)}]] \
                         energy [g7 [expr {$e_cell / $nsw}]] energy_copy [g7 $e_cell] shared_by $nsw \
-                        charge [dict get $mv ${cn}_q] window [g7 $win]]
+                        charge [dict get $mv ${cn}_q] window [g7 [expr {$t2 - $t1}]] \
+                        settled [expr {![info exists UNSET($cn)]}] residual_w [g7 $RESID($cn)] leak_end_w $leak($SEND($cn,$e))]
                 }
             }
-            progress "[expr {$nbatch > 1 ? "arc batch $ib of $nbatch: " : ""}]point $ipt of $npts (slew $slew ns, load $load pF): pin transitions on target, $runs run(s)"
+            progress "[expr {$nbatch > 1 ? "arc batch $ib of $nbatch: " : ""}]point $ipt of $npts (slew $slew ns, load column [expr {$li + 1}]): pin transitions on target, $runs run(s)"
         }
     }
 }
@@ -655,11 +903,11 @@ foreach bt $BATCHES(cap) {
     lassign $bt f names
     ng_open $f
     use_copies $names
-    set slew [lindex $SLEWS 2]; set target [expr {$slew * 1e-9}]; set load [lindex $LOADS 0]
-    set_loads $load
+    set slew [lindex $SLEWS 2]; set target [expr {$slew * 1e-9}]; set load $LOAD_FIRST
+    set_loads 0 [dict create {*}[concat {*}[lmap o $outputs { list $o $load }]]]
     set runs 0
     foreach e {r f} {
-        lassign [run_edge $e $target 0] mv t2 n
+        lassign [run_edge $e $target 0 cap] mv t2 n
         incr runs $n
         foreach cn $copynames {
             set cp [dict get $ARC $cn]
@@ -679,7 +927,9 @@ close $logfh
 # ---- write ----
 # the records every part but a batch's carries: header, arcs (with the levels from the static copies), static
 set heading [list [list cell $cell corner $corner vdd $vdd temp $C(temp) lib $C(lib) rs_ohm $RS_OHM \
-    slews $SLEWS loads $LOADS inputs $inputs outputs $outputs netlist $netname batch $TBATCH]]
+    slews $SLEWS load_first $LOAD_FIRST nloads $NLOADS cap_limit $CLIMIT max_tr [g7 $MAX_TR] \
+    settle [list tol $SETTLE_TOL floor $SETTLE_FLOOR wmax $SETTLE_WMAX] \
+    inputs $inputs outputs $outputs netlist $netname batch $TBATCH]]
 set k 0
 foreach a $arcs {
     set nm a$k
@@ -697,9 +947,10 @@ if {$part eq ""} {
     set md5 [lindex [exec md5sum $netlist] 0]
     set out [list [list part kind $pkind index $pidx of [expr {$pkind eq "static" ? 1 : [llength $BATCHES($pkind)]}] \
         batch $TBATCH cell $cell corner $corner netlist $netname md5 $md5 \
-        batches [list arc [llength $BATCHES(arc)] cap [llength $BATCHES(cap)]]]]
+        batches [list probe [llength $BATCHES(probe)] arc [llength $BATCHES(arc)] cap [llength $BATCHES(cap)]]]]
     if {$pkind eq "static"} { set out [concat $out $heading] }
 }
+foreach p $probes { lappend out $p }
 foreach p $points { lappend out $p }
 foreach p $pincaps { lappend out $p }
 set secs [expr {([clock milliseconds] - $t_start) / 1000.0}]

@@ -13,18 +13,57 @@ array set CORNERS {
 }
 set CORNER_LIST {tt ss ff}
 
-# NLDM indices, in the range of the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty: 6 of the 7 points of its
-# input-transition index (0.01 .. 1.5 ns) and 5 points of the load index of its xor2_1 (0.0005 ..
-# 0.0332 pF). Input transition at the cell pin (ns, 20-80 %); output load (pF) for drive 1; a cell of
-# drive N (name ending _N) gets N times those loads, as the kit's larger drives get larger indices.
+# NLDM indices. Input transition at the cell pin (ns, 20-80 %): 6 of the 7 points of the kit's
+# sky130_fd_sc_hd tt_025C_1v80 index (0.01 .. 1.5 ns). Output load (pF): 7 points, geometric from
+# LOAD_FIRST to the output's end load, as the kit's tables (its xor3_1 and fa_1: 0.0005 .. 0.151 pF).
+# The end load of an output at a corner is its measured limit (char.tcl, part "probe"): KIT_CMAX x N
+# for a cell of drive N (name ending _N, as the kit's larger drives reach larger loads) where the output
+# keeps its transition within max_transition at every input transition, else the largest load where
+# it does. So the index reaches max_capacitance and offers no load the cell cannot drive.
 set SLEWS {0.0100000 0.0531329 0.1224745 0.2823108 0.6507428 1.5000000}
-set LOADS {0.0005000 0.0026791 0.0062014 0.0143547 0.0332277}
-proc cell_loads {cell} {
-    global LOADS
+set KIT_CMAX 0.1510720
+set LOAD_FIRST 0.0005000
+set NLOADS 7
+# A cell whose max_capacitance is below this (pF) at any corner is marked dont_use (issue 17: an
+# output that cannot drive 2 fF within max_transition is no gate a tool may pick)
+set DONT_USE_CAP 0.002
+proc cell_drive {cell} {
     set drive 1
     regexp {_([0-9]+)$} $cell -> drive
-    return [lmap l $LOADS { format %.7f [expr {$l * $drive}] }]
+    return $drive
 }
+# the largest end load of a cell's outputs (pF): the kit's drive-1 end times the drive
+proc cell_cap_limit {cell} {
+    global KIT_CMAX
+    return [format %.7f [expr {$KIT_CMAX * [cell_drive $cell]}]]
+}
+# the load index of an output whose end load is cend (pF): NLOADS points, geometric from LOAD_FIRST
+# (or cend / 4, for an output that cannot drive 4 x LOAD_FIRST) to cend, 7 decimals as written
+proc load_index {cend} {
+    global LOAD_FIRST NLOADS
+    set first [expr {min($LOAD_FIRST, $cend / 4.0)}]
+    set r [expr {pow($cend / $first, 1.0 / ($NLOADS - 1))}]
+    set idx {}
+    for {set k 0} {$k < $NLOADS} {incr k} { lappend idx [format %.7f [expr {$k == $NLOADS - 1 ? $cend : $first * pow($r, $k)}]] }
+    return $idx
+}
+# the drive-1 index (the template's): the kit's xor3_1 index to 7 decimals
+set LOADS [load_index $KIT_CMAX]
+
+# The transition limit the load index respects (ns): the Liberty's default_max_transition and the
+# blocks' SDC max_transition (verify/limits.txt), the smaller
+source [file join $TOP verify limits.tcl]
+proc max_transition {} { expr {min([limit lib default_max_transition], [limit sdc max_transition])} }
+
+# Energy to the end of the edge (char.tcl): a transient's window is long enough for an edge's energy
+# when the power still drawn above the end state's static power (mean over the window's last tenth)
+# times the window is within SETTLE_TOL of the copy's energy (or of SETTLE_FLOOR J, if larger): the
+# energy would move by less than that even if the residual went on for as long again. The window
+# doubles until it is, up to SETTLE_WMAX s (the hang guard); an edge not settled by then is counted to
+# SETTLE_WMAX and flagged (Liberty comment, tests/unmet.txt).
+set SETTLE_TOL 0.01
+set SETTLE_FLOOR 1e-15
+set SETTLE_WMAX 100e-9
 
 # Driver convention (stated in every Liberty header): each input pin is driven by an ideal voltage ramp
 # behind a series source resistance RS_OHM. The ramp's duration is adjusted (per arc, edge and table

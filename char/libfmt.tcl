@@ -63,3 +63,101 @@ proc interp2 {xs ys table x y} {
     set q10 [lindex $table [expr {$i+1}] $j]; set q11 [lindex $table [expr {$i+1}] [expr {$j+1}]]
     return [expr {(1-$u)*(1-$v)*$q00 + (1-$u)*$v*$q01 + $u*(1-$v)*$q10 + $u*$v*$q11}]
 }
+
+# ---- measurement files (char.tcl's records), for the writer and the checks ----
+# D: head (the header record), arcs (dicts), static (records), probes (dicts), points (dict
+# "arc,edge,slew,column" -> record dict), pincaps (dicts), runtime
+proc read_data {file} {
+    set D [dict create arcs {} static {} probes {} points [dict create] pincaps {}]
+    foreach line [split [string trim [read_data_text $file]] \n] {
+        switch [lindex $line 0] {
+            cell { dict set D head $line }
+            arc { dict lappend D arcs [dict create arc [lindex $line 1] {*}[lrange $line 2 end]] }
+            static { dict lappend D static $line }
+            probe { dict lappend D probes [dict create batch [lindex $line 1] {*}[lrange $line 2 end]] }
+            point {
+                set r [lrange $line 2 end]
+                dict set D points [lindex $line 1],[dict get $r edge],[dict get $r slew],[dict get $r li] $r
+            }
+            pincap { dict lappend D pincaps [dict create pin [lindex $line 1] {*}[lrange $line 2 end]] }
+            runtime_s { dict set D runtime $line }
+        }
+    }
+    return $D
+}
+
+# per output, the load index its tables were measured on (char.tcl output_indices): to the smallest
+# end load of its probe records, the cell's limit where it has none
+proc data_indices {D} {
+    set head [dict get $D head]
+    set res [dict create]
+    foreach o [dict get $head outputs] {
+        set ce [dict get $head cap_limit]
+        foreach r [dict get $D probes] { if {[dict get $r out] eq $o} { set ce [expr {min($ce, [dict get $r cend])}] } }
+        dict set res $o [load_index [format %.7f $ce]]
+    }
+    return $res
+}
+
+# per output, max_capacitance (pF) from the measured transitions: over every arc of the output, both
+# edges and every input transition, the smallest load at which the output transition reaches maxtr (s),
+# linear between the index points (as STA interpolates); the index's last load where none reaches it.
+# Returns dict output -> {value where}: where names the arc, edge and input transition that set it
+# ("" when the index's end does)
+proc data_max_caps {D lidx maxtr} {
+    global SLEWS NLOADS
+    set res [dict create]
+    dict for {o idx} $lidx { dict set res $o [list [lindex $idx end] ""] }
+    set pts [dict get $D points]
+    foreach a [dict get $D arcs] {
+        set o [dict get $a out]
+        set idx [dict get $lidx $o]
+        foreach e {r f} {
+            foreach s $SLEWS {
+                set prev ""
+                for {set j 0} {$j < $NLOADS} {incr j} {
+                    set t [dict get $pts [dict get $a arc],$e,$s,$j transition]
+                    if {$t > $maxtr} {
+                        if {$prev eq ""} {
+                            set c 0.0
+                        } else {
+                            set l0 [lindex $idx [expr {$j - 1}]]; set l1 [lindex $idx $j]
+                            set c [expr {$l0 + ($maxtr - $prev) * ($l1 - $l0) / ($t - $prev)}]
+                        }
+                        set sd [dict get $a side]
+                        set how "[dict get $a pin] [expr {$e eq "r" ? "rising" : "falling"}][expr {[dict size $sd] ? " when [when_text [dict keys $sd] $sd]" : ""}], $o [dict get $a outdir_$e], input transition [format %g $s] ns"
+                        if {$c < [lindex [dict get $res $o] 0]} { dict set res $o [list $c $how] }
+                        break
+                    }
+                    set prev $t
+                }
+            }
+        }
+    }
+    return $res
+}
+
+# the arcs whose energy had not settled at the window's end (char.tcl: settled 0): a list of dicts
+# arc pin out side edge outdir points (how many table points) worst (the largest power still drawn,
+# W) leak (the end state's static power there, W) window (s)
+proc data_unsettled {D} {
+    set res {}
+    # one pass over the points: per arc and edge, how many unsettled and the worst
+    dict for {k r} [dict get $D points] {
+        if {[dict get $r settled]} continue
+        lassign [split $k ,] nm e
+        if {![info exists N($nm,$e)]} { set N($nm,$e) 0; set W($nm,$e) {0 0 0} }
+        incr N($nm,$e)
+        if {[dict get $r residual_w] > [lindex $W($nm,$e) 0]} { set W($nm,$e) [list [dict get $r residual_w] [dict get $r leak_end_w] [dict get $r window]] }
+    }
+    foreach a [dict get $D arcs] {
+        foreach e {r f} {
+            set nm [dict get $a arc]
+            if {![info exists N($nm,$e)]} continue
+            lassign $W($nm,$e) worst leak win
+            lappend res [dict create arc $nm pin [dict get $a pin] out [dict get $a out] side [dict get $a side] \
+                edge $e outdir [dict get $a outdir_$e] points $N($nm,$e) worst $worst leak $leak window $win]
+        }
+    }
+    return $res
+}

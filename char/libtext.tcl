@@ -40,21 +40,35 @@ proc lib_groups {text range kind} {
     return $res
 }
 
-# simple attribute `name : value ;` directly inside a range (first match), quotes removed
+# simple attribute `name : value ;` directly inside a range (first match, comments skipped), quotes removed
 proc lib_attr {text range name} {
-    set body [string range $text {*}$range]
+    set body [regsub -all {/\*.*?\*/} [string range $text {*}$range] { }]
     if {[regexp [string cat {(?:^|[;\s\x7b])} $name {\s*:\s*"?([^";]*)"?\s*;}] $body -> v]} { return [string trim $v] }
     return ""
 }
 
-# the table `kind` inside a group range: dict index_1 index_2 values (rows) and the character
-# ranges of every number in values (for damage.tcl)
-proc lib_table {text range kind} {
-    set g [lrange [lindex [lib_groups $text $range $kind] 0] 0 1]
-    if {$g eq ""} { error "no $kind table" }
-    set body [string range $text {*}$g]
+# the index_1 and index_2 of the library's template NAME (lu_table_template or power_lut_template)
+proc lib_template {text name} {
+    set re [string cat {(?:lu_table_template|power_lut_template)\s*\(\s*"?} [string map {. \\.} $name] {"?\s*\)\s*\x7b}]
+    if {![regexp -indices $re $text m]} { error "no template $name" }
+    set body [string range $text [lindex $m 1] [lib_block $text [lindex $m 1]]]
+    set i1 ""; set i2 ""
     regexp {index_1\s*\(\s*"([^"]*)"} $body -> i1
     regexp {index_2\s*\(\s*"([^"]*)"} $body -> i2
+    return [list $i1 $i2]
+}
+
+# the table `kind` inside a group range: dict index_1 index_2 values (rows) and the character
+# ranges of every number in values (for damage.tcl); an index the table does not carry is its
+# template's
+proc lib_table {text range kind} {
+    set g [lindex [lib_groups $text $range $kind] 0]
+    if {$g eq ""} { error "no $kind table" }
+    set tmpl [lindex $g 2]
+    set g [lrange $g 0 1]
+    set body [string range $text {*}$g]
+    if {![regexp {index_1\s*\(\s*"([^"]*)"} $body -> i1]} { set i1 [lindex [lib_template $text $tmpl] 0] }
+    if {![regexp {index_2\s*\(\s*"([^"]*)"} $body -> i2]} { set i2 [lindex [lib_template $text $tmpl] 1] }
     if {![regexp -indices {values\s*\(([^)]*)\)} $body -> vr]} { error "no values in $kind" }
     set base [expr {[lindex $g 0] + [lindex $vr 0]}]
     set vtext [string range $body {*}$vr]

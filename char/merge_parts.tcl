@@ -1,7 +1,8 @@
 # merge_parts.tcl: join the part files of one cell and corner (char.tcl run with CHAR_PART, as
 # char/run_parts does) into the measurement file one char.tcl process writes, record for record:
-# header, arc and static records (part "static"), the points of arc batch 1, 2, ..., the pin
-# capacitances of cap batch 1, 2, ..., then runtime_s and transients, each the sum over the parts.
+# header, arc and static records (part "static"), the load limits of probe batch 1, 2, ..., the points
+# of arc batch 1, 2, ..., the pin capacitances of cap batch 1, 2, ..., then runtime_s and transients,
+# each the sum over the parts.
 #
 #   tclsh char/merge_parts.tcl OUTFILE PARTFILE...
 #
@@ -20,7 +21,7 @@ proc read_part {f} {
     if {[lindex $last 0] ne "runtime_s"} { fail "$f: unfinished (no runtime_s record last)" }
     set P [lrange $first 1 end]
     # the records a part of this kind may hold
-    set allowed [dict get {static {cell arc static} arc {point} cap {pincap}} [dict get $P kind]]
+    set allowed [dict get {static {cell arc static} probe {probe} arc {point} cap {pincap}} [dict get $P kind]]
     set recs [lrange $lines 1 end-1]
     foreach r $recs {
         if {[lindex $r 0] ni $allowed} { fail "$f: a [lindex $r 0] record in a [dict get $P kind] part" }

@@ -34,25 +34,22 @@ if {[lindex $argv 0] eq "--frac"} { set FRAC [lindex $argv 1]; set argv [lrange 
 # A dynamic cell's clock arc rel -> out: the data state (dict pin -> bit) whose measured cell_rise (output
 # rising), interpolated at (slew ns, load pF), is the largest; and the number of states measured
 proc worst_state {cell corner rel out slew load} {
-    global CHAR_DIR
+    global CHAR_DIR NLOADS
     set f [data_file [file join $CHAR_DIR data $cell] $corner]
-    set sides [dict create]; set P [dict create]
-    foreach line [split [string trim [read_data_text $f]] \n] {
-        set r [lrange $line 2 end]
-        switch [lindex $line 0] {
-            cell { set slews [dict get $r slews]; set loads [dict get $r loads] }
-            arc {
-                if {[dict get $r pin] eq $rel && [dict get $r out] eq $out && [dict get $r outdir_r] eq "rise"} {
-                    dict set sides [lindex $line 1] [dict get $r side]
-                }
-            }
-            point { if {[dict get $r edge] eq "r"} { dict set P [lindex $line 1],[dict get $r slew],[dict get $r load] [dict get $r delay] } }
+    set D [read_data $f]
+    set slews [dict get [dict get $D head] slews]
+    set loads [dict get [data_indices $D] $out]
+    set sides [dict create]
+    foreach a [dict get $D arcs] {
+        if {[dict get $a pin] eq $rel && [dict get $a out] eq $out && [dict get $a outdir_r] eq "rise"} {
+            dict set sides [dict get $a arc] [dict get $a side]
         }
     }
     if {![dict size $sides]} { error "$cell: no $rel -> $out rising arc in [file tail $f]" }
+    set P [dict get $D points]
     set best ""; set worst -1
     dict for {nm side} $sides {
-        set t [lmap s $slews { lmap l $loads { dict get $P $nm,$s,$l } }]
+        set t [lmap s $slews { set row {}; for {set j 0} {$j < [llength $loads]} {incr j} { lappend row [dict get $P $nm,r,$s,$j delay] }; set row }]
         set d [interp2 $slews $loads $t $slew $load]
         if {$d > $worst} { set worst $d; set best $side }
     }
@@ -79,6 +76,17 @@ proc one {lib corner cell} {
     set s1 [dict get $tab index_1]; set l1 [dict get $tab index_2]
     set slew [expr {[lindex $s1 2] + $FRAC * ([lindex $s1 3] - [lindex $s1 2])}]
     set load [expr {[lindex $l1 2] + $FRAC * ([lindex $l1 3] - [lindex $l1 2])}]
+    # the cell's other outputs: at a table's load column every output carries that column of its own
+    # index (the Liberty header), so here the same place between its 3rd and 4th load
+    set oload [dict create]
+    foreach p $outputs {
+        if {$p eq $out} continue
+        set op {}
+        foreach pg [lib_groups $text $cr pin] { if {[lindex $pg 2] eq $p} { set op [lrange $pg 0 1] } }
+        set og [lrange [lindex [lib_groups $text $op timing] 0] 0 1]
+        set ol [dict get [lib_table $text $og cell_rise] index_2]
+        dict set oload $p [expr {[lindex $ol 2] + $FRAC * ([lindex $ol 3] - [lindex $ol 2])}]
+    }
     set expect [interp2 $s1 $l1 [dict get $tab values] $slew $load]
     # side inputs from the condition
     set side [dict create]
@@ -143,7 +151,7 @@ proc one {lib corner cell} {
             lappend d "RS_$p src_$p in_$p $RS_OHM"
         }
         lappend d "X1 $conn $cell" "CL out 0 ${load}p"
-        foreach p $outputs { if {$p ne $out} { lappend d "CL_$p o_$p 0 ${load}p" } }
+        foreach p $outputs { if {$p ne $out} { lappend d "CL_$p o_$p 0 [dict get $oload $p]p" } }
         set lo [expr {$TH_LO * $vdd}]; set mid [expr {$TH_MID * $vdd}]; set hi [expr {$TH_HI * $vdd}]
         set a [expr {$pdir eq "rise" ? $lo : $hi}]; set b [expr {$pdir eq "rise" ? $hi : $lo}]
         lappend d ".tran 1p $tstop 0 [expr {min(20e-12, max(2e-12, $target / 5))}]" \

@@ -46,34 +46,14 @@ if {$MAX_TR > [lindex $SLEWS end]} {
     puts stderr "write_lib: verify/limits.txt lib default_max_transition $MAX_TR ns is beyond the last index [lindex $SLEWS end] ns"; exit 1
 }
 set SLEW_DERATE [limit lib slew_derate_from_library]
-set BASE_LOADS $LOADS
 
-# ---- read one cell's measurements ----
-proc read_data {file} {
-    set D [dict create arcs {} static {} points [dict create] pincaps {}]
-    foreach line [split [string trim [read_data_text $file]] \n] {
-        switch [lindex $line 0] {
-            cell { dict set D head $line }
-            arc { dict lappend D arcs [dict create arc [lindex $line 1] {*}[lrange $line 2 end]] }
-            static { dict lappend D static $line }
-            point {
-                set r [lrange $line 2 end]
-                dict set D points [lindex $line 1],[dict get $r edge],[dict get $r slew],[dict get $r load] $r
-            }
-            pincap { dict lappend D pincaps [dict create pin [lindex $line 1] {*}[lrange $line 2 end]] }
-            runtime_s { dict set D runtime $line }
-        }
-    }
-    return $D
-}
-
-# table (rows = slews, columns = loads) of field f of arc copy nm, edge e
+# table (rows = slews, columns = the load index's points) of field f of arc copy nm, edge e
 proc table {D nm e f} {
-    global SLEWS LOADS
+    global SLEWS NLOADS
     set t {}
     foreach s $SLEWS {
         set row {}
-        foreach l $LOADS { lappend row [dict get [dict get $D points] $nm,$e,$s,$l $f] }
+        for {set j 0} {$j < $NLOADS} {incr j} { lappend row [dict get [dict get $D points] $nm,$e,$s,$j $f] }
         lappend t $row
     }
     return $t
@@ -93,11 +73,9 @@ proc tavg {ts} {
 
 set L {}
 proc out {ind text} { global L; lappend L "[string repeat { } [expr {4 * $ind}]]$text" }
+# a table; its indices are its template's (one template per load index: the library's head)
 proc out_table {ind kind template t conv} {
-    global SLEWS LOADS
     out $ind "$kind (\"$template\") \{"
-    out [expr {$ind+1}] "index_1(\"[idx $SLEWS]\");"
-    out [expr {$ind+1}] "index_2(\"[idx $LOADS]\");"
     set rows [lmap row $t { string cat \" [join [lmap x $row { $conv $x }] ", "] \" }]
     set sep ", \\\n[string repeat { } [expr {4 * ($ind + 1) + 7}]]"
     out [expr {$ind+1}] "values([join $rows $sep]);"
@@ -134,10 +112,10 @@ proc dynamic_comment {meta} {
 }
 
 # A dynamic cell's clock arc has one group: every table the pointwise maximum over its data states.
-# The middle table point (3rd of 6 input transitions, 3rd of 5 loads), where the comment names the worst
+# The middle table point (3rd of 6 input transitions, 4th of 7 loads), where the comment names the worst
 proc mid_point {} {
-    global SLEWS LOADS
-    return [list [expr {([llength $SLEWS] - 1) / 2}] [expr {([llength $LOADS] - 1) / 2}]]
+    global SLEWS NLOADS
+    return [list [expr {([llength $SLEWS] - 1) / 2}] [expr {($NLOADS - 1) / 2}]]
 }
 # the data state (when text) of the member whose table (of the list ts, one a member) is largest there
 proc worst_state {members ts} {
@@ -149,26 +127,97 @@ proc worst_state {members ts} {
 }
 # the group's comment: what its tables are, and worst (dict table -> state) at the middle point
 proc max_comment {ind p o n worst} {
-    global SLEWS LOADS
+    global SLEWS LIDX
     lassign [mid_point] i j
     out $ind "/* $p -> $o: one group, no when; each table is the pointwise maximum over the $n measured"
     out $ind " * data states that sensitize $o and keep the convention. The worst state at the middle"
-    out $ind " * point ([fmt [lindex $SLEWS $i] 7] ns, [fmt [lindex $LOADS $j] 7] pF), per table:"
+    out $ind " * point ([fmt [lindex $SLEWS $i] 7] ns, [fmt [lindex [dict get $LIDX $o] $j] 7] pF), per table:"
     set ts [dict keys $worst]
     foreach t $ts { out $ind " *   [format %-16s $t] [dict get $worst $t][expr {$t eq [lindex $ts end] ? " */" : ""}]" }
 }
 
-# ---- header ----
-set any [read_data [data_file [file join $datadir [lindex $cells 0]] $corner]]
-set rs [dict get [dict get $any head] rs_ohm]
+# ---- every cell's measurements, indices and load limits (the templates come before the cells) ----
 set vdd $C(vdd)
-set nS [llength $SLEWS]; set nL [llength $LOADS]
-set tmpl del_1_${nS}_$nL
-set ptmpl power_outputs_1_${nS}_$nL
+set MAXTR_S [expr {[max_transition] * 1e-9}]   ;# the transition max_capacitance keeps (s)
+set SETTLE {}
+foreach cell $cells {
+    set f [data_file [file join $datadir $cell] $corner]
+    if {![file exists $f]} { puts stderr "write_lib: no measurements $f"; exit 1 }
+    set D [read_data $f]
+    set head [dict get $D head]
+    # measured with this corner's supply, the indices and limits of common.tcl, the same driver
+    foreach {k want} [list slews $SLEWS load_first $LOAD_FIRST nloads $NLOADS cap_limit [cell_cap_limit $cell]] {
+        if {![dict exists $head $k] || [dict get $head $k] ne $want} {
+            puts stderr "write_lib: $f was measured with other indices ($k): re-run the characterization"; exit 1
+        }
+    }
+    if {[dict get $head vdd] != $vdd || abs([dict get $head max_tr] / $MAXTR_S - 1) > 1e-6} {
+        puts stderr "write_lib: $f was measured at another supply or transition limit: re-run the characterization"; exit 1
+    }
+    if {![info exists RS]} { set RS [dict get $head rs_ohm]; set SETTLE [dict get $head settle] }
+    if {[dict get $head rs_ohm] != $RS || [dict get $head settle] ne $SETTLE} {
+        puts stderr "write_lib: $f was measured with another driver or energy window than [lindex $cells 0]: re-run the characterization"; exit 1
+    }
+    set lidx [data_indices $D]
+    # every point at its output's index load
+    dict for {k r} [dict get $D points] {
+        set o [dict get [lindex [dict get $D arcs] [string range [lindex [split $k ,] 0] 1 end]] out]
+        if {[dict get $r load] ne [lindex [dict get $lidx $o] [dict get $r li]]} {
+            puts stderr "write_lib: $f: point $k at load [dict get $r load] pF, its index says [lindex [dict get $lidx $o] [dict get $r li]]"; exit 1
+        }
+    }
+    set DATA($cell) $D
+    set IDX($cell) $lidx
+    set MAXCAP($cell) [data_max_caps $D $lidx $MAXTR_S]
+}
+set rs $RS
+# dont_use: a cell that cannot drive DONT_USE_CAP within the transition limit at some corner is no
+# gate a tool may pick, at any corner (every corner's measurements are read for it)
+foreach cell $cells {
+    set DONTUSE($cell) {}
+    foreach k $CORNER_LIST {
+        if {$k eq $corner} {
+            set mc $MAXCAP($cell)
+        } else {
+            set f [data_file [file join $datadir $cell] $k]
+            if {![file exists $f]} { puts stderr "write_lib: no measurements $f (dont_use reads every corner)"; exit 1 }
+            set Dk [read_data $f]
+            set mc [data_max_caps $Dk [data_indices $Dk] [expr {[dict get [dict get $Dk head] max_tr]}]]
+        }
+        dict for {o v} $mc {
+            if {[lindex $v 0] < $DONT_USE_CAP} { lappend DONTUSE($cell) "$o [fmt [lindex $v 0] 7] pF at $k" }
+        }
+    }
+}
+
+# templates: the drive-1 index of common.tcl (the kit's), a drive-N cell's N x that, and an output
+# whose load limit ends its index early its own (named after the cell and pin)
+set nS [llength $SLEWS]
+set TNAMES [dict create "" $LOADS]   ;# the drive-1 template always (the header names it)
+proc template_of {cell o idx} {
+    global TNAMES KIT_CMAX nS NLOADS
+    set d [cell_drive $cell]
+    if {$idx eq [load_index [format %.7f [expr {$KIT_CMAX * $d}]]]} {
+        set sfx [expr {$d == 1 ? "" : "_x$d"}]
+    } else {
+        set sfx _[regsub {^delab130__} $cell {}]_$o
+    }
+    dict set TNAMES $sfx $idx
+    return $sfx
+}
+foreach cell $cells {
+    dict for {o idx} $IDX($cell) { set TMPL($cell,$o) [template_of $cell $o $idx] }
+}
+
+# ---- header ----
+set tmpl del_1_${nS}_$NLOADS
+set ptmpl power_outputs_1_${nS}_$NLOADS
+set settle_ns [expr {[dict get $SETTLE wmax] * 1e9}]
 lappend L "/* $libname: delab130 standard cells (double height, sky130_fd_sc_hd rows), corner $corner:" \
 " * model section $C(lib), VDD $C(vdd) V, $C(temp) C. Written by char/write_lib.tcl from ngspice runs" \
-" * (char/char.tcl) on each cell's Magic R+C-extracted netlist (build/cells/<cell>/<cell>.rc.spice;" \
-" * that extraction over-counts capacitance by roughly 1.7-1.9x: the delays here are pessimistic)." \
+" * (char/char.tcl) on each cell's extracted netlist (build/cells/<cell>/<cell>.rc.spice): Magic's" \
+" * extresist R network with each net's capacitance counted once, the C-only extraction's" \
+" * (verify/cap_once.tcl; verify/cap_check.tcl: every net's total within 2 % of it)." \
 " * Conventions:" \
 " *  - Driver: every input pin is driven by an ideal voltage ramp behind a ${rs} ohm source resistance." \
 " *    The ramp is adjusted per arc, edge and table point until the 20-80 % transition AT THE CELL PIN" \
@@ -177,9 +226,16 @@ lappend L "/* $libname: delab130 standard cells (double height, sky130_fd_sc_hd 
 " *    its delay depends on the driver; the ${rs} ohm source states which driver these tables assume." \
 " *  - input_net_transition = 20-80 % transition at the pin; delay = pin 50 % -> output 50 % of VDD." \
 " *    Each edge starts from the DC operating point of its starting input state (floating internal" \
-" *    nodes at their leakage level); a cell's other outputs carry the same load as the timed one." \
-" *  - Indices: input transition [idx [list [lindex $SLEWS 0] [lindex $SLEWS end]]] ns ([llength $SLEWS] points); load [idx [list [lindex $LOADS 0] [lindex $LOADS end]]] pF" \
-" *    ([llength $LOADS] points) for drive 1, times N for a cell named _N (its tables carry their own index_2)." \
+" *    nodes at their leakage level). Every output has its own load index; at a table's load column j" \
+" *    every output of the cell carries the j-th load of its own index." \
+" *  - Indices: input transition [idx [list [lindex $SLEWS 0] [lindex $SLEWS end]]] ns ($nS points). Load: $NLOADS points, geometric" \
+" *    from [fmt $LOAD_FIRST 7] pF to the output's end load, as the kit's tables: [fmt $KIT_CMAX 7] pF for drive 1, N x that" \
+" *    for a cell named _N (templates ${tmpl}, ${tmpl}_xN) where the output keeps its transition within" \
+" *    [fmt [max_transition] 7] ns (default_max_transition, sdc max_transition) at every input transition; else it ends at the" \
+" *    largest load where it does (found by a search at the largest input transition, checked at" \
+" *    every other; the output's own template, ${tmpl}_<cell>_<pin>). max_capacitance = the" \
+" *    largest load at which every table of the output stays within that transition (linear between" \
+" *    the points); a cell below [fmt $DONT_USE_CAP 7] pF at any corner is dont_use (its comment says where)." \
 " *  - Output transition = 20-80 % of VDD. Reduced-swing outputs (a settled level short of 95 % of its" \
 " *    rail, e.g. a high passed through an nmos) never reach 80 %: their transition is 2 x (20 -> 50 %)" \
 " *    (or 2 x (50 -> 80 %) for a reduced low); such timing groups say so in a comment." \
@@ -188,15 +244,46 @@ lappend L "/* $libname: delab130 standard cells (double height, sky130_fd_sc_hd 
 " *    when; the group's timing_sense is the arc's sense in that state. A dynamic cell's clock arcs" \
 " *    have one group each, the pointwise maximum over the states (see the cell's comment)." \
 " *  - internal_power = energy from VPWR plus the energy the input drivers deliver into all input pins" \
-" *    over the edge (static power removed), minus 1/2 C_load VDD^2 (the switching part STA adds per" \
-" *    output edge). A pass-gate input delivers charge to the load through the cell, so a falling" \
-" *    output can return energy to the driver: negative values are expected there." \
+" *    to the end of the edge, minus the static power (the starting state's to the ramp's middle, the" \
+" *    end state's after it), minus 1/2 C_load VDD^2 (the switching part STA adds per output edge). The" \
+" *    end of the edge: the power still drawn above the end state's static power (mean over the last" \
+" *    tenth of the window), times the window, within [expr {round([dict get $SETTLE tol] * 100)}] % of the edge's energy (or [fmt [expr {[dict get $SETTLE floor] * 1e12}] 3] pJ); the" \
+" *    window doubles until it is, up to [fmt $settle_ns 0] ns after the ramp. A group whose energy has not settled by" \
+" *    then says so in a comment (how many points, the power still drawn): its energy is counted to" \
+" *    [fmt $settle_ns 0] ns (tests/unmet.txt lists it). A pass-gate input delivers charge to the load through the" \
+" *    cell, so a falling output can return energy to the driver: negative values are expected there." \
 " *  - Pin capacitance: charge into the pin over an edge / VDD at the smallest load and" \
 " *    [lindex $SLEWS 2] ns input transition, largest over the side-input states (rise: pin rising). A pin that" \
 " *    feeds a channel also carries the output load when the channel is on: see each pin's comment." \
 " *  - Leakage: DC operating point per input state (VPWR plus input pins), cell_leakage_power = mean." \
 " *  - Area: the cell boundary (build/cells/<cell>/report.txt) in um^2." \
 " */"
+
+# max_capacitance as written: the index's end as its index writes it, else the load found, 7 decimals
+# rounded down (never past the crossing it was interpolated at)
+proc cap_floor {mc end} {
+    if {$mc == $end} { return [fmt $end 7] }
+    return [fmt [expr {floor($mc * 1e7) / 1e7}] 7]
+}
+# the comment of a power group whose energy had not settled at some points (data_unsettled), per
+# output direction
+proc unsettled_comment {ind D members} {
+    global NLOADS SLEWS UNSETTLED
+    set names [lmap a $members { dict get $a arc }]
+    foreach u $UNSETTLED {
+        if {[dict get $u arc] ni $names} continue
+        set dir [dict get $u outdir]
+        if {![info exists W($dir)] || [dict get $u worst] > [lindex $W($dir) 1]} { set W($dir) [list [dict get $u points] [dict get $u worst] [dict get $u leak] [dict get $u window]] }
+        dict incr N $dir [dict get $u points]
+    }
+    foreach dir {fall rise} {
+        if {![info exists W($dir)]} continue
+        lassign $W($dir) - worst leak win
+        out $ind "/* ${dir}_power: the energy had not settled at [dict get $N $dir] of [expr {[llength $members] * [llength $SLEWS] * $NLOADS}] points: at the window's end"
+        out $ind " * ([fmt [expr {$win * 1e9}] 1] ns) still up to [fmt [expr {$worst * 1e9}] 2] nW above the end state's static power ([fmt [expr {$leak * 1e9}] 3] nW); counted to there */"
+    }
+}
+
 out 0 "library (\"$libname\") \{"
 foreach l [list \
     {technology ("cmos");} \
@@ -238,32 +325,29 @@ out 2 "tree_type : \"balanced_tree\";"
 out 1 "\}"
 foreach v {VGND VNB} { out 1 "voltage_map (\"$v\", 0.0000000);" }
 foreach v {VPB VPWR} { out 1 "voltage_map (\"$v\", [fmt $vdd 7]);" }
-out 1 "lu_table_template (\"$tmpl\") \{"
-out 2 {variable_1 : "input_net_transition";}
-out 2 {variable_2 : "total_output_net_capacitance";}
-out 2 "index_1(\"[idx $SLEWS]\");"
-out 2 "index_2(\"[idx $BASE_LOADS]\");"
-out 1 "\}"
-out 1 "power_lut_template (\"$ptmpl\") \{"
-out 2 {variable_1 : "input_transition_time";}
-out 2 {variable_2 : "total_output_net_capacitance";}
-out 2 "index_1(\"[idx $SLEWS]\");"
-out 2 "index_2(\"[idx $BASE_LOADS]\");"
-out 1 "\}"
+# one delay and one power template per load index (the tables carry no index of their own)
+dict for {sfx ix} $TNAMES {
+    out 1 "lu_table_template (\"$tmpl$sfx\") \{"
+    out 2 {variable_1 : "input_net_transition";}
+    out 2 {variable_2 : "total_output_net_capacitance";}
+    out 2 "index_1(\"[idx $SLEWS]\");"
+    out 2 "index_2(\"[idx $ix]\");"
+    out 1 "\}"
+    out 1 "power_lut_template (\"$ptmpl$sfx\") \{"
+    out 2 {variable_1 : "input_transition_time";}
+    out 2 {variable_2 : "total_output_net_capacitance";}
+    out 2 "index_1(\"[idx $SLEWS]\");"
+    out 2 "index_2(\"[idx $ix]\");"
+    out 1 "\}"
+}
 
 # ---- cells ----
 foreach cell $cells {
     set f [data_file [file join $datadir $cell] $corner]
-    if {![file exists $f]} { puts stderr "write_lib: no measurements $f"; exit 1 }
-    set D [read_data $f]
+    set D $DATA($cell)
     set head [dict get $D head]
-    # cell_loads scales the global LOADS: start from drive 1 for every cell
-    set LOADS $BASE_LOADS
-    set LOADS [cell_loads $cell]
-    if {[dict get $head slews] ne $SLEWS || [dict get $head loads] ne $LOADS || [dict get $head vdd] != $vdd
-        || [dict get $head rs_ohm] != $rs} {
-        puts stderr "write_lib: $f was measured with other indices, supply or driver: re-run the characterization"; exit 1
-    }
+    set LIDX $IDX($cell)
+    set UNSETTLED [data_unsettled $D]
     set meta [read_meta [file join $TOP cells $cell $cell.meta]]
     set inputs [dict get $meta inputs]
     # every table point's pin transition must have reached its index
@@ -282,6 +366,9 @@ foreach cell $cells {
     set dynamic [is_dynamic $meta]
     out 1 "cell (\"$cell\") \{"
     out 2 "/* [dict get $meta title]; measured on [dict get $head netlist] */"
+    if {[llength $DONTUSE($cell)]} {
+        out 2 "/* dont_use: an output drives less than [fmt $DONT_USE_CAP 7] pF within the transition limit: [join $DONTUSE($cell) {, }] */"
+    }
     if {$dynamic} { dynamic_comment $meta }
     set leaks {}
     foreach s [dict get $D static] {
@@ -297,7 +384,7 @@ foreach cell $cells {
     out 2 "cell_leakage_power : [nw [expr {[tcl::mathop::+ {*}$leaks] / [llength $leaks]}]];"
     # a dynamic cell's function reads like a gate's (CLK & ...): no synthesis or sizing tool may pick it
     # for logic; it is instantiated by hand, with its clock
-    if {$dynamic} { out 2 "dont_use : true;" }
+    if {$dynamic || [llength $DONTUSE($cell)]} { out 2 "dont_use : true;" }
     out 2 "pg_pin (\"VGND\") \{"
     out 3 {pg_type : "primary_ground";}
     out 3 {related_bias_pin : "VNB";}
@@ -322,7 +409,7 @@ foreach cell $cells {
     # input pins: capacitance from the pin charge of its arc copies (a dynamic cell's data pins: of its
     # cap copies, measured at the smallest load only: they have no arc, so no channel to an output)
     set arcs [dict get $D arcs]
-    set si [lindex $SLEWS 2]; set l0 [lindex $LOADS 0]; set lN [lindex $LOADS end]
+    set si [lindex $SLEWS 2]; set jN [expr {$NLOADS - 1}]
     foreach p $inputs {
         set cr 0; set cf 0; set crN 0; set cfN 0
         set data [expr {$dynamic && $p ne [dict get $meta clock]}]
@@ -331,7 +418,7 @@ foreach cell $cells {
             foreach r [dict get $D pincaps] {
                 if {[dict get $r pin] ne $p} continue
                 if {![dict get $r pin_slew_ok]} { puts stderr "write_lib: $cell $corner: $p pin transition [dict get $r pin_slew] s off its index"; exit 1 }
-                if {[dict get $r slew] != $si || [dict get $r load] != $l0} { puts stderr "write_lib: $f: $p capacitance not at [fmt $si 7] ns, [fmt $l0 7] pF"; exit 1 }
+                if {[dict get $r slew] != $si || [dict get $r load] != $LOAD_FIRST} { puts stderr "write_lib: $f: $p capacitance not at [fmt $si 7] ns, [fmt $LOAD_FIRST 7] pF"; exit 1 }
                 if {[dict get $r edge] eq "r"} { set cr [expr {max($cr, [dict get $r charge] / $vdd)}] } else { set cf [expr {max($cf, -[dict get $r charge] / $vdd)}] }
                 incr n
             }
@@ -341,17 +428,17 @@ foreach cell $cells {
             if {[dict get $a pin] ne $p} continue
             set nm [dict get $a arc]
             set pts [dict get $D points]
-            set cr [expr {max($cr, [dict get $pts $nm,r,$si,$l0 charge] / $vdd)}]
-            set cf [expr {max($cf, -[dict get $pts $nm,f,$si,$l0 charge] / $vdd)}]
-            set crN [expr {max($crN, [dict get $pts $nm,r,$si,$lN charge] / $vdd)}]
-            set cfN [expr {max($cfN, -[dict get $pts $nm,f,$si,$lN charge] / $vdd)}]
+            set cr [expr {max($cr, [dict get $pts $nm,r,$si,0 charge] / $vdd)}]
+            set cf [expr {max($cf, -[dict get $pts $nm,f,$si,0 charge] / $vdd)}]
+            set crN [expr {max($crN, [dict get $pts $nm,r,$si,$jN charge] / $vdd)}]
+            set cfN [expr {max($cfN, -[dict get $pts $nm,f,$si,$jN charge] / $vdd)}]
         }
         out 2 "pin (\"$p\") \{"
         if {$data} {
             out 3 "/* data input of a dynamic cell: no timing arc, no timing check; stable while [dict get $meta clock] = 1 (see the cell's comment) */"
         }
         if {max($crN, $cfN) > 1.5 * max($cr, $cf)} {
-            out 3 "/* feeds a channel: at the largest load ([fmt $lN 7] pF) this pin takes [pf $crN] pF rising, [pf $cfN] pF falling */"
+            out 3 "/* feeds a channel: at the largest loads (every output at the end of its index: [join [lmap {o ix} $LIDX { string cat $o " " [fmt [lindex $ix end] 7] }] {, }] pF) this pin takes [pf $crN] pF rising, [pf $cfN] pF falling */"
         }
         out 3 "capacitance : [pf [expr {max($cr, $cf)}]];"
         out 3 "clock : \"[expr {$dynamic && $p eq [dict get $meta clock] ? "true" : "false"}]\";"
@@ -397,7 +484,7 @@ foreach cell $cells {
                         set nm [dict get $a arc]
                         set edge [expr {[dict get $a outdir_r] eq $dir ? "r" : "f"}]
                         set t [table $D $nm $edge energy]
-                        lappend ens [lmap row $t { lmap x $row l $LOADS { expr {$x - 0.5 * $l * 1e-12 * $vdd * $vdd} } }]
+                        lappend ens [lmap row $t { lmap x $row l [dict get $LIDX $o] { expr {$x - 0.5 * $l * 1e-12 * $vdd * $vdd} } }]
                     }
                     if {$dynamic} {
                         set EN($dir) [tmax $ens]
@@ -408,15 +495,26 @@ foreach cell $cells {
                 }
                 out 3 "internal_power () \{"
                 if {$dynamic} { max_comment 4 $p $o [llength $members] [dict merge {fall_power {} rise_power {}} $worst] }
-                out_table 4 fall_power $ptmpl $EN(fall) pj
+                unsettled_comment 4 $D $members
+                out_table 4 fall_power $ptmpl$TMPL($cell,$o) $EN(fall) pj
                 out 4 "related_pin : \"$p\";"
-                out_table 4 rise_power $ptmpl $EN(rise) pj
+                out_table 4 rise_power $ptmpl$TMPL($cell,$o) $EN(rise) pj
                 if {$when ne ""} { out 4 "when : \"$when\";" }
                 out 3 "\}"
             }
             set GROUPS($p) $groups
         }
-        out 3 "max_capacitance : [fmt [lindex $LOADS end] 7];"
+        lassign [dict get $MAXCAP($cell) $o] mc where
+        set end [lindex [dict get $LIDX $o] end]
+        if {$where ne "" && $mc == 0} {
+            out 3 "/* no load within the transition limit: the output transition is above [fmt [max_transition] 7] ns already at the smallest load, $where;"
+            out 3 " * the index ends at [fmt $end 7] pF, the smallest load a tool may give a gate (the cell is dont_use) */"
+        } elseif {$where ne ""} {
+            out 3 "/* max_capacitance below the index's end ([fmt $end 7] pF): the output transition reaches [fmt [max_transition] 7] ns there, $where */"
+        } elseif {$end < [cell_cap_limit $cell]} {
+            out 3 "/* the load index ends at max_capacitance: at the kit's end load ([cell_cap_limit $cell] pF) the output transition exceeds [fmt [max_transition] 7] ns */"
+        }
+        out 3 "max_capacitance : [cap_floor $mc $end];"
         out 3 {power_down_function : "(!VPWR + VGND)";}
         out 3 {related_ground_pin : "VGND";}
         out 3 {related_power_pin : "VPWR";}
@@ -454,11 +552,11 @@ foreach cell $cells {
                         out 4 "/* $dir: reduced-swing output ([expr {$r eq "high" ? "weak high" : "weak low"}]), ${dir}_transition = 2 x ([expr {$r eq "high" ? "20 -> 50" : "50 -> 80"}] %) */"
                     }
                 }
-                out_table 4 cell_fall $tmpl $DL(fall) ns
-                out_table 4 cell_rise $tmpl $DL(rise) ns
-                out_table 4 fall_transition $tmpl $TR(fall) ns
+                out_table 4 cell_fall $tmpl$TMPL($cell,$o) $DL(fall) ns
+                out_table 4 cell_rise $tmpl$TMPL($cell,$o) $DL(rise) ns
+                out_table 4 fall_transition $tmpl$TMPL($cell,$o) $TR(fall) ns
                 out 4 "related_pin : \"$p\";"
-                out_table 4 rise_transition $tmpl $TR(rise) ns
+                out_table 4 rise_transition $tmpl$TMPL($cell,$o) $TR(rise) ns
                 out 4 "timing_sense : \"$sense\";"
                 out 4 {timing_type : "combinational";}
                 if {$when ne ""} { out 4 "when : \"$when\";" }

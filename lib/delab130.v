@@ -43,14 +43,14 @@ module delab130__fa_1 (
     assign SUM = pwrgood ? (A ^ B ^ CIN) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0034 pF
     specify
-        (A => COUT) = (0.206, 0.341);
-        (B => COUT) = (0.205, 0.333);
-        (CIN => COUT) = (0.197, 0.308);
-        (A => SUM) = (0.496, 0.456);
-        (B => SUM) = (0.485, 0.434);
-        (CIN => SUM) = (0.464, 0.432);
+        (A => COUT) = (0.180, 0.318);
+        (B => COUT) = (0.180, 0.310);
+        (CIN => COUT) = (0.172, 0.285);
+        (A => SUM) = (0.475, 0.431);
+        (B => SUM) = (0.464, 0.409);
+        (CIN => SUM) = (0.444, 0.406);
     endspecify
 endmodule
 `endcelldefine
@@ -92,14 +92,14 @@ module delab130__fa_2 (
     assign SUM = pwrgood ? (A ^ B ^ CIN) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (A => COUT) = (0.189, 0.326);
-        (B => COUT) = (0.187, 0.316);
-        (CIN => COUT) = (0.180, 0.293);
-        (A => SUM) = (0.488, 0.441);
-        (B => SUM) = (0.475, 0.419);
-        (CIN => SUM) = (0.457, 0.413);
+        (A => COUT) = (0.177, 0.314);
+        (B => COUT) = (0.176, 0.305);
+        (CIN => COUT) = (0.168, 0.282);
+        (A => SUM) = (0.479, 0.429);
+        (B => SUM) = (0.466, 0.407);
+        (CIN => SUM) = (0.448, 0.401);
     endspecify
 endmodule
 `endcelldefine
@@ -141,14 +141,14 @@ module delab130__fa_4 (
     assign SUM = pwrgood ? (A ^ B ^ CIN) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0020 pF
+    // load 0.0048/0.0049 pF
     specify
-        (A => COUT) = (0.187, 0.357);
-        (B => COUT) = (0.186, 0.348);
-        (CIN => COUT) = (0.179, 0.326);
-        (A => SUM) = (0.582, 0.492);
-        (B => SUM) = (0.567, 0.470);
-        (CIN => SUM) = (0.551, 0.465);
+        (A => COUT) = (0.194, 0.364);
+        (B => COUT) = (0.193, 0.355);
+        (CIN => COUT) = (0.186, 0.333);
+        (A => SUM) = (0.588, 0.501);
+        (B => SUM) = (0.574, 0.479);
+        (CIN => SUM) = (0.557, 0.472);
     endspecify
 endmodule
 `endcelldefine
@@ -189,12 +189,12 @@ module delab130__gp4_1 (
     assign P = pwrgood ? (P0 & P1 & P2 & P3) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0056 pF
     specify
-        (P0 => P) = (0.232, 0.187);
-        (P1 => P) = (0.228, 0.170);
-        (P2 => P) = (0.208, 0.180);
-        (P3 => P) = (0.206, 0.165);
+        (P0 => P) = (0.215, 0.180);
+        (P1 => P) = (0.211, 0.164);
+        (P2 => P) = (0.191, 0.174);
+        (P3 => P) = (0.189, 0.158);
     endspecify
 endmodule
 `endcelldefine
@@ -234,12 +234,12 @@ module delab130__ha_1 (
     assign COUT = pwrgood ? (A & B) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0031 pF
     specify
-        (A => SUM) = (0.258, 0.218);
-        (B => SUM) = (0.237, 0.238);
-        (A => COUT) = (0.171, 0.159);
-        (B => COUT) = (0.165, 0.148);
+        (A => SUM) = (0.229, 0.197);
+        (B => SUM) = (0.208, 0.217);
+        (A => COUT) = (0.141, 0.142);
+        (B => COUT) = (0.134, 0.131);
     endspecify
 endmodule
 `endcelldefine
@@ -279,12 +279,12 @@ module delab130__incbit_1 (
     assign CO = pwrgood ? (A & CI) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0031 pF
     specify
-        (A => S) = (0.258, 0.218);
-        (CI => S) = (0.237, 0.238);
-        (A => CO) = (0.171, 0.159);
-        (CI => CO) = (0.165, 0.148);
+        (A => S) = (0.229, 0.197);
+        (CI => S) = (0.208, 0.217);
+        (A => CO) = (0.141, 0.142);
+        (CI => CO) = (0.134, 0.131);
     endspecify
 endmodule
 `endcelldefine
@@ -337,22 +337,22 @@ module delab130__lod4_1 (
     assign V = pwrgood ? (D3 | D2 | D1 | D0) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0031/0.0032/0.0056 pF
     specify
-        (D3 => Y3) = (0.134, 0.141);
-        (D3 => Y2) = (0.231, 0.171);
-        (D2 => Y2) = (0.143, 0.123);
-        (D3 => Y1) = (0.386, 0.182);
-        (D2 => Y1) = (0.403, 0.186);
-        (D1 => Y1) = (0.152, 0.135);
-        (D3 => Y0) = (0.470, 0.190);
-        (D2 => Y0) = (0.487, 0.195);
-        (D1 => Y0) = (0.203, 0.066);
-        (D0 => Y0) = (0.240, 0.143);
-        (D3 => V) = (0.167, 0.312);
-        (D2 => V) = (0.172, 0.329);
-        (D1 => V) = (0.132, 0.198);
-        (D0 => V) = (0.137, 0.217);
+        (D3 => Y3) = (0.105, 0.124);
+        (D3 => Y2) = (0.202, 0.156);
+        (D2 => Y2) = (0.113, 0.108);
+        (D3 => Y1) = (0.354, 0.165);
+        (D2 => Y1) = (0.372, 0.170);
+        (D1 => Y1) = (0.121, 0.118);
+        (D3 => Y0) = (0.447, 0.184);
+        (D2 => Y0) = (0.464, 0.189);
+        (D1 => Y0) = (0.181, 0.060);
+        (D0 => Y0) = (0.217, 0.137);
+        (D3 => V) = (0.135, 0.281);
+        (D2 => V) = (0.140, 0.299);
+        (D1 => V) = (0.100, 0.171);
+        (D0 => V) = (0.105, 0.189);
     endspecify
 endmodule
 `endcelldefine
@@ -391,11 +391,11 @@ module delab130__majm_1 (
     assign COUT = pwrgood ? ((A & B) | (C & (A | B))) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0034 pF
     specify
-        (A => COUT) = (0.175, 0.286);
-        (B => COUT) = (0.175, 0.277);
-        (C => COUT) = (0.166, 0.251);
+        (A => COUT) = (0.152, 0.267);
+        (B => COUT) = (0.153, 0.259);
+        (C => COUT) = (0.143, 0.233);
     endspecify
 endmodule
 `endcelldefine
@@ -434,11 +434,11 @@ module delab130__majm_2 (
     assign COUT = pwrgood ? ((A & B) | (C & (A | B))) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (A => COUT) = (0.160, 0.277);
-        (B => COUT) = (0.160, 0.268);
-        (C => COUT) = (0.151, 0.244);
+        (A => COUT) = (0.150, 0.268);
+        (B => COUT) = (0.150, 0.258);
+        (C => COUT) = (0.141, 0.235);
     endspecify
 endmodule
 `endcelldefine
@@ -477,11 +477,11 @@ module delab130__majm_4 (
     assign COUT = pwrgood ? ((A & B) | (C & (A | B))) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0020 pF
+    // load 0.0049 pF
     specify
-        (A => COUT) = (0.160, 0.314);
-        (B => COUT) = (0.161, 0.305);
-        (C => COUT) = (0.152, 0.282);
+        (A => COUT) = (0.167, 0.321);
+        (B => COUT) = (0.168, 0.312);
+        (C => COUT) = (0.159, 0.290);
     endspecify
 endmodule
 `endcelldefine
@@ -543,13 +543,13 @@ module delab130__mcc4_1 (
     assign C4 = pwrgood ? (CLK & (G3 | (P3 & (G2 | (P2 & (G1 | (P1 & (G0 | (P0 & CIN))))))))) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0046/0.0048/0.0049/0.0050 pF
     specify
         // dynamic cell: paths from its clock only (the Liberty's arcs); data inputs change while CLK = 0
-        (CLK => C1) = (0.650, 0.305);
-        (CLK => C2) = (0.863, 0.322);
-        (CLK => C3) = (1.014, 0.307);
-        (CLK => C4) = (1.078, 0.282);
+        (CLK => C1) = (0.567, 0.285);
+        (CLK => C2) = (0.769, 0.304);
+        (CLK => C3) = (0.928, 0.289);
+        (CLK => C4) = (0.996, 0.265);
     endspecify
 endmodule
 `endcelldefine
@@ -589,12 +589,12 @@ module delab130__prio_1 (
     assign HO = pwrgood ? (R | HI) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0034 pF
     specify
-        (R => G) = (0.151, 0.145);
-        (HI => G) = (0.219, 0.182);
-        (R => HO) = (0.137, 0.221);
-        (HI => HO) = (0.128, 0.199);
+        (R => G) = (0.129, 0.132);
+        (HI => G) = (0.197, 0.168);
+        (R => HO) = (0.116, 0.204);
+        (HI => HO) = (0.107, 0.182);
     endspecify
 endmodule
 `endcelldefine
@@ -634,12 +634,12 @@ module delab130__prio_2 (
     assign HO = pwrgood ? (R | HI) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (R => G) = (0.137, 0.139);
-        (HI => G) = (0.204, 0.175);
-        (R => HO) = (0.123, 0.221);
-        (HI => HO) = (0.114, 0.198);
+        (R => G) = (0.127, 0.133);
+        (HI => G) = (0.194, 0.168);
+        (R => HO) = (0.114, 0.212);
+        (HI => HO) = (0.105, 0.190);
     endspecify
 endmodule
 `endcelldefine
@@ -678,11 +678,11 @@ module delab130__tgmux2_1 (
     assign Y = pwrgood ? (S ? A1 : A0) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0031 pF
     specify
-        (S => Y) = (0.195, 0.213);
-        (A0 => Y) = (0.157, 0.139);
-        (A1 => Y) = (0.161, 0.137);
+        (S => Y) = (0.165, 0.198);
+        (A0 => Y) = (0.127, 0.124);
+        (A1 => Y) = (0.131, 0.123);
     endspecify
 endmodule
 `endcelldefine
@@ -721,11 +721,11 @@ module delab130__tgmux2_2 (
     assign Y = pwrgood ? (S ? A1 : A0) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (S => Y) = (0.172, 0.218);
-        (A0 => Y) = (0.135, 0.144);
-        (A1 => Y) = (0.139, 0.143);
+        (S => Y) = (0.163, 0.212);
+        (A0 => Y) = (0.126, 0.138);
+        (A1 => Y) = (0.130, 0.137);
     endspecify
 endmodule
 `endcelldefine
@@ -762,10 +762,10 @@ module delab130__xnor2m1_1 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0020 pF
     specify
-        (A => Y) = (0.193, 0.067);
-        (B => Y) = (0.176, 0.063);
+        (A => Y) = (0.114, 0.047);
+        (B => Y) = (0.096, 0.042);
     endspecify
 endmodule
 `endcelldefine
@@ -802,10 +802,10 @@ module delab130__xnor2m2_1 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0055 pF
     specify
-        (A => Y) = (0.232, 0.076);
-        (B => Y) = (0.214, 0.072);
+        (A => Y) = (0.200, 0.069);
+        (B => Y) = (0.182, 0.064);
     endspecify
 endmodule
 `endcelldefine
@@ -842,10 +842,10 @@ module delab130__xnor2m2_2 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (A => Y) = (0.282, 0.173);
-        (B => Y) = (0.260, 0.168);
+        (A => Y) = (0.272, 0.167);
+        (B => Y) = (0.250, 0.162);
     endspecify
 endmodule
 `endcelldefine
@@ -882,10 +882,10 @@ module delab130__xnor2s_1 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0055 pF
     specify
-        (A => Y) = (0.255, 0.146);
-        (B => Y) = (0.254, 0.159);
+        (A => Y) = (0.225, 0.135);
+        (B => Y) = (0.224, 0.148);
     endspecify
 endmodule
 `endcelldefine
@@ -924,11 +924,11 @@ module delab130__xor3pg_1 (
     assign Y = pwrgood ? (A ^ B ^ C) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0020 pF
     specify
-        (A => Y) = (0.588, 0.401);
-        (B => Y) = (0.568, 0.380);
-        (C => Y) = (0.311, 0.064);
+        (A => Y) = (0.462, 0.372);
+        (B => Y) = (0.441, 0.351);
+        (C => Y) = (0.195, 0.043);
     endspecify
 endmodule
 `endcelldefine
@@ -967,11 +967,11 @@ module delab130__xor3s_1 (
     assign Y = pwrgood ? (A ^ B ^ C) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0055 pF
     specify
-        (A => Y) = (0.465, 0.365);
-        (B => Y) = (0.464, 0.363);
-        (C => Y) = (0.255, 0.161);
+        (A => Y) = (0.434, 0.351);
+        (B => Y) = (0.433, 0.349);
+        (C => Y) = (0.225, 0.150);
     endspecify
 endmodule
 `endcelldefine
@@ -1010,11 +1010,11 @@ module delab130__xor3tg_1 (
     assign Y = pwrgood ? (A ^ B ^ C) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0062 pF
+    // load 0.0020 pF
     specify
-        (A => Y) = (0.345, 0.321);
-        (B => Y) = (0.339, 0.316);
-        (C => Y) = (0.169, 0.093);
+        (A => Y) = (0.300, 0.208);
+        (B => Y) = (0.294, 0.193);
+        (C => Y) = (0.116, 0.068);
     endspecify
 endmodule
 `endcelldefine
@@ -1053,11 +1053,11 @@ module delab130__xor3tg_2 (
     assign Y = pwrgood ? (A ^ B ^ C) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0054 pF
+    // load 0.0039 pF
     specify
-        (A => Y) = (0.421, 0.386);
-        (B => Y) = (0.415, 0.381);
-        (C => Y) = (0.250, 0.191);
+        (A => Y) = (0.411, 0.379);
+        (B => Y) = (0.406, 0.375);
+        (C => Y) = (0.241, 0.185);
     endspecify
 endmodule
 `endcelldefine
@@ -1096,11 +1096,11 @@ module delab130__xor3tg_4 (
     assign Y = pwrgood ? (A ^ B ^ C) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0020 pF
+    // load 0.0049 pF
     specify
-        (A => Y) = (0.424, 0.414);
-        (B => Y) = (0.419, 0.410);
-        (C => Y) = (0.258, 0.218);
+        (A => Y) = (0.430, 0.419);
+        (B => Y) = (0.424, 0.415);
+        (C => Y) = (0.264, 0.223);
     endspecify
 endmodule
 `endcelldefine

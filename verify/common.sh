@@ -13,7 +13,7 @@ NETGEN_SETUP=$TECH/netgen/sky130A_setup.tcl
 SPICE_LIB=$TECH/combined/sky130.lib.spice
 HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 
-LIMIT=$DELAB_TOP/verify/limit
+export LIMIT=$DELAB_TOP/verify/limit   # exported: functions run by xargs use it too
 # magic_run CPU_S SCRIPT LOG: Magic in batch; stdin closed so a Tcl error cannot leave it at a prompt
 magic_run() { "$LIMIT" "$1" magic -dnull -noconsole -rcfile "$MAGIC_RC" "$2" </dev/null >"$3" 2>&1; }
 

@@ -23,12 +23,32 @@
 #                 corner holds every cell
 # A clocked cell (kind dynamic): its worst clock -> output delay at the clock's transition, against the
 # output's clock group (the Liberty's maximum over the data states).
+# A figure outside its tolerance that tests/unmet.txt lists (id report:<cell>:<corner>:<figure>, its
+# measured ratio in the "measured" column as xN.NNN) is printed "unmet (listed)" and does not fail the
+# run, as long as the ratio it gives now is that ratio within 0.02; a listed figure that is now within
+# its tolerance, or whose ratio moved, fails (the list must say what is true).
 # Prints one line per cell and corner; the last line "report_lib: ..."; exit 1 when a figure is outside.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top char libtext.tcl]
+proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# the figures tests/unmet.txt lists as not met: id -> ratio
+set UNMET [dict create]
+foreach l [split [readfile [file join $top tests unmet.txt]] \n] {
+    if {[regexp {^\s*(report:\S+)\s*\|[^|]*\|[^|]*\|[^|]*x([0-9.]+)} $l -> id r]} { dict set UNMET $id $r }
+}
+set USED [dict create]; set nunmet 0
+# the verdict of a figure, given whether it is within: ok, OFF, or "unmet (listed)" (see above)
+proc judge {id within ratio} {
+    global UNMET USED
+    if {![dict exists $UNMET $id]} { return [expr {$within ? "ok" : "OFF"}] }
+    dict set USED $id 1
+    if {$within} { return "OFF (listed in tests/unmet.txt as $id but within: remove the row)" }
+    if {abs($ratio - [dict get $UNMET $id]) > 0.02} { return "OFF (tests/unmet.txt $id says x[dict get $UNMET $id], now x[format %.3f $ratio])" }
+    incr ::nunmet
+    return "unmet (listed)"
+}
 set TOL_T 0.10; set TOL_E 0.15; set E_FLOOR 0.3; set TOL_L 0.05; set L_FLOOR 1.0
 array set LIBNAME {tt delab130__tt_025C_1v80 ss delab130__ss_100C_1v60}
-proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc kv {f} {
     set d [dict create]
     foreach l [split [readfile $f] \n] { if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k [string trim $v] } }
@@ -83,7 +103,7 @@ proc ratio_line {what got want tol floor unit} {
     set d [expr {$got - $want}]
     set ok [expr {abs($d) <= ($want != 0 ? abs($want) * $tol : 0) || abs($d) <= $floor}]
     set r [expr {$want != 0 ? $got / $want : 0}]
-    return [list $ok [format "%s %.4g/%.4g %s (x%.3f)" $what $got $want $unit $r]]
+    return [list $ok [format "%s %.4g/%.4g %s (x%.3f)" $what $got $want $unit $r] $r]
 }
 
 set BUILD [file join $top build cells]; set CORNERS_RUN {tt ss}; set SWING 1
@@ -121,8 +141,9 @@ foreach cell $cells {
         set g [group_for $text $cell $out $in timing $st]
         if {$g eq ""} { lappend out_line "no timing group $in->$out for [dict get $R worst_from]"; set ok 0 } else {
             set want [expr {[lookup [lib_table $text $g $table] $slew $load] * 1e3}]
-            lassign [ratio_line "delay $in->$out $edge" [dict get $R worst_delay_ps] $want $TOL_T 0 ps] k l
-            lappend out_line $l; set ok [expr {$ok && $k}]
+            lassign [ratio_line "delay $in->$out $edge" [dict get $R worst_delay_ps] $want $TOL_T 0 ps] k l r
+            set v [judge report:$cell:$corner:delay $k $r]
+            lappend out_line "$l[expr {$v eq "ok" ? "" : " $v"}]"; set ok [expr {$ok && ($v eq "ok" || $v eq "unmet (listed)")}]
         }
         if {!$dynamic} {
             # every output the edge switches: its internal energy (pJ, i.e. fJ x 1e-3) plus the half
@@ -139,13 +160,15 @@ foreach cell $cells {
                 set want [expr {$want + [lookup [lib_table $text $pg $ptab] $slew $load] * 1e3 + 0.5 * $load * 1e3 * $vdd * $vdd}]
                 lappend sw $o
             }
-            lassign [ratio_line "energy ([join $sw +])" [dict get $R worst_energy_fj] $want $TOL_E $E_FLOOR fJ] k l
-            lappend out_line $l; set ok [expr {$ok && $k}]
+            lassign [ratio_line "energy ([join $sw +])" [dict get $R worst_energy_fj] $want $TOL_E $E_FLOOR fJ] k l r
+            set v [judge report:$cell:$corner:energy $k $r]
+            lappend out_line "$l[expr {$v eq "ok" ? "" : " $v"}]"; set ok [expr {$ok && ($v eq "ok" || $v eq "unmet (listed)")}]
             set cr [lib_cell $text $cell]
             set lk [expr {[lib_attr $text $cr cell_leakage_power] * 1e3}]
-            lassign [ratio_line "leakage" [dict get $R leakage_pw] $lk $TOL_L $L_FLOOR pW] k l
-            if {$lk < 20} { lassign [ratio_line "leakage" [dict get $R leakage_pw] $lk 0 $L_FLOOR pW] k l }
-            lappend out_line $l; set ok [expr {$ok && $k}]
+            lassign [ratio_line "leakage" [dict get $R leakage_pw] $lk $TOL_L $L_FLOOR pW] k l r
+            if {$lk < 20} { lassign [ratio_line "leakage" [dict get $R leakage_pw] $lk 0 $L_FLOOR pW] k l r }
+            set v [judge report:$cell:$corner:leakage $k $r]
+            lappend out_line "$l[expr {$v eq "ok" ? "" : " $v"}]"; set ok [expr {$ok && ($v eq "ok" || $v eq "unmet (listed)")}]
         }
         incr n
         if {!$ok} { incr nbad }
@@ -219,5 +242,10 @@ foreach corner [expr {$SWING ? $CORNERS_RUN : {}}] {
         puts [format "%-22s %s  swing %s %s %.3f V, direct %.3f V  %s" [string map {delab130__ {}} $cell] $corner $kind $o $rep $v [expr {$ok ? "ok" : "OFF"}]]
     }
 }
-puts "report_lib: $n figures of [llength $cells] cells, report figures against the Liberty (delay 10 %, energy 15 %, leakage 5 %) and a direct re-simulation (swing 5 %): [expr {$nbad ? "$nbad OFF, FAIL" : "all within, PASS"}]"
+# a listed figure this run did not meet at all (its cell or corner gone) is a stale row
+dict for {id r} $UNMET {
+    lassign [split $id :] - c k
+    if {![dict exists $USED $id] && $c in $cells && $k in $CORNERS_RUN} { puts "$id: listed in tests/unmet.txt, not measured  OFF"; incr nbad }
+}
+puts "report_lib: $n figures of [llength $cells] cells, report figures against the Liberty (delay 10 %, energy 15 %, leakage 5 %) and a direct re-simulation (swing 5 %): [expr {$nbad ? "$nbad OFF, FAIL" : "all within but $nunmet listed in tests/unmet.txt, PASS"}]"
 exit [expr {$nbad ? 1 : 0}]

@@ -21,9 +21,10 @@ graders stop with one line that says so.
 
 `make` re-characterizes (ngspice, `char/`) only the cells whose extracted netlist differs from the one
 their committed measurements (`char/data/<cell>/<corner>.txt.gz`, with the netlist's fingerprint) were
-taken on; a full characterization of every cell at three corners took 26 min as 6 parallel jobs (145 CPU-minutes): `make` skips it while the netlists are unchanged. A cell and corner runs as parts in
-parallel (`char/run_parts`; the dynamic mcc4_1's three corners take about 15 min on 8 cores).
-`make blocks` runs the three test blocks (`blocks/README.md`).
+taken on; a full characterization of every cell at three corners (loads up to each output's
+max_capacitance, energy counted to the end of each edge) took 646 CPU-minutes, 2 h 19 min as 5 parallel
+jobs: `make` skips it while the netlists are unchanged. A cell and corner runs as parts in parallel
+(`char/run_parts`). `make blocks` runs the three test blocks (`blocks/README.md`).
 
 ## Layout of the tree
 
@@ -103,6 +104,25 @@ Blocks (`blocks/tests/run`): csa8, inc8prio and allcells from RTL to a merged GD
 violations, KLayout DRC clean and netgen LVS match; a pdngen VPWR/VGND short, a LEF with VPWR and VGND
 swapped and a mapped netlist with a mux's inputs swapped are each caught; allcells holds every cell of
 `cells/` (a cell it leaves out fails `make test`).
+
+## Graders students cannot fool
+
+A student's layout script runs in bubblewrap (everything read-only but that cell's build folder, no
+network, its own /tmp) in a child Tcl interpreter under a command-count and a CPU-time limit
+(`verify/student_step`, `verify/sandbox`, limits in `verify/grader_limits.txt`); the schematic,
+metadata, checks and package are hashed before and after it ("tampered: <file>"); every check then runs
+outside, from the repository's files, on the accepted .mag. The student's output is quoted in the
+report, never parsed. `make student-kit` writes `build/student-kit/` (and a .tar.gz) without any
+reference drawing: helpers a reference sources are shipped as interface stubs.
+
+## Liberty audit
+
+`verify/libaudit` re-simulates, on a bench of its own (no code shared with `char/`), every entry type
+of every cell at every corner: delays and transitions at three points of the two slowest groups of each
+output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
+entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage) are
+rows of `tests/unmet.txt` with their ratio (`tests/libaudit_listed` checks the two agree), as are the
+report figures `verify/report_lib.tcl` finds off the Liberty.
 
 ## Gates at their limits
 

@@ -65,10 +65,10 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_1 | 1.800 / 0.000 | 475.5 | 313.2 | 38.33 | 43.9 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_1 | 1.800 / 0.000 | 628.9 | 378.1 | 34.42 | 37.0 |
-| ss (1.60 V, 100 C) | delab130__fa_1 | 1.600 / 0.000 | 775.2 | 514.6 | 30.35 | 42.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_1 | 1.600 / 0.000 | 1085.8 | 648.0 | 27.28 | 39.1 |
+| tt (1.80 V, 25 C) | delab130__fa_1 | 1.800 / 0.000 | 471.7 | 308.6 | 37.36 | 43.9 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_1 | 1.800 / 0.000 | 624.5 | 372.1 | 33.71 | 37.0 |
+| ss (1.60 V, 100 C) | delab130__fa_1 | 1.600 / 0.000 | 769.1 | 507.3 | 29.58 | 42.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_1 | 1.600 / 0.000 | 1078.9 | 638.3 | 26.72 | 39.1 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -76,26 +76,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__fa_1** | 486 | 502 | 525 | 571 | 684 | 0.044 | 7.86 |
-| delab130__fa_2 | 493 | 504 | 521 | 553 | 628 | 0.045 | 8.83 |
-| delab130__fa_4 | 607 | 613 | 623 | 642 | 680 | 0.064 | 9.74 |
-| sky130_fd_sc_hd__fa_1 | 526 | 548 | 577 | 634 | 762 | 0.007 | 6.73 |
+| tt | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 482 | 489 | 504 | 537 | 617 | 833 | 1395 | 0.044 | 6.44 |
+| delab130__fa_2 | 489 | 494 | 505 | 528 | 583 | 729 | 1112 | 0.045 | 7.48 |
+| delab130__fa_4 | 602 | 605 | 612 | 627 | 657 | 728 | 921 | 0.064 | 8.46 |
+| sky130_fd_sc_hd__fa_1 | 526 | 535 | 555 | 596 | 690 | 930 | 1547 | 0.007 | 6.73 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__fa_1** | 755 | 781 | 816 | 885 | 1046 | 0.042 | 7.72 |
-| delab130__fa_2 | 740 | 757 | 782 | 830 | 933 | 0.055 | 8.69 |
-| delab130__fa_4 | 901 | 910 | 925 | 955 | 1010 | 0.085 | 9.59 |
-| sky130_fd_sc_hd__fa_1 | 1099 | 1139 | 1188 | 1283 | 1483 | 9.699 | 6.50 |
+| ss | 0.5 fF | 1.2 fF | 3.1 fF | 7.6 fF | 18.9 fF | 46.7 fF | 115.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 749 | 760 | 781 | 825 | 920 | 1159 | 1759 | 0.042 | 6.30 |
+| delab130__fa_2 | 734 | 742 | 757 | 787 | 851 | 1006 | 1394 | 0.055 | 7.33 |
+| delab130__fa_4 | 894 | 898 | 908 | 927 | 965 | 1045 | 1238 | 0.085 | 8.31 |
+| sky130_fd_sc_hd__fa_1 | 1099 | 1115 | 1146 | 1205 | 1331 | 1624 | 2344 | 9.699 | 6.50 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__fa_1** | 347 | 359 | 375 | 411 | 498 | 0.066 | 7.96 |
-| delab130__fa_2 | 366 | 374 | 388 | 417 | 484 | 0.072 | 8.93 |
-| delab130__fa_4 | 463 | 468 | 475 | 491 | 523 | 0.108 | 9.84 |
-| sky130_fd_sc_hd__fa_1 | 333 | 347 | 367 | 410 | 506 | 0.007 | 6.99 |
+| ff | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__fa_1** | 344 | 350 | 361 | 384 | 446 | 614 | 1050 | 0.066 | 6.56 |
+| delab130__fa_2 | 362 | 367 | 376 | 395 | 444 | 575 | 920 | 0.072 | 7.60 |
+| delab130__fa_4 | 459 | 461 | 467 | 478 | 503 | 565 | 739 | 0.108 | 8.58 |
+| sky130_fd_sc_hd__fa_1 | 333 | 339 | 352 | 380 | 451 | 633 | 1102 | 0.007 | 6.99 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -65,10 +65,10 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_2 | 1.800 / 0.000 | 473.5 | 308.2 | 45.74 | 44.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_2 | 1.800 / 0.000 | 606.7 | 364.1 | 44.28 | 44.5 |
-| ss (1.60 V, 100 C) | delab130__fa_2 | 1.600 / 0.000 | 741.4 | 485.2 | 36.33 | 54.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_2 | 1.600 / 0.000 | 971.9 | 591.0 | 35.04 | 48.8 |
+| tt (1.80 V, 25 C) | delab130__fa_2 | 1.800 / 0.000 | 469.8 | 303.7 | 44.50 | 44.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_2 | 1.800 / 0.000 | 601.9 | 357.9 | 43.14 | 44.5 |
+| ss (1.60 V, 100 C) | delab130__fa_2 | 1.600 / 0.000 | 735.6 | 478.3 | 35.36 | 54.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_2 | 1.600 / 0.000 | 964.0 | 581.1 | 34.14 | 48.8 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -76,26 +76,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 490 | 519 | 560 | 657 | 882 | 0.044 | 7.86 |
-| **delab130__fa_2** | 495 | 517 | 546 | 610 | 764 | 0.045 | 8.83 |
-| delab130__fa_4 | 609 | 620 | 638 | 671 | 746 | 0.064 | 9.74 |
-| sky130_fd_sc_hd__fa_2 | 563 | 591 | 625 | 687 | 825 | 0.006 | 7.70 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.3 fF | 84.6 fF | 236.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 482 | 490 | 508 | 549 | 664 | 993 | 1912 | 0.044 | 6.44 |
+| **delab130__fa_2** | 489 | 495 | 508 | 538 | 614 | 837 | 1465 | 0.045 | 7.48 |
+| delab130__fa_4 | 602 | 606 | 614 | 632 | 672 | 783 | 1104 | 0.064 | 8.46 |
+| sky130_fd_sc_hd__fa_2 | 559 | 567 | 583 | 618 | 694 | 890 | 1429 | 0.006 | 7.70 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 761 | 807 | 868 | 1008 | 1332 | 0.042 | 7.72 |
-| **delab130__fa_2** | 744 | 777 | 819 | 908 | 1119 | 0.055 | 8.69 |
-| delab130__fa_4 | 903 | 921 | 948 | 998 | 1102 | 0.085 | 9.59 |
-| sky130_fd_sc_hd__fa_2 | 1087 | 1140 | 1194 | 1301 | 1523 | 10.328 | 7.58 |
+| ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 24.9 fF | 66.0 fF | 175.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 749 | 761 | 786 | 840 | 971 | 1327 | 2275 | 0.042 | 6.30 |
+| **delab130__fa_2** | 734 | 743 | 761 | 799 | 884 | 1113 | 1729 | 0.055 | 7.33 |
+| delab130__fa_4 | 894 | 899 | 910 | 934 | 982 | 1099 | 1411 | 0.085 | 8.31 |
+| sky130_fd_sc_hd__fa_2 | 1079 | 1092 | 1119 | 1171 | 1278 | 1521 | 2141 | 10.328 | 7.58 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 350 | 371 | 402 | 477 | 651 | 0.066 | 7.96 |
-| **delab130__fa_2** | 368 | 385 | 410 | 467 | 606 | 0.072 | 8.93 |
-| delab130__fa_4 | 464 | 473 | 488 | 515 | 581 | 0.108 | 9.84 |
-| sky130_fd_sc_hd__fa_2 | 355 | 373 | 395 | 441 | 543 | 0.018 | 7.85 |
+| ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.4 fF | 32.5 fF | 92.3 fF | 262.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 344 | 350 | 364 | 397 | 493 | 774 | 1573 | 0.066 | 6.56 |
+| **delab130__fa_2** | 362 | 367 | 379 | 405 | 479 | 701 | 1335 | 0.072 | 7.60 |
+| delab130__fa_4 | 459 | 462 | 469 | 484 | 520 | 629 | 953 | 0.108 | 8.58 |
+| sky130_fd_sc_hd__fa_2 | 352 | 357 | 368 | 392 | 452 | 613 | 1069 | 0.018 | 7.85 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

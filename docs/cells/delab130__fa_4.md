@@ -73,10 +73,10 @@ Size: 6.90 x 5.44 um (37.54 um2, 15 sites of 0.46 um, double height), 40 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_4 | 1.800 / 0.000 | 578.3 | 361.9 | 65.86 | 63.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_4 | 1.800 / 0.000 | 845.3 | 489.7 | 64.42 | 63.3 |
-| ss (1.60 V, 100 C) | delab130__fa_4 | 1.600 / 0.000 | 888.1 | 564.0 | 52.04 | 84.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_4 | 1.600 / 0.000 | 1347.5 | 794.7 | 50.32 | 72.9 |
+| tt (1.80 V, 25 C) | delab130__fa_4 | 1.800 / 0.000 | 574.1 | 356.5 | 63.55 | 63.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_4 | 1.800 / 0.000 | 839.3 | 481.9 | 62.13 | 63.3 |
+| ss (1.60 V, 100 C) | delab130__fa_4 | 1.600 / 0.000 | 881.5 | 556.0 | 50.20 | 84.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_4 | 1.600 / 0.000 | 1337.6 | 782.3 | 48.45 | 72.9 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -84,26 +84,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__fa_4 from its own Liberty at the same points.
 
-| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 497 | 551 | 634 | 828 | 1279 | 0.044 | 7.86 |
-| delab130__fa_2 | 500 | 539 | 594 | 727 | 1036 | 0.045 | 8.83 |
-| **delab130__fa_4** | 611 | 635 | 664 | 727 | 884 | 0.064 | 9.74 |
-| sky130_fd_sc_hd__fa_4 | 828 | 863 | 903 | 980 | 1134 | 0.008 | 7.70 |
+| tt | 0.5 fF | 1.6 fF | 4.8 fF | 15.1 fF | 46.8 fF | 145.7 fF | 453.4 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 482 | 491 | 513 | 574 | 764 | 1363 | 3229 | 0.044 | 6.44 |
+| delab130__fa_2 | 489 | 496 | 512 | 554 | 682 | 1090 | 2365 | 0.045 | 7.48 |
+| **delab130__fa_4** | 602 | 606 | 617 | 642 | 704 | 910 | 1571 | 0.064 | 8.46 |
+| sky130_fd_sc_hd__fa_4 | 819 | 826 | 843 | 879 | 957 | 1161 | 1773 | 0.008 | 7.70 |
 
-| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 773 | 854 | 974 | 1254 | 1903 | 0.042 | 7.72 |
-| delab130__fa_2 | 752 | 809 | 886 | 1068 | 1490 | 0.055 | 8.69 |
-| **delab130__fa_4** | 907 | 943 | 987 | 1076 | 1290 | 0.085 | 9.59 |
-| sky130_fd_sc_hd__fa_4 | 1624 | 1688 | 1765 | 1886 | 2141 | 13.542 | 7.59 |
+| ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.0 fF | 38.5 fF | 114.0 fF | 337.8 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 749 | 763 | 794 | 870 | 1089 | 1743 | 3685 | 0.042 | 6.30 |
+| delab130__fa_2 | 734 | 744 | 766 | 819 | 960 | 1384 | 2646 | 0.055 | 7.33 |
+| **delab130__fa_4** | 894 | 900 | 914 | 948 | 1022 | 1233 | 1883 | 0.085 | 8.31 |
+| sky130_fd_sc_hd__fa_4 | 1607 | 1619 | 1645 | 1701 | 1816 | 2081 | 2794 | 13.542 | 7.59 |
 
-| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 355 | 395 | 459 | 610 | 958 | 0.066 | 7.96 |
-| delab130__fa_2 | 372 | 404 | 453 | 573 | 852 | 0.072 | 8.93 |
-| **delab130__fa_4** | 466 | 485 | 509 | 564 | 706 | 0.108 | 9.84 |
-| sky130_fd_sc_hd__fa_4 | 513 | 536 | 563 | 617 | 731 | 0.033 | 7.85 |
+| ff | 0.5 fF | 1.6 fF | 5.0 fF | 15.9 fF | 50.3 fF | 159.2 fF | 504.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__fa_1 | 344 | 351 | 368 | 417 | 576 | 1088 | 2711 | 0.066 | 6.56 |
+| delab130__fa_2 | 362 | 368 | 382 | 420 | 545 | 951 | 2239 | 0.072 | 7.60 |
+| **delab130__fa_4** | 459 | 462 | 471 | 492 | 550 | 754 | 1421 | 0.108 | 8.58 |
+| sky130_fd_sc_hd__fa_4 | 508 | 512 | 522 | 547 | 605 | 770 | 1285 | 0.033 | 7.85 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -52,10 +52,10 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 12 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__gp4_1 | 1.800 / 0.000 | 201.2 | 170.5 | 5.99 | 19.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__and4_1 | 1.800 / 0.000 | 224.8 | 202.9 | 2.85 | 14.0 |
-| ss (1.60 V, 100 C) | delab130__gp4_1 | 1.600 / 0.000 | 305.4 | 262.6 | 4.81 | 25.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__and4_1 | 1.600 / 0.000 | 394.1 | 342.3 | 2.25 | 14.9 |
+| tt (1.80 V, 25 C) | delab130__gp4_1 | 1.800 / 0.000 | 194.1 | 165.5 | 5.89 | 19.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__and4_1 | 1.800 / 0.000 | 221.2 | 200.2 | 2.77 | 14.0 |
+| ss (1.60 V, 100 C) | delab130__gp4_1 | 1.600 / 0.000 | 295.0 | 255.0 | 4.75 | 25.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__and4_1 | 1.600 / 0.000 | 388.3 | 337.8 | 2.21 | 14.9 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -63,20 +63,20 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__and4_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__gp4_1** | 179 | 195 | 250 | 385 | 697 | 0.020 | 2.62 |
-| sky130_fd_sc_hd__and4_1 | 210 | 226 | 246 | 285 | 410 | 0.003 | 1.57 |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.6 fF | 12.5 fF | 28.1 fF | 62.8 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 176 | 181 | 191 | 233 | 349 | 605 | 1178 | 0.020 | 2.27 |
+| sky130_fd_sc_hd__and4_1 | 210 | 215 | 225 | 243 | 273 | 376 | 601 | 0.003 | 1.57 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__gp4_1** | 252 | 283 | 368 | 562 | 1009 | 0.026 | 2.57 |
-| sky130_fd_sc_hd__and4_1 | 390 | 421 | 458 | 559 | 761 | 4.068 | 1.50 |
+| ss | 0.5 fF | 1.1 fF | 2.2 fF | 4.7 fF | 9.9 fF | 20.9 fF | 44.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 247 | 254 | 268 | 322 | 447 | 708 | 1257 | 0.026 | 2.22 |
+| sky130_fd_sc_hd__and4_1 | 390 | 399 | 416 | 445 | 505 | 629 | 875 | 4.068 | 1.50 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__gp4_1** | 140 | 151 | 191 | 302 | 559 | 0.032 | 2.66 |
-| sky130_fd_sc_hd__and4_1 | 147 | 159 | 173 | 198 | 272 | 0.006 | 1.65 |
+| ff | 0.5 fF | 1.2 fF | 2.7 fF | 6.1 fF | 14.2 fF | 32.8 fF | 75.6 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__gp4_1** | 137 | 141 | 149 | 185 | 295 | 547 | 1127 | 0.032 | 2.31 |
+| sky130_fd_sc_hd__and4_1 | 147 | 151 | 159 | 173 | 197 | 269 | 476 | 0.006 | 1.65 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

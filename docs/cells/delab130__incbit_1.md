@@ -43,10 +43,10 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 14 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__incbit_1 | 1.800 / 0.000 | 234.6 | 175.9 | 34.55 | 26.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__ha_1 | 1.800 / 0.000 | 307.4 | 224.9 | 30.34 | 28.4 |
-| ss (1.60 V, 100 C) | delab130__incbit_1 | 1.600 / 0.000 | 352.3 | 268.2 | 27.57 | 37.1 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__ha_1 | 1.600 / 0.000 | 510.5 | 375.1 | 24.10 | 30.6 |
+| tt (1.80 V, 25 C) | delab130__incbit_1 | 1.800 / 0.000 | 231.8 | 173.1 | 33.90 | 26.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__ha_1 | 1.800 / 0.000 | 304.5 | 221.5 | 29.68 | 28.4 |
+| ss (1.60 V, 100 C) | delab130__incbit_1 | 1.600 / 0.000 | 347.9 | 263.9 | 27.07 | 37.1 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__ha_1 | 1.600 / 0.000 | 505.8 | 369.6 | 23.58 | 30.6 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -54,20 +54,20 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__ha_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__incbit_1** | 238 | 259 | 289 | 358 | 516 | 0.027 | 5.08 |
-| sky130_fd_sc_hd__ha_1 | 292 | 313 | 337 | 379 | 489 | 0.008 | 3.03 |
+| tt | 0.5 fF | 1.2 fF | 3.1 fF | 7.8 fF | 19.4 fF | 48.4 fF | 120.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__incbit_1** | 236 | 243 | 260 | 300 | 398 | 641 | 1247 | 0.027 | 4.47 |
+| sky130_fd_sc_hd__ha_1 | 292 | 300 | 317 | 347 | 407 | 579 | 1007 | 0.008 | 3.03 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__incbit_1** | 337 | 366 | 408 | 503 | 719 | 0.037 | 5.00 |
-| sky130_fd_sc_hd__ha_1 | 609 | 650 | 698 | 785 | 931 | 9.259 | 2.90 |
+| ss | 0.5 fF | 1.2 fF | 2.8 fF | 6.7 fF | 15.9 fF | 37.9 fF | 90.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__incbit_1** | 333 | 343 | 365 | 411 | 518 | 769 | 1365 | 0.037 | 4.38 |
+| sky130_fd_sc_hd__ha_1 | 609 | 624 | 652 | 704 | 798 | 967 | 1415 | 9.259 | 2.90 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__incbit_1** | 190 | 207 | 234 | 296 | 438 | 0.047 | 5.14 |
-| sky130_fd_sc_hd__ha_1 | 197 | 209 | 226 | 262 | 347 | 0.008 | 3.17 |
+| ff | 0.5 fF | 1.3 fF | 3.2 fF | 8.2 fF | 20.8 fF | 52.9 fF | 134.4 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__incbit_1** | 188 | 194 | 209 | 247 | 342 | 584 | 1195 | 0.047 | 4.53 |
+| sky130_fd_sc_hd__ha_1 | 197 | 201 | 212 | 235 | 291 | 433 | 792 | 0.008 | 3.17 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

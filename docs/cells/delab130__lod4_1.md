@@ -80,8 +80,8 @@ Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 36 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__lod4_1 | 1.800 / 0.000 | 450.9 | 173.9 | 26.93 | 61.5 |
-| ss (1.60 V, 100 C) | delab130__lod4_1 | 1.600 / 0.000 | 685.1 | 262.7 | 21.46 | 91.0 |
+| tt (1.80 V, 25 C) | delab130__lod4_1 | 1.800 / 0.000 | 438.3 | 169.1 | 26.25 | 61.5 |
+| ss (1.60 V, 100 C) | delab130__lod4_1 | 1.600 / 0.000 | 666.6 | 255.6 | 20.93 | 90.9 |
 
 Stated swing: full (within 10% of the rails).
 No single kit cell computes this function.
@@ -90,17 +90,17 @@ No single kit cell computes this function.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 416 | 454 | 514 | 651 | 964 | 0.062 | 10.09 |
+| tt | 0.5 fF | 1.3 fF | 3.2 fF | 7.9 fF | 19.8 fF | 49.8 fF | 125.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 403 | 417 | 450 | 531 | 731 | 1226 | 2468 | 0.062 | 8.25 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 617 | 672 | 758 | 955 | 1404 | 0.091 | 9.95 |
+| ss | 0.5 fF | 1.2 fF | 2.9 fF | 6.8 fF | 16.3 fF | 38.8 fF | 92.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 598 | 616 | 658 | 755 | 983 | 1519 | 2797 | 0.091 | 8.11 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 319 | 350 | 399 | 512 | 769 | 0.107 | 10.19 |
+| ff | 0.5 fF | 1.3 fF | 3.3 fF | 8.3 fF | 21.3 fF | 54.3 fF | 138.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__lod4_1** | 308 | 320 | 348 | 419 | 596 | 1045 | 2189 | 0.107 | 8.35 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -46,10 +46,10 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 14 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_1 | 1.800 / 0.000 | 262.0 | 198.0 | 12.21 | 20.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_1 | 1.800 / 0.000 | 407.8 | 269.0 | 12.15 | 22.7 |
-| ss (1.60 V, 100 C) | delab130__majm_1 | 1.600 / 0.000 | 413.4 | 323.4 | 9.67 | 18.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_1 | 1.600 / 0.000 | 693.6 | 455.4 | 9.62 | 23.4 |
+| tt (1.80 V, 25 C) | delab130__majm_1 | 1.800 / 0.000 | 259.7 | 195.2 | 11.95 | 20.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_1 | 1.800 / 0.000 | 404.7 | 265.6 | 11.91 | 22.7 |
+| ss (1.60 V, 100 C) | delab130__majm_1 | 1.600 / 0.000 | 409.4 | 318.8 | 9.47 | 18.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_1 | 1.600 / 0.000 | 688.6 | 450.0 | 9.44 | 23.4 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -57,26 +57,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__maj3_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__majm_1** | 275 | 293 | 314 | 350 | 413 | 0.021 | 4.58 |
-| delab130__majm_2 | 278 | 290 | 308 | 336 | 385 | 0.021 | 5.24 |
-| delab130__majm_4 | 337 | 344 | 355 | 377 | 413 | 0.030 | 5.86 |
-| sky130_fd_sc_hd__maj3_1 | 344 | 367 | 394 | 439 | 520 | 0.002 | 3.05 |
+| tt | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__majm_1** | 271 | 279 | 295 | 324 | 378 | 523 | 1093 | 0.021 | 3.75 |
+| delab130__majm_2 | 274 | 280 | 292 | 315 | 356 | 435 | 805 | 0.021 | 4.38 |
+| delab130__majm_4 | 331 | 335 | 343 | 360 | 391 | 447 | 554 | 0.030 | 4.99 |
+| sky130_fd_sc_hd__maj3_1 | 344 | 354 | 374 | 411 | 480 | 615 | 1177 | 0.002 | 3.05 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__majm_1** | 413 | 440 | 472 | 529 | 630 | 0.019 | 4.49 |
-| delab130__majm_2 | 406 | 423 | 449 | 490 | 562 | 0.025 | 5.15 |
-| delab130__majm_4 | 492 | 502 | 518 | 549 | 601 | 0.039 | 5.77 |
-| sky130_fd_sc_hd__maj3_1 | 731 | 775 | 827 | 922 | 1090 | 3.674 | 2.96 |
+| ss | 0.5 fF | 1.2 fF | 3.1 fF | 7.6 fF | 18.9 fF | 46.9 fF | 116.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__majm_1** | 407 | 419 | 441 | 481 | 553 | 693 | 1289 | 0.019 | 3.67 |
+| delab130__majm_2 | 400 | 408 | 424 | 454 | 506 | 603 | 927 | 0.025 | 4.29 |
+| delab130__majm_4 | 483 | 488 | 499 | 520 | 559 | 628 | 755 | 0.039 | 4.90 |
+| sky130_fd_sc_hd__maj3_1 | 731 | 748 | 782 | 844 | 963 | 1191 | 1650 | 3.674 | 2.96 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__majm_1** | 199 | 212 | 228 | 254 | 299 | 0.032 | 4.64 |
-| delab130__majm_2 | 210 | 218 | 232 | 253 | 289 | 0.035 | 5.30 |
-| delab130__majm_4 | 263 | 268 | 276 | 293 | 320 | 0.053 | 5.93 |
-| sky130_fd_sc_hd__maj3_1 | 205 | 221 | 240 | 275 | 337 | 0.003 | 3.19 |
+| ff | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__majm_1** | 197 | 203 | 214 | 235 | 274 | 394 | 837 | 0.032 | 3.81 |
+| delab130__majm_2 | 206 | 211 | 220 | 237 | 268 | 340 | 693 | 0.035 | 4.44 |
+| delab130__majm_4 | 258 | 261 | 267 | 279 | 303 | 347 | 432 | 0.053 | 5.06 |
+| sky130_fd_sc_hd__maj3_1 | 205 | 212 | 226 | 253 | 304 | 404 | 856 | 0.003 | 3.19 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

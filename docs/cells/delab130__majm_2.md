@@ -46,10 +46,10 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 14 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_2 | 1.800 / 0.000 | 257.1 | 192.4 | 14.59 | 21.0 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_2 | 1.800 / 0.000 | 343.7 | 248.3 | 15.36 | 25.8 |
-| ss (1.60 V, 100 C) | delab130__majm_2 | 1.600 / 0.000 | 393.2 | 301.4 | 11.59 | 24.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_2 | 1.600 / 0.000 | 532.7 | 401.9 | 12.14 | 27.5 |
+| tt (1.80 V, 25 C) | delab130__majm_2 | 1.800 / 0.000 | 254.6 | 189.5 | 14.25 | 21.0 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_2 | 1.800 / 0.000 | 340.7 | 244.7 | 15.02 | 25.8 |
+| ss (1.60 V, 100 C) | delab130__majm_2 | 1.600 / 0.000 | 389.4 | 296.8 | 11.32 | 24.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_2 | 1.600 / 0.000 | 527.7 | 396.2 | 11.87 | 27.5 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -57,26 +57,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__maj3_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 279 | 309 | 341 | 398 | 577 | 0.021 | 4.58 |
-| **delab130__majm_2** | 281 | 305 | 331 | 375 | 455 | 0.021 | 5.24 |
-| delab130__majm_4 | 339 | 353 | 373 | 406 | 460 | 0.030 | 5.86 |
-| sky130_fd_sc_hd__maj3_2 | 314 | 340 | 370 | 414 | 492 | 0.003 | 3.72 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.4 fF | 84.9 fF | 237.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 271 | 280 | 298 | 333 | 401 | 687 | 1623 | 0.021 | 3.75 |
+| **delab130__majm_2** | 274 | 281 | 296 | 324 | 378 | 526 | 1169 | 0.021 | 4.38 |
+| delab130__majm_4 | 331 | 335 | 346 | 366 | 405 | 478 | 715 | 0.030 | 4.99 |
+| sky130_fd_sc_hd__maj3_2 | 310 | 317 | 333 | 363 | 419 | 528 | 1016 | 0.003 | 3.72 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 419 | 465 | 515 | 605 | 858 | 0.019 | 4.49 |
-| **delab130__majm_2** | 410 | 444 | 482 | 548 | 667 | 0.025 | 5.15 |
-| delab130__majm_4 | 494 | 514 | 543 | 591 | 670 | 0.039 | 5.77 |
-| sky130_fd_sc_hd__maj3_2 | 611 | 669 | 727 | 824 | 994 | 4.811 | 3.68 |
+| ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 25.1 fF | 66.8 fF | 177.8 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 407 | 420 | 445 | 493 | 584 | 853 | 1830 | 0.019 | 3.67 |
+| **delab130__majm_2** | 400 | 409 | 428 | 465 | 533 | 667 | 1281 | 0.025 | 4.29 |
+| delab130__majm_4 | 483 | 489 | 502 | 528 | 576 | 665 | 843 | 0.039 | 4.90 |
+| sky130_fd_sc_hd__maj3_2 | 603 | 617 | 647 | 703 | 806 | 995 | 1382 | 4.811 | 3.68 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 202 | 224 | 248 | 288 | 436 | 0.032 | 4.64 |
-| **delab130__majm_2** | 212 | 229 | 249 | 282 | 373 | 0.035 | 5.30 |
-| delab130__majm_4 | 264 | 274 | 289 | 315 | 356 | 0.053 | 5.93 |
-| sky130_fd_sc_hd__maj3_2 | 200 | 217 | 238 | 271 | 331 | 0.015 | 3.78 |
+| ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.5 fF | 32.6 fF | 92.6 fF | 263.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 197 | 203 | 217 | 243 | 295 | 558 | 1373 | 0.032 | 3.81 |
+| **delab130__majm_2** | 206 | 212 | 223 | 246 | 288 | 471 | 1119 | 0.035 | 4.44 |
+| delab130__majm_4 | 258 | 261 | 269 | 285 | 317 | 376 | 651 | 0.053 | 5.06 |
+| sky130_fd_sc_hd__maj3_2 | 197 | 202 | 213 | 235 | 279 | 367 | 789 | 0.015 | 3.78 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -50,10 +50,10 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 18 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_4 | 1.800 / 0.000 | 307.1 | 224.3 | 21.22 | 30.4 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_4 | 1.800 / 0.000 | 356.8 | 253.7 | 24.13 | 35.5 |
-| ss (1.60 V, 100 C) | delab130__majm_4 | 1.600 / 0.000 | 466.4 | 349.7 | 16.78 | 39.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_4 | 1.600 / 0.000 | 542.8 | 395.5 | 19.09 | 44.3 |
+| tt (1.80 V, 25 C) | delab130__majm_4 | 1.800 / 0.000 | 303.5 | 220.4 | 20.49 | 30.4 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_4 | 1.800 / 0.000 | 352.1 | 248.9 | 23.29 | 35.5 |
+| ss (1.60 V, 100 C) | delab130__majm_4 | 1.600 / 0.000 | 461.1 | 343.7 | 16.20 | 39.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_4 | 1.600 / 0.000 | 535.4 | 388.1 | 18.41 | 44.3 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -61,26 +61,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__maj3_4 from its own Liberty at the same points.
 
-| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 287 | 334 | 385 | 521 | 992 | 0.021 | 4.58 |
-| delab130__majm_2 | 286 | 324 | 365 | 436 | 733 | 0.021 | 5.24 |
-| **delab130__majm_4** | 342 | 370 | 400 | 450 | 537 | 0.030 | 5.86 |
-| sky130_fd_sc_hd__maj3_4 | 351 | 380 | 410 | 463 | 547 | 0.004 | 4.96 |
+| tt | 0.5 fF | 1.6 fF | 4.9 fF | 15.2 fF | 47.3 fF | 147.5 fF | 460.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 271 | 281 | 303 | 349 | 455 | 1072 | 2994 | 0.021 | 3.75 |
+| delab130__majm_2 | 274 | 282 | 299 | 336 | 413 | 790 | 2110 | 0.021 | 4.38 |
+| **delab130__majm_4** | 331 | 336 | 349 | 378 | 434 | 550 | 1200 | 0.030 | 4.99 |
+| sky130_fd_sc_hd__maj3_4 | 344 | 350 | 363 | 392 | 449 | 563 | 1100 | 0.004 | 4.96 |
 
-| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 432 | 504 | 585 | 777 | 1453 | 0.019 | 4.49 |
-| delab130__majm_2 | 418 | 473 | 532 | 639 | 1029 | 0.025 | 5.15 |
-| **delab130__majm_4** | 499 | 538 | 582 | 655 | 783 | 0.039 | 5.77 |
-| sky130_fd_sc_hd__maj3_4 | 633 | 687 | 753 | 845 | 1010 | 6.111 | 5.00 |
+| ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.1 fF | 38.9 fF | 115.3 fF | 342.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 407 | 422 | 453 | 516 | 653 | 1281 | 3280 | 0.019 | 3.67 |
+| delab130__majm_2 | 400 | 410 | 434 | 481 | 577 | 921 | 2228 | 0.025 | 4.29 |
+| **delab130__majm_4** | 483 | 490 | 507 | 543 | 614 | 754 | 1321 | 0.039 | 4.90 |
+| sky130_fd_sc_hd__maj3_4 | 619 | 629 | 651 | 699 | 793 | 979 | 1490 | 6.111 | 5.00 |
 
-| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 208 | 242 | 279 | 392 | 757 | 0.032 | 4.64 |
-| delab130__majm_2 | 216 | 244 | 274 | 338 | 627 | 0.035 | 5.30 |
-| **delab130__majm_4** | 266 | 287 | 310 | 349 | 413 | 0.053 | 5.93 |
-| sky130_fd_sc_hd__maj3_4 | 229 | 247 | 270 | 310 | 372 | 0.020 | 4.88 |
+| ff | 0.5 fF | 1.6 fF | 5.0 fF | 16.0 fF | 50.8 fF | 161.3 fF | 512.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__majm_1 | 197 | 204 | 221 | 256 | 358 | 886 | 2563 | 0.032 | 3.81 |
+| delab130__majm_2 | 206 | 212 | 226 | 255 | 315 | 732 | 2064 | 0.035 | 4.44 |
+| **delab130__majm_4** | 258 | 262 | 272 | 295 | 341 | 452 | 1138 | 0.053 | 5.06 |
+| sky130_fd_sc_hd__maj3_4 | 224 | 228 | 236 | 257 | 302 | 395 | 868 | 0.020 | 4.88 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -60,25 +60,25 @@ Clocked cell: precharge while CLK = 0, evaluate while CLK = 1; its bench (verify
 | | stated: >=1.620 <=0.180 | |
 | sim_tt_precharge | nodes >= 1.799 V at its end | PASS |
 | | stated: >=1.620 | |
-| sim_tt_charge | held node >= 1.621 V, out <= 0.006 V | PASS |
+| sim_tt_charge | held node >= 1.622 V, out <= 0.008 V | PASS |
 | | stated: >=1.530, out <=0.180; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_tt_delay | worst 1031.5 ps CLK->C4 rise, per output C1 612.1 C2 810.8 C3 966.5 C4 1031.5, reset 304.8 ps | info |
-| sim_tt_energy | 119.50 fJ/cycle | info |
+| sim_tt_delay | worst 995.8 ps CLK->C4 rise, per output C1 575.7 C2 772.5 C3 927.5 C4 995.8, reset 295.1 ps | info |
+| sim_tt_energy | 112.89 fJ/cycle | info |
 | sim_ss_function | 162 cycles (pre+eval 6.0 ns), RC | PASS |
-| sim_ss_swing | high 1.595 low 0.000 V | PASS |
+| sim_ss_swing | high 1.598 low 0.000 V | PASS |
 | | stated: >=1.440 <=0.160 | |
 | sim_ss_precharge | nodes >= 1.599 V at its end | PASS |
 | | stated: >=1.440 | |
-| sim_ss_charge | held node >= 1.457 V, out <= 0.006 V | PASS |
+| sim_ss_charge | held node >= 1.457 V, out <= 0.008 V | PASS |
 | | stated: >=1.360, out <=0.160; worst C1 node, CIN=1 P0=0 P1=0 P2=0 P3=0 G0=0 G1=1 G2=0 G3=0 | |
-| sim_ss_delay | worst 2032.6 ps CLK->C4 rise, per output C1 1118.0 C2 1538.4 C3 1895.2 C4 2032.6, reset 510.0 ps | info |
-| sim_ss_energy | 97.19 fJ/cycle | info |
-| keeper_ss | held node >= 1.597 V for 100 us, out <= 0.000 V | PASS |
+| sim_ss_delay | worst 1963.8 ps CLK->C4 rise, per output C1 1053.6 C2 1464.0 C3 1820.9 C4 1963.8, reset 494.3 ps | info |
+| sim_ss_energy | 92.33 fJ/cycle | info |
+| keeper_ss | held node >= 1.595 V for 100 us, out <= 0.000 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
-| | no keeper: 1.288 V 1 ns into evaluate, 1.077 V at 100 us; below the stated level 0.16 ns into evaluate, below VDD/2 never in 100 us | |
-| keeper_leak | held node >= 1.597 V for 100 us, out <= 0.001 V | PASS |
+| | no keeper: 1.287 V 1 ns into evaluate, 1.076 V at 100 us; below the stated level 0.16 ns into evaluate, below VDD/2 never in 100 us | |
+| keeper_leak | held node >= 1.596 V for 100 us, out <= 0.001 V | PASS |
 | | stated: >=1.440 for 100 us, out <=0.160 (1.60 V) | |
-| | no keeper: 1.266 V 1 ns into evaluate, 0.343 V at 100 us; below the stated level 0.11 ns into evaluate, below VDD/2 at 30.42 us | |
+| | no keeper: 1.264 V 1 ns into evaluate, 0.341 V at 100 us; below the stated level 0.11 ns into evaluate, below VDD/2 at 30.37 us | |
 
 Stated swing: full (within 10% of the rails).
 No single kit cell computes this function.
@@ -87,17 +87,17 @@ No single kit cell computes this function.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 861 | 958 | 1098 | 1387 | 1982 | 0.076 | 7.15 |
+| tt | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.6 fF | 20.2 fF | 42.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 822 | 849 | 901 | 1001 | 1188 | 1537 | 2199 | 0.076 | 5.33 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 1664 | 1861 | 2147 | 2740 | 3989 | 0.084 | 7.02 |
+| ss | 0.5 fF | 0.9 fF | 1.6 fF | 2.9 fF | 5.3 fF | 9.6 fF | 17.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 1586 | 1625 | 1691 | 1802 | 1986 | 2285 | 2777 | 0.084 | 5.20 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__mcc4_1** | 530 | 592 | 683 | 871 | 1263 | 0.110 | 7.25 |
+| ff | 0.5 fF | 1.1 fF | 2.5 fF | 5.7 fF | 12.7 fF | 28.5 fF | 64.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__mcc4_1** | 505 | 524 | 565 | 648 | 815 | 1148 | 1837 | 0.110 | 5.44 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -47,8 +47,8 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__prio_1 | 1.800 / 0.000 | 197.1 | 156.3 | 24.97 | 36.0 |
-| ss (1.60 V, 100 C) | delab130__prio_1 | 1.600 / 0.000 | 320.0 | 249.8 | 19.85 | 35.1 |
+| tt (1.80 V, 25 C) | delab130__prio_1 | 1.800 / 0.000 | 195.1 | 153.6 | 24.48 | 36.0 |
+| ss (1.60 V, 100 C) | delab130__prio_1 | 1.600 / 0.000 | 315.5 | 245.7 | 19.48 | 35.1 |
 
 Stated swing: full (within 10% of the rails).
 Kit cell sky130_fd_sc_hd__nor2b_1: not on this bench (it does not compute the same function with the same pins).
@@ -57,23 +57,23 @@ Kit cell sky130_fd_sc_hd__nor2b_1: not on this bench (it does not compute the sa
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__nor2b_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__prio_1** | 213 | 229 | 251 | 303 | 420 | 0.036 | 4.43 |
-| delab130__prio_2 | 224 | 235 | 252 | 279 | 357 | 0.037 | 5.01 |
-| sky130_fd_sc_hd__nor2b_1 | 146 | 159 | 187 | 295 | 533 | 0.002 | 2.37 |
+| tt | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__prio_1** | 210 | 217 | 232 | 265 | 352 | 572 | 1140 | 0.036 | 3.80 |
+| delab130__prio_2 | 220 | 226 | 237 | 259 | 309 | 461 | 852 | 0.037 | 4.41 |
+| sky130_fd_sc_hd__nor2b_1 | 146 | 151 | 163 | 220 | 398 | 852 | 2032 | 0.002 | 2.37 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__prio_1** | 314 | 342 | 379 | 455 | 622 | 0.035 | 4.34 |
-| delab130__prio_2 | 321 | 337 | 361 | 401 | 510 | 0.047 | 4.92 |
-| sky130_fd_sc_hd__nor2b_1 | 259 | 284 | 314 | 491 | 898 | 3.830 | 2.38 |
+| ss | 0.5 fF | 1.2 fF | 3.1 fF | 7.6 fF | 19.0 fF | 47.0 fF | 116.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__prio_1** | 309 | 320 | 343 | 390 | 493 | 740 | 1351 | 0.035 | 3.71 |
+| delab130__prio_2 | 316 | 323 | 338 | 366 | 423 | 587 | 987 | 0.047 | 4.32 |
+| sky130_fd_sc_hd__nor2b_1 | 259 | 268 | 288 | 344 | 591 | 1192 | 2682 | 3.830 | 2.38 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__prio_1** | 162 | 174 | 188 | 227 | 317 | 0.058 | 4.50 |
-| delab130__prio_2 | 176 | 184 | 197 | 217 | 290 | 0.064 | 5.08 |
-| sky130_fd_sc_hd__nor2b_1 | 105 | 115 | 132 | 206 | 378 | 0.003 | 2.36 |
+| ff | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__prio_1** | 160 | 165 | 176 | 197 | 264 | 435 | 877 | 0.058 | 3.87 |
+| delab130__prio_2 | 173 | 177 | 186 | 202 | 247 | 383 | 734 | 0.064 | 4.48 |
+| sky130_fd_sc_hd__nor2b_1 | 105 | 109 | 117 | 155 | 280 | 605 | 1441 | 0.003 | 2.36 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

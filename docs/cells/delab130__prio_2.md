@@ -47,8 +47,8 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__prio_2 | 1.800 / 0.000 | 201.8 | 153.3 | 29.80 | 36.7 |
-| ss (1.60 V, 100 C) | delab130__prio_2 | 1.600 / 0.000 | 307.2 | 234.9 | 23.73 | 47.1 |
+| tt (1.80 V, 25 C) | delab130__prio_2 | 1.800 / 0.000 | 199.6 | 150.6 | 29.13 | 36.7 |
+| ss (1.60 V, 100 C) | delab130__prio_2 | 1.600 / 0.000 | 303.7 | 230.8 | 23.22 | 47.1 |
 
 Stated swing: full (within 10% of the rails).
 Kit cell sky130_fd_sc_hd__nor2b_2: not on this bench (it does not compute the same function with the same pins).
@@ -57,23 +57,23 @@ Kit cell sky130_fd_sc_hd__nor2b_2: not on this bench (it does not compute the sa
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__nor2b_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 217 | 245 | 291 | 392 | 625 | 0.036 | 4.43 |
-| **delab130__prio_2** | 227 | 249 | 274 | 338 | 498 | 0.037 | 5.01 |
-| sky130_fd_sc_hd__nor2b_2 | 170 | 186 | 219 | 341 | 621 | 0.003 | 4.33 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.5 fF | 85.3 fF | 238.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 210 | 218 | 235 | 279 | 401 | 737 | 1676 | 0.036 | 3.80 |
+| **delab130__prio_2** | 220 | 226 | 240 | 267 | 344 | 575 | 1219 | 0.037 | 4.41 |
+| sky130_fd_sc_hd__nor2b_2 | 167 | 172 | 182 | 208 | 355 | 758 | 1877 | 0.003 | 4.33 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 320 | 370 | 437 | 582 | 916 | 0.035 | 4.34 |
-| **delab130__prio_2** | 325 | 357 | 393 | 484 | 702 | 0.047 | 4.92 |
-| sky130_fd_sc_hd__nor2b_2 | 312 | 343 | 380 | 566 | 1026 | 6.246 | 4.34 |
+| ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 25.2 fF | 67.0 fF | 178.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 309 | 321 | 348 | 406 | 548 | 916 | 1893 | 0.035 | 3.71 |
+| **delab130__prio_2** | 316 | 324 | 342 | 377 | 461 | 702 | 1341 | 0.047 | 4.32 |
+| sky130_fd_sc_hd__nor2b_2 | 307 | 315 | 332 | 365 | 522 | 1033 | 2386 | 6.246 | 4.34 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 165 | 185 | 217 | 296 | 477 | 0.058 | 4.50 |
-| **delab130__prio_2** | 178 | 194 | 214 | 273 | 416 | 0.064 | 5.08 |
-| sky130_fd_sc_hd__nor2b_2 | 120 | 132 | 150 | 236 | 434 | 0.007 | 4.33 |
+| ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.5 fF | 32.7 fF | 93.1 fF | 264.9 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__prio_1 | 160 | 166 | 178 | 211 | 313 | 601 | 1418 | 0.058 | 3.87 |
+| **delab130__prio_2** | 173 | 178 | 189 | 210 | 286 | 515 | 1165 | 0.064 | 4.48 |
+| sky130_fd_sc_hd__nor2b_2 | 119 | 122 | 129 | 145 | 257 | 576 | 1491 | 0.007 | 4.33 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

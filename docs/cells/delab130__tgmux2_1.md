@@ -42,10 +42,10 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__tgmux2_1 | 1.800 / 0.000 | 197.0 | 152.7 | 14.52 | 29.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_1 | 1.800 / 0.000 | 348.0 | 241.7 | 12.39 | 22.0 |
-| ss (1.60 V, 100 C) | delab130__tgmux2_1 | 1.600 / 0.000 | 303.6 | 236.0 | 11.69 | 40.2 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_1 | 1.600 / 0.000 | 596.1 | 410.0 | 9.88 | 23.7 |
+| tt (1.80 V, 25 C) | delab130__tgmux2_1 | 1.800 / 0.000 | 194.9 | 149.4 | 14.25 | 29.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_1 | 1.800 / 0.000 | 343.0 | 238.1 | 12.16 | 22.0 |
+| ss (1.60 V, 100 C) | delab130__tgmux2_1 | 1.600 / 0.000 | 300.3 | 231.2 | 11.49 | 40.2 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_1 | 1.600 / 0.000 | 587.4 | 404.2 | 9.71 | 23.7 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -53,23 +53,23 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__mux2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__tgmux2_1** | 219 | 230 | 245 | 292 | 450 | 0.030 | 7.94 |
-| delab130__tgmux2_2 | 234 | 241 | 252 | 271 | 319 | 0.034 | 7.96 |
-| sky130_fd_sc_hd__mux2_1 | 308 | 330 | 356 | 400 | 479 | 0.004 | 3.40 |
+| tt | 0.5 fF | 1.2 fF | 3.1 fF | 7.8 fF | 19.5 fF | 48.7 fF | 121.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 217 | 221 | 230 | 250 | 332 | 575 | 1183 | 0.030 | 7.13 |
+| delab130__tgmux2_2 | 231 | 235 | 241 | 254 | 280 | 382 | 689 | 0.034 | 7.15 |
+| sky130_fd_sc_hd__mux2_1 | 308 | 317 | 335 | 367 | 424 | 535 | 943 | 0.004 | 3.40 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__tgmux2_1** | 308 | 324 | 346 | 416 | 632 | 0.040 | 8.08 |
-| delab130__tgmux2_2 | 329 | 339 | 355 | 383 | 455 | 0.044 | 8.10 |
-| sky130_fd_sc_hd__mux2_1 | 666 | 711 | 763 | 854 | 1002 | 6.128 | 3.27 |
+| ss | 0.5 fF | 1.2 fF | 2.8 fF | 6.7 fF | 16.0 fF | 38.0 fF | 90.4 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 305 | 311 | 323 | 347 | 431 | 682 | 1279 | 0.040 | 7.27 |
+| delab130__tgmux2_2 | 325 | 329 | 338 | 354 | 385 | 480 | 780 | 0.044 | 7.29 |
+| sky130_fd_sc_hd__mux2_1 | 666 | 683 | 714 | 769 | 867 | 1040 | 1379 | 6.128 | 3.27 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__tgmux2_1** | 172 | 180 | 191 | 247 | 388 | 0.049 | 7.78 |
-| delab130__tgmux2_2 | 185 | 190 | 199 | 213 | 270 | 0.058 | 7.81 |
-| sky130_fd_sc_hd__mux2_1 | 191 | 206 | 224 | 254 | 310 | 0.003 | 3.56 |
+| ff | 0.5 fF | 1.3 fF | 3.2 fF | 8.2 fF | 20.9 fF | 53.1 fF | 135.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__tgmux2_1** | 170 | 174 | 181 | 197 | 293 | 535 | 1148 | 0.049 | 6.97 |
+| delab130__tgmux2_2 | 183 | 185 | 191 | 201 | 221 | 343 | 653 | 0.058 | 7.00 |
+| sky130_fd_sc_hd__mux2_1 | 191 | 197 | 210 | 232 | 274 | 389 | 758 | 0.003 | 3.56 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

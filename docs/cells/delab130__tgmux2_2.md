@@ -44,10 +44,10 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 11 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__tgmux2_2 | 1.800 / 0.000 | 205.7 | 151.1 | 16.91 | 34.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_2 | 1.800 / 0.000 | 341.9 | 227.9 | 15.84 | 24.9 |
-| ss (1.60 V, 100 C) | delab130__tgmux2_2 | 1.600 / 0.000 | 315.1 | 234.5 | 13.55 | 44.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_2 | 1.600 / 0.000 | 539.0 | 367.9 | 12.59 | 28.3 |
+| tt (1.80 V, 25 C) | delab130__tgmux2_2 | 1.800 / 0.000 | 203.8 | 148.5 | 16.55 | 34.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_2 | 1.800 / 0.000 | 338.5 | 224.8 | 15.48 | 24.9 |
+| ss (1.60 V, 100 C) | delab130__tgmux2_2 | 1.600 / 0.000 | 312.0 | 230.5 | 13.29 | 44.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_2 | 1.600 / 0.000 | 533.8 | 363.0 | 12.32 | 28.3 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -55,23 +55,23 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__mux2_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 222 | 242 | 275 | 412 | 728 | 0.030 | 7.94 |
-| **delab130__tgmux2_2** | 236 | 250 | 267 | 300 | 459 | 0.034 | 7.96 |
-| sky130_fd_sc_hd__mux2_2 | 330 | 356 | 384 | 429 | 506 | 0.004 | 3.21 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.7 fF | 239.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 217 | 222 | 234 | 261 | 425 | 884 | 2168 | 0.030 | 7.13 |
+| **delab130__tgmux2_2** | 231 | 235 | 244 | 262 | 306 | 538 | 1185 | 0.034 | 7.15 |
+| sky130_fd_sc_hd__mux2_2 | 326 | 333 | 349 | 379 | 434 | 549 | 1084 | 0.004 | 3.21 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 312 | 341 | 394 | 580 | 1011 | 0.040 | 8.08 |
-| **delab130__tgmux2_2** | 331 | 352 | 377 | 429 | 646 | 0.044 | 8.10 |
-| sky130_fd_sc_hd__mux2_2 | 660 | 711 | 759 | 842 | 993 | 6.320 | 3.15 |
+| ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 305 | 312 | 327 | 362 | 536 | 1015 | 2291 | 0.040 | 7.27 |
+| **delab130__tgmux2_2** | 325 | 330 | 342 | 365 | 414 | 648 | 1289 | 0.044 | 7.29 |
+| sky130_fd_sc_hd__mux2_2 | 652 | 665 | 691 | 739 | 827 | 996 | 1462 | 6.320 | 3.15 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 174 | 189 | 232 | 354 | 638 | 0.049 | 7.78 |
-| **delab130__tgmux2_2** | 186 | 197 | 210 | 252 | 396 | 0.058 | 7.81 |
-| sky130_fd_sc_hd__mux2_2 | 196 | 213 | 232 | 263 | 343 | 0.016 | 3.31 |
+| ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.5 fF | 266.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__tgmux2_1 | 170 | 174 | 183 | 222 | 382 | 836 | 2128 | 0.049 | 6.97 |
+| **delab130__tgmux2_2** | 183 | 186 | 193 | 208 | 266 | 496 | 1148 | 0.058 | 7.00 |
+| sky130_fd_sc_hd__mux2_2 | 194 | 199 | 209 | 230 | 270 | 413 | 863 | 0.016 | 3.31 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

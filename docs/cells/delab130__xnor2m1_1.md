@@ -32,10 +32,10 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 4 transisto
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.106 / 0.000 | 158.8 | 79.2 | 9.35 | 9.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 181.4 | 131.7 | 20.16 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.949 / 0.000 | 272.2 | 151.4 | 7.47 | 16.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 265.6 | 200.2 | 16.15 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.108 / 0.000 | 150.9 | 74.4 | 8.93 | 9.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.952 / 0.000 | 254.9 | 142.2 | 7.16 | 16.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
 
 Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
 
@@ -43,20 +43,20 @@ Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 123 | 160 | 220 | 356 | 669 | 0.010 | 5.56 |
-| sky130_fd_sc_hd__xnor2_1 | 140 | 174 | 227 | 349 | 630 | 0.002 | 4.56 |
+| tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m1_1** | 115 | 118 | 121 | 124 | 129 | 134 | 141 | 0.010 | 4.51 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 142 | 144 | 148 | 152 | 157 | 163 | 0.002 | 4.56 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 163 | 217 | 302 | 567 | 1187 | 0.017 | 5.78 |
-| sky130_fd_sc_hd__xnor2_1 | 206 | 260 | 349 | 552 | 1018 | 3.128 | 4.45 |
+| ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m1_1** | 152 | 156 | 160 | 165 | 171 | 179 | 189 | 0.017 | 4.70 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 208 | 211 | 216 | 223 | 232 | 242 | 3.128 | 4.45 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 102 | 133 | 182 | 294 | 551 | 0.013 | 5.40 |
-| sky130_fd_sc_hd__xnor2_1 | 107 | 130 | 168 | 253 | 448 | 0.008 | 4.55 |
+| ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m1_1** | 95 | 97 | 100 | 103 | 107 | 112 | 118 | 0.013 | 4.36 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 108 | 110 | 112 | 115 | 119 | 123 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -38,10 +38,10 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 201.0 | 97.2 | 19.15 | 28.4 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 181.4 | 131.7 | 20.16 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 294.8 | 150.0 | 15.54 | 36.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 265.6 | 200.2 | 16.15 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 180.3 | 87.1 | 17.74 | 28.4 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 265.0 | 134.7 | 14.43 | 36.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -49,23 +49,23 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 161 | 198 | 257 | 394 | 708 | 0.028 | 15.85 |
-| delab130__xnor2m2_2 | 284 | 295 | 311 | 347 | 427 | 0.042 | 17.14 |
-| sky130_fd_sc_hd__xnor2_1 | 140 | 174 | 227 | 349 | 630 | 0.002 | 4.56 |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.3 fF | 27.3 fF | 60.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m2_1** | 141 | 151 | 175 | 226 | 340 | 590 | 1142 | 0.028 | 13.56 |
+| delab130__xnor2m2_2 | 281 | 284 | 291 | 305 | 335 | 399 | 541 | 0.042 | 15.76 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 149 | 170 | 217 | 318 | 542 | 1037 | 0.002 | 4.56 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 219 | 272 | 358 | 554 | 1003 | 0.037 | 15.38 |
-| delab130__xnor2m2_2 | 416 | 431 | 454 | 502 | 612 | 0.057 | 16.57 |
-| sky130_fd_sc_hd__xnor2_1 | 206 | 260 | 349 | 552 | 1018 | 3.128 | 4.45 |
+| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.6 fF | 20.2 fF | 42.4 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m2_1** | 190 | 204 | 232 | 291 | 413 | 666 | 1192 | 0.037 | 13.08 |
+| delab130__xnor2m2_2 | 411 | 415 | 424 | 440 | 471 | 533 | 661 | 0.057 | 15.20 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 218 | 247 | 308 | 435 | 697 | 1243 | 3.128 | 4.45 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 133 | 163 | 212 | 324 | 582 | 0.046 | 15.92 |
-| delab130__xnor2m2_2 | 219 | 228 | 243 | 274 | 346 | 0.071 | 17.25 |
-| sky130_fd_sc_hd__xnor2_1 | 107 | 130 | 168 | 253 | 448 | 0.008 | 4.55 |
+| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.8 fF | 31.7 fF | 72.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2m2_1** | 116 | 126 | 146 | 194 | 301 | 546 | 1103 | 0.046 | 13.64 |
+| delab130__xnor2m2_2 | 216 | 220 | 226 | 240 | 270 | 338 | 494 | 0.071 | 15.87 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 130 | 166 | 247 | 432 | 857 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -44,10 +44,10 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 16 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m2_2 | 1.800 / 0.000 | 270.1 | 188.8 | 38.58 | 42.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_2 | 1.800 / 0.000 | 157.7 | 118.4 | 31.59 | 33.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m2_2 | 1.600 / 0.000 | 414.1 | 293.7 | 31.03 | 56.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_2 | 1.600 / 0.000 | 229.5 | 180.2 | 25.40 | 44.4 |
+| tt (1.80 V, 25 C) | delab130__xnor2m2_2 | 1.800 / 0.000 | 266.6 | 184.9 | 37.83 | 42.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_2 | 1.800 / 0.000 | 149.7 | 113.0 | 30.41 | 33.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m2_2 | 1.600 / 0.000 | 408.9 | 287.8 | 30.45 | 56.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_2 | 1.600 / 0.000 | 218.0 | 172.1 | 24.48 | 44.4 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -55,23 +55,23 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 169 | 243 | 361 | 633 | 1259 | 0.028 | 15.85 |
-| **delab130__xnor2m2_2** | 287 | 307 | 338 | 408 | 567 | 0.042 | 17.14 |
-| sky130_fd_sc_hd__xnor2_2 | 150 | 185 | 245 | 381 | 693 | 0.008 | 8.68 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.7 fF | 239.7 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 141 | 156 | 199 | 317 | 645 | 1555 | 4101 | 0.028 | 13.56 |
+| **delab130__xnor2m2_2** | 281 | 286 | 298 | 329 | 414 | 646 | 1293 | 0.042 | 15.76 |
+| sky130_fd_sc_hd__xnor2_2 | 147 | 152 | 173 | 233 | 397 | 851 | 2119 | 0.008 | 8.68 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 231 | 338 | 507 | 895 | 1793 | 0.037 | 15.38 |
-| **delab130__xnor2m2_2** | 419 | 449 | 491 | 586 | 803 | 0.057 | 16.57 |
-| sky130_fd_sc_hd__xnor2_2 | 231 | 275 | 371 | 590 | 1092 | 9.459 | 8.75 |
+| ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 190 | 211 | 265 | 409 | 785 | 1782 | 4439 | 0.037 | 13.08 |
+| **delab130__xnor2m2_2** | 411 | 418 | 433 | 470 | 563 | 804 | 1445 | 0.057 | 15.20 |
+| sky130_fd_sc_hd__xnor2_2 | 227 | 233 | 251 | 331 | 543 | 1102 | 2586 | 9.459 | 8.75 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 140 | 200 | 298 | 521 | 1036 | 0.046 | 15.92 |
-| **delab130__xnor2m2_2** | 222 | 239 | 267 | 329 | 473 | 0.071 | 17.25 |
-| sky130_fd_sc_hd__xnor2_2 | 114 | 142 | 185 | 284 | 512 | 0.025 | 8.62 |
+| ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.5 fF | 266.1 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xnor2m2_1 | 116 | 129 | 166 | 269 | 561 | 1385 | 3730 | 0.046 | 13.64 |
+| **delab130__xnor2m2_2** | 216 | 221 | 232 | 261 | 343 | 573 | 1225 | 0.071 | 15.87 |
+| sky130_fd_sc_hd__xnor2_2 | 113 | 117 | 133 | 180 | 309 | 674 | 1710 | 0.025 | 8.62 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -40,10 +40,10 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 12 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 223.8 | 154.1 | 24.57 | 22.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 181.4 | 131.7 | 20.16 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 335.1 | 235.6 | 19.81 | 34.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 265.6 | 200.2 | 16.15 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 204.1 | 140.9 | 22.94 | 22.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 306.3 | 215.6 | 18.52 | 34.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -51,20 +51,20 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 188 | 226 | 285 | 422 | 734 | 0.022 | 7.03 |
-| sky130_fd_sc_hd__xnor2_1 | 140 | 174 | 227 | 349 | 630 | 0.002 | 4.56 |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.1 fF | 26.8 fF | 59.5 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 170 | 181 | 204 | 255 | 366 | 611 | 1149 | 0.022 | 5.74 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 149 | 170 | 216 | 316 | 535 | 1019 | 0.002 | 4.56 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 261 | 314 | 398 | 593 | 1042 | 0.035 | 6.93 |
-| sky130_fd_sc_hd__xnor2_1 | 206 | 260 | 349 | 552 | 1018 | 3.128 | 4.45 |
+| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.5 fF | 9.4 fF | 19.6 fF | 40.8 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 235 | 249 | 277 | 333 | 450 | 693 | 1196 | 0.035 | 5.65 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 218 | 247 | 306 | 429 | 682 | 1205 | 3.128 | 4.45 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 153 | 184 | 233 | 345 | 601 | 0.035 | 7.10 |
-| sky130_fd_sc_hd__xnor2_1 | 107 | 130 | 168 | 253 | 448 | 0.008 | 4.55 |
+| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.6 fF | 31.2 fF | 71.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xnor2s_1** | 138 | 148 | 168 | 215 | 321 | 560 | 1103 | 0.035 | 5.81 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 130 | 165 | 245 | 427 | 843 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -40,10 +40,10 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 8 transisto
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.055 / 0.000 | 562.0 | 209.8 | 27.34 | 106.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 428.9 | 280.8 | 45.65 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.904 / 0.001 | 895.5 | 381.0 | 22.17 | 193.9 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 715.0 | 452.7 | 36.87 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.062 / 0.000 | 520.3 | 188.7 | 25.14 | 106.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.912 / 0.001 | 824.2 | 341.4 | 20.44 | 193.9 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
 
 Stated swing: tt {min_high 1.00 max_low 0.10} ss {min_high 0.85 max_low 0.10}.
 
@@ -51,20 +51,20 @@ Stated swing: tt {min_high 1.00 max_low 0.10} ss {min_high 0.85 max_low 0.10}.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 493 | 536 | 605 | 762 | 1118 | 0.106 | 22.74 |
-| sky130_fd_sc_hd__xor3_1 | 385 | 412 | 442 | 493 | 624 | 0.015 | 5.28 |
+| tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3pg_1** | 449 | 451 | 455 | 459 | 464 | 470 | 479 | 0.106 | 19.38 |
+| sky130_fd_sc_hd__xor3_1 | 385 | 387 | 389 | 392 | 396 | 400 | 405 | 0.015 | 5.28 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 765 | 840 | 960 | 1233 | 1861 | 0.194 | 23.70 |
-| sky130_fd_sc_hd__xor3_1 | 769 | 814 | 867 | 963 | 1125 | 19.504 | 5.37 |
+| ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3pg_1** | 689 | 694 | 699 | 707 | 715 | 727 | 741 | 0.194 | 20.29 |
+| sky130_fd_sc_hd__xor3_1 | 769 | 773 | 776 | 781 | 788 | 795 | 802 | 19.504 | 5.37 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 382 | 414 | 466 | 585 | 857 | 0.109 | 21.90 |
-| sky130_fd_sc_hd__xor3_1 | 243 | 260 | 282 | 328 | 428 | 0.029 | 5.29 |
+| ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3pg_1** | 348 | 350 | 353 | 356 | 360 | 365 | 371 | 0.109 | 18.57 |
+| sky130_fd_sc_hd__xor3_1 | 243 | 244 | 246 | 248 | 250 | 252 | 255 | 0.029 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -56,10 +56,10 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 24 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3s_1 | 1.800 / 0.000 | 433.2 | 273.7 | 38.77 | 44.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 428.9 | 280.8 | 45.65 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3s_1 | 1.600 / 0.000 | 660.0 | 422.9 | 31.21 | 69.1 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 715.0 | 452.7 | 36.87 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3s_1 | 1.800 / 0.000 | 412.2 | 259.5 | 37.09 | 44.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3s_1 | 1.600 / 0.000 | 629.2 | 401.5 | 29.88 | 69.1 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -67,20 +67,20 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3s_1** | 398 | 435 | 495 | 631 | 943 | 0.045 | 7.15 |
-| sky130_fd_sc_hd__xor3_1 | 385 | 412 | 442 | 493 | 624 | 0.015 | 5.28 |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.1 fF | 26.8 fF | 59.4 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3s_1** | 379 | 389 | 412 | 464 | 575 | 819 | 1357 | 0.045 | 5.82 |
+| sky130_fd_sc_hd__xor3_1 | 385 | 394 | 410 | 436 | 480 | 579 | 805 | 0.015 | 5.28 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3s_1** | 585 | 639 | 724 | 919 | 1367 | 0.069 | 7.05 |
-| sky130_fd_sc_hd__xor3_1 | 769 | 814 | 867 | 963 | 1125 | 19.504 | 5.37 |
+| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.5 fF | 9.4 fF | 19.6 fF | 40.8 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3s_1** | 558 | 571 | 599 | 657 | 775 | 1018 | 1520 | 0.069 | 5.72 |
+| sky130_fd_sc_hd__xor3_1 | 769 | 782 | 805 | 846 | 907 | 1008 | 1185 | 19.504 | 5.37 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3s_1** | 305 | 336 | 385 | 497 | 754 | 0.071 | 7.22 |
-| sky130_fd_sc_hd__xor3_1 | 243 | 260 | 282 | 328 | 428 | 0.029 | 5.29 |
+| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.6 fF | 31.2 fF | 71.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3s_1** | 290 | 299 | 320 | 367 | 472 | 711 | 1254 | 0.071 | 5.89 |
+| sky130_fd_sc_hd__xor3_1 | 243 | 249 | 260 | 281 | 324 | 417 | 626 | 0.029 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

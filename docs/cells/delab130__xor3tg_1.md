@@ -44,10 +44,10 @@ Size: 4.60 x 5.44 um (25.02 um2, 10 sites of 0.46 um, double height), 12 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_1 | 1.799 / 0.001 | 355.0 | 178.9 | 23.95 | 275.1 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 428.9 | 280.8 | 45.65 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_1 | 1.598 / 0.003 | 1098.3 | 362.0 | 19.82 | 192.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 715.0 | 452.7 | 36.87 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_1 | 1.799 / 0.001 | 350.2 | 173.6 | 23.39 | 275.1 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_1 | 1.598 / 0.003 | 1087.7 | 352.0 | 19.39 | 192.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -55,26 +55,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3tg_1** | 296 | 321 | 354 | 484 | 727 | 0.275 | 8.62 |
-| delab130__xor3tg_2 | 407 | 417 | 434 | 469 | 549 | 0.289 | 10.38 |
-| delab130__xor3tg_4 | 430 | 436 | 445 | 466 | 508 | 0.298 | 10.38 |
-| sky130_fd_sc_hd__xor3_1 | 385 | 412 | 442 | 493 | 624 | 0.015 | 5.28 |
+| tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 289 | 291 | 293 | 296 | 300 | 304 | 309 | 0.275 | 8.22 |
+| delab130__xor3tg_2 | 404 | 404 | 405 | 406 | 408 | 410 | 412 | 0.289 | 9.53 |
+| delab130__xor3tg_4 | 426 | 426 | 427 | 427 | 428 | 429 | 431 | 0.298 | 9.53 |
+| sky130_fd_sc_hd__xor3_1 | 385 | 387 | 389 | 392 | 396 | 400 | 405 | 0.015 | 5.28 |
 
-| ss | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3tg_1** | 941 | 1005 | 1080 | 1448 | 2075 | 0.192 | 8.79 |
-| delab130__xor3tg_2 | 1164 | 1178 | 1201 | 1250 | 1359 | 0.212 | 10.46 |
-| delab130__xor3tg_4 | 1200 | 1208 | 1221 | 1250 | 1309 | 0.224 | 10.47 |
-| sky130_fd_sc_hd__xor3_1 | 769 | 814 | 867 | 963 | 1125 | 19.504 | 5.37 |
+| ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 926 | 931 | 937 | 944 | 952 | 963 | 975 | 0.192 | 8.08 |
+| delab130__xor3tg_2 | 1158 | 1159 | 1161 | 1162 | 1165 | 1167 | 1170 | 0.212 | 9.62 |
+| delab130__xor3tg_4 | 1193 | 1194 | 1194 | 1195 | 1197 | 1198 | 1200 | 0.224 | 9.62 |
+| sky130_fd_sc_hd__xor3_1 | 769 | 773 | 776 | 781 | 788 | 795 | 802 | 19.504 | 5.37 |
 
-| ff | 0.5 fF | 2.7 fF | 6.2 fF | 14.4 fF | 33.2 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| **delab130__xor3tg_1** | 200 | 211 | 227 | 261 | 405 | 0.429 | 8.46 |
-| delab130__xor3tg_2 | 269 | 278 | 293 | 324 | 396 | 0.455 | 10.26 |
-| delab130__xor3tg_4 | 300 | 304 | 310 | 323 | 354 | 0.472 | 10.26 |
-| sky130_fd_sc_hd__xor3_1 | 243 | 260 | 282 | 328 | 428 | 0.029 | 5.29 |
+| ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| **delab130__xor3tg_1** | 198 | 199 | 200 | 201 | 202 | 203 | 205 | 0.429 | 8.47 |
+| delab130__xor3tg_2 | 267 | 267 | 268 | 269 | 270 | 272 | 273 | 0.455 | 10.56 |
+| delab130__xor3tg_4 | 296 | 297 | 297 | 298 | 298 | 299 | 300 | 0.472 | 9.41 |
+| sky130_fd_sc_hd__xor3_1 | 243 | 244 | 246 | 248 | 250 | 252 | 255 | 0.029 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

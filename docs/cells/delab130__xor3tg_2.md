@@ -50,10 +50,10 @@ Size: 6.44 x 5.44 um (35.03 um2, 14 sites of 0.46 um, double height), 18 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_2 | 1.800 / 0.000 | 439.2 | 274.1 | 43.50 | 289.1 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_2 | 1.800 / 0.000 | 440.4 | 284.5 | 50.58 | 75.3 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_2 | 1.600 / 0.000 | 1234.1 | 512.3 | 35.39 | 212.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_2 | 1.600 / 0.000 | 745.4 | 466.4 | 40.63 | 103.5 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_2 | 1.800 / 0.000 | 436.9 | 271.2 | 42.76 | 289.1 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_2 | 1.800 / 0.000 | 436.6 | 280.7 | 49.90 | 75.3 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_2 | 1.600 / 0.000 | 1230.4 | 507.9 | 34.81 | 212.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_2 | 1.600 / 0.000 | 740.1 | 460.8 | 40.12 | 103.5 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -61,26 +61,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_2 from its own Liberty at the same points.
 
-| tt | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 301 | 346 | 446 | 668 | 1154 | 0.275 | 8.62 |
-| **delab130__xor3tg_2** | 409 | 430 | 461 | 530 | 689 | 0.289 | 10.38 |
-| delab130__xor3tg_4 | 431 | 443 | 461 | 498 | 582 | 0.298 | 10.38 |
-| sky130_fd_sc_hd__xor3_2 | 414 | 448 | 486 | 542 | 672 | 0.016 | 5.28 |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.6 fF | 239.6 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 289 | 301 | 332 | 468 | 1053 | 2688 | 7262 | 0.275 | 8.22 |
+| **delab130__xor3tg_2** | 404 | 409 | 421 | 452 | 536 | 768 | 1414 | 0.289 | 9.53 |
+| delab130__xor3tg_4 | 426 | 429 | 436 | 454 | 500 | 621 | 956 | 0.298 | 9.53 |
+| sky130_fd_sc_hd__xor3_2 | 409 | 419 | 440 | 479 | 549 | 743 | 1306 | 0.016 | 5.28 |
 
-| ss | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 956 | 1062 | 1327 | 1925 | 3178 | 0.192 | 8.79 |
-| **delab130__xor3tg_2** | 1167 | 1196 | 1239 | 1333 | 1550 | 0.212 | 10.46 |
-| delab130__xor3tg_4 | 1202 | 1218 | 1244 | 1295 | 1409 | 0.224 | 10.47 |
-| sky130_fd_sc_hd__xor3_2 | 842 | 903 | 961 | 1061 | 1240 | 20.582 | 5.37 |
+| ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 926 | 955 | 1021 | 1224 | 2571 | 6163 | 15734 | 0.192 | 8.08 |
+| **delab130__xor3tg_2** | 1158 | 1165 | 1181 | 1217 | 1309 | 1551 | 2191 | 0.212 | 9.62 |
+| delab130__xor3tg_4 | 1193 | 1197 | 1207 | 1229 | 1280 | 1407 | 1738 | 0.224 | 9.62 |
+| sky130_fd_sc_hd__xor3_2 | 833 | 848 | 879 | 937 | 1043 | 1242 | 1807 | 20.582 | 5.37 |
 
-| ff | 1.0 fF | 5.4 fF | 12.4 fF | 28.7 fF | 66.5 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 203 | 223 | 253 | 365 | 698 | 0.429 | 8.46 |
-| **delab130__xor3tg_2** | 271 | 289 | 317 | 379 | 522 | 0.455 | 10.26 |
-| delab130__xor3tg_4 | 301 | 309 | 320 | 345 | 419 | 0.472 | 10.26 |
-| sky130_fd_sc_hd__xor3_2 | 256 | 276 | 301 | 350 | 456 | 0.033 | 5.29 |
+| ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.4 fF | 266.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 198 | 203 | 215 | 252 | 556 | 1471 | 4076 | 0.429 | 8.47 |
+| **delab130__xor3tg_2** | 267 | 271 | 282 | 311 | 392 | 622 | 1273 | 0.455 | 10.56 |
+| delab130__xor3tg_4 | 296 | 299 | 305 | 317 | 351 | 470 | 806 | 0.472 | 9.41 |
+| sky130_fd_sc_hd__xor3_2 | 253 | 258 | 271 | 298 | 362 | 530 | 1001 | 0.033 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

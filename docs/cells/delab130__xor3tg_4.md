@@ -54,10 +54,10 @@ Size: 7.36 x 5.44 um (40.04 um2, 16 sites of 0.46 um, double height), 22 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_4 | 1.800 / 0.000 | 454.8 | 300.5 | 55.01 | 298.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_4 | 1.800 / 0.000 | 498.1 | 327.8 | 62.57 | 84.7 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_4 | 1.600 / 0.000 | 1260.1 | 553.4 | 44.48 | 224.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_4 | 1.600 / 0.000 | 852.9 | 544.8 | 49.65 | 115.2 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_4 | 1.800 / 0.000 | 452.0 | 296.9 | 53.45 | 298.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_4 | 1.800 / 0.000 | 493.5 | 323.4 | 61.52 | 84.8 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_4 | 1.600 / 0.000 | 1255.6 | 548.0 | 43.25 | 224.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_4 | 1.600 / 0.000 | 846.3 | 538.3 | 48.82 | 115.2 |
 
 Stated swing: full (within 10% of the rails).
 
@@ -65,26 +65,26 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xor3_4 from its own Liberty at the same points.
 
-| tt | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 313 | 415 | 618 | 1038 | 2010 | 0.275 | 8.62 |
-| delab130__xor3tg_2 | 414 | 454 | 514 | 651 | 969 | 0.289 | 10.38 |
-| **delab130__xor3tg_4** | 434 | 457 | 490 | 562 | 726 | 0.298 | 10.38 |
-| sky130_fd_sc_hd__xor3_4 | 488 | 530 | 573 | 646 | 779 | 0.017 | 5.28 |
+| tt | 0.5 fF | 1.6 fF | 4.9 fF | 15.2 fF | 47.5 fF | 148.4 fF | 463.3 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 289 | 304 | 344 | 595 | 1555 | 4552 | 13909 | 0.275 | 8.22 |
+| delab130__xor3tg_2 | 404 | 409 | 425 | 471 | 607 | 1031 | 2354 | 0.289 | 9.53 |
+| **delab130__xor3tg_4** | 426 | 429 | 439 | 465 | 538 | 758 | 1441 | 0.298 | 9.53 |
+| sky130_fd_sc_hd__xor3_4 | 478 | 486 | 506 | 548 | 628 | 813 | 1463 | 0.017 | 5.28 |
 
-| ss | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 985 | 1222 | 1795 | 2878 | 5385 | 0.192 | 8.79 |
-| delab130__xor3tg_2 | 1174 | 1228 | 1311 | 1498 | 1931 | 0.212 | 10.46 |
-| **delab130__xor3tg_4** | 1206 | 1238 | 1283 | 1382 | 1605 | 0.224 | 10.47 |
-| sky130_fd_sc_hd__xor3_4 | 1013 | 1085 | 1168 | 1280 | 1474 | 22.595 | 5.36 |
+| ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.2 fF | 39.3 fF | 116.9 fF | 348.0 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 926 | 959 | 1047 | 1542 | 3772 | 10410 | 30171 | 0.192 | 8.08 |
+| delab130__xor3tg_2 | 1158 | 1166 | 1186 | 1239 | 1390 | 1835 | 3157 | 0.212 | 9.62 |
+| **delab130__xor3tg_4** | 1193 | 1198 | 1211 | 1242 | 1324 | 1554 | 2235 | 0.224 | 9.62 |
+| sky130_fd_sc_hd__xor3_4 | 993 | 1007 | 1038 | 1100 | 1218 | 1441 | 2050 | 22.595 | 5.36 |
 
-| ff | 2.0 fF | 10.7 fF | 24.8 fF | 57.4 fF | 132.9 fF | leakage (nW) | max pin cap (fF) |
-|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 208 | 246 | 330 | 618 | 1285 | 0.429 | 8.46 |
-| delab130__xor3tg_2 | 276 | 310 | 364 | 488 | 773 | 0.455 | 10.26 |
-| **delab130__xor3tg_4** | 303 | 318 | 337 | 402 | 549 | 0.472 | 10.26 |
-| sky130_fd_sc_hd__xor3_4 | 287 | 311 | 341 | 400 | 520 | 0.039 | 5.29 |
+| ff | 0.5 fF | 1.6 fF | 5.1 fF | 16.1 fF | 51.0 fF | 162.2 fF | 515.6 fF | leakage (nW) | max pin cap (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| delab130__xor3tg_1 | 198 | 203 | 220 | 302 | 831 | 2509 | 7845 | 0.429 | 8.47 |
+| delab130__xor3tg_2 | 267 | 272 | 286 | 329 | 461 | 881 | 2216 | 0.455 | 10.56 |
+| **delab130__xor3tg_4** | 296 | 299 | 307 | 324 | 387 | 604 | 1291 | 0.472 | 9.41 |
+| sky130_fd_sc_hd__xor3_4 | 282 | 286 | 297 | 324 | 389 | 567 | 1116 | 0.039 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
