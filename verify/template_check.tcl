@@ -64,15 +64,11 @@ array set plane {
     metal1 {metal1 viali via1}
     locali {locali viali polycont ndiffc pdiffc psubdiffcont nsubdiffcont}
 }
-# Is the rectangle r wholly covered by the union of the rects of a layer? (slab sweep)
-proc covered {layer r} {
-    global rects plane
+# Is the rectangle r wholly covered by the union of the rects in list? (slab sweep)
+proc covered_by {list r} {
     lassign $r x0 y0 x1 y1
-    set all {}
-    foreach t $plane($layer) { if {[info exists rects($t)]} { lappend all {*}$rects($t) } }
-    set ys [list $y0 $y1]
-    set mine {}
-    foreach q $all {
+    set ys [list $y0 $y1]; set mine {}
+    foreach q $list {
         lassign $q a b c d
         if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} continue
         lappend mine $q
@@ -81,13 +77,8 @@ proc covered {layer r} {
     }
     set ys [lsort -integer -unique $ys]
     foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
-        set iv {}
-        foreach q $mine {
-            lassign $q a b c d
-            if {$b <= $ya && $d >= $yb} { lappend iv [list $a $c] }
-        }
         set x $x0
-        foreach v [lsort -integer -index 0 $iv] {
+        foreach v [lsort -integer -index 0 [lmap q $mine { lassign $q a b c d; if {$b <= $ya && $d >= $yb} { list $a $c } else continue }]] {
             lassign $v a c
             if {$a > $x} break
             if {$c > $x} { set x $c }
@@ -95,6 +86,13 @@ proc covered {layer r} {
         if {$x < $x1} { return 0 }
     }
     return 1
+}
+# Is the rectangle r wholly covered by the union of the rects of a layer?
+proc covered {layer r} {
+    global rects plane
+    set all {}
+    foreach t $plane($layer) { if {[info exists rects($t)]} { lappend all {*}$rects($t) } }
+    return [covered_by $all $r]
 }
 
 # --- template ---
@@ -142,29 +140,6 @@ foreach k [array names frame] {
 set fh [open $mag]; set magtext [read $fh]; close $fh
 foreach {- key vals} [regexp -all -inline -line {^string (MASKHINTS_\S+) (.*)$} $magtext] {
     foreach {a b c d} $vals { if {$d ne ""} { lappend rects($key) [list $a $b $c $d] } }
-}
-# is rect r covered by the union of the rects in list? (slab sweep, as covered)
-proc covered_by {list r} {
-    lassign $r x0 y0 x1 y1
-    set ys [list $y0 $y1]; set mine {}
-    foreach q $list {
-        lassign $q a b c d
-        if {$c <= $x0 || $a >= $x1 || $d <= $y0 || $b >= $y1} continue
-        lappend mine $q
-        if {$b > $y0 && $b < $y1} { lappend ys $b }
-        if {$d > $y0 && $d < $y1} { lappend ys $d }
-    }
-    set ys [lsort -integer -unique $ys]
-    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
-        set x $x0
-        foreach v [lsort -integer -index 0 [lmap q $mine { lassign $q a b c d; if {$b <= $ya && $d >= $yb} { list $a $c } else continue }]] {
-            lassign $v a c
-            if {$a > $x} break
-            if {$c > $x} { set x $c }
-        }
-        if {$x < $x1} { return 0 }
-    }
-    return 1
 }
 # how far a layer's rects reach past each edge: {x- x+ y- y+}
 proc reach {list} {
