@@ -1,4 +1,4 @@
-# char/Makefile: Liberty characterization of every cell (issue 4).
+# char/Makefile: Liberty characterization of every cell.
 #   make -C char [-jN]   characterize every cell at tt, ss, ff and write
 #                        lib/delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; each cell and corner
 #                        runs as parts, one ngspice a batch of copies (char/run_parts): -jN bounds all

@@ -24,7 +24,7 @@ set SLEWS {0.0100000 0.0531329 0.1224745 0.2823108 0.6507428 1.5000000}
 set KIT_CMAX 0.1510720
 set LOAD_FIRST 0.0005000
 set NLOADS 7
-# A cell whose max_capacitance is below this (pF) at any corner is marked dont_use (issue 17: an
+# A cell whose max_capacitance is below this (pF) at any corner is marked dont_use (the catalogue's lab cells: an
 # output that cannot drive 2 fF within max_transition is no gate a tool may pick)
 set DONT_USE_CAP 0.002
 proc cell_drive {cell} {

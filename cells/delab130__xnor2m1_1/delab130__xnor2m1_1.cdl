@@ -1,5 +1,5 @@
 * delab130__xnor2m1_1: 2-input XNOR, method 1, 4 transistors.
-* Written by hand from fig. 2.3 (a) and table II of ../shared/refs/000_d97db321846068f4.txt,
+* Written by hand from fig. 2.3 (a) and table II of "Three-input XOR from pass and transmission gates",
 * not from the layout. W/L in um.
 .SUBCKT delab130__xnor2m1_1 A B VGND VNB VPB VPWR Y
 * series pull-up: Y = 1 (strong) only at AB = 00

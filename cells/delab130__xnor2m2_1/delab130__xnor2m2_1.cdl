@@ -1,5 +1,5 @@
 * delab130__xnor2m2_1: 2-input XNOR, method 2, 10 transistors (transmission gates, full swing).
-* Written by hand from our reading of fig. 2.3 (b) of ../shared/refs/000_d97db321846068f4.txt,
+* Written by hand from our reading of fig. 2.3 (b) of "Three-input XOR from pass and transmission gates",
 * not from the layout. W/L in um.
 .SUBCKT delab130__xnor2m2_1 A B VGND VNB VPB VPWR Y
 * inverters: An = A', Bn = B'

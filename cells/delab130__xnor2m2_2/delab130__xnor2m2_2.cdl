@@ -1,5 +1,5 @@
 * delab130__xnor2m2_2: 2-input XNOR, method 2, drive 2, 16 transistors (transmission gates + output buffer).
-* Written by hand from our reading of fig. 2.3 (b) of ../shared/refs/000_d97db321846068f4.txt,
+* Written by hand from our reading of fig. 2.3 (b) of "Three-input XOR from pass and transmission gates",
 * not from the layout. W/L in um. The 10 core transistors are drive 1's (their output is Yi
 * here); the two-inverter output buffer is new in drive 2: Y = Yi.
 .SUBCKT delab130__xnor2m2_2 A B VGND VNB VPB VPWR Y

@@ -1,5 +1,5 @@
 # delab130__xnor2m2_2: 2-input XNOR, method 2, drive 2 (16 transistors, full swing), double height.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.3 (b) (our reading of it). The drawing is
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.3 (b) (our reading of it). The drawing is
 # xnor2m2_draw in ../delab130__xnor2m2_1/xnor2m2.tcl, one procedure for drives 1 and 2:
 #   the drive-1 cell (10 transistors, unchanged; its Y node is Yi here) plus a two-inverter output
 #   buffer, Yi -> I1 (0.61 / 0.96) -> mb -> I2 (2 fingers of 0.61 / 0.96) -> Y.

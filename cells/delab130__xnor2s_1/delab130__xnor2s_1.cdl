@@ -1,5 +1,5 @@
 * delab130__xnor2s_1: 2-input XNOR, static CMOS, 12 transistors.
-* Written by hand from fig. 2.2 (b) of ../shared/refs/000_d97db321846068f4.txt, not from the layout.
+* Written by hand from fig. 2.2 (b) of "Three-input XOR from pass and transmission gates", not from the layout.
 * W/L in um. Series order as drawn: A next to VGND, B next to VGND; m = pull-up middle node.
 .SUBCKT delab130__xnor2s_1 A B VGND VNB VPB VPWR Y
 * inverters

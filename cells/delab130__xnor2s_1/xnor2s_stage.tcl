@@ -1,6 +1,6 @@
 # xnor2s_stage.tcl: one 12-transistor static CMOS XNOR2 stage in one half-row, the drawing shared by
 # delab130__xnor2s_1 (one stage, lower row) and delab130__xor3s_1 (two stages, one per row).
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.2 (b): the static two-input XNOR.
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.2 (b): the static two-input XNOR.
 #
 #   An = !A, Bn = !B                          two inverters (4T)
 #   Y  = !(A.Bn + An.B) = XNOR(A,B)           complex gate (8T), full swing

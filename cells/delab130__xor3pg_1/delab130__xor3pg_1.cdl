@@ -1,6 +1,6 @@
 * delab130__xor3pg_1: 3-input XOR, pass-gate version, 8 transistors (the four pass nmos drawn as four
 * parallel fingers each, W 4 x 0.61: 20 devices here; netgen merges the parallel fingers).
-* Written by hand from our reading of fig. 2.4 (a) of ../shared/refs/000_d97db321846068f4.txt
+* Written by hand from our reading of fig. 2.4 (a) of "Three-input XOR from pass and transmission gates"
 * (the figure is missing from the text copy; see the header of delab130__xor3pg_1.tcl), not from the
 * layout. Two levels of the method-1 XNOR2: X = XNOR(A,B), Y = XNOR(X,C) = A ^ B ^ C. W/L in um.
 .SUBCKT delab130__xor3pg_1 A B C VGND VNB VPB VPWR Y

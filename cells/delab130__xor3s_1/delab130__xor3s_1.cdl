@@ -1,5 +1,5 @@
 * delab130__xor3s_1: 3-input XOR, static two-level baseline, 24 transistors.
-* Written by hand from fig. 2.2 (b), (c) of ../shared/refs/000_d97db321846068f4.txt, not from the
+* Written by hand from fig. 2.2 (b), (c) of "Three-input XOR from pass and transmission gates", not from the
 * layout: Y = XNOR2(X, C), X = XNOR2(A, B). W/L in um. Series order as drawn (each stage: its first
 * input next to VGND in one branch, its second input next to VGND in the other).
 .SUBCKT delab130__xor3s_1 A B C VGND VNB VPB VPWR Y

@@ -1,5 +1,5 @@
 # delab130__xor3tg_2: 3-input XOR, transmission-gate version, Y = A ^ B ^ C, double height.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.4 (b) (our reading of it). The drawing
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.4 (b) (our reading of it). The drawing
 # (circuit, floor plan, sizing and why) is xor3tg_draw in ../delab130__xor3tg_1/xor3tg.tcl, one
 # procedure for drives 1, 2 and 4.
 # Drive 2: the drive-1 cell (12 transistors, unchanged) plus a two-inverter output buffer,

@@ -1,5 +1,5 @@
 * delab130__xor3tg_4: 3-input XOR, transmission-gate version with an output buffer, drive 4, 22 transistors.
-* Written by hand from our reading of fig. 2.4 (b) of ../shared/refs/000_d97db321846068f4.txt
+* Written by hand from our reading of fig. 2.4 (b) of "Three-input XOR from pass and transmission gates"
 * (the figure is missing from the text copy; see the header of delab130__xor3tg_1.tcl), not from the
 * layout. X = XNOR(A,B) (method-1 XNOR2), Yi = X ? C : !C = A ^ B ^ C, buffered: Y = Yi. W/L in um.
 * The 12 core transistors are drive 1's; the two-inverter buffer is new in drive >= 2.

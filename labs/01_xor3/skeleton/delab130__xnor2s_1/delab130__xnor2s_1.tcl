@@ -1,5 +1,5 @@
 # delab130__xnor2s_1: 2-input XNOR, static CMOS (12 transistors), all in the lower row.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.2 (b), the static XNOR2 that the two-level
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.2 (b), the static XNOR2 that the two-level
 # XOR3 baseline (delab130__xor3s_1) is built from.
 #   iA: An = !A, iB: Bn = !B                       two inverters
 #   pull-down (A series Bn) parallel (An series B)  Y = !(A.Bn + An.B) = XNOR(A,B), full swing

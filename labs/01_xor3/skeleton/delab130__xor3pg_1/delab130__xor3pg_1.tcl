@@ -1,6 +1,6 @@
 # delab130__xor3pg_1: 3-input XOR, pass-gate version (8 transistors; the four pass nmos are drawn as
 # four fingers each, 20 devices in the layout), double height.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.4 (a), tables I and II. The figure itself is
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.4 (a), tables I and II. The figure itself is
 # missing from the text copy: the circuit below is OUR READING of it, built from what the text says
 # (two levels of the method-1 XNOR2 of fig. 2.3 (a); "C considered to be propagate signal since this
 # input signal transitions are more"; table I: a complemented signal controls, the uncomplemented one

@@ -1,5 +1,5 @@
 # delab130__xor3s_1: 3-input XOR, static two-level baseline (24 transistors).
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.2 (c): XOR3 = XNOR2(XNOR2(A,B), C).
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.2 (c): XOR3 = XNOR2(XNOR2(A,B), C).
 #   stage 1 (lower row): X = XNOR(A,B)       12T static CMOS XNOR2 (fig. 2.2 b)
 #   stage 2 (upper row): Y = XNOR(X,C) = A ^ B ^ C
 # Both stages are the one drawing in ../delab130__xnor2s_1/xnor2s_stage.tcl (device order, sizing

@@ -1,5 +1,5 @@
 # delab130__xor3tg_1: 3-input XOR, transmission-gate version (12 transistors), double height.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.4 (b), tables I and II. The figure itself is
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.4 (b), tables I and II. The figure itself is
 # missing from the text copy: the circuit below is OUR READING of it, built from what the text says
 # (the method-1 XNOR2 of fig. 2.3 (a) as the first level; transmission gates "eliminate the threshold
 # problem"; "C considered to be propagate signal since this input signal transitions are more";

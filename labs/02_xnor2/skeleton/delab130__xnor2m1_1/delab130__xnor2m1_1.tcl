@@ -1,5 +1,5 @@
 # delab130__xnor2m1_1: 2-input XNOR, method 1 (4 transistors), all in the lower row.
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.3 (a), table II.
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.3 (a), table II.
 #   P1 VPWR -A- n1,  P2 n1 -B- Y   series pull-up: the strong 1 at AB=00
 #   N1 A -B- Y                     passes A when B=1 (good 0 at AB=01)
 #   N2 B -A- Y                     passes B when A=1 (good 0 at AB=10; at AB=11 a weak 1, VDD - Vtn)

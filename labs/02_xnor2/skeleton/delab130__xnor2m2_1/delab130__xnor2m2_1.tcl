@@ -1,5 +1,5 @@
 # delab130__xnor2m2_1: 2-input XNOR, method 2 (10 transistors, transmission gates, full swing).
-# Paper: ../shared/refs/000_d97db321846068f4.txt, fig. 2.3 (b) (our reading of it):
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.3 (b) (our reading of it):
 #   two inverters make An = A', Bn = B'                               (4T)
 #   P1 VPWR -A- n1,  P2 n1 -B- Y   series pull-up: the strong 1 at AB=00   (2T)
 #   TG1 = N1 A -B- Y  + P3 A -Bn- Y   passes A when B=1 (full 0 at AB=01, full 1 at AB=11)

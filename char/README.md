@@ -162,7 +162,7 @@ copies a kind, one circuit each, as their committed measurements were taken. Eve
 file's header records the batch size it was taken with (`batch`), and its computed numbers (ramp,
 transition, energy, window) carry 7 significant digits, as ngspice prints its measurements.
 
-The full characterization (24 cells x 3 corners, issue 17: 7 loads per output up to its limit, the
+The full characterization (24 cells x 3 corners: 7 loads per output up to its limit, the
 probe parts, energy to the end of the edge) took 646 CPU-minutes (`make -C char times`: the sum of
 part times) and 2 h 19 min as `make -C char -j5 data` (mcc4_1 263 CPU-min; lod4_1, fa_*, xor3pg_1
 and xor3tg_4 40-54 each: their slow subthreshold tails make most of their windows 10-100 ns), about

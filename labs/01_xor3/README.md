@@ -1,6 +1,6 @@
 # Lab 01: three-input XOR, pass gate (8T), transmission gate (12T) and the static baseline
 
-Reference paper: `../shared/refs/000_d97db321846068f4.txt`, section III (equations 2 to 7, table I,
+Reference paper: *Three-input XOR from pass and transmission gates*, section III (equations 2 to 7, table I,
 fig. 2.2 to 2.4) and section IV (tables III to VIII). Read it there; this handout does not retype it.
 The text copy lacks the figures: the circuits below are our reading of them and are what the reference
 schematics (`cells/<cell>/<cell>.cdl`) hold.

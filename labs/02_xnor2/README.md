@@ -1,6 +1,6 @@
 # Lab 02: XNOR2 warm-up, method 1 (4T) and method 2 (10T)
 
-Reference paper: `../shared/refs/000_d97db321846068f4.txt`, section III, fig. 2.3 (a) and (b) and
+Reference paper: *Three-input XOR from pass and transmission gates*, section III, fig. 2.3 (a) and (b) and
 table II. Read it there; this handout does not retype it. The text copy lacks the figures: the circuits
 below are our reading of them, and they are what the reference schematics (`cells/<cell>/<cell>.cdl`) hold.
 

@@ -1,6 +1,6 @@
 # Lab 03: carry cells for a carry-skip adder
 
-Reference: `../shared/refs/001_940aa560608a7618.txt` (the 8-bit carry-skip adder of its fig. 7b, built
+Reference: *Three-input XOR/XNOR by systematic cell design* (the 8-bit carry-skip adder of its fig. 7b, built
 from three-input XOR/XNOR cells; read it there, it is not retyped here). The carry-skip adder
 ripples the carry through full adders inside a group and lets a group's carry skip ahead through a 2:1 mux
 when every bit of the group propagates: P = P0.P1.P2.P3.
