@@ -58,7 +58,7 @@ set kit [expr {[dict exists $M kit_compare] ? [lindex [dict get $M kit_compare] 
 set dynamic [expr {[dict exists $M kind] && [dict get $M kind] eq "dynamic"}]
 lappend out "## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)" ""
 if {!$dynamic} {
-    lappend out "| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |" \
+    lappend out "| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |" \
         "|---|---|---|---|---|---|---|"
 }
 foreach c [expr {$dynamic ? {} : {tt ss}}] {

@@ -15,8 +15,11 @@
 #   function  the settled output at the end of each step, against the function in META (at VDD/2)
 #   swing     lowest settled high and highest settled low over all steps
 #   delay     input 50% -> output 50%, worst and average over the toggles that switch an output
-#   energy    energy into the cell per input toggle: from its VPWR plus what the drivers deliver into
-#             its input pins (a pass-gate cell is partly powered through its inputs); average
+#   energy    energy per input toggle, average: what the cell draws from its VPWR plus what the input
+#             drivers draw from their own supplies (one a driver): an input's capacitance costs its
+#             driver C*VDD^2 a rising edge, and a pass-gate cell is partly powered through its inputs,
+#             so a cell that loads its drivers more pays for it here (drv_pin_fj: each driver's energy
+#             per toggle of its input)
 #   leakage   static power of every input state (a DC operating point each), average over the states
 # Writes OUTDIR/sim_CORNER.txt (key value lines) and a summary line on stdout.
 
@@ -109,7 +112,7 @@ lappend deck "* delab130 bench: $cell at $corner" \
     ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
     ".include [file normalize $netlist]" $drv \
     ".temp $C(temp)" ".option scale=1" \
-    "VDUT vdut 0 $vdd" "VDRV vdrv 0 $vdd"
+    "VDUT vdut 0 $vdd"
 set probes {}
 set i 0
 foreach p $inputs {
@@ -122,10 +125,12 @@ foreach p $inputs {
             append pts " $t0 [expr {$vdd * (1 - $a)}] [expr {$t0 + $tr}] [expr {$vdd * (1 - $b)}]"
         }
     }
+    # each driver on a supply of its own, so that its energy is known per input
     lappend deck "VS_$p s_$p 0 DC [expr {$vdd * (1 - [bit 0 $i])}] PWL($pts)" \
-        "XD_$p s_$p 0 0 vdrv vdrv d_$p sky130_fd_sc_hd__inv_2" \
+        "VDRV_$p vdrv_$p 0 $vdd" \
+        "XD_$p s_$p 0 0 vdrv_$p vdrv_$p d_$p sky130_fd_sc_hd__inv_2" \
         "VI_$p d_$p in_$p 0"
-    lappend probes v(in_$p) i(VI_$p)
+    lappend probes v(in_$p) i(VI_$p) i(VDRV_$p)
     incr i
 }
 set conn {}
@@ -228,25 +233,43 @@ proc cross {c lv ta tb {which first}} {
     }
     return $found
 }
-# integral of the power into the cell over [ta, tb]: vdd*(-i(VDUT)) + sum v(in)*i(VI) (trapezoid)
+# power columns: the cell's supply, and per input its pin (voltage, current into it) and its driver's supply
 set pw_cols [list [col i(vdut)]]
 set pin_cols {}
-foreach p $inputs { lappend pin_cols [list [col v(in_[string tolower $p])] [col i(vi_[string tolower $p])]] }
-proc power_row {r} {
+set drv_cols {}
+foreach p $inputs {
+    lappend pin_cols [list [col v(in_[string tolower $p])] [col i(vi_[string tolower $p])]]
+    lappend drv_cols [col i(vdrv_[string tolower $p])]
+}
+# power into the cell: its VPWR plus what its input pins take (the arc energy the Liberty holds)
+proc power_cell {r} {
     global vdd pw_cols pin_cols
     set pw [expr {-$vdd * [lindex $r [lindex $pw_cols 0]]}]
     foreach pc $pin_cols { set pw [expr {$pw + [lindex $r [lindex $pc 0]] * [lindex $r [lindex $pc 1]]}] }
     return $pw
 }
-proc energy {ta tb} {
+# power from the supplies: the cell's VPWR plus every input driver's supply (the comparison's energy)
+proc power_supplies {r} {
+    global vdd pw_cols drv_cols
+    set pw [expr {-$vdd * [lindex $r [lindex $pw_cols 0]]}]
+    foreach c $drv_cols { set pw [expr {$pw - $vdd * [lindex $r $c]}] }
+    return $pw
+}
+# power from the supply of input i's driver
+proc power_driver {i r} {
+    global vdd drv_cols
+    return [expr {-$vdd * [lindex $r [lindex $drv_cols $i]]}]
+}
+# integral of a power (a command taking a row) over [ta, tb] (trapezoid)
+proc energy {ta tb {pcmd power_cell}} {
     global rows nrow
     set e 0.0
     set i [idx_at $ta]
-    set prev [lindex $rows $i]; set pp [power_row $prev]
+    set prev [lindex $rows $i]; set pp [{*}$pcmd $prev]
     for {incr i} {$i < $nrow} {incr i} {
         set r [lindex $rows $i]
         if {[lindex $r 0] > $tb} break
-        set p [power_row $r]
+        set p [{*}$pcmd $r]
         set e [expr {$e + ($pp + $p) / 2.0 * ([lindex $r 0] - [lindex $prev 0])}]
         set prev $r; set pp $p
     }
@@ -315,7 +338,18 @@ proc level_at {at} {
     }
     return [list $o $prev $cur]
 }
-set etot [energy 0 $tstop]
+set etot [energy 0 $tstop power_supplies]
+# each driver's energy per toggle of its own input (its leakage over the run is below 0.1 % of it)
+set drv_pin {}
+set i 0
+foreach p $inputs {
+    set ntp 0
+    for {set k 1} {$k < $nstep} {incr k} {
+        if {[bit [lindex $states [expr {$k-1}]] $i] != [bit [lindex $states $k] $i]} { incr ntp }
+    }
+    lappend drv_pin $p [format %.3f [expr {[energy 0 $tstop [list power_driver $i]] / $ntp * 1e15}]]
+    incr i
+}
 set avgd [expr {[llength $delays] ? [tcl::mathop::+ {*}$delays] / [llength $delays] : 0}]
 # static power per input state, from the DC operating points (printed as "STATIC state value")
 foreach l [split [readfile [file join $outdir sim_$corner.log]] \n] {
@@ -347,7 +381,7 @@ if {$need_high eq ""} {
 }
 
 set res [list \
-    cell $cell corner $corner vdd $vdd temp $C(temp) load_ff $LOAD_FF netlist [file tail $netlist] \
+    cell $cell meta [file tail $meta] corner $corner vdd $vdd temp $C(temp) load_ff $LOAD_FF netlist [file tail $netlist] \
     vectors [expr {1 << $n}] toggles $ntog \
     function [expr {[llength $fails] ? "FAIL" : "PASS"}] \
     min_high [format %.3f $minhigh] max_low [format %.3f $maxlow] \
@@ -358,7 +392,7 @@ set res [list \
     worst_from [list $worst_from] worst_slew_ps [format %.1f [expr {$worst_slew * 1e12}]] \
     worst_energy_fj [format %.2f [expr {$worst_energy * 1e15}]] \
     avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \
-    energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] \
+    energy_fj [format %.2f [expr {$etot / $ntog * 1e15}]] drv_pin_fj [list $drv_pin] \
     leakage_pw [format %.1f [expr {$avgleak * 1e12}]] \
     edp_fj_ps [format %.1f [expr {$etot / $ntog * 1e15 * $worst * 1e12}]] \
     failures [list $fails]]

@@ -63,12 +63,12 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_1 | 1.800 / 0.000 | 471.7 | 308.6 | 37.36 | 43.9 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_1 | 1.800 / 0.000 | 624.5 | 372.1 | 33.71 | 37.0 |
-| ss (1.60 V, 100 C) | delab130__fa_1 | 1.600 / 0.000 | 769.1 | 507.3 | 29.58 | 42.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_1 | 1.600 / 0.000 | 1078.9 | 638.3 | 26.72 | 39.1 |
+| tt (1.80 V, 25 C) | delab130__fa_1 | 1.800 / 0.000 | 471.7 | 308.6 | 48.51 | 43.9 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_1 | 1.800 / 0.000 | 624.5 | 372.1 | 45.99 | 37.0 |
+| ss (1.60 V, 100 C) | delab130__fa_1 | 1.600 / 0.000 | 769.1 | 507.3 | 38.58 | 42.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_1 | 1.600 / 0.000 | 1078.8 | 638.3 | 36.52 | 39.1 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -63,12 +63,12 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_2 | 1.800 / 0.000 | 469.8 | 303.7 | 44.50 | 44.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_2 | 1.800 / 0.000 | 601.9 | 357.9 | 43.14 | 44.5 |
-| ss (1.60 V, 100 C) | delab130__fa_2 | 1.600 / 0.000 | 735.6 | 478.3 | 35.36 | 54.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_2 | 1.600 / 0.000 | 964.0 | 581.1 | 34.14 | 48.8 |
+| tt (1.80 V, 25 C) | delab130__fa_2 | 1.800 / 0.000 | 469.8 | 303.7 | 57.05 | 44.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_2 | 1.800 / 0.000 | 601.9 | 357.9 | 56.53 | 44.5 |
+| ss (1.60 V, 100 C) | delab130__fa_2 | 1.600 / 0.000 | 735.6 | 478.3 | 45.48 | 54.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_2 | 1.600 / 0.000 | 964.0 | 581.1 | 44.83 | 48.8 |
 
 Stated swing: full (within 10% of the rails).
 

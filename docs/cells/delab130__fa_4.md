@@ -71,12 +71,12 @@ Size: 6.90 x 5.44 um (37.54 um2, 15 sites of 0.46 um, double height), 40 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__fa_4 | 1.800 / 0.000 | 574.1 | 356.5 | 63.55 | 63.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_4 | 1.800 / 0.000 | 839.3 | 481.9 | 62.13 | 63.3 |
-| ss (1.60 V, 100 C) | delab130__fa_4 | 1.600 / 0.000 | 881.5 | 556.0 | 50.20 | 84.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_4 | 1.600 / 0.000 | 1337.6 | 782.3 | 48.45 | 72.9 |
+| tt (1.80 V, 25 C) | delab130__fa_4 | 1.800 / 0.000 | 574.1 | 356.5 | 77.43 | 63.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__fa_4 | 1.800 / 0.000 | 839.3 | 481.9 | 75.55 | 63.3 |
+| ss (1.60 V, 100 C) | delab130__fa_4 | 1.600 / 0.000 | 881.5 | 556.0 | 61.39 | 84.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__fa_4 | 1.600 / 0.000 | 1337.5 | 782.3 | 59.18 | 72.9 |
 
 Stated swing: full (within 10% of the rails).
 

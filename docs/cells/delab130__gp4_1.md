@@ -50,12 +50,12 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 12 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__gp4_1 | 1.800 / 0.000 | 194.1 | 165.5 | 5.89 | 19.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__and4_1 | 1.800 / 0.000 | 221.2 | 200.2 | 2.77 | 14.0 |
-| ss (1.60 V, 100 C) | delab130__gp4_1 | 1.600 / 0.000 | 295.0 | 255.0 | 4.75 | 25.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__and4_1 | 1.600 / 0.000 | 388.3 | 337.8 | 2.21 | 14.9 |
+| tt (1.80 V, 25 C) | delab130__gp4_1 | 1.800 / 0.000 | 194.1 | 165.5 | 11.12 | 19.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__and4_1 | 1.800 / 0.000 | 221.2 | 200.2 | 7.53 | 14.0 |
+| ss (1.60 V, 100 C) | delab130__gp4_1 | 1.600 / 0.000 | 295.0 | 255.0 | 9.05 | 25.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__and4_1 | 1.600 / 0.000 | 388.3 | 337.8 | 6.14 | 14.9 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -41,12 +41,12 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 14 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__ha_1 | 1.800 / 0.000 | 231.8 | 173.1 | 33.90 | 26.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__ha_1 | 1.800 / 0.000 | 304.5 | 221.5 | 29.68 | 28.4 |
-| ss (1.60 V, 100 C) | delab130__ha_1 | 1.600 / 0.000 | 347.9 | 263.9 | 27.07 | 37.1 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__ha_1 | 1.600 / 0.000 | 505.8 | 369.6 | 23.58 | 30.6 |
+| tt (1.80 V, 25 C) | delab130__ha_1 | 1.800 / 0.000 | 231.8 | 173.1 | 42.53 | 26.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__ha_1 | 1.800 / 0.000 | 304.5 | 221.5 | 36.92 | 28.4 |
+| ss (1.60 V, 100 C) | delab130__ha_1 | 1.600 / 0.000 | 347.9 | 263.9 | 34.13 | 37.1 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__ha_1 | 1.600 / 0.000 | 505.8 | 369.6 | 29.48 | 30.6 |
 
 Stated swing: full (within 10% of the rails).
 

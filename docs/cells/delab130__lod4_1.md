@@ -78,10 +78,10 @@ Size: 8.28 x 5.44 um (45.04 um2, 18 sites of 0.46 um, double height), 36 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__lod4_1 | 1.800 / 0.000 | 438.3 | 169.1 | 26.25 | 61.5 |
-| ss (1.60 V, 100 C) | delab130__lod4_1 | 1.600 / 0.000 | 666.6 | 255.6 | 20.93 | 90.9 |
+| tt (1.80 V, 25 C) | delab130__lod4_1 | 1.800 / 0.000 | 438.3 | 169.1 | 36.44 | 61.5 |
+| ss (1.60 V, 100 C) | delab130__lod4_1 | 1.600 / 0.000 | 666.6 | 255.6 | 29.20 | 90.9 |
 
 Stated swing: full (within 10% of the rails).
 No single kit cell computes this function.

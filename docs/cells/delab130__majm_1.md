@@ -44,12 +44,12 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 14 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_1 | 1.800 / 0.000 | 259.7 | 195.2 | 11.95 | 20.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_1 | 1.800 / 0.000 | 404.7 | 265.6 | 11.91 | 22.7 |
-| ss (1.60 V, 100 C) | delab130__majm_1 | 1.600 / 0.000 | 409.4 | 318.8 | 9.47 | 18.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_1 | 1.600 / 0.000 | 688.6 | 450.0 | 9.44 | 23.4 |
+| tt (1.80 V, 25 C) | delab130__majm_1 | 1.800 / 0.000 | 259.7 | 195.2 | 18.44 | 20.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_1 | 1.800 / 0.000 | 404.7 | 265.6 | 18.57 | 22.7 |
+| ss (1.60 V, 100 C) | delab130__majm_1 | 1.600 / 0.000 | 409.4 | 318.8 | 14.78 | 18.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_1 | 1.600 / 0.000 | 688.6 | 449.9 | 14.89 | 23.4 |
 
 Stated swing: full (within 10% of the rails).
 

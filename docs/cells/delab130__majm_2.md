@@ -44,12 +44,12 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 14 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_2 | 1.800 / 0.000 | 254.6 | 189.5 | 14.25 | 21.0 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_2 | 1.800 / 0.000 | 340.7 | 244.7 | 15.02 | 25.8 |
-| ss (1.60 V, 100 C) | delab130__majm_2 | 1.600 / 0.000 | 389.4 | 296.8 | 11.32 | 24.8 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_2 | 1.600 / 0.000 | 527.7 | 396.2 | 11.87 | 27.5 |
+| tt (1.80 V, 25 C) | delab130__majm_2 | 1.800 / 0.000 | 254.6 | 189.5 | 21.48 | 21.0 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_2 | 1.800 / 0.000 | 340.7 | 244.7 | 22.36 | 25.8 |
+| ss (1.60 V, 100 C) | delab130__majm_2 | 1.600 / 0.000 | 389.4 | 296.8 | 17.23 | 24.8 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_2 | 1.600 / 0.000 | 527.7 | 396.2 | 17.88 | 27.5 |
 
 Stated swing: full (within 10% of the rails).
 

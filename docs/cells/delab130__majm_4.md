@@ -48,12 +48,12 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 18 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__majm_4 | 1.800 / 0.000 | 303.5 | 220.4 | 20.49 | 30.4 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_4 | 1.800 / 0.000 | 352.1 | 248.9 | 23.29 | 35.5 |
-| ss (1.60 V, 100 C) | delab130__majm_4 | 1.600 / 0.000 | 461.1 | 343.7 | 16.20 | 39.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_4 | 1.600 / 0.000 | 535.4 | 388.1 | 18.41 | 44.3 |
+| tt (1.80 V, 25 C) | delab130__majm_4 | 1.800 / 0.000 | 303.5 | 220.4 | 28.45 | 30.4 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__maj3_4 | 1.800 / 0.000 | 352.1 | 248.9 | 32.29 | 35.5 |
+| ss (1.60 V, 100 C) | delab130__majm_4 | 1.600 / 0.000 | 461.1 | 343.7 | 22.69 | 39.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__maj3_4 | 1.600 / 0.000 | 535.4 | 388.1 | 25.74 | 44.3 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -45,10 +45,10 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 18 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__prio_1 | 1.800 / 0.000 | 195.1 | 153.6 | 24.48 | 36.0 |
-| ss (1.60 V, 100 C) | delab130__prio_1 | 1.600 / 0.000 | 315.5 | 245.7 | 19.48 | 35.1 |
+| tt (1.80 V, 25 C) | delab130__prio_1 | 1.800 / 0.000 | 195.1 | 153.6 | 31.69 | 36.0 |
+| ss (1.60 V, 100 C) | delab130__prio_1 | 1.600 / 0.000 | 315.5 | 245.7 | 25.40 | 35.1 |
 
 Stated swing: full (within 10% of the rails).
 Kit cell sky130_fd_sc_hd__nor2b_1: not on this bench (it does not compute the same function with the same pins).

@@ -40,12 +40,12 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__tgmux2_1 | 1.800 / 0.000 | 194.9 | 149.4 | 14.25 | 29.6 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_1 | 1.800 / 0.000 | 343.0 | 238.1 | 12.16 | 22.0 |
-| ss (1.60 V, 100 C) | delab130__tgmux2_1 | 1.600 / 0.000 | 300.3 | 231.2 | 11.49 | 40.2 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_1 | 1.600 / 0.000 | 587.4 | 404.2 | 9.71 | 23.7 |
+| tt (1.80 V, 25 C) | delab130__tgmux2_1 | 1.800 / 0.000 | 194.9 | 149.4 | 21.83 | 29.6 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_1 | 1.800 / 0.000 | 343.0 | 238.1 | 18.19 | 22.0 |
+| ss (1.60 V, 100 C) | delab130__tgmux2_1 | 1.600 / 0.000 | 300.3 | 231.2 | 17.72 | 40.2 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_1 | 1.600 / 0.000 | 587.4 | 404.2 | 14.64 | 23.7 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -42,12 +42,12 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 11 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__tgmux2_2 | 1.800 / 0.000 | 203.8 | 148.5 | 16.55 | 34.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_2 | 1.800 / 0.000 | 338.5 | 224.8 | 15.48 | 24.9 |
-| ss (1.60 V, 100 C) | delab130__tgmux2_2 | 1.600 / 0.000 | 312.0 | 230.5 | 13.29 | 44.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_2 | 1.600 / 0.000 | 533.8 | 363.0 | 12.32 | 28.3 |
+| tt (1.80 V, 25 C) | delab130__tgmux2_2 | 1.800 / 0.000 | 203.8 | 148.5 | 24.13 | 34.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__mux2_2 | 1.800 / 0.000 | 338.5 | 224.8 | 21.25 | 24.9 |
+| ss (1.60 V, 100 C) | delab130__tgmux2_2 | 1.600 / 0.000 | 312.0 | 230.5 | 19.52 | 44.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__mux2_2 | 1.600 / 0.000 | 533.8 | 363.0 | 17.06 | 28.3 |
 
 Stated swing: full (within 10% of the rails).
 

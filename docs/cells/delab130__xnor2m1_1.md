@@ -30,12 +30,12 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 4 transisto
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.108 / 0.000 | 150.9 | 74.4 | 8.93 | 9.8 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.952 / 0.000 | 254.9 | 142.2 | 7.16 | 16.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.108 / 0.000 | 150.9 | 74.4 | 17.87 | 9.8 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.952 / 0.000 | 254.9 | 142.2 | 14.43 | 16.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
 

@@ -36,12 +36,12 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 180.3 | 87.1 | 17.74 | 28.4 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 265.0 | 134.7 | 14.43 | 36.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 180.3 | 87.1 | 31.73 | 28.4 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 265.0 | 134.7 | 25.73 | 36.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -42,12 +42,12 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 16 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m2_2 | 1.800 / 0.000 | 266.6 | 184.9 | 37.83 | 42.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_2 | 1.800 / 0.000 | 149.7 | 113.0 | 30.41 | 33.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m2_2 | 1.600 / 0.000 | 408.9 | 287.8 | 30.45 | 56.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_2 | 1.600 / 0.000 | 218.0 | 172.1 | 24.48 | 44.4 |
+| tt (1.80 V, 25 C) | delab130__xnor2m2_2 | 1.800 / 0.000 | 266.6 | 184.9 | 51.11 | 42.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_2 | 1.800 / 0.000 | 149.7 | 113.0 | 46.05 | 33.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2m2_2 | 1.600 / 0.000 | 408.9 | 287.8 | 41.20 | 56.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_2 | 1.600 / 0.000 | 218.0 | 172.1 | 36.98 | 44.4 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -38,12 +38,12 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 12 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 204.1 | 140.9 | 22.94 | 22.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 19.63 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 306.3 | 215.6 | 18.52 | 34.6 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 15.73 | 21.9 |
+| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 204.1 | 140.9 | 32.52 | 22.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
+| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 306.3 | 215.6 | 26.26 | 34.6 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -38,12 +38,12 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 8 transisto
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.062 / 0.000 | 520.3 | 188.7 | 25.14 | 106.3 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.912 / 0.001 | 824.2 | 341.4 | 20.44 | 193.9 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.062 / 0.000 | 520.3 | 188.7 | 44.25 | 106.3 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 52.93 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.912 / 0.001 | 824.2 | 341.4 | 35.72 | 193.9 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 42.88 | 99.5 |
 
 Stated swing: tt {min_high 1.00 max_low 0.10} ss {min_high 0.85 max_low 0.10}.
 

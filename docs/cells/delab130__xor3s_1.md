@@ -54,12 +54,12 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 24 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3s_1 | 1.800 / 0.000 | 412.2 | 259.5 | 37.09 | 44.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3s_1 | 1.600 / 0.000 | 629.2 | 401.5 | 29.88 | 69.1 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3s_1 | 1.800 / 0.000 | 412.2 | 259.5 | 46.98 | 44.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 52.93 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3s_1 | 1.600 / 0.000 | 629.2 | 401.5 | 37.88 | 69.1 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 42.88 | 99.5 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -42,12 +42,12 @@ Size: 4.60 x 5.44 um (25.02 um2, 10 sites of 0.46 um, double height), 12 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_1 | 1.799 / 0.001 | 350.2 | 173.6 | 23.39 | 275.1 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 45.07 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_1 | 1.598 / 0.003 | 1087.7 | 352.0 | 19.39 | 192.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 36.44 | 99.5 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_1 | 1.799 / 0.001 | 350.2 | 173.6 | 33.07 | 275.1 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 52.93 | 70.6 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_1 | 1.598 / 0.003 | 1087.7 | 352.0 | 27.19 | 192.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 42.88 | 99.5 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -48,12 +48,12 @@ Size: 6.44 x 5.44 um (35.03 um2, 14 sites of 0.46 um, double height), 18 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_2 | 1.800 / 0.000 | 436.9 | 271.2 | 42.76 | 289.1 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_2 | 1.800 / 0.000 | 436.6 | 280.7 | 49.90 | 75.3 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_2 | 1.600 / 0.000 | 1230.4 | 507.9 | 34.81 | 212.4 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_2 | 1.600 / 0.000 | 740.1 | 460.8 | 40.12 | 103.5 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_2 | 1.800 / 0.000 | 436.9 | 271.2 | 52.15 | 289.2 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_2 | 1.800 / 0.000 | 436.6 | 280.7 | 57.77 | 75.3 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_2 | 1.600 / 0.000 | 1230.4 | 507.9 | 42.41 | 212.4 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_2 | 1.600 / 0.000 | 740.1 | 460.8 | 46.56 | 103.5 |
 
 Stated swing: full (within 10% of the rails).
 

@@ -52,12 +52,12 @@ Size: 7.36 x 5.44 um (40.04 um2, 16 sites of 0.46 um, double height), 22 transis
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
-| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle (fJ) | static (pW) |
+| corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3tg_4 | 1.800 / 0.000 | 452.0 | 296.9 | 53.45 | 298.5 |
-| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_4 | 1.800 / 0.000 | 493.5 | 323.4 | 61.52 | 84.8 |
-| ss (1.60 V, 100 C) | delab130__xor3tg_4 | 1.600 / 0.000 | 1255.6 | 548.0 | 43.25 | 224.5 |
-| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_4 | 1.600 / 0.000 | 846.3 | 538.3 | 48.82 | 115.2 |
+| tt (1.80 V, 25 C) | delab130__xor3tg_4 | 1.800 / 0.000 | 452.0 | 296.9 | 62.84 | 298.5 |
+| tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_4 | 1.800 / 0.000 | 493.5 | 323.4 | 69.39 | 84.8 |
+| ss (1.60 V, 100 C) | delab130__xor3tg_4 | 1.600 / 0.000 | 1255.6 | 548.0 | 50.84 | 224.5 |
+| ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_4 | 1.600 / 0.000 | 846.3 | 538.3 | 55.26 | 115.2 |
 
 Stated swing: full (within 10% of the rails).
 
