@@ -52,7 +52,7 @@ proc settle_rows {} {
             set what "energy of $cell, $pin ${dir}s ([when_text $inputs $from] -> [when_text $inputs $to]; [join [lsort -unique $OUTS($id)] {, }]), counted to the end of the edge"
             set target "power above the end state's static power x window within [expr {round($SETTLE_TOL * 100)}] % of the edge's energy within [format %.0f [expr {$SETTLE_WMAX * 1e9}]] ns after the ramp"
             set meas [join [lmap k $CORNER_LIST { if {![info exists M($id,$k)]} continue; set M($id,$k) }] "; "]
-            dict set rows $id [join [list $id $what $target $meas "the redraw issue of $cell"] " | "]
+            dict set rows $id [join [list $id $what $target $meas "the redraw of $cell"] " | "]
         }
     }
     return $rows

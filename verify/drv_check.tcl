@@ -21,12 +21,6 @@ set DRV_TOL 0.15
 lassign $argv catalogue outdir onlycell onlysim
 file mkdir $outdir
 set outdir [file normalize $outdir]
-proc sim {f} {
-    set d [dict create]
-    if {![file readable $f]} { return $d }
-    foreach l [split [readfile $f] \n] { if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k $v } }
-    return $d
-}
 # does input pin p of a netlist's subckt reach a transistor's source or drain? (the ports of an
 # extracted netlist are its pins; R networks split a net into name.n parts)
 proc feeds_channel {netlist cell p} {
@@ -65,7 +59,7 @@ foreach l [split [readfile $catalogue] \n] {
     if {![file exists $metaf]} continue
     set meta [read_meta $metaf]
     if {$onlycell ne "" && $cell ne $onlycell} continue
-    set s [sim [expr {$onlycell ne "" ? $onlysim : [file join $top build cells $cell sim_tt.txt]}]]
+    set s [read_sim [expr {$onlycell ne "" ? $onlysim : [file join $top build cells $cell sim_tt.txt]}]]
     if {[dict exists $s drv_pin_fj]} {
         set li [lib_cell_info $ourlib $cell]
         set nl [file join $top build cells $cell $cell.rc.spice]
@@ -78,7 +72,7 @@ foreach l [split [readfile $catalogue] \n] {
     if {[llength $cs] != 1 || [dict exists $seen $ref] || $onlycell ne ""} continue
     dict set seen $ref 1
     set k [lindex $cs 0]
-    set ks [sim [file join $top build kit $k sim_tt.txt]]
+    set ks [read_sim [file join $top build kit $k sim_tt.txt]]
     if {![dict exists $ks drv_pin_fj]} { puts "ERROR $k: no drv_pin_fj in build/kit/$k/sim_tt.txt"; set err 1; continue }
     set ki [lib_cell_info [kit_lib_file] $k]
     # the pins of the cell the kit reference was simulated with (its sim names them), mapped to the kit's

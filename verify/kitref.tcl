@@ -45,6 +45,14 @@ proc lib_cell_info {file cell} {
     return $d
 }
 
+# a bench result (verify/sim.tcl's sim_<corner>.txt: "key value" lines) as a dict; empty if missing
+proc read_sim {f} {
+    set d [dict create]
+    if {![file readable $f]} { return $d }
+    foreach l [split [readfile $f] \n] { if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k $v } }
+    return $d
+}
+
 # the kit cells of a reference ("a+b" -> {a b}); "-" is no reference
 proc ref_cells {ref} { expr {$ref eq "-" ? {} : [split $ref +]} }
 # a reference's folder name under build/kit: the kit cell itself, or its cells joined (letters, digits, _)

@@ -19,12 +19,6 @@ set lef [readfile [file join $top lib delab130.lef]]
 set ourlib [file join $top lib delab130__tt_025C_1v80.lib]
 set lines {}
 proc put {args} { global lines; lappend lines [join $args] }
-proc sim {f} {
-    set d [dict create]
-    if {![file readable $f]} { return $d }
-    foreach l [split [readfile $f] \n] { if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k $v } }
-    return $d
-}
 # the metal2-and-above layers of a .mag: its paint sections and its labels' layers
 proc upper_layers {mag} {
     set found {}
@@ -48,7 +42,7 @@ foreach l [split [readfile $catalogue] \n] {
     set b [file join $top build cells $cell]
     set dyn [is_dynamic $meta]
     foreach c {tt ss} {
-        set s [sim [file join $b [expr {$dyn ? "dyn_$c.txt" : "sim_$c.txt"}]]]
+        set s [read_sim [file join $b [expr {$dyn ? "dyn_$c.txt" : "sim_$c.txt"}]]]
         if {[dict exists $s worst_delay_ps] && [dict get $s function] eq "PASS"} {
             put $cell delay_$c [dict get $s worst_delay_ps]
             put $cell energy_$c [dict get $s energy_fj]
@@ -68,7 +62,7 @@ foreach l [split [readfile $catalogue] \n] {
     # the reference: its figures from build/kit, its Liberty's capacitances, its area from its layout
     if {[catch {ref_match $ref $meta} m]} { put $cell missing "kit reference: $m"; continue }
     foreach c {tt ss} {
-        set s [sim [file join $top build kit [ref_name $ref] sim_$c.txt]]
+        set s [read_sim [file join $top build kit [ref_name $ref] sim_$c.txt]]
         if {[dict exists $s worst_delay_ps] && [dict get $s function] eq "PASS"} {
             put $cell kit_delay_$c [dict get $s worst_delay_ps]
             put $cell kit_energy_$c [dict get $s energy_fj]

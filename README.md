@@ -35,7 +35,9 @@ jobs: `make` skips it while the netlists are unchanged. A cell and corner runs a
     labs/<nn>_<name>/ README.md handout, cells.txt, grade, skeleton/ (derived from the reference)
     verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
                       template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
-                      grade_lab, hints, make_skeleton.tcl, summary
+                      grade_lab, hints, make_skeleton.tcl, summary; kit_refs (each catalogue kit reference
+                      simulated once a run), targets_data.tcl and targets.tcl (the targets table),
+                      drv_check.tcl (the bench's driver energy against a plain capacitor)
     views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer and its checks
                       (verilog.tcl, check_verilog)
     char/             Liberty: ngspice characterization (char.tcl), writer (write_lib.tcl), checks
@@ -45,7 +47,9 @@ jobs: `make` skips it while the netlists are unchanged. A cell and corner runs a
     blocks/           Yosys + OpenROAD blocks (csa8, inc8prio, allcells) and their sign-off (blocks/README.md)
     docs/             datasheet writer (make_datasheets, datasheet.tcl, render.py); docs/cells/ the datasheets
     tests/            run (the test command), gates.txt (every gate at its limit) and gates/ (its runner and
-                      drivers), spec (limits = sign-off spec), damage.tcl, cases/ (inputs we write)
+                      drivers), spec (limits = sign-off spec), damage.tcl, cases/ (inputs we write),
+                      unmet.txt (the one list of what is not met or not built), catalogue_map.txt (the
+                      tests that build and check each catalogue line)
 
 ## The template
 
@@ -65,13 +69,42 @@ the report line names the device and both values); template checks (rails, size,
 and pin access (>= 2 track crossings per li1 pin); ngspice on the R+C-extracted netlist at tt (1.80 V,
 25 C) and ss (1.60 V, 100 C): every input vector against the function in the .meta, swing against the
 stated swing, worst/average delay over all single-input toggles, energy per toggle, static power.
-Bench: inputs driven by the kit's inv_2 (its schematic netlist, read at run time), 5 fF load per output.
+Bench: inputs driven by the kit's inv_2 (its schematic netlist, read at run time), each on a supply of
+its own, 5 fF load per output. Energy per toggle is what the cell draws from VPWR plus what its input
+drivers draw from theirs: an input's capacitance costs its driver C VDD^2 a rising edge, and a
+pass-gate cell is partly powered through its inputs (`drv_pin_fj`: each driver's energy per toggle of
+its input).
 Every figure (reports, labs, datasheets, Liberty) comes from `<cell>.rc.spice`: extresist's R network
 with each pair of nets' capacitance taken once from the C-only extraction (`verify/cap_once.tcl`;
 extresist alone counts it about twice, ../shared/notes/flow-facts.md; its raw output stays as
 `<cell>.rc_raw.spice`). The cell check's `cap_once` line holds every net's total within 2 % of the
 C-only extraction. `verify/report_lib.tcl` compares each report's worst delay, its edge's energy and the
 leakage with the Liberty at the report's own conditions, and the swing with a direct re-simulation.
+
+## The catalogue and the targets table
+
+../shared/spec/catalogue.txt lists every cell, lab, block, view, sign-off step and fault the library is
+to hold, and each cell's targets against a named kit reference (a sky130_fd_sc_hd cell, or kit cells
+joined one per output). Every run of `make test`:
+
+- extracts each kit reference from the kit's own layout and simulates it once on our bench at tt and
+  ss (`verify/kit_refs`, build/kit/; its pins are matched to ours by function, `verify/kitref.tcl`);
+  the lab comparisons and the datasheets take these results;
+- holds the bench's driver energy, pin by pin, to the same inv_2 charging a plain capacitor of the
+  pin's Liberty rise capacitance (`verify/drv_check.tcl`: within 15 % for an input that reaches only
+  gates; an input that feeds a channel also powers the cell through it, and is listed);
+- judges every cell (`verify/targets_data.tcl`, `verify/targets.tcl`): LEF area at most area_max; worst
+  delay x energy per toggle over the kit reference's at tt and at ss at most edp_max; worst delay ss/tt
+  at most sstt_max; no layer at metal2 or above; every input's capacitance at most 1.5 x the kit
+  reference's largest; every full-swing output's max_capacitance at least its kit counterpart's (a
+  dont_use lab cell is exempt);
+- prints the table (build/targets.txt, a line a cell, ok / MISS a column) before the unmet list.
+
+Each missed target is a row `target:<cell>:<term>` of tests/unmet.txt with the figure measured now
+(within 2 %); each catalogue line not built (no cell folder, or for a lab, block, view, sign-off step or
+fault no passing test of the run that tests/catalogue_map.txt names for it) is a row
+`catalogue:<kind>:<name>` "not built yet". A row for a target met or a line built fails the test: it
+leaves in the commit that meets it.
 
 ## Labs
 
