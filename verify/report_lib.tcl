@@ -218,16 +218,22 @@ foreach corner [expr {$SWING ? $CORNERS_RUN : {}}] {
     set sp [readfile [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
     set fh [open [file join $dir .spiceinit] w]; puts $fh "$sp\nset num_threads=1"; close $fh
     set d [list "* report_lib swing, $corner" ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
-        {*}$inc ".temp $temp" ".option scale=1" "VP vp 0 $vdd" {*}$deck ".control" "tran 2p [expr {100e-12 + $T}]"]
+        {*}$inc ".temp $temp" ".option scale=1" "VP vp 0 $vdd" {*}$deck ".control" "tran 2p [expr {100e-12 + $T}] 0 5p"]
     foreach m $meas {
         lassign $m id cell kind o
         lappend d "meas tran L$id find v(o${id}_$o) at=[expr {100e-12 + $T - 20e-12}]"
     }
     lappend d "quit" ".endc" ".end"
     set fh [open [file join $dir swing_$corner.spice] w]; puts $fh [join $d \n]; close $fh
-    set here [pwd]; cd $dir
-    catch {exec [file join $top verify limit] 900 ngspice -b swing_$corner.spice > swing_$corner.log 2>@1}
-    cd $here
+    set MEAS($corner) $meas; set DIR($corner) $dir
+}
+# the corners' decks at once, one ngspice each (each one thread: verify/sim.tcl)
+set runs {}
+foreach corner [array names MEAS] { lappend runs "cd [list $DIR($corner)] && [list [file join $top verify limit]] 900 ngspice -b swing_$corner.spice > swing_$corner.log 2>&1 &" }
+if {[llength $runs]} { catch {exec bash -c "[join $runs \n]\nwait"} }
+foreach corner [expr {$SWING ? $CORNERS_RUN : {}}] {
+    if {![info exists MEAS($corner)]} continue
+    set meas $MEAS($corner); set dir $DIR($corner)
     set got [dict create]
     foreach l [split [readfile [file join $dir swing_$corner.log]] \n] {
         if {[regexp -nocase {^l(\d+)\s*=\s*(\S+)} $l -> id v]} { dict set got $id $v }
