@@ -12,6 +12,10 @@
 #     Measures one cell, no verdict: prints one line, "RESULT " and a Tcl list
 #     {cell rel when pdir slew_ns load_pF table_ns sim_ns pin_slew_ns runs} (or {cell ERROR msg}).
 #   RESIM_WORK (optional): the folder for the benches (default build/char/resim), <lib>/<cell> under it.
+#   A measurement is kept in <work>/cache/, named by the md5 of everything it depends on (the netlist's
+#   text, the corner, the arc, its side inputs, the point, the other outputs' loads, the driver): a
+#   second Liberty asking for the same arc at the same point (check_damage.tcl's copies, whose table
+#   values differ but not their indices) takes it instead of simulating the same bench again.
 #
 # The bench is separate from char.tcl: one copy of the cell in its own deck, batch ngspice with .meas,
 # the side inputs set from the group's `when`, the pin driven as the Liberty header states (ideal ramp
@@ -30,6 +34,10 @@ set TOL [expr {[limit gate resim_tolerance_pct] / 100.0}]
 # where inside the table: this fraction of the way from the 3rd to the 4th index, both axes
 set FRAC 0.25
 if {[lindex $argv 0] eq "--frac"} { set FRAC [lindex $argv 1]; set argv [lrange $argv 2 end] }
+
+# the md5 of a text, in hex (tcllib's md5)
+package require md5
+proc md5hex {t} { string tolower [md5::md5 -hex -- $t] }
 
 # A dynamic cell's clock arc rel -> out: the data state (dict pin -> bit) whose measured cell_rise (output
 # rising), interpolated at (slew ns, load pF), is the largest; and the number of states measured
@@ -123,6 +131,12 @@ proc one {lib corner cell} {
     set dir [file join $work [file rootname [file tail $lib]] $cell]
     file mkdir $dir
     write_spiceinit $dir
+    set key [md5hex [list [readfile $netlist] $C(lib) $vdd $C(temp) $rel $pdir $side $slew $load $oload $RS_OHM $TH_LO $TH_MID $TH_HI]]
+    set cache [file join $work cache $cell.$key.txt]
+    if {[file exists $cache]} {
+        lassign [readfile $cache] dly m run
+        return [list $cell $rel $when $pdir $slew $load $expect [expr {$dly * 1e9}] [expr {$m * 1e9}] $run]
+    }
     set target [expr {$slew * 1e-9}]
     set T [expr {$target / 0.6}]
     set v0 [expr {$pdir eq "rise" ? 0 : $vdd}]; set v1 [expr {$vdd - $v0}]
@@ -168,6 +182,8 @@ proc one {lib corner cell} {
         if {abs($m / $target - 1) <= 0.01} break
         set T [expr {$T * $target / $m}]
     }
+    file mkdir [file dirname $cache]
+    writefile $cache "$dly $m $run\n"
     return [list $cell $rel $when $pdir $slew $load $expect [expr {$dly * 1e9}] [expr {$m * 1e9}] $run]
 }
 
