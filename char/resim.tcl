@@ -29,6 +29,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $CHAR_DIR libfmt.tcl]
 source [file join $CHAR_DIR libtext.tcl]
 source [file join $TOP verify limits.tcl]
+source [file join $TOP verify models.tcl]
 # the tolerance, a fraction (limits.txt holds percent)
 set TOL [expr {[limit gate resim_tolerance_pct] / 100.0}]
 # where inside the table: this fraction of the way from the 3rd to the 4th index, both axes
@@ -145,7 +146,7 @@ proc one {lib corner cell} {
     for {set run 1} {$run <= 8} {incr run} {
         set d {}
         lappend d "* resim $cell $corner: $rel $pdir, when $when, slew $slew ns, load $load pF" \
-            ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
+            [model_line $C(lib)] \
             ".include [file normalize $netlist]" ".temp $C(temp)" ".option scale=1" "VP vp 0 $vdd"
         set conn {}
         foreach port $ports {

@@ -16,6 +16,7 @@
 #   (a copy of its sim_tt.txt: the gate cases, tests/gates/drv)
 set VERIFY [file dirname [file normalize [info script]]]
 source [file join $VERIFY kitref.tcl]
+source [file join $VERIFY models.tcl]
 set top $KITREF_TOP
 set DRV_TOL 0.15
 lassign $argv catalogue outdir onlycell onlysim
@@ -97,7 +98,7 @@ for {set k 1} {$k <= $ntog} {incr k} {
     append pts " $t0 $from [expr {$t0 + $tr}] $to"
 }
 set deck [list "* drv_check: kit inv_2 charging plain capacitors" \
-    ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" $inv ".temp 25" \
+    [model_line tt] $inv ".temp 25" \
     "VS s 0 DC $vdd PWL($pts)"]
 set i 0
 foreach pn $pins {

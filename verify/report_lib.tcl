@@ -30,6 +30,7 @@
 # Prints one line per cell and corner; the last line "report_lib: ..."; exit 1 when a figure is outside.
 set top [file normalize [file join [file dirname [info script]] ..]]
 source [file join $top char libtext.tcl]
+source [file join $top verify models.tcl]
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # the figures tests/unmet.txt lists as not met: id -> ratio
 set UNMET [dict create]
@@ -217,7 +218,7 @@ foreach corner [expr {$SWING ? $CORNERS_RUN : {}}] {
     set dir [file join [file dirname $BUILD] report_lib_[file tail $BUILD]]; file mkdir $dir
     set sp [readfile [file join $env(PDK_ROOT) sky130A libs.tech ngspice spinit]]
     set fh [open [file join $dir .spiceinit] w]; puts $fh "$sp\nset num_threads=1"; close $fh
-    set d [list "* report_lib swing, $corner" ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner" \
+    set d [list "* report_lib swing, $corner" [model_line $corner] \
         {*}$inc ".temp $temp" ".option scale=1" "VP vp 0 $vdd" {*}$deck ".control" "tran 2p [expr {100e-12 + $T}] 0 5p"]
     foreach m $meas {
         lassign $m id cell kind o

@@ -24,6 +24,7 @@
 # Writes OUTDIR/sim_CORNER.txt (key value lines) and a summary line on stdout.
 
 set VERIFY [file dirname [file normalize [info script]]]   ;# verify/limit: ngspice's CPU limit
+source [file join $VERIFY models.tcl]                       ;# model_line: the kit's models of a corner
 set LOAD_FF 5.0
 array set CORNERS {
     tt {lib tt vdd 1.80 temp 25  step 2.5e-9}
@@ -109,7 +110,7 @@ set tstop [expr {($nstep) * $T}]
 set tr 50e-12
 set deck {}
 lappend deck "* delab130 bench: $cell at $corner" \
-    ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $C(lib)" \
+    [model_line $C(lib)] \
     ".include [file normalize $netlist]" $drv \
     ".temp $C(temp)" ".option scale=1" \
     "VDUT vdut 0 $vdd"

@@ -154,7 +154,8 @@ proc conn {ports map} {
 }
 # a time for a deck, in ns, rounded to 0.1 ps (float noise in PWL breakpoints stalls ngspice)
 proc ns {t} { return [format %.4fn [expr {$t * 1e9}]] }
-proc lib_line {lib} { return ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $lib" }
+source [file join [file dirname [file normalize [info script]]] models.tcl]
+proc lib_line {lib} { return [model_line $lib] }
 
 set res {}
 set fails {}

@@ -37,7 +37,9 @@ jobs: `make` skips it while the netlists are unchanged. A cell and corner runs a
                       template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
                       grade_lab, hints, make_skeleton.tcl, summary; kit_refs (each catalogue kit reference
                       simulated once a run), targets_data.tcl and targets.tcl (the targets table),
-                      drv_check.tcl (the bench's driver energy against a plain capacitor)
+                      drv_check.tcl (the bench's driver energy against a plain capacitor), models.tcl
+                      (the kit's models of a corner as one include: ngspice 45 reads the kit's
+                      `.lib FILE SECTION` in about 7 s, the same includes given directly in 0.2 s)
     views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer and its checks
                       (verilog.tcl, check_verilog)
     char/             Liberty: ngspice characterization (char.tcl), writer (write_lib.tcl), checks
