@@ -282,6 +282,19 @@ set minhigh 1e9; set maxlow -1e9
 set delays {}; set worst 0; set worst_arc ""; set worst_from ""; set worst_slew 0
 set leak {}
 set half [expr {$vdd / 2.0}]
+# stated swing: "full" = within 10% of the rails; a reduced-swing cell states its own per corner
+set sw [expr {[dict exists $M swing] ? [dict get $M swing] : "full"}]
+if {$sw eq "full"} {
+    set need_high [expr {0.9 * $vdd}]; set need_low [expr {0.1 * $vdd}]
+} elseif {[dict exists $sw $corner]} {
+    set need_high [dict get $sw $corner min_high]; set need_low [dict get $sw $corner max_low]
+} else {
+    set need_high ""; set need_low ""
+}
+# the middle of the stated swing: a reduced-swing output is also timed to there (worst_delay_swing_ps,
+# the catalogue's energy-delay judges such an output at its stated swing); a full-swing one's is VDD/2
+set swmid [expr {$sw eq "full" || $need_high eq "" ? $half : ($need_high + $need_low) / 2.0}]
+set worst_sw 0
 for {set k 0} {$k < $nstep} {incr k} {
     set s [lindex $states $k]
     set t0 [expr {$k * $T}]; set tend [expr {($k + 1) * $T - 20e-12}]
@@ -311,6 +324,8 @@ for {set k 0} {$k < $nstep} {incr k} {
         if {$tout eq ""} { lappend fails "$tp toggle: $o did not cross VDD/2 within the step"; continue }
         set d [expr {$tout - $tin}]
         lappend delays $d
+        set tsw [expr {$swmid == $half ? $tout : [cross [col v(out_[string tolower $o])] $swmid $t0 [expr {$t0 + $T}] last]}]
+        if {$tsw ne "" && $tsw - $tin > $worst_sw} { set worst_sw [expr {$tsw - $tin}] }
         if {$d > $worst} {
             set worst $d; set worst_arc "$tp->$o [expr {$e ? "rise" : "fall"}]"
             # the conditions of the worst arc, for a comparison with the Liberty: the input state it
@@ -365,15 +380,6 @@ if {[info exists worst_step] && [llength $leak] == (1 << $n)} {
     set worst_energy [expr {[energy $tw [expr {$tw + $T}]] - [lindex $leak [lindex $states $worst_step]] * $T}]
 }
 
-# stated swing: "full" = within 10% of the rails; a reduced-swing cell states its own per corner
-set sw [expr {[dict exists $M swing] ? [dict get $M swing] : "full"}]
-if {$sw eq "full"} {
-    set need_high [expr {0.9 * $vdd}]; set need_low [expr {0.1 * $vdd}]
-} elseif {[dict exists $sw $corner]} {
-    set need_high [dict get $sw $corner min_high]; set need_low [dict get $sw $corner max_low]
-} else {
-    set need_high ""; set need_low ""
-}
 if {$need_high eq ""} {
     set swing_ok FAIL; set swing_stated "none stated for $corner"
 } else {
@@ -390,6 +396,7 @@ set res [list \
     max_low_at [list [level_at [expr {[info exists maxlow_at] ? $maxlow_at : ""}]]] step_ns [expr {$T * 1e9}] \
     swing_stated [list $swing_stated] swing $swing_ok \
     worst_delay_ps [format %.1f [expr {$worst * 1e12}]] worst_arc [list $worst_arc] \
+    worst_delay_swing_ps [format %.1f [expr {$worst_sw * 1e12}]] \
     worst_from [list $worst_from] worst_slew_ps [format %.1f [expr {$worst_slew * 1e12}]] \
     worst_energy_fj [format %.2f [expr {$worst_energy * 1e15}]] \
     avg_delay_ps [format %.1f [expr {$avgd * 1e12}]] \

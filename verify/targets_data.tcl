@@ -4,7 +4,10 @@
 #   delay_tt/_ss    worst delay (ps) on the bench of verify/sim.tcl (R+C-extracted netlist, kit inv_2
 #   energy_tt/_ss   drivers, 5 fF a output): energy per toggle (fJ), the cell's VPWR plus what its input
 #                   drivers draw from their supplies
-#   kit_*           the same of the kit reference (build/kit, verify/kit_refs), and kit_area its boundary
+#                   (a reduced-swing output's to the middle of its stated swing, the catalogue's rule;
+#                   a clocked cell's from verify/sim_dynamic.tcl)
+#   kit_*           the same of the kit reference (build/kit, verify/kit_refs; kit cells swing fully: timed
+#                   at VDD/2), and kit_area its boundary
 #   pincap PIN C    every input's capacitance at tt (pF, lib/delab130__tt_025C_1v80.lib)
 #   kit_pincap C    the largest input capacitance of the kit reference's cells (the kit's tt Liberty)
 #   maxcap OUT C KC full|reduced   every output's max_capacitance at tt, ours and its kit counterpart's
@@ -44,7 +47,8 @@ foreach l [split [readfile $catalogue] \n] {
     foreach c {tt ss} {
         set s [read_sim [file join $b [expr {$dyn ? "dyn_$c.txt" : "sim_$c.txt"}]]]
         if {[dict exists $s worst_delay_ps] && [dict get $s function] eq "PASS"} {
-            put $cell delay_$c [dict get $s worst_delay_ps]
+            # a reduced-swing output timed to the middle of its stated swing (verify/sim.tcl)
+            put $cell delay_$c [dict get $s [expr {[dict exists $s worst_delay_swing_ps] ? "worst_delay_swing_ps" : "worst_delay_ps"}]]
             put $cell energy_$c [dict get $s energy_fj]
         } else { put $cell missing "simulation at $c" }
     }

@@ -96,7 +96,8 @@ joined one per output). Every run of `make test`:
   pin's Liberty rise capacitance (`verify/drv_check.tcl`: within 15 % for an input that reaches only
   gates; an input that feeds a channel also powers the cell through it, and is listed);
 - judges every cell (`verify/targets_data.tcl`, `verify/targets.tcl`): LEF area at most area_max; worst
-  delay x energy per toggle over the kit reference's at tt and at ss at most edp_max; worst delay ss/tt
+  delay (a reduced-swing output's to the middle of its stated swing) x energy per toggle over the kit
+  reference's at tt and at ss at most edp_max; worst delay ss/tt
   at most sstt_max; no layer at metal2 or above; every input's capacitance at most 1.5 x the kit
   reference's largest; every full-swing output's max_capacitance at least its kit counterpart's (a
   dont_use lab cell is exempt);
