@@ -5,7 +5,7 @@
     echo "PDK_ROOT='$PDK_ROOT' holds no sky130A kit (\$PDK_ROOT/sky130A/libs.tech): set PDK_ROOT to the folder holding sky130A" >&2
     exit 2; }
 export PDK_ROOT
-export DELAB_TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)   # exported: kit_result_ok runs in xargs children
+DELAB_TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 TECH=$PDK_ROOT/sky130A/libs.tech
 MAGIC_RC=$TECH/magic/sky130A.magicrc
 KLAYOUT_DECK=$TECH/klayout/drc/sky130A_mr.drc
@@ -16,13 +16,6 @@ HD=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 export LIMIT=$DELAB_TOP/verify/limit   # exported: functions run by xargs use it too
 # magic_run CPU_S SCRIPT LOG: Magic in batch; stdin closed so a Tcl error cannot leave it at a prompt
 magic_run() { "$LIMIT" "$1" magic -dnull -noconsole -rcfile "$MAGIC_RC" "$2" </dev/null >"$3" 2>&1; }
-
-# kit_result_ok DIR: DIR holds a kit simulation at tt and ss that found the function, on the bench as it
-# is now (written after verify/sim.tcl last changed): verify/kit_refs, kit_sim and kit_set take it
-kit_result_ok() {
-    [ "$1/sim_tt.txt" -nt "$DELAB_TOP/verify/sim.tcl" ] &&
-        [ "$(grep -ls '^function *PASS' "$1/sim_tt.txt" "$1/sim_ss.txt" 2>/dev/null | wc -l)" = 2 ]
-}
 
 # klayout_drc GDS TOPCELL XML LOG: the kit's deck with FEOL, BEOL and off-grid checks
 klayout_drc() {

@@ -9,8 +9,8 @@
 # `.lib FILE SECTION` line of this file (it reads every section's includes) and 0.2 s on the same
 # includes given directly; a run of `make test` starts several hundred ngspice runs.
 # Written once, when missing or older than the kit's file (a temporary name, then renamed: benches
-# running at the same time may write it together). Under build/ only: it holds the section's few .param
-# lines and the names of the kit's model files, not the models.
+# running at the same time may write it together). Nothing of the kit is copied: the file only names
+# the kit's files.
 set MODELS_TOP [file dirname [file dirname [file normalize [info script]]]]
 proc model_section_lines {file section} {
     set dir [file dirname $file]
