@@ -7,14 +7,19 @@
 #
 # The file runs twice:
 #  1. as the caller starts it (outside): it runs itself again in Magic inside verify/sandbox (bubblewrap:
-#     everything read-only but DELAB_OUT, its own /tmp, no network), waits, and writes build.status
-#     from what the inside left and how it ended. The caller's CPU limit (verify/limit) holds inside too.
+#     only the system, the kit, the repository's sources and the student's own folder visible, all
+#     read-only but DELAB_OUT; its own /tmp, no network), waits, and writes build.status from what the
+#     inside left and how it ended. The caller's CPU limit (verify/limit) holds inside too.
 #  2. inside the sandbox (env DELAB_SANDBOXED): the layout script runs in a child interpreter with a
 #     command-count limit (verify/grader_limits.txt: build commands; Magic's Tcl refuses a limit on its
-#     own interpreter), the Magic commands reached through aliases. A loop with an empty body runs no
-#     command: the caller's CPU-time limit (verify/limit) stops that one. `exit` and `quit` are errors
-#     of the script; build.status is written only when the script ends, so anything else that ends
-#     Magic early leaves none, and the outside names it ("called exit before delab::cell_end").
+#     own interpreter). The child reaches Magic's interpreter only through the commands of
+#     verify/child_commands.txt, none of which stores or runs a script; every other Magic command, and
+#     Tcl's commands that start a program or wait (exec, open of a pipeline, after, vwait, update,
+#     socket, interp, load, chan pipe, stdin), are refused with a line naming the command. So the script
+#     can only spend CPU: a loop with an empty body runs no command, and the caller's CPU-time limit
+#     (verify/limit) stops it; no verdict waits on the wall clock. `exit` and `quit` are errors of the
+#     script; build.status is written only when the script ends, so anything else that ends Magic early
+#     leaves none, and the outside names it ("called exit before delab::cell_end").
 set top [file normalize [file join [file dirname [info script]] ..]]
 set out [file normalize $env(DELAB_OUT)]
 file mkdir $out
@@ -52,6 +57,11 @@ if {![info exists env(DELAB_SANDBOXED)]} {
         puts stderr "build_cell: the layout script's Magic was stopped by its CPU-time limit"
         exit $code
     }
+    if {$code != 0 && $st eq "OK"} {
+        # the inside writes OK only as its last step before a clean quit: an OK left by a process that
+        # then ended badly is the script's own
+        set st ""
+    }
     if {$code == 153} {
         set st "ERROR: the build wrote a file larger than the sandbox allows (100 MB, verify/sandbox)"
     } elseif {$st eq "" && $code == 0} {
@@ -78,31 +88,116 @@ proc build::limit {kind key} {
     }
     error "verify/grader_limits.txt has no '$kind $key'"
 }
+# the commands of Magic's interpreter the child may call (verify/child_commands.txt: Magic's drawing,
+# editing, cell, label, property and file commands, none of which stores or runs a Tcl script; the kit's
+# device generator through build::gencell). Each is passed as an alias: the command runs in Magic's
+# interpreter, with the arguments as words (never as a script).
+proc build::child_commands {} {
+    variable top
+    set fh [open [file join $top verify child_commands.txt]]; set text [read $fh]; close $fh
+    set r {}
+    foreach l [split $text \n] {
+        set w [regexp -all -inline {\S+} [lindex [split $l #] 0]]
+        if {[llength $w]} { lappend r [lindex $w 0] }
+    }
+    return $r
+}
+# why a command is refused (one line, naming it): Magic's and Tcl's commands that store or run a script
+# outside the child (its command limit would not hold), start a program, wait without using CPU (the
+# CPU limit would not hold: only the wall-clock hang guard would), or reach another interpreter
+proc build::why {c} {
+    switch -- $c {
+        tag - macro - imacro { return "it stores a Tcl script that Magic runs later in its own interpreter, outside the layout script's limits" }
+        exec - shell         { return "it starts a program" }
+        socket               { return "it opens a network connection" }
+        after - vwait - update - sleep { return "it waits or runs the event loop (a layout script only draws)" }
+        interp - tcl_load - unload { return "it reaches another interpreter or loads a library" }
+        "chan pipe"          { return "it makes a pipe (reading it waits for ever)" }
+        default              { return "it is not one of the drawing commands a layout script may call (verify/child_commands.txt)" }
+    }
+}
+proc build::refused {c args} { error "$c: refused: [why $c]" }
 # a Magic command called from the child: Magic's dispatcher wants the bare command name, evaluated in
 # its own interpreter (a direct alias fails without a message)
 proc build::magic_call {args} { uplevel #0 $args }
 proc build::student_exit {args} { error "the script called exit before delab::cell_end" }
-proc build::namespaces {ns} {
-    set r [list $ns]
-    foreach c [namespace children $ns] { lappend r {*}[namespaces $c] }
-    return $r
+# the kit's device generator (magic::gencell_makecell, a procedure of Magic's interpreter): a
+# sky130_fd_pr device with a draw procedure, every parameter one of the device's own with a number for
+# its value, so that nothing of the script's becomes a command there
+proc build::gencell {name args} {
+    if {![regexp {^sky130::(sky130_fd_pr__[a-z0-9_]+)$} $name -> dev]
+        || [info procs ::sky130::${dev}_draw] eq "" || [info procs ::sky130::${dev}_defaults] eq ""} {
+        error "magic::gencell_makecell: refused: '$name' is not a device of the kit's generator (sky130::sky130_fd_pr__...)"
+    }
+    if {[llength $args] % 2} { error "magic::gencell_makecell: parameters come in name value pairs" }
+    set known [::sky130::${dev}_defaults]
+    foreach {k v} $args {
+        if {![dict exists $known $k]} { error "magic::gencell_makecell: refused: $dev has no parameter '$k'" }
+        if {![string is double -strict $v]} { error "magic::gencell_makecell: refused: $k '$v' is not a number" }
+    }
+    return [::magic::gencell_makecell $name {*}$args]
 }
+# open and source in the child: plain files only (a pipeline starts a program; a FIFO, a device or the
+# read end of a pipe of Magic's own waits)
+proc build::plain_file {c name} {
+    if {[string index $name 0] eq "|"} { error "$c: refused: [why exec] (a command pipeline)" }
+    if {![catch {file stat $name st}] && $st(type) ni {file}} {
+        error "$c: refused: $name is a $st(type), not a file"
+    }
+}
+# interp in the child: `interp issafe` and aliases of the child to itself (Tcl's package loader uses
+# both); a child of the child, or any other interpreter, would run outside its limits
+proc build::child_interp {i args} {
+    if {$args ne "issafe" && !([lindex $args 0] eq "alias" && [llength $args] >= 5
+                                && [lindex $args 1] eq "" && [lindex $args 3] eq "")} {
+        refused interp
+    }
+    interp invokehidden $i interp {*}$args
+}
+proc build::child_open {i name args} { plain_file open $name; interp invokehidden $i open $name {*}$args }
+proc build::child_source {i args} { plain_file source [lindex $args end]; interp invokehidden $i source {*}$args }
+
 set max_commands [build::limit build commands]
 if {[catch {
+    file delete -force $statusfile
     set i [interp create student]
-    # Magic replaces Tcl's load with its own (cells); the child gets Magic's too, Tcl's as tcl_load
+    # Magic replaces Tcl's load with its own (cells): the child's own Tcl load is refused below
     $i eval {rename load tcl_load}
-    # every command of Magic's interpreter the child lacks (Magic's, the PDK's), except this file's own
-    foreach ns [build::namespaces ::] {
-        if {$ns eq "::build"} continue
-        foreach c [info commands ${ns}::*] {
-            if {[$i eval [list info commands $c]] ne ""} continue
-            $i eval [list namespace eval [namespace qualifiers $c] {}]
-            interp alias $i $c {} build::magic_call [string range $c 2 end]
+    # the child's Tcl commands that start a program, wait, or reach past the child: refused
+    foreach c {after vwait update exec socket tcl_load unload} {
+        $i hide $c
+        interp alias $i $c {} build::refused $c
+    }
+    $i eval {rename ::tcl::chan::pipe {}}
+    interp alias $i ::tcl::chan::pipe {} build::refused "chan pipe"
+    foreach c {open source interp} { $i hide $c; interp alias $i $c {} build::child_$c $i }
+    # stdin is not the script's to read (it is /dev/null here)
+    catch {$i eval {close stdin}}
+    # the Magic commands of verify/child_commands.txt; every other command of Magic's interpreter's
+    # global namespace the child lacks is refused with a line naming it
+    set passed {}
+    foreach c [build::child_commands] {
+        if {$c eq "magic::gencell_makecell"} {
+            $i eval {namespace eval ::magic {}}
+            interp alias $i ::$c {} build::gencell
+        } else {
+            if {[info commands ::$c] eq ""} { error "verify/child_commands.txt names '$c', which Magic lacks" }
+            interp alias $i ::$c {} build::magic_call $c
         }
+        lappend passed $c
+    }
+    foreach c [info commands ::*] {
+        set c [string range $c 2 end]
+        if {$c in $passed || [$i eval [list info commands ::$c]] ne ""} continue
+        interp alias $i ::$c {} build::refused $c
     }
     # ending Magic early is an error of the script (and never a missing status)
-    foreach c {::exit ::quit ::magic::quit} { interp alias $i $c {} build::student_exit }
+    foreach c {::exit ::quit} { interp alias $i $c {} build::student_exit }
+    # what the child reaches in Magic's interpreter: one line a command, "name target" (read by
+    # tests/gates/child_commands)
+    set fh [open [file join $out child_commands.txt] w]
+    foreach c [lsort [$i aliases]] { puts $fh "[string trimleft $c :] [lindex [$i alias $c] 0]" }
+    close $fh
     $i eval [list lappend auto_path [file join $top tcl]]
     $i eval {package require delab}
     $i eval [list set delab::outdir $out]
@@ -114,13 +209,15 @@ if {[catch {
     interp limit $i commands -value [expr {$c0 + $max_commands}]
     puts "build_cell: the layout script [file tail $env(DELAB_SCRIPT)] starts (its output follows)"
     set rc [catch {$i eval [list uplevel #0 [list source $env(DELAB_SCRIPT)]]} msg opts]
-    interp limit $i commands -value {}
-    set used [expr {[$i eval {info cmdcount}] - $c0}]
-    puts "build_cell: the layout script ended after $used commands"
-    set fh [open [file join $out build.commands] w]; puts $fh $used; close $fh
     if {$rc && [lrange [dict get $opts -errorcode] 0 1] eq {TCL LIMIT}} {
         error "the layout script was stopped after $max_commands Tcl commands (verify/grader_limits.txt): an endless loop?"
     }
+    # the grader's own reads of the child below get 100 commands more (a trace the script left on
+    # what they read runs under the limit too)
+    interp limit $i commands -value [expr {$c0 + $max_commands + 100}]
+    set used [expr {[$i eval {info cmdcount}] - $c0}]
+    puts "build_cell: the layout script ended after $used commands"
+    set fh [open [file join $out build.commands] w]; puts $fh $used; close $fh
     if {$rc} { error $msg }
     if {$used > $max_commands} {
         error "the layout script ran $used Tcl commands, more than the $max_commands of verify/grader_limits.txt"

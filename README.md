@@ -143,12 +143,19 @@ swapped and a mapped netlist with a mux's inputs swapped are each caught; allcel
 
 ## Graders students cannot fool
 
-A student's layout script runs in bubblewrap (everything read-only but that cell's build folder, no
-network, its own /tmp) in a child Tcl interpreter under a command-count and a CPU-time limit
-(`verify/student_step`, `verify/sandbox`, limits in `verify/grader_limits.txt`); the schematic,
+A student's layout script runs in bubblewrap (`verify/sandbox`: writable only that cell's build folder;
+visible only the system, the kit, the repository's sources without build/, and the student's own
+folder: no other student's folder or graded copy; no network, its own /tmp) in a child Tcl interpreter
+under a command-count and a CPU-time limit (`verify/student_step`, limits in
+`verify/grader_limits.txt`). The child reaches Magic only through the drawing commands of
+`verify/child_commands.txt` (none stores or runs a script: `tests/gates/child_commands` probes each)
+and the kit's generator with numeric parameters; Magic's `tag`, `macro`, `shell`, `sleep` and Tcl's
+`exec`, `after`, `vwait`, `update`, `interp`, `load`, pipes and stdin are refused with a line naming the
+command, so a script can only spend CPU and no verdict waits on the wall clock. The schematic,
 metadata, checks and package are hashed before and after it ("tampered: <file>"); every check then runs
-outside, from the repository's files, on the accepted .mag. The student's output is quoted in the
-report, never parsed. `make student-kit` writes `build/student-kit/` (and a .tar.gz) without any
+outside, from the repository's files, on the accepted .mag. Lab 04's block is built from those accepted
+.mag files (`verify/lab_block`), never from a second run of the script. The student's output is quoted
+in the report, never parsed. `make student-kit` writes `build/student-kit/` (and a .tar.gz) without any
 reference drawing: helpers a reference sources are shipped as interface stubs.
 
 ## Liberty audit
@@ -156,8 +163,9 @@ reference drawing: helpers a reference sources are shipped as interface stubs.
 `verify/libaudit` re-simulates, on a bench of its own (no code shared with `char/`), every entry type
 of every cell at every corner: delays and transitions at three points of the two slowest groups of each
 output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
-entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage) are
-rows of `tests/unmet.txt` with their ratio (`tests/libaudit_listed` checks the two agree), as are the
+entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage), and
+every other FAIL or ERROR line it prints (a sense, an entry it could not judge, a cell not simulated), are
+rows of `tests/unmet.txt` with their ratio or finding (`tests/libaudit_listed` checks the two agree), as are the
 report figures `verify/report_lib.tcl` finds off the Liberty.
 
 ## Gates at their limits
