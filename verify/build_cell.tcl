@@ -41,7 +41,12 @@ if {![info exists env(DELAB_SANDBOXED)]} {
         set ec [dict get $opts -errorcode]
         switch [lindex $ec 0] {
             CHILDSTATUS { set code [lindex $ec 2] }
-            CHILDKILLED { set code [expr {[lindex $ec 2] eq "SIGXFSZ" ? 153 : [lindex $ec 2] eq "SIGXCPU" ? 152 : 137}] }
+            CHILDKILLED {
+                # SIGXCPU, then SIGKILL: the CPU-time limit (verify/limit); SIGXFSZ: the file size
+                # limit; another signal: Magic crashed on something the script did
+                set sig [lindex $ec 2]
+                set code [expr {$sig eq "SIGXFSZ" ? 153 : $sig in {SIGXCPU SIGKILL} ? 152 : 139}]
+            }
             default     { set code 1 }
         }
     }
@@ -52,7 +57,7 @@ if {![info exists env(DELAB_SANDBOXED)]} {
         set st [string range [regsub -all {[^[:print:]]} $st ""] 0 199]
     }
     file delete -force $statusfile
-    if {$code == 152 || $code == 137} {
+    if {$code == 152} {
         # the CPU limit stopped it: verify/limit says so in the log (the status stays absent)
         puts stderr "build_cell: the layout script's Magic was stopped by its CPU-time limit"
         exit $code
@@ -64,6 +69,8 @@ if {![info exists env(DELAB_SANDBOXED)]} {
     }
     if {$code == 153} {
         set st "ERROR: the build wrote a file larger than the sandbox allows (100 MB, verify/sandbox)"
+    } elseif {$code == 139} {
+        set st "ERROR: Magic was killed by $sig while running the layout script (build.log)"
     } elseif {$st eq "" && $code == 0} {
         set st "ERROR: the script called exit before delab::cell_end"
     } elseif {$st eq ""} {

@@ -27,13 +27,15 @@ the kit cells listed in `compare.txt`, extracted at run time from the kit's own 
 
     labs/04_incr_prio/grade [STUDENT_DIR]      # default: the reference; exit 0 only when all passes
 
-When every cell passes, the grader then builds the lab's block with your layouts: `blocks/inc8prio`, an
+When every cell passes, the grader then builds the lab's block with your layouts, the very .mag files
+it graded (your script is not run again): `blocks/inc8prio`, an
 8-bit incrementer with a priority encoder, mapped by Yosys onto your incrementer bits, priority bits and
 leading-one detectors plus kit hd cells, placed and routed by OpenROAD with a LEF written from your
 layouts, and signed off on the merged GDS (KLayout DRC, netgen LVS). It prints the cells used, the
 routing result, wire length, DRC, LVS and the worst slack at tt and ss (the timing uses the reference
 Liberty, not a characterization of your cells). A pin the router cannot reach, or a shape that breaks
-a rule beside a kit cell, shows up here even when the cell alone is clean.
+a rule beside a kit cell, shows up here even when the cell alone is clean; every failing line of the
+block is printed with its reason.
 
 Questions: the arbiter's chain output HO ripples through every bit: which input-to-output arc of the cell
 sets the 8-bit delay, and what does x2 change on it? How would you make the chain logarithmic?
