@@ -67,7 +67,10 @@ build; Magic DRC `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`, feol,
 cell between kit tap columns and on an abutment array (itself, mirrored, flipped, stacked, beside the kit's
 inv_1); Magic extraction and netgen LVS against the hand CDL (`verify/lvs`: every device's W, L and
 model equal to the CDL's, tolerance 1e-4 instead of the kit's 1 %, so one 0.005 um grid step fails and
-the report line names the device and both values); template checks (rails, size, areaid, ports)
+the report line names the device and both values, and each pin pairs with the CDL pin of its name); the
+same LVS of the GDS as written (`verify/lvs_gds`, line `lvs_gds`: Magic reads `<cell>.gds` back in a
+fresh session in `gds_lvs/`, away from the .mag, so a layer the GDS carries differently, such as hvtp
+over a gate, or a lost label, fails); template checks (rails, size, areaid, ports)
 and pin access (>= 2 track crossings per li1 pin); ngspice on the R+C-extracted netlist at tt (1.80 V,
 25 C) and ss (1.60 V, 100 C): every input vector against the function in the .meta, swing against the
 stated swing, worst/average delay over all single-input toggles, energy per toggle, static power.
@@ -166,7 +169,8 @@ Every pass/fail gate the project has is a row group of `tests/gates.txt`: its li
 applies it, and for each side of the limit a case just past it (must fail) and one just inside (must
 pass), each run alone on the smallest input that shows it (`tests/gates/run`, in `make test`):
 template (height 5.44, width a multiple of 0.46, rails 0.48, pin access >= 2, the 0.34 track pitch),
-stated swing (1 mV either side of the measured level), LVS device sizes and model, one DRC rule of each
+stated swing (1 mV either side of the measured level), LVS device sizes and model, LVS of the written
+GDS (hvtp, a contact, two labels), netgen's cut class-count columns, one DRC rule of each
 drawn layer (5 nm under / at the rule), STA max_transition, block utilisation 70 +- 2 %, block
 equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, kit XOR, and
 committed = regenerated for LEF, Liberty, Verilog and datasheets. The limits the checks apply are read
