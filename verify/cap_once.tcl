@@ -4,8 +4,9 @@
 # cap_once CONLY RCRAW OUT keeps RCRAW's devices and R network and takes the capacitance of every pair
 # of nets from CONLY (the C-only extraction of the same layout): the capacitors RCRAW has between the
 # nodes of two nets are scaled so that they add up to CONLY's capacitance between those nets (the
-# split over the R network's nodes stays RCRAW's); a pair RCRAW lacks gets CONLY's capacitor between the
-# nets' own nodes. Every net's total then equals CONLY's (verify/cap_check.tcl checks it).
+# split over the R network's nodes stays RCRAW's, negative capacitors left out); a pair RCRAW lacks gets
+# CONLY's capacitor between the nets' own nodes. Every net's total then equals CONLY's
+# (verify/cap_check.tcl checks it).
 # Sourced by verify/extract.tcl (inside Magic) and by verify/cap_check.tcl (tclsh).
 
 # net of a node: extresist names a net's nodes NET.n<k> and NET.t<k>
@@ -42,7 +43,12 @@ proc cap_add {dv key v} {
 
 proc cap_once {conly rcraw out} {
     set want [cap_pairs [cap_lines $conly]]
-    set rcc [cap_lines $rcraw]
+    # extresist writes some capacitors from a net's own node to the substrate negative (lod4_1 Y1, Y3
+    # -0.04 fF; a 1.30 um li1 stub on Y2 makes Y2's -0.53 fF). Counted in the pair's RCRAW total and then
+    # not written (<= 0), it left the pair's other capacitors summing above CONLY's (the stub: VNB-Y2
+    # 0.183 fF, C-only 0.093; Y2 +16.7 %). The pair's total is CONLY's; only the positive ones split it.
+    set rcc {}
+    foreach c [cap_lines $rcraw] { if {[lindex $c 2] > 0} { lappend rcc $c } }
     set have [cap_pairs $rcc]
     set caps {}
     foreach c $rcc {
