@@ -1,6 +1,7 @@
 # cap_check.tcl: does a netlist carry each net's capacitance once? (run with tclsh)
 #   tclsh verify/cap_check.tcl NETLIST CONLY [TOL_PCT]
-# Every net's total capacitance in NETLIST (all capacitors on the net's nodes, to any other net) is
+# Every net's total capacitance in NETLIST (all capacitors on the net's nodes, to any other net; a
+# node's net is the one NETLIST's resistors join it to, whatever its name) is
 # compared with its total in CONLY (Magic's C-only extraction of the same layout): within TOL_PCT
 # (default 2 %) for every net with more than 0.01 fF. Prints one line "cap_once <detail>" and exits 0
 # when every net is within, 1 otherwise (the worst net named).
@@ -17,8 +18,10 @@ proc net_totals {caps} {
     }
     return $d
 }
-set got [net_totals [cap_lines $netlist]]
 set want [net_totals [cap_lines $conly]]
+# each node of NETLIST in the net its resistors join it to (verify/cap_once.tcl: cap_netmap)
+set ::cap_map [cap_netmap $netlist [cap_netset $conly]]
+set got [net_totals [cap_lines $netlist]]
 set worst 0.0; set wnet ""; set n 0
 foreach net [lsort -unique [concat [dict keys $got] [dict keys $want]]] {
     set w [expr {[dict exists $want $net] ? [dict get $want $net] : 0.0}]

@@ -5,12 +5,50 @@
 # of nets from CONLY (the C-only extraction of the same layout): the capacitors RCRAW has between the
 # nodes of two nets are scaled so that they add up to CONLY's capacitance between those nets (the
 # split over the R network's nodes stays RCRAW's, negative capacitors left out); a pair RCRAW lacks gets
-# CONLY's capacitor between the nets' own nodes. Every net's total then equals CONLY's
+# CONLY's capacitor between the nets' own nodes. A node's net is the one RCRAW's resistors join it to
+# (cap_netmap), so a node of any name counts in its net. Every net's total then equals CONLY's
 # (verify/cap_check.tcl checks it).
 # Sourced by verify/extract.tcl (inside Magic) and by verify/cap_check.tcl (tclsh).
 
-# net of a node: extresist names a net's nodes NET.n<k> and NET.t<k>
-proc cap_net {node} { regsub {\.[nt][0-9]+$} $node {} }
+# net of a node: the net its R network joins it to (cap_netmap, in ::cap_map while a netlist is read),
+# else by extresist's names for a net's nodes, NET.n<k> and NET.t<k>
+proc cap_net {node} {
+    if {[info exists ::cap_map] && [dict exists $::cap_map $node]} { return [dict get $::cap_map $node] }
+    regsub {\.[nt][0-9]+$} $node {} }
+# the root of node n in the union-find dict variable upv
+proc cap_root {upv n} {
+    upvar 1 $upv up
+    while {[dict exists $up $n] && [dict get $up $n] ne $n} { set n [dict get $up $n] }
+    return $n
+}
+# node -> net of an R+C netlist: the nodes its resistors join are one net (whatever extresist named
+# them), named by the member that is a net of NETS (the C-only extraction's), else by the names' pattern
+proc cap_netmap {file nets} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set up [dict create]
+    foreach l [split $text \n] {
+        if {![regexp {^R\S*\s+(\S+)\s+(\S+)\s} $l -> a b]} continue
+        foreach n [list $a $b] { if {![dict exists $up $n]} { dict set up $n $n } }
+        set ra [cap_root up $a]; set rb [cap_root up $b]
+        if {$ra ne $rb} { dict set up $ra $rb }
+    }
+    set members [dict create]
+    foreach n [dict keys $up] { dict lappend members [cap_root up $n] $n }
+    set map [dict create]
+    dict for {r ns} $members {
+        set name ""
+        foreach n [lsort $ns] { if {[dict exists $nets $n]} { set name $n; break } }
+        if {$name eq ""} { set name [regsub {\.[nt][0-9]+$} [lindex [lsort $ns] 0] {}] }
+        foreach n $ns { dict set map $n $name }
+    }
+    return $map
+}
+# the nets of a C-only netlist (every node of its capacitors), as a dict
+proc cap_netset {file} {
+    set d [dict create]
+    foreach c [cap_lines $file] { dict set d [lindex $c 0] 1; dict set d [lindex $c 1] 1 }
+    return $d
+}
 # capacitance in farads from a SPICE value (0.26234f, 1.2p, 3e-15, 0)
 proc cap_value {v} {
     array set sc {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6}
@@ -43,6 +81,7 @@ proc cap_add {dv key v} {
 
 proc cap_once {conly rcraw out} {
     set want [cap_pairs [cap_lines $conly]]
+    set ::cap_map [cap_netmap $rcraw [cap_netset $conly]]
     # extresist writes some capacitors from a net's own node to the substrate negative (lod4_1 Y1, Y3
     # -0.04 fF; a 1.30 um li1 stub on Y2 makes Y2's -0.53 fF). Counted in the pair's RCRAW total and then
     # not written (<= 0), it left the pair's other capacitors summing above CONLY's (the stub: VNB-Y2
@@ -76,4 +115,5 @@ proc cap_once {conly rcraw out} {
         lappend cl [format "C%d %s %s %.6gf" $i $a $b [expr {$v * 1e15}]]; incr i
     }
     set fh [open $out w]; puts -nonewline $fh [join [linsert $rest $at {*}$cl] \n]; close $fh
+    unset ::cap_map
 }
