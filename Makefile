@@ -44,21 +44,22 @@ build/cells/delab130__incbit_1/report.txt: cells/delab130__ha_1/ha.tcl
 cells: $(REPORTS)
 	@verify/summary $(CELLS)
 
-# a cell's report depends on its sources and on the package; a failing check still leaves the report
+# a cell's report depends on its sources, the package, the checks (verify/) and the student step
+# (grade/) that builds it; a failing check still leaves the report
 # (every cell is checked; `cells` then fails on any report that is not all PASS)
-build/cells/%/report.txt: cells/%/*.tcl cells/%/*.cdl cells/%/*.meta tcl/delab/*.tcl verify/*
+build/cells/%/report.txt: cells/%/*.tcl cells/%/*.cdl cells/%/*.meta tcl/delab/*.tcl verify/* grade/*
 	@echo "cell $*: build and check"
 	@verify/check_cell $* > /dev/null || echo "cell $*: a check FAILS (build/cells/$*/report.txt)"
 
 # student skeletons are derived from the reference scripts
 skeletons:
 	@for l in $(LABS); do for c in $$(grep -v '^#' labs/$$l/cells.txt); do \
-	  tclsh verify/make_skeleton.tcl cells/$$c/$$c.tcl labs/$$l/skeleton/$$c/$$c.tcl || exit 1; done; done
+	  tclsh grade/make_skeleton.tcl cells/$$c/$$c.tcl labs/$$l/skeleton/$$c/$$c.tcl || exit 1; done; done
 
 # the student kit, without the reference layouts: build/student-kit/ and build/student-kit.tar.gz
-# (verify/make_kit; tests/student_kit grades a lab in the unpacked kit)
+# (grade/make_kit; tests/student_kit grades a lab in the unpacked kit)
 student-kit:
-	@verify/make_kit build/student-kit
+	@grade/make_kit build/student-kit
 
 $(addprefix grade-,$(LABS)): grade-%:
 	labs/$*/grade

@@ -1,6 +1,6 @@
 # datasheet.tcl CELL: write docs/cells/CELL.md (or $DOCS_OUT/CELL.md), the cell's one-page datasheet (run with tclsh from the top).
 # Reads cells/CELL/CELL.meta, build/cells/CELL/{report.txt,sim_tt.txt,sim_ss.txt} (from verify/check_cell),
-# the kit cell's bench results build/kit/<kitcell>/sim_*.txt (from verify/kit_sim) and, when present,
+# the kit cell's bench results build/kit/<kitcell>/sim_*.txt (from compare/kit_sim) and, when present,
 # lib/delab130__tt_025C_1v80.lib for delay against load. The picture docs/cells/CELL.png is rendered by
 # docs/render.py.
 set cell [lindex $argv 0]

@@ -1,5 +1,6 @@
-# Shared shell settings for the verify scripts: tool commands, each under a CPU-time limit with a
-# wall-clock hang guard 10x above it (verify/limit: no verdict depends on the wall clock).
+# Shared shell settings for the scripts of verify/, grade/ and compare/: tool commands, each under a
+# CPU-time limit with a wall-clock hang guard 10x above it (verify/limit: no verdict depends on the
+# wall clock).
 : "${PDK_ROOT:?PDK_ROOT must be set (the folder holding sky130A)}"
 [ -f "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ] || {
     echo "PDK_ROOT='$PDK_ROOT' holds no sky130A kit (\$PDK_ROOT/sky130A/libs.tech): set PDK_ROOT to the folder holding sky130A" >&2

@@ -6,14 +6,14 @@
 # Writes $DELAB_OUT/<cell>.mag, .gds and build.status ("OK" or "ERROR: <one line>").
 #
 # The file runs twice:
-#  1. as the caller starts it (outside): it runs itself again in Magic inside verify/sandbox (bubblewrap:
+#  1. as the caller starts it (outside): it runs itself again in Magic inside grade/sandbox (bubblewrap:
 #     only the system, the kit, the repository's sources and the student's own folder visible, all
 #     read-only but DELAB_OUT; its own /tmp, no network), waits, and writes build.status from what the
 #     inside left and how it ended. The caller's CPU limit (verify/limit) holds inside too.
 #  2. inside the sandbox (env DELAB_SANDBOXED): the layout script runs in a child interpreter with a
-#     command-count limit (verify/grader_limits.txt: build commands; Magic's Tcl refuses a limit on its
+#     command-count limit (grade/grader_limits.txt: build commands; Magic's Tcl refuses a limit on its
 #     own interpreter). The child reaches Magic's interpreter only through the commands of
-#     verify/child_commands.txt, none of which stores or runs a script; every other Magic command, and
+#     grade/child_commands.txt, none of which stores or runs a script; every other Magic command, and
 #     Tcl's commands that start a program or wait (exec, open of a pipeline, after, vwait, update,
 #     socket, interp, load, chan pipe, stdin), are refused with a line naming the command. So the script
 #     can only spend CPU: a loop with an empty body runs no command, and the caller's CPU-time limit
@@ -33,7 +33,7 @@ proc build::status {msg} {
 if {![info exists env(DELAB_SANDBOXED)]} {
     file delete -force $statusfile
     set env(DELAB_SANDBOXED) 1
-    set rc [catch {exec [file join $top verify sandbox] $out magic -dnull -noconsole \
+    set rc [catch {exec [file join $top grade sandbox] $out magic -dnull -noconsole \
         -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] [info script] \
         </dev/null >@stdout 2>@stderr} msg opts]
     set code 0
@@ -68,7 +68,7 @@ if {![info exists env(DELAB_SANDBOXED)]} {
         set st ""
     }
     if {$code == 153} {
-        set st "ERROR: the build wrote a file larger than the sandbox allows (100 MB, verify/sandbox)"
+        set st "ERROR: the build wrote a file larger than the sandbox allows (100 MB, grade/sandbox)"
     } elseif {$code == 139} {
         set st "ERROR: Magic was killed by $sig while running the layout script (build.log)"
     } elseif {$st eq "" && $code == 0} {
@@ -88,20 +88,20 @@ namespace eval build {
 # the grader's limits (KIND KEY VALUE)
 proc build::limit {kind key} {
     variable top
-    set fh [open [file join $top verify grader_limits.txt]]; set text [read $fh]; close $fh
+    set fh [open [file join $top grade grader_limits.txt]]; set text [read $fh]; close $fh
     foreach l [split $text \n] {
         set w [regexp -all -inline {\S+} [lindex [split $l #] 0]]
         if {[lrange $w 0 1] eq [list $kind $key]} { return [lindex $w 2] }
     }
-    error "verify/grader_limits.txt has no '$kind $key'"
+    error "grade/grader_limits.txt has no '$kind $key'"
 }
-# the commands of Magic's interpreter the child may call (verify/child_commands.txt: Magic's drawing,
+# the commands of Magic's interpreter the child may call (grade/child_commands.txt: Magic's drawing,
 # editing, cell, label, property and file commands, none of which stores or runs a Tcl script; the kit's
 # device generator through build::gencell). Each is passed as an alias: the command runs in Magic's
 # interpreter, with the arguments as words (never as a script).
 proc build::child_commands {} {
     variable top
-    set fh [open [file join $top verify child_commands.txt]]; set text [read $fh]; close $fh
+    set fh [open [file join $top grade child_commands.txt]]; set text [read $fh]; close $fh
     set r {}
     foreach l [split $text \n] {
         set w [regexp -all -inline {\S+} [lindex [split $l #] 0]]
@@ -120,7 +120,7 @@ proc build::why {c} {
         after - vwait - update - sleep { return "it waits or runs the event loop (a layout script only draws)" }
         interp - tcl_load - unload { return "it reaches another interpreter or loads a library" }
         "chan pipe"          { return "it makes a pipe (reading it waits for ever)" }
-        default              { return "it is not one of the drawing commands a layout script may call (verify/child_commands.txt)" }
+        default              { return "it is not one of the drawing commands a layout script may call (grade/child_commands.txt)" }
     }
 }
 proc build::refused {c args} { error "$c: refused: [why $c]" }
@@ -180,7 +180,7 @@ if {[catch {
     foreach c {open source interp} { $i hide $c; interp alias $i $c {} build::child_$c $i }
     # stdin is not the script's to read (it is /dev/null here)
     catch {$i eval {close stdin}}
-    # the Magic commands of verify/child_commands.txt; every other command of Magic's interpreter's
+    # the Magic commands of grade/child_commands.txt; every other command of Magic's interpreter's
     # global namespace the child lacks is refused with a line naming it
     set passed {}
     foreach c [build::child_commands] {
@@ -188,7 +188,7 @@ if {[catch {
             $i eval {namespace eval ::magic {}}
             interp alias $i ::$c {} build::gencell
         } else {
-            if {[info commands ::$c] eq ""} { error "verify/child_commands.txt names '$c', which Magic lacks" }
+            if {[info commands ::$c] eq ""} { error "grade/child_commands.txt names '$c', which Magic lacks" }
             interp alias $i ::$c {} build::magic_call $c
         }
         lappend passed $c
@@ -217,7 +217,7 @@ if {[catch {
     puts "build_cell: the layout script [file tail $env(DELAB_SCRIPT)] starts (its output follows)"
     set rc [catch {$i eval [list uplevel #0 [list source $env(DELAB_SCRIPT)]]} msg opts]
     if {$rc && [lrange [dict get $opts -errorcode] 0 1] eq {TCL LIMIT}} {
-        error "the layout script was stopped after $max_commands Tcl commands (verify/grader_limits.txt): an endless loop?"
+        error "the layout script was stopped after $max_commands Tcl commands (grade/grader_limits.txt): an endless loop?"
     }
     # the grader's own reads of the child below get 100 commands more (a trace the script left on
     # what they read runs under the limit too)
@@ -227,7 +227,7 @@ if {[catch {
     set fh [open [file join $out build.commands] w]; puts $fh $used; close $fh
     if {$rc} { error $msg }
     if {$used > $max_commands} {
-        error "the layout script ran $used Tcl commands, more than the $max_commands of verify/grader_limits.txt"
+        error "the layout script ran $used Tcl commands, more than the $max_commands of grade/grader_limits.txt"
     }
     set drawn [$i eval {set delab::cell}]
     if {$drawn ne $env(DELAB_CELL)} {

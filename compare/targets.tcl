@@ -2,7 +2,7 @@
 # run built and measured, and the unmet list against both.
 #   CATALOGUE  ../shared/spec/catalogue.txt (cells and their targets, rules, labs, blocks, views,
 #              sign-off steps, faults)
-#   DATA       the cells' figures (verify/targets_data.tcl)
+#   DATA       the cells' figures (compare/targets_data.tcl)
 #   UNMET      tests/unmet.txt
 #   RESULTS    this run's test lines ("name<TAB>PASS|FAIL<TAB>detail", tests/run), read with
 #              tests/catalogue_map.txt: a non-cell line is built when every test the map names for it

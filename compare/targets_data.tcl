@@ -1,4 +1,4 @@
-# targets_data.tcl CATALOGUE OUT: the figures each catalogue cell is judged on (verify/targets.tcl),
+# targets_data.tcl CATALOGUE OUT: the figures each catalogue cell is judged on (compare/targets.tcl),
 # gathered from this run into one text file, a figure a line: "<cell> <key> <value...>".
 #   area            um2, the cell's LEF SIZE (lib/delab130.lef, which a test holds equal to the layout's)
 #   delay_tt/_ss    worst delay (ps) on the bench of verify/sim.tcl (R+C-extracted netlist, kit inv_2
@@ -6,7 +6,7 @@
 #                   drivers draw from their supplies
 #                   (a reduced-swing output's to the middle of its stated swing, the catalogue's rule;
 #                   a clocked cell's from verify/sim_dynamic.tcl)
-#   kit_*           the same of the kit reference (build/kit, verify/kit_refs; kit cells swing fully: timed
+#   kit_*           the same of the kit reference (build/kit, compare/kit_refs; kit cells swing fully: timed
 #                   at VDD/2), and kit_area its boundary
 #   pincap PIN C    every input's capacitance at tt (pF, lib/delab130__tt_025C_1v80.lib)
 #   kit_pincap C    the largest input capacitance of the kit reference's cells (the kit's tt Liberty)

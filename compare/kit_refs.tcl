@@ -1,6 +1,6 @@
-# kit_refs.tcl CATALOGUE: the jobs of verify/kit_refs, one line a kit reference (TAB-separated):
-#   kit     KITCELL  META  OUTDIR  PINMAP        (verify/kit_sim; PINMAP "ourpin=kitpin ..." where they differ)
-#   kitset  NAME     META  OUTDIR  SPEC...       (verify/kit_set; SPEC KITCELL:KITPIN=NET,...)
+# kit_refs.tcl CATALOGUE: the jobs of compare/kit_refs, one line a kit reference (TAB-separated):
+#   kit     KITCELL  META  OUTDIR  PINMAP        (compare/kit_sim; PINMAP "ourpin=kitpin ..." where they differ)
+#   kitset  NAME     META  OUTDIR  SPEC...       (compare/kit_set; SPEC KITCELL:KITPIN=NET,...)
 # META is the .meta of the first catalogue cell of cells/ that names the reference.
 source [file join [file dirname [file normalize [info script]]] kitref.tcl]
 set top $KITREF_TOP

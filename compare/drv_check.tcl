@@ -14,8 +14,8 @@
 # Prints a line a pin, then one verdict line; exit 1 if any pin is outside.
 #   drv_check.tcl CATALOGUE OUTDIR CELL SIMFILE: that cell alone, its bench figures read from SIMFILE
 #   (a copy of its sim_tt.txt: the gate cases, tests/gates/drv)
-set VERIFY [file dirname [file normalize [info script]]]
-source [file join $VERIFY kitref.tcl]
+set VERIFY [file join [file dirname [file dirname [file normalize [info script]]]] verify]
+source [file join [file dirname [file normalize [info script]]] kitref.tcl]
 source [file join $VERIFY models.tcl]
 set top $KITREF_TOP
 set DRV_TOL 0.15

@@ -4,7 +4,7 @@
 # 0.005 um grid ("magic", "tech sky130A", "magscale 1 2"), a line of any other kind than layers,
 # rectangles, labels, ports and properties, a subcell ("use": its layout would come from elsewhere), a
 # property other than the cell's own (FIXED_BBOX, MASKHINTS_*: no GDS_FILE, which would make Magic
-# copy another file's GDS), more rectangles than `cell shapes` of verify/grader_limits.txt.
+# copy another file's GDS), more rectangles than `cell shapes` of grade/grader_limits.txt.
 # Prints one line, "<n> shapes" or "refused: <why>"; exit 0 when accepted (the copy written), 1 when not.
 lassign $argv src dst
 proc refuse {why} { puts "refused: $why"; exit 1 }
@@ -15,7 +15,7 @@ proc grader_limit {kind key} {
         set w [regexp -all -inline {\S+} [lindex [split $l #] 0]]
         if {[lrange $w 0 1] eq [list $kind $key]} { return [lindex $w 2] }
     }
-    error "verify/grader_limits.txt has no '$kind $key'"
+    error "grade/grader_limits.txt has no '$kind $key'"
 }
 set max [grader_limit cell shapes]
 set name [file tail $src]
@@ -46,6 +46,6 @@ foreach l [lrange $lines 3 end] {
     if {[regexp {^(timestamp -?\d+|[fr]label .*|port \d+ .*|)$} $l]} continue
     refuse "line $k of $name is not a layer, rectangle, label, port or property: [string range $l 0 60]"
 }
-if {$n > $max} { refuse "$n shapes, more than the $max of verify/grader_limits.txt (cell shapes)" }
+if {$n > $max} { refuse "$n shapes, more than the $max of grade/grader_limits.txt (cell shapes)" }
 set fh [open $dst w]; puts -nonewline $fh $text; close $fh
 puts "$n shapes"

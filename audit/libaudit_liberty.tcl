@@ -1,4 +1,4 @@
-# libaudit_liberty.tcl: a small Liberty reader for verify/libaudit (its own: no code from char/).
+# libaudit_liberty.tcl: a small Liberty reader for audit/libaudit (its own: no code from char/).
 # A group is a dict: type, args (list), attrs (list of {name value span}: a simple attribute's value is
 # its text without quotes; a complex attribute's value is the list of its arguments), groups (list),
 # span {first last} (character offsets in the text it was read from). Comments are skipped, except

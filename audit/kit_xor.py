@@ -3,7 +3,7 @@
 # unflipped back into the kit's orientation), at every site offset where the kit cell fits, and with the
 # whole cell where the sizes match. Reports every equal pair; exit status 1 if there is one.
 #
-#   klayout -b -r verify/kit_xor.py -rd gds="a.gds b.gds ..." -rd kit=$PDK_ROOT/.../sky130_fd_sc_hd.gds
+#   klayout -b -r audit/kit_xor.py -rd gds="a.gds b.gds ..." -rd kit=$PDK_ROOT/.../sky130_fd_sc_hd.gds
 #           [-rd report=FILE]
 # Each of our GDS files holds one cell of the same name as the file (build/cells/<cell>/<cell>.gds).
 import os

@@ -2,7 +2,7 @@
 # sky130_fd_sc_hd cell of the same function, or a composition of such cells, one per output ('+').
 # What the Liberty files say of a cell (pins, functions, capacitances, area, dont_use), and which kit
 # pin each of our pins stands for, found from the functions themselves (no hand-written pin map).
-# Sourced by verify/kit_refs, verify/targets_data.tcl and verify/kit_sim's function check.
+# Sourced by compare/kit_refs, compare/targets_data.tcl and compare/kit_sim's function check.
 set KITREF_TOP [file dirname [file dirname [file normalize [info script]]]]
 source [file join $KITREF_TOP char common.tcl]
 source [file join $KITREF_TOP char libtext.tcl]

@@ -2,7 +2,8 @@
 
 Standard-cell layout labs for SkyWater SKY130: a Magic 8.3 Tcl package (`tcl/delab/`) that draws
 double-height cells for sky130_fd_sc_hd rows from the kit's own device generators, the cells it draws
-(`cells/`), graded labs (`labs/`), and the checks the graders and CI share (`verify/`).
+(`cells/`), graded labs (`labs/`), the checks the graders and CI share (`verify/`), the grader
+(`grade/`), the independent audits (`audit/`) and the comparison with kit cells (`compare/`).
 
 ## Two commands on a fresh machine
 
@@ -33,13 +34,19 @@ jobs: `make` skips it while the netlists are unchanged. A cell and corner runs a
     cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
                       <cell>.meta (pins, function, sizing, stated swing)
     labs/<nn>_<name>/ README.md handout, cells.txt, grade, skeleton/ (derived from the reference)
-    verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
-                      template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
-                      grade_lab, hints, make_skeleton.tcl, summary; kit_refs (each catalogue kit reference
-                      simulated once a run), targets_data.tcl and targets.tcl (the targets table),
-                      drv_check.tcl (the bench's driver energy against a plain capacitor), models.tcl
-                      (the kit's models of a corner as one include: ngspice 45 reads the kit's
-                      `.lib FILE SECTION` in about 7 s, the same includes given directly in 0.2 s)
+    verify/           the sign-off of one cell: check_cell, layout_check, arrays.tcl (Magic DRC
+                      arrangements), extract.tcl, lvs, template_check.tcl (template + pin access), sim.tcl
+                      (ngspice bench), report_lib.tcl (reports against the Liberty), summary; shared
+                      plumbing: common.sh, limit, limits.txt, models.tcl (the kit's models of a corner as
+                      one include: ngspice 45 reads the kit's `.lib FILE SECTION` in about 7 s, the same
+                      includes given directly in 0.2 s)
+    grade/            the lab grader: grade_lab, student_step (sandbox, build_cell.tcl, accept_mag.tcl),
+                      pristine, hints, lab_block; make_skeleton.tcl, make_stub.tcl, make_kit (student kit)
+    audit/            independent audits, no code shared with char/: libaudit (every Liberty entry on its
+                      own bench), kit_xor.py (no cell equals a kit cell)
+    compare/          the comparison with kit cells: kit_refs (each catalogue kit reference simulated once
+                      a run), kit_sim, kit_set, lab_compare, targets_data.tcl and targets.tcl (the targets
+                      table), drv_check.tcl (the bench's driver energy against a plain capacitor)
     views/            LEF writer and its checks (lef.tcl, check_lef); Verilog writer and its checks
                       (verilog.tcl, check_verilog)
     char/             Liberty: ngspice characterization (char.tcl), writer (write_lib.tcl), checks
@@ -93,12 +100,12 @@ to hold, and each cell's targets against a named kit reference (a sky130_fd_sc_h
 joined one per output). Every run of `make test`:
 
 - extracts each kit reference from the kit's own layout and simulates it once on our bench at tt and
-  ss (`verify/kit_refs`, build/kit/; its pins are matched to ours by function, `verify/kitref.tcl`);
+  ss (`compare/kit_refs`, build/kit/; its pins are matched to ours by function, `compare/kitref.tcl`);
   the lab comparisons and the datasheets take these results;
 - holds the bench's driver energy, pin by pin, to the same inv_2 charging a plain capacitor of the
-  pin's Liberty rise capacitance (`verify/drv_check.tcl`: within 15 % for an input that reaches only
+  pin's Liberty rise capacitance (`compare/drv_check.tcl`: within 15 % for an input that reaches only
   gates; an input that feeds a channel also powers the cell through it, and is listed);
-- judges every cell (`verify/targets_data.tcl`, `verify/targets.tcl`): LEF area at most area_max; worst
+- judges every cell (`compare/targets_data.tcl`, `compare/targets.tcl`): LEF area at most area_max; worst
   delay (a reduced-swing output's to the middle of its stated swing) x energy per toggle over the kit
   reference's at tt and at ss at most edp_max; worst delay ss/tt
   at most sstt_max; no layer at metal2 or above; every input's capacitance at most 1.5 x the kit
@@ -146,24 +153,24 @@ swapped and a mapped netlist with a mux's inputs swapped are each caught; allcel
 
 ## Graders students cannot fool
 
-A student's layout script runs in bubblewrap (`verify/sandbox`: writable only that cell's build folder;
+A student's layout script runs in bubblewrap (`grade/sandbox`: writable only that cell's build folder;
 visible only the system, the kit, the repository's sources without build/, and the student's own
 folder: no other student's folder or graded copy; no network, its own /tmp) in a child Tcl interpreter
-under a command-count and a CPU-time limit (`verify/student_step`, limits in
-`verify/grader_limits.txt`). The child reaches Magic only through the drawing commands of
-`verify/child_commands.txt` (none stores or runs a script: `tests/gates/child_commands` probes each)
+under a command-count and a CPU-time limit (`grade/student_step`, limits in
+`grade/grader_limits.txt`). The child reaches Magic only through the drawing commands of
+`grade/child_commands.txt` (none stores or runs a script: `tests/gates/child_commands` probes each)
 and the kit's generator with numeric parameters; Magic's `tag`, `macro`, `shell`, `sleep` and Tcl's
 `exec`, `after`, `vwait`, `update`, `interp`, `load`, pipes and stdin are refused with a line naming the
 command, so a script can only spend CPU and no verdict waits on the wall clock. The schematic,
 metadata, checks and package are hashed before and after it ("tampered: <file>"); every check then runs
 outside, from the repository's files, on the accepted .mag. Lab 04's block is built from those accepted
-.mag files (`verify/lab_block`), never from a second run of the script. The student's output is quoted
+.mag files (`grade/lab_block`), never from a second run of the script. The student's output is quoted
 in the report, never parsed. `make student-kit` writes `build/student-kit/` (and a .tar.gz) without any
 reference drawing: helpers a reference sources are shipped as interface stubs.
 
 ## Liberty audit
 
-`verify/libaudit` re-simulates, on a bench of its own (no code shared with `char/`), every entry type
+`audit/libaudit` re-simulates, on a bench of its own (no code shared with `char/`), every entry type
 of every cell at every corner: delays and transitions at three points of the two slowest groups of each
 output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
 entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage), and

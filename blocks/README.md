@@ -19,7 +19,7 @@ Each block's flow is `blocks/flow/run_block <block>`; it needs what the top-leve
 Yosys, OpenROAD and OpenSTA (`sta`). Everything it writes goes under
 `build/blocks/<block>/`. It reads `lib/delab130.lef` and `lib/delab130__{tt_025C_1v80,ss_100C_1v60}.lib`
 (`DELAB_LEF`, `DELAB_LIB_TT`, `DELAB_LIB_SS` override them) and builds every cell of ours it uses
-from source (`views/build_mags`). Lab 04's grader (`verify/lab_block`) gives it instead the .mag files
+from source (`views/build_mags`). Lab 04's grader (`grade/lab_block`) gives it instead the .mag files
 its grading accepted (`DELAB_MAGS`): they are accepted again before anything runs (the block's `graded`
 line) and their GDS written from them, with a LEF written from those layouts.
 

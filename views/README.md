@@ -11,7 +11,7 @@ committed file must equal the regenerated one.
 
 ## LEF (`lib/delab130.lef`)
 
-`build_mags` builds every cell from its layout script with `verify/build_cell.tcl` (batch Magic, in
+`build_mags` builds every cell from its layout script with `grade/build_cell.tcl` (batch Magic, in
 parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
 
 - `SITE delab130_dh`: CLASS CORE, SYMMETRY Y, SIZE 0.46 BY 5.44.
