@@ -170,7 +170,8 @@ reference drawing: helpers a reference sources are shipped as interface stubs.
 
 ## Liberty audit
 
-`audit/libaudit` re-simulates, on a bench of its own (no code shared with `char/`), every entry type
+`audit/libaudit` re-simulates, on a bench of its own (no code shared with `char/`: a test fails when a
+file of `audit/` names `char/`, `tests/audit_independent`), every entry type
 of every cell at every corner: delays and transitions at three points of the two slowest groups of each
 output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
 entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage), and
