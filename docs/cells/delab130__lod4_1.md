@@ -90,7 +90,7 @@ No single kit cell computes this function.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
 
-| tt | 0.5 fF | 1.3 fF | 3.2 fF | 7.9 fF | 19.8 fF | 49.8 fF | 125.1 fF | leakage (nW) | max pin cap (fF) |
+| tt | 0.5 fF | 1.3 fF | 3.2 fF | 7.9 fF | 19.9 fF | 49.8 fF | 125.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__lod4_1** | 403 | 417 | 450 | 531 | 731 | 1226 | 2468 | 0.062 | 8.25 |
 
