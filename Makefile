@@ -1,6 +1,7 @@
 # delab130: build and check the library.
 #   make          build every cell from source (GDS, .mag, extracted netlists) with its checks,
-#                 then its views (lib/delab130.lef, lib/*.lib, lib/delab130.v) and datasheets (docs/cells/)
+#                 then its views (lib/delab130.lef, lib/*.lib, lib/delab130.v), datasheets (docs/cells/)
+#                 and the flow views (build/lib/delab130.gds, .cdl: what orfs/delab130.mk merges)
 #   make blocks   the test blocks (Yosys, OpenROAD, sign-off): build/blocks/<block>/report.txt
 #   make test     every test: cells, gates at their limits, lab graders, skeletons, damaged copies,
 #                 views, blocks; summary, the unmet list (tests/unmet.txt) and "N passed, N failed" at the end
@@ -17,14 +18,23 @@ CELLS := $(sort $(notdir $(wildcard cells/delab130__*)))
 LABS  := $(sort $(notdir $(wildcard labs/[0-9]*)))
 REPORTS := $(foreach c,$(CELLS),build/cells/$(c)/report.txt)
 
-.PHONY: all cells views liberty blocks datasheets test skeletons release student-kit clean $(addprefix grade-,$(LABS))
-all: cells views datasheets
+.PHONY: all cells views flowviews liberty blocks datasheets test skeletons release student-kit clean $(addprefix grade-,$(LABS))
+all: cells views datasheets flowviews
 
 # views written from the layouts into lib/ (commit them): LEF, Liberty (tt, ss, ff), Verilog
 views: cells
 	views/check_lef --write
 	$(MAKE) liberty
 	views/check_verilog --write
+
+# the flow views a flow merges (orfs/delab130.mk): every cell's layout in one GDS, every hand schematic
+# in one CDL (build/lib/)
+flowviews: build/lib/delab130.gds build/lib/delab130.cdl
+build/lib/delab130.gds: $(REPORTS) views/flow_views.py
+	@mkdir -p build/lib
+	@klayout -b -r views/flow_views.py -rd gds="$(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)" -rd out=$@
+build/lib/delab130.cdl: $(wildcard cells/*/*.cdl) views/flow_cdl
+	@views/flow_cdl $@
 
 # Liberty: cells whose netlist changed since their measurements are characterized again (ngspice,
 # char/), then lib/*.lib are written from char/data

@@ -8,10 +8,12 @@ double-height cells for sky130_fd_sc_hd rows from the kit's own device generator
 
     make          # build the whole library: every cell from source with its checks (build/cells/<cell>/),
                   # its views: LEF (lib/delab130.lef), Liberty at tt, ss, ff (lib/delab130__*.lib),
-                  # Verilog (lib/delab130.v), and datasheets (docs/cells/)
+                  # Verilog (lib/delab130.v), datasheets (docs/cells/), and the flow views: every cell's
+                  # GDS and hand CDL each in one file (build/lib/delab130.gds, .cdl)
     make test     # run all tests; ends with a summary and "N passed, N failed" (see the CI note below for the time on 2 cores)
 
-They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), Magic 8.3,
+They need `$PDK_ROOT` (holding `sky130A`, with `libs.tech` and `libs.ref/sky130_fd_sc_hd`), `make test`
+also `$FLOW_HOME` (OpenROAD-flow-scripts' flow folder, with the sky130hd platform), Magic 8.3,
 netgen, ngspice, KLayout, Yosys, OpenROAD, OpenSTA (`sta`), Icarus Verilog, tclsh 8.6, GNU make,
 coreutils (`md5sum`), gzip, bc and bubblewrap. CI runs `.ci/run`, which installs the Debian packages
 among these that the machine lacks (apt-get, quietly; nothing when all are there), checks the EDA tools
@@ -26,6 +28,23 @@ max_capacitance, energy counted to the end of each edge) took 646 CPU-minutes, 2
 jobs: `make` skips it while the netlists are unchanged. A cell and corner runs as parts in parallel
 (`char/run_parts`). `make blocks` runs the three test blocks (`blocks/README.md`).
 
+## Use in OpenROAD-flow-scripts
+
+After `make`, a design's `config.mk` takes the library with one line at its end:
+
+    include <this repository>/orfs/delab130.mk
+
+The fragment (`orfs/delab130.mk`) adds the LEF, the Liberty at ORFS's sky130hd corner (tt_025C_1v80),
+the merged GDS (`build/lib/delab130.gds`) and the double-height site (`ADDITIONAL_LEFS`, `_LIBS`,
+`_GDS`, `_SITES`); the power hooks that remove the double rows before tapcell and recreate them after
+pdngen (`orfs/rows_save.tcl`, `rows_restore.tcl`: without them pdngen puts VPWR on rails that must be
+VGND, a short that routing reports as clean); `DONT_USE_CELLS` for the reduced-swing and dynamic cells
+and the cells with metal2 inside; and an adder map onto `delab130__fa_1` / `ha_1`
+(`orfs/adders_delab130.v`; `DELAB130_ADDERS=kit` maps onto the kit's, `design` leaves the design's
+own). `build/lib/delab130.cdl` holds every hand schematic for a flow's LVS. `make test` runs ORFS's
+gcd with the line, the same without the hooks (caught by the power-pin check) and an 8-bit adder whose
+adders must be ours (`tests/orfs/run`).
+
 ## Layout of the tree
 
     tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates),
@@ -33,6 +52,7 @@ jobs: `make` skips it while the netlists are unchanged. A cell and corner runs a
     cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
                       <cell>.meta (pins, function, sizing, stated swing)
     labs/<nn>_<name>/ README.md handout, cells.txt, grade, skeleton/ (derived from the reference)
+    orfs/             delab130.mk (the fragment for OpenROAD-flow-scripts), its row hooks, its adder map
     verify/           build_cell.tcl, arrays.tcl (Magic DRC arrangements), extract.tcl, layout_check,
                       template_check.tcl (template + pin access), sim.tcl (ngspice bench), check_cell,
                       grade_lab, hints, make_skeleton.tcl, summary; kit_refs (each catalogue kit reference
