@@ -10,6 +10,9 @@
 #   signal pins   also on met1: the met1 of the pin's own net (joined to its li1 through mcon) is a
 #                 PORT shape of the pin, not an obstruction, or a router could not land on the pin
 #                 where that met1 covers it (mag::nets)
+#   antenna       on signal pins, as the kit's LEF: ANTENNAGATEAREA (the gates on the pin's net, W x L
+#                 summed) and ANTENNADIFFAREA (the diffusion on its net), each where the net has it;
+#                 an output must reach diffusion, an input a gate or diffusion (mag::antenna)
 #   OBS           li1 paint minus the signal pins, met1 paint minus the power pins and the signal
 #                 nets' met1, mcon (every li1-met1 contact: ct.2 spacing to the router's own vias),
 #                 met2 paint
@@ -31,6 +34,20 @@ proc rects_text {layer rects} {
         lassign $r x0 y0 x1 y1
         append t "        RECT [mag::um $x0] [mag::um $y0] [mag::um $x1] [mag::um $y1] ;\n"
     }
+    return $t
+}
+
+# A signal pin's antenna statements, as the kit's LEF has them (and Magic's `lef write`): ANTENNAGATEAREA
+# where its net reaches a transistor gate, ANTENNADIFFAREA where it reaches diffusion (um2, six
+# decimals). An output must reach diffusion, an input a gate or (a transmission-gate data input, tgmux2
+# A0/A1) diffusion: a gate area of 0 would state nothing (OpenROAD checks no gate there either).
+proc antenna_text {file name class areas} {
+    lassign $areas gate diff
+    if {$gate == 0 && $diff == 0} { error "$file: pin $name reaches neither a transistor gate nor diffusion" }
+    if {$class eq "output" && $diff == 0} { error "$file: output $name reaches no diffusion" }
+    set t ""
+    if {$gate > 0} { append t "    ANTENNAGATEAREA [mag::um2 $gate] ;\n" }
+    if {$diff > 0} { append t "    ANTENNADIFFAREA [mag::um2 $diff] ;\n" }
     return $t
 }
 
@@ -77,13 +94,13 @@ proc macro {file} {
                 if {$ly ne "metal1"} { error "$file: $name is on $ly, expected metal1" }
                 set geo [rects_text met1 [mag::region [dict get $p rects]]]
                 lappend pwrpins {*}[dict get $p rects]
-                set shape "    SHAPE ABUTMENT ;\n"
+                set extra "    SHAPE ABUTMENT ;\n"
             }
             VPB - VNB {
                 set well [expr {$name eq "VPB" ? "nwell" : "pwell"}]
                 if {$ly ne $well} { error "$file: $name is labelled on $ly, expected $well" }
                 set geo [rects_text $well [mag::region [mag::layer_rects $m $well]]]
-                set shape ""
+                set extra ""
             }
             default {
                 if {$ly ne "locali"} { error "$file: signal pin $name is on $ly, expected locali (li1)" }
@@ -96,10 +113,10 @@ proc macro {file} {
                     append geo [rects_text met1 [mag::region $m1]]
                     lappend sigm1 {*}$m1
                 }
-                set shape ""
+                set extra [antenna_text $file $name $class [mag::antenna $nets [dict get $p rects]]]
             }
         }
-        append t "  PIN $name\n    DIRECTION $DIR($class) ;\n    USE $USE($use) ;\n$shape"
+        append t "  PIN $name\n    DIRECTION $DIR($class) ;\n    USE $USE($use) ;\n$extra"
         append t "    PORT\n$geo    END\n  END $name\n"
     }
     set obs ""

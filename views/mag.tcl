@@ -14,6 +14,15 @@ namespace eval mag {
     variable ignored {checkpaint ndiff pdiff nsubdiff psubdiff poly scnmos scpmos scpmoshvt nmos pmos pmoshvt}
     # wells: pin shapes of VPB and VNB
     variable wells {nwell pwell}
+    # antenna data (sky130A.tech: "connect" joins *poly with allfets, and n-, p-active each with its
+    # contacts; the extract section's antenna gate types are the fets, its "tiedown" types the
+    # diffusion): a transistor's gate is a fet-type rect, joined to the poly that touches it; a
+    # diffusion region joins the li1 above it through its contacts
+    variable gates {nmos pmos pmoshvt scnmos scpmos scpmoshvt}
+    variable diffs {
+        ndiff {ndiff ndiffc nsubdiff nsubdiffcont}
+        pdiff {pdiff pdiffc psubdiff psubdiffcont}
+    }
 }
 
 # Read a .mag: dict with keys rects (type -> list of {x0 y0 x1 y1}), labels (list of dicts: layer rect
@@ -152,17 +161,18 @@ proc mag::um {n} {
     return [format "%s%d.%03d" $s [expr {$nm / 1000}] [expr {$nm % 1000}]]
 }
 
-# Electrical nets of the routing layers: every rect of poly, li1, met1 and met2 (with the contact types
-# that carry them) is a node; two rects of one layer that overlap or share an edge are joined
-# (a corner touch is not: Magic does not join it either), and a contact rect joins its copies on
-# the layers it carries (polycont: poly-li1, viali: li1-met1, via1: met1-met2). Returns a dict: layer -> list of
-# {netid rect}. Union-find over all pairs: cells hold a few hundred rects.
+# Electrical nets: every rect of poly (with the transistor gates), the two diffusions, li1, met1 and
+# met2 (with the contact types that carry them) is a node; two rects of one layer that overlap or share
+# an edge are joined (a corner touch is not: Magic does not join it either), and a contact rect joins
+# its copies on the layers it carries (polycont: poly-li1, ndiffc/pdiffc: diffusion-li1, viali:
+# li1-met1, via1: met1-met2). A gate rect joins the poly beside it, never the diffusion beside it: the
+# two sides of a transistor stay apart. Returns a dict: layer -> list of {netid rect type}.
+# Union-find over all pairs: cells hold a few hundred rects.
 proc mag::nets {m} {
-    variable carries
+    variable carries; variable gates; variable diffs
     set nodes {}
-    # poly too: a poly bar joins the li1 of the gate contacts it carries (diffusion is not followed)
-    set layers [dict merge $carries [dict create poly {poly polycont}]]
-    foreach layer {poly li1 met1 met2} {
+    set layers [dict merge $carries $diffs [dict create poly [concat poly polycont $gates]]]
+    foreach layer {poly ndiff pdiff li1 met1 met2} {
         foreach t [dict get $layers $layer] {
             if {![dict exists $m rects $t]} continue
             foreach r [dict get $m rects $t] { lappend nodes [list $layer $t $r] }
@@ -193,13 +203,14 @@ proc mag::nets {m} {
     set out [dict create]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $nodes $i] layer t r
-        dict lappend out $layer [list [find $i] $r]
+        dict lappend out $layer [list [find $i] $r $t]
     }
     return $out
 }
 
-# The rects of one layer on the net that touches rectangle `at` on layer `atlayer` (a pin label).
-proc mag::net_rects {nets atlayer at layer} {
+# The rects of one layer on the net that touches rectangle `at` on layer `atlayer` (a pin label);
+# with `types`, only the rects of those Magic types.
+proc mag::net_rects {nets atlayer at layer {types *}} {
     lassign $at a0 b0 a1 b1
     set ids {}
     foreach nr [expr {[dict exists $nets $atlayer] ? [dict get $nets $atlayer] : {}}] {
@@ -209,8 +220,33 @@ proc mag::net_rects {nets atlayer at layer} {
     }
     set out {}
     foreach nr [expr {[dict exists $nets $layer] ? [dict get $nets $layer] : {}}] {
-        lassign $nr id r
-        if {$id in $ids} { lappend out $r }
+        lassign $nr id r t
+        if {$id in $ids && ($types eq "*" || $t in $types)} { lappend out $r }
     }
     return $out
+}
+
+# Antenna areas of the net under the pin rects `at` (li1), in .mag units squared (1 = 25e-6 um2):
+# {gate diff}. gate: the area of every transistor gate on the net (W x L summed: a gate rect is the
+# poly over the channel); diff: the area of the diffusion regions on the net (source/drain with their
+# contacts; a region shared by two transistors counts once). Both as region areas: no overlap counted
+# twice. The kit's LEF counts the same way (its figures are Magic's `lef write` ones).
+proc mag::antenna {nets at} {
+    variable gates
+    set g {}; set d {}
+    foreach r $at {
+        lappend g {*}[net_rects $nets li1 $r poly $gates]
+        foreach l {ndiff pdiff} { lappend d {*}[net_rects $nets li1 $r $l] }
+    }
+    return [list [area [region $g]] [area [region $d]]]
+}
+proc mag::area {rects} {
+    set a 0
+    foreach r $rects { lassign $r x0 y0 x1 y1; incr a [expr {($x1 - $x0) * ($y1 - $y0)}] }
+    return $a
+}
+# an area in .mag units squared as um2, exact, six decimals (the kit LEF's form): 1 unit2 = 25e-6 um2
+proc mag::um2 {a} {
+    set u [expr {$a * $mag::UNIT_NM * $mag::UNIT_NM}]
+    return [format "%d.%06d" [expr {$u / 1000000}] [expr {$u % 1000000}]]
 }

@@ -22,6 +22,18 @@ parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
 - signal pins also carry, as met1 PORT shapes, the met1 of their own net (joined to the pin's li1
   through mcon; `mag::nets` follows poly, li1, met1, met2 and their contacts): written as OBS, that met1
   kept the router off pins it covers (fa B, majm B, tgmux2 A1, lod4 D1, xnor2s Y, xor3s Y, xor3tg C).
+- antenna data on every signal pin, in the kit's form (`ANTENNAGATEAREA 0.636000 ;` after USE):
+  ANTENNAGATEAREA is the area of every transistor gate on the pin's net (W x L summed: a gate is a fet
+  rectangle of the .mag, joined to the poly that touches it), ANTENNADIFFAREA the area of the diffusion
+  regions on its net (source/drain with their contacts, joined to li1 through them; a region two
+  transistors share counts once), each written where the net has it (`mag::antenna`, exact to the
+  5 nm grid). That is how the kit's LEF counts: Magic's `lef write` antenna figures for the kit's
+  inv_1, nand2_1, mux2i_1, xor2_1, xor3_1 and fa_1 equal the kit LEF's to the last digit (nand2_1 Y
+  0.439 = 0.169 of the nfet drain + 0.270 of the pfet drain the two pfets share), and on our cells the
+  same figures come out of the extracted netlists (W x L of the gates on the net; AS/AD of the
+  terminals on it). Outputs must reach diffusion; an input a gate, or diffusion alone: tgmux2's A0/A1
+  are transmission-gate data inputs with no gate on their net and carry ANTENNADIFFAREA only (as Magic
+  writes; a gate area of 0 would state nothing, OpenROAD's check_antennas skips a net without gates).
 - OBS: li1 minus the signal pins, met1 minus the power pins and the signal nets' met1, mcon (every
   li1-met1 contact, so a router via keeps ct.2 spacing from it), met2 (contacts count on both layers).
 - rectangles are the region's own decomposition (horizontal slabs, merged upward), sorted; coordinates
@@ -34,7 +46,6 @@ and no layout pin shape is missing), `lef_damage` (in each macro a signal pin's 
 0.005 um, one grid step: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
 without an error; every macro loads on delab130_dh).
 
-Not written: ANTENNAGATEAREA / ANTENNADIFFAREA (the kit's LEF has them).
 
 ## Verilog (`lib/delab130.v`)
 
