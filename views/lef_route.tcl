@@ -2,7 +2,8 @@
 # Environment: TECH_LEF, HD_LEF, DELAB_LEF, LR_TOP (module t_<cell> in LR_DIR/<LR_TOP>.v), LR_DIR.
 # The instance is placed by hand on the first double row (no placer: one cell gives it nothing to
 # spread); every signal pin goes to a block port on the die edge; global and detailed routing on
-# met1-met4 as the blocks route. Writes LR_DIR/status.txt: "OK" or "FAIL why".
+# met1-met4 as the blocks route; then OpenROAD's check_antennas. Writes LR_DIR/status.txt: "OK" or
+# "FAIL why", and LR_DIR/antenna.txt (check_antennas: violations, the pins it checked as gates).
 set dir $::env(LR_DIR)
 set top $::env(LR_TOP)
 proc done {s} { set f [open $::dir/status.txt w]; puts $f $s; close $f; exit }
@@ -45,4 +46,15 @@ foreach n [$block getNets] {
     if {[$n getWire] eq "NULL" || [$n getWire] eq ""} { lappend open [$n getName] }
 }
 if {[llength $open]} { done "FAIL nets without a route: $open" }
+# OpenROAD's antenna check on the routed block: its violation count and the pins it checks as gates
+# (an input with an ANTENNAGATEAREA; without one it checks nothing) to LR_DIR/antenna.txt, for
+# views/check_lef (lef_antenna_openroad)
+if {[catch {check_antennas -verbose -report_file $dir/antenna.rpt} nv]} { set nv "error: $nv" }
+set gates {}
+if {[file exists $dir/antenna.rpt]} {
+    set f [open $dir/antenna.rpt]
+    foreach {- p} [regexp -all -inline -line {^\s*Pin:\s+u/(\S+)} [read $f]] { lappend gates $p }
+    close $f
+}
+set f [open $dir/antenna.txt w]; puts $f "violations $nv\ngates [lsort -unique $gates]"; close $f
 done "OK $nets nets routed, 0 violations"
