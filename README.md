@@ -156,7 +156,10 @@ and metadata always come from the reference. Everything a grader writes goes und
 The committed LEF equals the regenerated one, every LEF pin is a pin shape of the layout, a LEF pin moved
 0.005 um is caught, OpenROAD reads the LEF, and routes every macro alone in a block of its own with each
 signal pin on a port (`views/lef_route`: a router reaches every pin; the mcc4_1 macro of an earlier
-layout, whose pins it could not reach, is caught); a KLayout XOR of diffusion, poly and met1 finds no cell (either
+layout, whose pins it could not reach, is caught); every ANTENNAGATEAREA / ANTENNADIFFAREA of the LEF
+is within 1 % of Magic's own `lef write` figures for the layout, none missing (`views/lef_antenna`),
+and OpenROAD's check_antennas on each routed macro checks exactly the inputs with a gate area, 0
+violations; a KLayout XOR of diffusion, poly and met1 finds no cell (either
 half, any site offset) equal to a sky130_fd_sc_hd cell, and fires on a copy with the kit's inv_1 planted in;
 damaged copies (tests/cases/damage.txt) are each caught by the named check.
 
@@ -208,7 +211,8 @@ template (height 5.44, width a multiple of 0.46, rails 0.48, pin access >= 2, th
 stated swing (1 mV either side of the measured level), LVS device sizes and model, LVS of the written
 GDS (hvtp, a contact, two labels), netgen's cut class-count columns, one DRC rule of each
 drawn layer (5 nm under / at the rule), STA max_transition, block utilisation 70 +- 2 %, block
-equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, kit XOR, and
+equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, LEF antenna
+figures 1 % of Magic's (and one tenth off, or missing), kit XOR, and
 committed = regenerated for LEF, Liberty, Verilog and datasheets. The limits the checks apply are read
 from `verify/limits.txt`. `tests/spec` compares every value of the sign-off spec
 (../shared/spec/signoff.txt: corners, Liberty conventions, SDC, derates, RC pairs, gate limits) with the

@@ -44,7 +44,15 @@ Checks (`check_lef`): `lef_regenerated` (committed = regenerated), `lef_pins` an
 lies on li1/met1 paint, a signal pin's met1 lies on its own net, no OBS met1 covers a signal net's met1,
 and no layout pin shape is missing), `lef_damage` (in each macro a signal pin's li1 RECT moved
 0.005 um, one grid step: `lef_pins` must fail on each copy), `lef_openroad` (OpenROAD reads the kit's tech LEF and ours
-without an error; every macro loads on delab130_dh).
+without an error; every macro loads on delab130_dh), `lef_antenna` (`lef_antenna`, batch Magic on
+copies of the fresh layouts: `extract do antenna; extract all; lef write CELL -hide`, and
+`lef_antenna.tcl`, its own reading of both LEFs: every figure within 1 % of Magic's, none Magic has
+missing or the reverse, an output without ANTENNADIFFAREA or an input without ANTENNAGATEAREA (or,
+where Magic finds no gate on its net, without ANTENNADIFFAREA) fails; the gate's cases:
+`tests/gates/lef_antenna`), `lef_route` (every macro routed alone in a block, `lef_route.tcl`) and
+`lef_antenna_openroad` (OpenROAD's check_antennas on each of those blocks: no error or warning, 0
+violations, and it checks as gates exactly the inputs with an ANTENNAGATEAREA; a LEF without antenna
+data leaves it checking none of our pins, with 0 violations all the same).
 
 
 ## Verilog (`lib/delab130.v`)
