@@ -17,7 +17,7 @@
 lassign $argv lef magdir
 set U 200.0   ;# .mag units per micron (magscale 1 2)
 set problems {}
-# connectivity (poly, li1, met1, met2 nets of a flat .mag) comes from views/mag.tcl
+# connectivity (poly with its gates, diffusion, li1, met1, met2 nets of a flat .mag) comes from views/mag.tcl
 source [file join [file dirname [info script]] mag.tcl]
 proc bad {msg} { lappend ::problems $msg }
 

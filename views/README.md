@@ -20,8 +20,9 @@ parallel); `lef.tcl` (tclsh) reads the built `.mag` files and writes the LEF:
 - VPWR and VGND on met1, the port-label rectangles (VGND: both outer rails, one pin), SHAPE ABUTMENT.
 - VPB and VNB as the kit's hd LEF has them: VPB the cell's nwell, VNB its pwell (from the paint).
 - signal pins also carry, as met1 PORT shapes, the met1 of their own net (joined to the pin's li1
-  through mcon; `mag::nets` follows poly, li1, met1, met2 and their contacts): written as OBS, that met1
-  kept the router off pins it covers (fa B, majm B, tgmux2 A1, lod4 D1, xnor2s Y, xor3s Y, xor3tg C).
+  through mcon; `mag::nets` follows poly with the gates on it, diffusion, li1, met1, met2 and their
+  contacts): written as OBS, that met1 kept the router off pins it covers (fa B, majm B, tgmux2 A1,
+  lod4 D1, xnor2s Y, xor3s Y, xor3tg C).
 - antenna data on every signal pin, in the kit's form (`ANTENNAGATEAREA 0.636000 ;` after USE):
   ANTENNAGATEAREA is the area of every transistor gate on the pin's net (W x L summed: a gate is a fet
   rectangle of the .mag, joined to the poly that touches it), ANTENNADIFFAREA the area of the diffusion
