@@ -42,9 +42,15 @@ pdngen (`orfs/rows_save.tcl`, `rows_restore.tcl`: without them pdngen puts VPWR 
 VGND, a short that routing reports as clean); `DONT_USE_CELLS` for the reduced-swing and dynamic cells
 and the cells with metal2 inside; and an adder map onto `delab130__fa_1` / `ha_1`
 (`orfs/adders_delab130.v`; `DELAB130_ADDERS=kit` maps onto the kit's, `design` leaves the design's
-own). `build/lib/delab130.cdl` holds every hand schematic for a flow's LVS. `make test` runs ORFS's
-gcd with the line, the same without the hooks (caught by the power-pin check) and an 8-bit adder whose
-adders must be ours (`tests/orfs/run`).
+own). `build/lib/delab130.cdl` holds every hand schematic for a flow's LVS.
+
+`orfs/designs/csa16/` is the library's own design (a registered 16-bit carry-skip adder with an XOR3
+word and a mux word; its `config.mk` ends with the include line). `make test` (`tests/orfs/run`) runs
+ORFS's gcd with the line and csa16 three times: as it comes (routed with 0 violations, power pins on
+their rails, the kit's DRC deck 0 on the final GDS, LVS of the final GDS by Magic and netgen against the
+routed netlist with the kit's CDL and ours, our adders in it), without the row hooks (caught by the
+power-pin check and by LVS), and with the kit's fa, ha, maj3, xor3, xnor2, mux2 and mux2i barred; each
+run's cell area, core area, worst slack, wire length and our cells by type are printed.
 
 ## Layout of the tree
 
