@@ -129,15 +129,16 @@ proc build::refused {c args} { error "$c: refused: [why $c]" }
 proc build::magic_call {args} { uplevel #0 $args }
 proc build::student_exit {args} { error "the script called exit before delab::cell_end" }
 # the kit's device generator (magic::gencell_makecell, a procedure of Magic's interpreter): a
-# sky130_fd_pr device with a draw procedure, every parameter one of the device's own with a number for
-# its value, so that nothing of the script's becomes a command there
+# sky130_fd_pr device with a draw procedure, every parameter one of the device's own or one of the
+# generator's layout rules (sky130::ruleset, e.g. the contact-to-gate distance that gives the standard-
+# cell contact pitch), with a number for its value, so that nothing of the script's becomes a command there
 proc build::gencell {name args} {
     if {![regexp {^sky130::(sky130_fd_pr__[a-z0-9_]+)$} $name -> dev]
         || [info procs ::sky130::${dev}_draw] eq "" || [info procs ::sky130::${dev}_defaults] eq ""} {
         error "magic::gencell_makecell: refused: '$name' is not a device of the kit's generator (sky130::sky130_fd_pr__...)"
     }
     if {[llength $args] % 2} { error "magic::gencell_makecell: parameters come in name value pairs" }
-    set known [::sky130::${dev}_defaults]
+    set known [dict merge $::sky130::ruleset [::sky130::${dev}_defaults]]
     foreach {k v} $args {
         if {![dict exists $known $k]} { error "magic::gencell_makecell: refused: $dev has no parameter '$k'" }
         if {![string is double -strict $v]} { error "magic::gencell_makecell: refused: $k '$v' is not a number" }

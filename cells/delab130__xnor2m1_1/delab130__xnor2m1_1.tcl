@@ -1,53 +1,68 @@
-# delab130__xnor2m1_1: 2-input XNOR, method 1 (4 transistors), all in the lower row.
+# delab130__xnor2m1_1: 2-input XNOR, method 1 (4 transistors), in the lower row, 4 sites.
 # Paper: "Three-input XOR from pass and transmission gates", fig. 2.3 (a), table II.
 #   P1 VPWR -A- n1,  P2 n1 -B- Y   series pull-up: the strong 1 at AB=00
 #   N1 A -B- Y                     passes A when B=1 (good 0 at AB=01)
 #   N2 B -A- Y                     passes B when A=1 (good 0 at AB=10; at AB=11 a weak 1, VDD - Vtn)
-# Sizing for SKY130 (the paper: 32 nm, Wn 48 nm, Wp 64 nm): the nmos pass devices take the full nmos
-# slot, 0.61 um, so Y charges and discharges fast through them; the two series pmos get 0.96 um each
-# (the full pmos slot) so that the 00 pull-up is not the slow edge. L = 0.15 (minimum) everywhere.
+# Floor plan: two shared-diffusion chains at the standard-cell contact pitch (delab::fet_sc, 0.42),
+# gate A at x = 0.95 and B at 1.37, against the right edge:
+#   nmos  B |A| Y |B| A      (N2, N1; strips at 0.74, 1.16, 1.58)
+#   pmos  VPWR |A| n1 |B| Y  (P1, P2; n1 needs no wire)
+# Each pass nmos has the other input's net on its outer strip (A next to gate B), so A and B cross:
+# B goes in li1 through the gate band to its contact right of gate B; A goes in met1 under it, from
+# the A strip to its contact at the left end of a poly bar (x = 0.26), where the A pin is. Y joins the
+# nmos middle strip to the pmos right strip in met1 over the band, with a branch to its pin in the
+# free corner left of the pmos chain. A pin is li1 clear of every contact (a label over a contact is
+# clipped to one tile type).
+# Why one row: the four devices all touch Y (and P1/P2 share n1), so a second row would need Y to pass
+# under the VPWR rail in diffusion or poly; a 3-site cell (two 2-gate chains fit it) leaves the gate
+# band no room for the two crossing inputs and Y: 4 sites is the smallest this circuit routes in.
+# Sizing for SKY130 (the paper: 32 nm, Wn 48 nm, Wp 64 nm): L = 0.15 (minimum) everywhere; the pass
+# nmos carry Y's edges both ways, the series pmos the 00 pull-up (two in series, so wider).
 package require delab
 set wn 0.61 ;# pass nmos
 set wp 0.96 ;# series pmos
-delab::cell_begin delab130__xnor2m1_1 7
+delab::cell_begin delab130__xnor2m1_1 4
 
 # --- student: begin (place the devices, their gates and the wiring)
-# one shared-diffusion chain of two gates per row: gate A at x=1.34, gate B at x=1.78
-set xa 1.34; set xb 1.78
-set n2 [delab::fet nfet    lo $xa $wn]   ;# B | A | Y     terminals at x = 1.12, 1.56, 2.00
-set n1 [delab::fet nfet    lo $xb $wn]   ;# Y | B | A
-set p1 [delab::fet pfethvt lo $xa $wp]   ;# VPWR | A | n1
-set p2 [delab::fet pfethvt lo $xb $wp]   ;# n1 | B | Y
+set xa 0.95; set xb 1.37
+set n2 [delab::fet_sc nfet    lo $xa $wn]   ;# B | A | Y     strips at x = 0.74, 1.16
+set n1 [delab::fet_sc nfet    lo $xb $wn]   ;# Y | B | A     strips at x = 1.16, 1.58
+set p1 [delab::fet_sc pfethvt lo $xa $wp]   ;# VPWR | A | n1
+set p2 [delab::fet_sc pfethvt lo $xb $wp]   ;# n1 | B | Y
 
-# gate contacts: A's pad left of the chain, B's right of it, joined by poly bars in the npc band
+# gate contacts: A's pad at the left end of a poly bar (room for the A pin), B's 0.06 right of gate B
 delab::gate_poly lo $xa
 delab::gate_poly lo $xb
-delab::poly_bar lo 0.69 $xa
-delab::poly_bar lo $xb 2.79
-delab::gate_pad lo 0.69
-delab::gate_pad lo 2.79
+delab::poly_bar lo 0.26 $xa
+delab::gate_pad lo 0.26
+delab::gate_pad lo [expr {$xb + 0.06}]
 
 # VPWR to the pmos outer source
 delab::to_rail [delab::sd $p1 0] VPWR
-# Y: nmos middle (x=1.56) up into the band, across to x=2.00 and up to the pmos drain, all li1
-delab::li 1.475 0.90 1.645 1.285
-delab::li 1.475 1.075 2.085 1.285
-delab::li 1.915 1.075 2.085 1.47
-# B: nmos left terminal (x=1.12) up into the band, then met1 over Y to the pin at x=2.99
-delab::li 1.035 0.90 1.205 1.285
-delab::li 1.035 1.075 1.305 1.285
-delab::via 1.17 1.18
-delab::via 2.99 1.18
-delab::m1 {1.17 1.18 2.99 1.18}
-# A: met1 from the pin (x=0.69) to the nmos right terminal (x=2.00), above the VGND rail (met1.2)
-delab::via 0.69 0.50
-delab::via 2.00 0.50
-delab::m1 {0.69 0.50 2.00 0.50}
-
+# B: the nmos left strip up into the band, band li1 right to B's pad, on to the right track x = 1.61,
+# left to the track x = 0.69 (0.18 from A's pad, li.3)
+delab::li 0.655 0.90 0.825 1.285
+delab::li 0.605 1.075 1.695 1.285
+# Y: nmos middle strip (via at y 0.78) up in met1 to y 2.0, right to the pmos right strip; a branch
+# at y 1.62 left to the Y pin's li1 (x 0.145 .. 0.465, left of the pmos chain)
+delab::via 1.16 0.78
+delab::via 1.58 2.0
+delab::m1 {1.16 0.78 1.16 2.0 1.58 2.0}
+delab::m1 {1.16 1.62 0.30 1.62}
+delab::via 0.30 1.62
+delab::li 0.145 1.535 0.465 2.45
+# A: nmos right strip (via at x 1.62: its li1 widened to the track) left in met1 at y 0.45, just
+# above the VGND rail (met1.2: 0.14), up to A's pad
+delab::li 1.495 0.255 1.705 0.905
+delab::via 1.62 0.495
+delab::via 0.26 1.18 v
+delab::m1 {1.62 0.45 0.26 0.45 0.26 1.18}
+# the A pin's li1, down from A's pad along the left edge
+delab::li 0.145 0.30 0.425 1.085
 # --- student: end
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
-delab::pin A input  0.605 0.315 0.775 1.285
-delab::pin B input  2.905 0.315 3.075 1.285
-delab::pin Y output 1.915 1.465 2.16 2.445
+delab::pin A input  0.145 0.30 0.425 0.99
+delab::pin B input  0.605 1.075 1.695 1.285
+delab::pin Y output 0.145 1.705 0.465 2.45
 delab::cell_end

@@ -1,29 +1,129 @@
-# xnor2m2.tcl: the method-2 XNOR2, drawn once for delab130__xnor2m2_1 and delab130__xnor2m2_2
-# (xnor2m2_draw {drive}).
+# xnor2m2.tcl: the method-2 XNOR (10 transistors, transmission gates), drawn once for
+# delab130__xnor2m2_1 (xnor2m2_draw) and, with an output buffer, delab130__xnor2m2_2.
+# Paper: "Three-input XOR from pass and transmission gates", fig. 2.3 (b) (our reading of it):
+#   two inverters make An = A', Bn = B'                                      (4T)
+#   P1 VPWR -A- n1,  P2 n1 -B- Y   series pull-up: the strong 1 at AB=00           (2T)
+#   TG1 = N1 A -B- Y  + P3 A -Bn- Y   passes A when B=1 (full 0 at AB=01, full 1 at AB=11)
+#   TG2 = N2 B -A- Y  + P4 B -An- Y   passes B when A=1 (full 0 at AB=10, full 1 at AB=11)
 #
-# Drive 1 is the paper's cell (10 transistors, Y is the node the TGs and the pull-up drive); its
-# circuit, floor plan and sizing are explained in the header of delab130__xnor2m2_1.tcl. An output
-# buffer would change that circuit, so drive 1 stays unbuffered. Drive 2 adds the two-inverter
-# buffer of ../delab130__xor3tg_1/outbuf.tcl in the lower row, right of the inverters:
-#   Yi (the drive-1 Y node) -> I1 (0.61 / 0.96) -> mb -> I2 (2 fingers of 0.61 / 0.96) -> Y
-# (as the kit's xnor2_2 output, 2 x 0.65 / 1.00), 16 transistors. Doubling the TGs instead would
-# double the load on A and B and still leave Y driven through the inputs' drivers.
-# Widths: drive 1 7 sites (3.22), drive 2 11 (5.06).
+# Floor plan (6 sites, 2.76 um; x of gate columns and source/drain strips; all chains at the
+# standard-cell contact pitch, delab::fet_sc):
+#   upper nmos  B |A| Y |B| A                       N2, N1: strips 0.28 0.70 1.12
+#   upper pmos  VPWR |A| n1 |B| Y    A |Bn| Y |An| B   P1 P2 (0.28 .. 1.12), P3 P4 (1.64 2.06 2.48)
+#   lower pmos  An |A| VPWR |B| Bn                  the two inverters
+#   lower nmos  An |A| VGND |B| Bn
+# Gate columns A (x 0.49) and B (0.91) run through both rows (delab::gate_column, under the VPWR
+# rail): each drives an inverter, a pull-up pmos and a pass nmos. Bn (1.85) and An (2.27) are
+# contacted in the lower gate band beside the inverters and run up under the rail to P3 and P4.
+# Y, n1 and the TG sources stay in the upper row, where every device that touches them is: nothing
+# but the four gate columns crosses the rail.
+# Upper-row wiring (each pass nmos has the other input on its outer strip, so A and B cross):
+#   A  li1: the nmos A strip down into the gate band, along it to A's contact (on column A) and to
+#      the P3 source strip; this band li1 is the A pin
+#   B  met1 over the nmos row (a via on the nmos B strip) to B's contact right of the chains, on a
+#      poly bar from column B; the P4 source strip joins that contact in li1 (the B pin)
+#   Y  met1 from the nmos Y strip down to both pmos Y strips; the pin is the P2 drain strip
+# P3 and P4 sit 0.18 lower than the band allows (delab::fet_sc edge): their gate ends stay 0.21
+# under B's poly bar (poly.2).
+# Sizing (measured on the bench, schematic netlist with junctions, then extracted): the pass devices
+# at the minimum 0.42 (nmos and pmos): they load A and B through their gates and diffusion, and a
+# narrow TG pmos keeps Y's capacitance down; the series pull-up at the full pmos slot, 0.96, since
+# the slowest edge is Y rising through it (AB 10 -> 00); the inverters at 0.42 (they drive one TG
+# pmos gate each). L = 0.15 everywhere.
 #
 # Numbers in um.
 
 package require delab
 
 namespace eval xnor2m2 {
-    # this file's folder: drive 2 sources the buffer from ../delab130__xor3tg_1 when it is drawn, so
-    # that drive 1 builds from its own folder alone (a lab grader copies only the cell's folder)
+    # this file's folder (the drive-2 cell sources it from ../delab130__xnor2m2_1)
     variable dir [file dirname [file normalize [info script]]]
+    variable wtn 0.42   ;# TG nmos
+    variable wtp 0.42   ;# TG pmos
+    variable wpu 1.05   ;# series pull-up pmos (past the slot toward the rail, delab::fet_sc)
+    variable win 0.42   ;# inverter nmos
+    variable wip 0.42   ;# inverter pmos
 }
+
+# The 10 transistors and their wiring, in a cell of at least 6 sites; pins A, B, Y.
+proc xnor2m2_core {} {
+    set xa 0.49; set xb 0.91; set xbn 1.85; set xan 2.27
+    # ---- devices ----------------------------------------------------------------------------
+    # lower row: the inverters, A on the left, B on the right
+    set ian [delab::fet_sc nfet    lo $xa $xnor2m2::win]   ;# An | A | VGND
+    set ibn [delab::fet_sc nfet    lo $xb $xnor2m2::win]   ;# VGND | B | Bn
+    set iap [delab::fet_sc pfethvt lo $xa $xnor2m2::wip]   ;# An | A | VPWR
+    set ibp [delab::fet_sc pfethvt lo $xb $xnor2m2::wip]   ;# VPWR | B | Bn
+    # upper row: pass nmos, pull-up, TG pmos (P3, P4 with their band-facing edge 0.18 lower)
+    set n2 [delab::fet_sc nfet    hi $xa $xnor2m2::wtn]     ;# B | A | Y
+    set n1 [delab::fet_sc nfet    hi $xb $xnor2m2::wtn]     ;# Y | B | A
+    set p1 [delab::fet_sc pfethvt hi $xa $xnor2m2::wpu]     ;# VPWR | A | n1
+    set p2 [delab::fet_sc pfethvt hi $xb $xnor2m2::wpu]     ;# n1 | B | Y
+    set p3 [delab::fet_sc pfethvt hi $xbn $xnor2m2::wtp 0.15 1 1.665]   ;# A | Bn | Y
+    set p4 [delab::fet_sc pfethvt hi $xan $xnor2m2::wtp 0.15 1 1.665]   ;# Y | An | B
+
+    # ---- poly ---------------------------------------------------------------------------------
+    # A and B: through both rows; A's contact on its column in the upper band, B's at x 2.10 on a
+    # poly bar (right of P3's gate, whose end is 0.21 below the bar)
+    delab::gate_column $xa
+    delab::gate_column $xb [delab::my hi $delab::BAND]
+    delab::gate_pad hi $xa
+    delab::poly_bar hi $xb 2.10
+    delab::gate_pad hi 2.10
+    # Bn and An: from their contacts in the lower band (0.06 off the column, 0.21 li1 apart) up
+    # under the rail to P3 and P4
+    delab::gate_column $xbn $delab::BAND
+    delab::gate_column $xan $delab::BAND
+    delab::gate_pad lo [expr {$xbn - 0.06}]
+    delab::gate_pad lo [expr {$xan + 0.06}]
+
+    # ---- lower row wiring (the inverters) ------------------------------------------------------
+    delab::to_rail [delab::sd $ian 1] VGND
+    delab::to_rail [delab::sd $iap 1] VPWR
+    # An: nmos and pmos strips (x 0.28) joined through the band; Bn likewise (x 1.12), then along
+    # the band to Bn's contact
+    delab::li 0.195 0.90 0.365 1.47
+    delab::li 1.035 0.90 1.205 1.47
+    delab::li 1.035 1.075 [expr {$xbn - 0.06 + 0.165}] 1.285
+    # An to its contact in met1 over the band (it crosses Bn's li1)
+    delab::via 0.28 1.18
+    delab::via [expr {$xan + 0.06}] 1.18
+    delab::m1 [list 0.28 1.18 [expr {$xan + 0.06}] 1.18]
+
+    # ---- upper row wiring ----------------------------------------------------------------------
+    delab::to_rail [delab::sd $p1 0] VPWR
+    # A: band li1 from A's pad to x 1.725; the nmos A strip (1.12) comes down into it, the P3
+    # source strip (1.64) goes up into it
+    delab::li_at hi 0.325 1.075 1.725 1.285
+    delab::li_at hi 1.035 0.885 1.205 1.075
+    delab::li_at hi 1.555 1.285 1.725 1.665
+    # B: via on the nmos B strip (x 0.28, y 4.88), met1 over the nmos row at y 4.99 to B's pad
+    # (x 2.10); the P4 source strip (2.48) goes up into the pad's li1, widened to the track x 2.53
+    delab::via 0.28 4.88 v
+    delab::via 2.10 4.26 v
+    delab::m1 {0.28 4.88 0.28 4.99 2.10 4.99 2.10 4.26}
+    delab::li_at hi 1.935 1.075 2.615 1.285
+    delab::li_at hi 2.395 1.285 2.615 1.665
+    # Y: via on the nmos Y strip (0.70, 4.665), met1 down to y 3.85 over the P2 drain strip (1.12)
+    # and on to the P3/P4 Y strip (2.06, via at 3.70)
+    delab::via 0.70 4.665
+    delab::via 1.12 3.85
+    delab::via 2.06 3.70
+    delab::m1 {0.70 4.665 0.70 3.85 2.06 3.85 2.06 3.70}
+    # the Y pin's li1: the P2 drain strip widened to the track x 1.15
+    delab::li_at hi 1.035 1.465 1.235 2.465
+
+    # ---- pins ----------------------------------------------------------------------------------
+    # (each a li1 rectangle clear of vias, with two routing-track crossings free of met1)
+    delab::pin_at hi A input  0.325 1.075 1.725 1.285
+    delab::pin_at hi B input  2.395 1.075 2.615 1.64
+    delab::pin_at hi Y output 1.035 1.705 1.235 2.465
+}
+
 proc xnor2m2::sites {drive} {
     switch -- $drive {
-        1 { return 7 }
-        2 { return 11 }
-        default { error "xnor2m2: drive must be 1 or 2, got '$drive'" }
+        1 { return 6 }
+        default { error "xnor2m2: drive must be 1, got '$drive'" }
     }
 }
 
@@ -31,106 +131,5 @@ proc xnor2m2_draw {drive} {
     if {$delab::nsites != [xnor2m2::sites $drive]} {
         error "xnor2m2: drive $drive is [xnor2m2::sites $drive] sites wide, the cell has $delab::nsites"
     }
-    set wn 0.61 ;# TG nmos
-    set wp 0.96 ;# TG and pull-up pmos
-    set wni 0.42 ;# inverter nmos
-    set wpi 0.65 ;# inverter pmos
-    set wnb 0.61 ;# output buffer (drive 2), a finger
-    set wpb 0.96
-
-    set X 1.50                      ;# first S/D strip of the chains
-    set xa [expr {$X + 0.22}]       ;# gate column A
-    set xb [expr {$X + 0.66}]       ;# gate column B
-    set xbn [expr {$X + 1.10}]      ;# Bn gate (P3), upper row only
-    set xan [expr {$X - 0.88}]      ;# An gate (P4) and its contact in the lower band
-    set xbnp [expr {$X + 1.32}]     ;# Bn contact in the lower band
-    set xap [expr {$X - 0.42}]      ;# A contact in the upper band
-
-    # ---- lower row: inverters -------------------------------------------------------------
-    set ni1 [delab::fet nfet    lo $xa $wni]   ;# An | A | VGND
-    set ni2 [delab::fet nfet    lo $xb $wni]   ;# VGND | B | Bn
-    set pi1 [delab::fet pfethvt lo $xa $wpi]   ;# An | A | VPWR
-    set pi2 [delab::fet pfethvt lo $xb $wpi]   ;# VPWR | B | Bn
-    # ---- upper row: TGs and pull-up ------------------------------------------------------
-    set n2 [delab::fet nfet    hi $xa $wn]     ;# B | A | Y
-    set n1 [delab::fet nfet    hi $xb $wn]     ;# Y | B | A
-    set p1 [delab::fet pfethvt hi $xa $wp]     ;# VPWR | A | n1
-    set p2 [delab::fet pfethvt hi $xb $wp]     ;# n1 | B | Y
-    set p3 [delab::fet pfethvt hi $xbn $wp]    ;# Y | Bn | A
-    set p4 [delab::fet pfethvt hi $xan $wp]    ;# Y | An | B
-
-    # ---- poly ----------------------------------------------------------------------------
-    # A and B: one column each from the lower nmos to the upper nmos, through both rows
-    foreach x [list $xa $xb] {
-        delab::rect poly [expr {$x-0.075}] [dict get $ni1 y1] [expr {$x+0.075}] [dict get $n2 y0]
-    }
-    # An: contact in the lower band, straight up to P4's gate
-    delab::gate_pad lo $xan
-    delab::rect poly [expr {$xan-0.075}] 1.16 [expr {$xan+0.075}] [dict get $p4 y0]
-    # Bn: contact in the lower band right of the inverters, up, a jog left between the rows, up to P3
-    delab::gate_pad lo $xbnp
-    delab::rect poly [expr {$xbnp-0.075}] 1.16 [expr {$xbnp+0.075}] 2.64
-    delab::rect poly [expr {$xbn-0.075}] 2.49 [expr {$xbnp+0.075}] 2.64
-    delab::rect poly [expr {$xbn-0.075}] 2.49 [expr {$xbn+0.075}] [dict get $p3 y0]
-    # A: contact in the upper band left of the chain, on a poly bar from the column
-    delab::gate_pad hi $xap
-    delab::poly_bar hi $xap $xa
-    # B: contact on its column in the upper band
-    delab::gate_pad hi $xb
-
-    # ---- lower row wiring (li1 only) ------------------------------------------------------
-    delab::to_rail [delab::sd $ni2 0] VGND
-    delab::to_rail [delab::sd $pi2 0] VPWR
-    # An: nmos and pmos strips at X joined through the band, over to the An contact
-    delab::li [expr {$X-0.085}] 0.90 [expr {$X+0.085}] 1.47
-    delab::li [expr {$xan-0.165}] 1.075 [expr {$X+0.085}] 1.285
-    # Bn: the same at X+0.88, over to the Bn contact
-    set xbs [expr {$X+0.88}]
-    delab::li [expr {$xbs-0.085}] 0.90 [expr {$xbs+0.085}] 1.47
-    delab::li [expr {$xbs-0.085}] 1.075 [expr {$xbnp+0.165}] 1.285
-
-    # ---- upper row wiring -----------------------------------------------------------------
-    delab::to_rail [delab::sd $p1 0] VPWR
-    # B: the nmos strip at X down into the band, band li1 over to the B contact (this is the B pin)
-    delab::li [expr {$X-0.085}] 4.155 [expr {$X+0.085}] 4.54
-    # B to P4's B terminal (X-0.66) in met1
-    set xb4 [expr {$X-0.66}]
-    set xbv [expr {$X+0.085}]
-    delab::via $xbv 4.25
-    delab::via $xb4 3.70
-    delab::m1 [list $xbv 4.25 $xbv 3.70 $xb4 3.70]
-    # Y: nmos strip X+0.44 (met1 down through the band) -> pmos strip X+0.88 and P4's Y strip X-1.10
-    set xyn [expr {$X+0.44}]; set xyp [expr {$X+0.88}]; set xy4 [expr {$X-1.10}]
-    delab::via $xyn 4.62
-    delab::via $xyp 3.25
-    delab::via $xy4 3.25
-    delab::m1 [list $xyn 4.62 $xyn 3.25]
-    delab::m1 [list $xy4 3.25 $xyp 3.25]
-    # A: contact (in the A pin) up over the Y via to the nmos strip X+0.88, then down the right side
-    # to the pmos strip X+1.32
-    set xan2 [expr {$X+0.88}]; set xap2 [expr {$X+1.32}]
-    delab::via $xap 4.25
-    delab::via $xan2 4.945
-    delab::via $xap2 3.70
-    delab::m1 [list $xap 4.25 $xap 4.945 $xap2 4.945 $xap2 3.70]
-
-    # ---- pins -----------------------------------------------------------------------------
-    delab::pin A input  0.145 4.155 [expr {$xap+0.165}] 4.365
-    delab::pin B input  [expr {$X-0.085}] 4.155 [expr {$xb+0.165}] 4.365
-    if {$drive == 1} {
-        delab::pin Y output 0.145 3.06 [expr {$xy4+0.085}] 3.90
-    } else {
-        # drive >= 2: Yi (the TG node) on met1 from its track (y 3.25) right to a via beside the
-        # buffer's input contact (x = g1 + 0.17, the contact's li1 extended), up the right of the cell
-        # clear of A's met1 (x 2.82); the buffer (../delab130__xor3tg_1/outbuf.tcl) is in the lower row.
-        # g1 = 3.34: I1's diffusion starts 0.08 right of Bn's poly (2.895); the input column passes
-        # 0.30 right of the upper pmos diffusion (ends 2.965); Y's first strip (4.00) is 0.09 from
-        # the track 3.91.
-        source [file join $xnor2m2::dir .. delab130__xor3tg_1 outbuf.tcl]
-        set g1 3.34
-        set xv [expr {$g1 + 0.17}]
-        delab::via $xv [delab::my hi 1.18] v
-        delab::m1 [list $xyp 3.25 $xv 3.25 $xv [delab::my hi 1.18]]
-        outbuf_draw $g1 2 $wnb $wpb
-    }
+    xnor2m2_core
 }
