@@ -45,15 +45,38 @@ namespace eval xnor2m2 {
     variable wip 0.42   ;# inverter pmos
 }
 
+# The lower row shared by the method-2 XNOR and XOR (delab130__xor2_1): the two inverters under
+# gate columns A (x 0.49) and B (0.91), their outputs on contacts in the lower gate band for the
+# complement columns Bn (1.85) and An (2.27) that run up into the upper row (the caller places the
+# devices there and then calls delab::gate_column for all four). Widths win / wip.
+proc xnor2m2_inverters {win wip} {
+    set xa 0.49; set xb 0.91; set xbn 1.85; set xan 2.27
+    set ian [delab::fet_sc nfet    lo $xa $win]   ;# An | A | VGND
+    set ibn [delab::fet_sc nfet    lo $xb $win]   ;# VGND | B | Bn
+    set iap [delab::fet_sc pfethvt lo $xa $wip]   ;# An | A | VPWR
+    set ibp [delab::fet_sc pfethvt lo $xb $wip]   ;# VPWR | B | Bn
+    # Bn and An contacts in the lower band, 0.06 off their columns (li1 0.21 apart)
+    delab::gate_pad lo [expr {$xbn - 0.06}]
+    delab::gate_pad lo [expr {$xan + 0.06}]
+    delab::to_rail [delab::sd $ian 1] VGND
+    delab::to_rail [delab::sd $iap 1] VPWR
+    # An: nmos and pmos strips (x 0.28) joined through the band; Bn likewise (x 1.12), then along
+    # the band to Bn's contact
+    delab::li 0.195 0.90 0.365 1.47
+    delab::li 1.035 0.90 1.205 1.47
+    delab::li 1.035 1.075 [expr {$xbn - 0.06 + 0.165}] 1.285
+    # An to its contact in met1 over the band (it crosses Bn's li1)
+    delab::via 0.28 1.18
+    delab::via [expr {$xan + 0.06}] 1.18
+    delab::m1 [list 0.28 1.18 [expr {$xan + 0.06}] 1.18]
+}
+
 # The 10 transistors and their wiring, in a cell of at least 6 sites; pins A, B, Y.
 proc xnor2m2_core {} {
     set xa 0.49; set xb 0.91; set xbn 1.85; set xan 2.27
     # ---- devices ----------------------------------------------------------------------------
     # lower row: the inverters, A on the left, B on the right
-    set ian [delab::fet_sc nfet    lo $xa $xnor2m2::win]   ;# An | A | VGND
-    set ibn [delab::fet_sc nfet    lo $xb $xnor2m2::win]   ;# VGND | B | Bn
-    set iap [delab::fet_sc pfethvt lo $xa $xnor2m2::wip]   ;# An | A | VPWR
-    set ibp [delab::fet_sc pfethvt lo $xb $xnor2m2::wip]   ;# VPWR | B | Bn
+    xnor2m2_inverters $xnor2m2::win $xnor2m2::wip
     # upper row: pass nmos, pull-up, TG pmos (P3, P4 with their band-facing edge 0.18 lower)
     set n2 [delab::fet_sc nfet    hi $xa $xnor2m2::wtn]     ;# B | A | Y
     set n1 [delab::fet_sc nfet    hi $xb $xnor2m2::wtn]     ;# Y | B | A
@@ -70,25 +93,9 @@ proc xnor2m2_core {} {
     delab::gate_pad hi $xa
     delab::poly_bar hi $xb 2.10
     delab::gate_pad hi 2.10
-    # Bn and An: from their contacts in the lower band (0.06 off the column, 0.21 li1 apart) up
-    # under the rail to P3 and P4
+    # Bn and An: from their contacts in the lower band up under the rail to P3 and P4
     delab::gate_column $xbn $delab::BAND
     delab::gate_column $xan $delab::BAND
-    delab::gate_pad lo [expr {$xbn - 0.06}]
-    delab::gate_pad lo [expr {$xan + 0.06}]
-
-    # ---- lower row wiring (the inverters) ------------------------------------------------------
-    delab::to_rail [delab::sd $ian 1] VGND
-    delab::to_rail [delab::sd $iap 1] VPWR
-    # An: nmos and pmos strips (x 0.28) joined through the band; Bn likewise (x 1.12), then along
-    # the band to Bn's contact
-    delab::li 0.195 0.90 0.365 1.47
-    delab::li 1.035 0.90 1.205 1.47
-    delab::li 1.035 1.075 [expr {$xbn - 0.06 + 0.165}] 1.285
-    # An to its contact in met1 over the band (it crosses Bn's li1)
-    delab::via 0.28 1.18
-    delab::via [expr {$xan + 0.06}] 1.18
-    delab::m1 [list 0.28 1.18 [expr {$xan + 0.06}] 1.18]
 
     # ---- upper row wiring ----------------------------------------------------------------------
     delab::to_rail [delab::sd $p1 0] VPWR
