@@ -211,3 +211,7 @@ proc delab::pdiff_contact {x y} {
     rect locali {*}$pad
     return $pad
 }
+
+# Poly wire: a vertical poly line at x (real) from y0 to y1, 0.15 wide (poly.1a), e.g. the part of a
+# gate column that runs beside another row's devices to its contact.
+proc delab::poly_line {x y0 y1} { rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
