@@ -8,10 +8,11 @@ set res {}; set in 0; set found 0
 foreach l $lines {
     if {[string match "# --- student: begin*" $l]} {
         set in 1; set found 1
-        lappend res "# TODO (student): place the transistors with delab::fet, join their gates with" \
-            "# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via," \
-            "# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report" \
-            "# and hints tell you what is still missing."
+        lappend res "# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell" \
+            "# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column" \
+            "# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and" \
+            "# delab::to_rail, following the schematic in the handout. The grader's report and hints" \
+            "# tell you what is still missing."
         continue
     }
     if {[string match "# --- student: end*" $l]} { set in 0; continue }

@@ -764,8 +764,8 @@ module delab130__xnor2m1_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0020 pF
     specify
-        (A => Y) = (0.114, 0.047);
-        (B => Y) = (0.096, 0.042);
+        (A => Y) = (0.123, 0.049);
+        (B => Y) = (0.102, 0.044);
     endspecify
 endmodule
 `endcelldefine
@@ -802,10 +802,10 @@ module delab130__xnor2m2_1 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0055 pF
+    // load 0.0046 pF
     specify
-        (A => Y) = (0.200, 0.069);
-        (B => Y) = (0.182, 0.064);
+        (A => Y) = (0.156, 0.076);
+        (B => Y) = (0.138, 0.069);
     endspecify
 endmodule
 `endcelldefine
@@ -884,8 +884,48 @@ module delab130__xnor2s_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0055 pF
     specify
-        (A => Y) = (0.225, 0.135);
-        (B => Y) = (0.224, 0.148);
+        (A => Y) = (0.203, 0.186);
+        (B => Y) = (0.212, 0.202);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module delab130__xor2_1 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (A ^ B) : 1'bx;
+
+    // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
+    // load 0.0043 pF
+    specify
+        (A => Y) = (0.133, 0.086);
+        (B => Y) = (0.123, 0.083);
     endspecify
 endmodule
 `endcelldefine

@@ -35,6 +35,7 @@ module allcells (
     output y_xnor2m2_1_Y,
     output y_xnor2m2_2_Y,
     output y_xnor2s_1_Y,
+    output y_xor2_1_Y,
     output y_xor3pg_1_Y,
     output y_xor3s_1_Y,
     output y_xor3tg_1_Y,
@@ -62,11 +63,12 @@ module allcells (
     delab130__xnor2m2_1 u_xnor2m2_1 (.A(x[4]), .B(x[5]), .Y(y_xnor2m2_1_Y));
     delab130__xnor2m2_2 u_xnor2m2_2 (.A(x[5]), .B(x[6]), .Y(y_xnor2m2_2_Y));
     delab130__xnor2s_1 u_xnor2s_1 (.A(x[6]), .B(x[7]), .Y(y_xnor2s_1_Y));
+    delab130__xor2_1 u_xor2_1 (.A(x[7]), .B(x[8]), .Y(y_xor2_1_Y));
     wire w_xor3pg_1_Y;
-    delab130__xor3pg_1 u_xor3pg_1 (.A(x[7]), .B(x[8]), .C(x[9]), .Y(w_xor3pg_1_Y));
+    delab130__xor3pg_1 u_xor3pg_1 (.A(x[8]), .B(x[9]), .C(x[10]), .Y(w_xor3pg_1_Y));
     assign y_xor3pg_1_Y = ~w_xor3pg_1_Y;   // restored by a kit inverter
-    delab130__xor3s_1 u_xor3s_1 (.A(x[8]), .B(x[9]), .C(x[10]), .Y(y_xor3s_1_Y));
-    delab130__xor3tg_1 u_xor3tg_1 (.A(x[9]), .B(x[10]), .C(x[11]), .Y(y_xor3tg_1_Y));
-    delab130__xor3tg_2 u_xor3tg_2 (.A(x[10]), .B(x[11]), .C(x[0]), .Y(y_xor3tg_2_Y));
-    delab130__xor3tg_4 u_xor3tg_4 (.A(x[11]), .B(x[0]), .C(x[1]), .Y(y_xor3tg_4_Y));
+    delab130__xor3s_1 u_xor3s_1 (.A(x[9]), .B(x[10]), .C(x[11]), .Y(y_xor3s_1_Y));
+    delab130__xor3tg_1 u_xor3tg_1 (.A(x[10]), .B(x[11]), .C(x[0]), .Y(y_xor3tg_1_Y));
+    delab130__xor3tg_2 u_xor3tg_2 (.A(x[11]), .B(x[0]), .C(x[1]), .Y(y_xor3tg_2_Y));
+    delab130__xor3tg_4 u_xor3tg_4 (.A(x[0]), .B(x[1]), .C(x[2]), .Y(y_xor3tg_4_Y));
 endmodule

@@ -194,24 +194,6 @@ proc delab::poly_pad {x y} {
     return $pad
 }
 
-# Link between the rows in p-diffusion: a strip of pdiff (real coordinates) from a pmos diffusion of
-# one row, under the VPWR rail (nwell all the way, its li1 and met1 pass over with no contact), into the
-# other row's pmos region. It joins a source/drain node of one row to the other row without a gate
-# column; its resistance (about 190 ohm a square) is in series with that node. Width >= 0.15
-# (difftap.1); 0.075 from any poly (poly.4).
-proc delab::pdiff_link {x0 y0 x1 y1} { rect pdiffusion $x0 $y0 $x1 $y1 }
-
-# Diffusion contact at (x, y) real on a pdiff link: licon 0.17, pdiff 0.04 past it at the sides
-# (licon.5a) and 0.06 above and below (licon.5c), li1 0.08 above and below it (li.5). Returns the li1
-# pad {x0 y0 x1 y1}.
-proc delab::pdiff_contact {x y} {
-    rect pdiffusion [expr {$x - 0.125}] [expr {$y - 0.145}] [expr {$x + 0.125}] [expr {$y + 0.145}]
-    rect pdc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    set pad [list [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]]
-    rect locali {*}$pad
-    return $pad
-}
-
 # Poly wire: a vertical poly line at x (real) from y0 to y1, 0.15 wide (poly.1a), e.g. the part of a
 # gate column that runs beside another row's devices to its contact.
 proc delab::poly_line {x y0 y1} { rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }

@@ -54,10 +54,11 @@ package require delab
 set wn 0.61 ;# pass nmos, both stages: one finger (four per device)
 set wp 0.96 ;# series pmos, both stages
 delab::cell_begin delab130__xor3pg_1 9
-# TODO (student): place the transistors with delab::fet, join their gates with
-# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
-# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
-# and hints tell you what is still missing.
+# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell
+# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column
+# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and
+# delab::to_rail, following the schematic in the handout. The grader's report and hints
+# tell you what is still missing.
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j), on li1
 # clear of stacked contacts (Magic trims a label to plain li1 there): A on in1's pad strip (t6) above

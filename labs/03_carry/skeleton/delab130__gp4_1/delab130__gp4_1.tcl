@@ -46,10 +46,11 @@ set h1 2.29; set h2 2.73                ;# NOR2 columns: n23 | n01
 set hp [expr {$h2 + 0.20}]              ;# n01 pad
 set u0 [expr {$h1 - 0.22}]; set u1 [expr {$h1 + 0.22}]   ;# NOR2 strips: P (pmos) | P (nmos)
 
-# TODO (student): place the transistors with delab::fet, join their gates with
-# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
-# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
-# and hints tell you what is still missing.
+# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell
+# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column
+# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and
+# delab::to_rail, following the schematic in the handout. The grader's report and hints
+# tell you what is still missing.
 
 # pins: each holds at least two routing-track crossings (x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # P0 / P2: li1 in the band from the in1 pad out to the cell edge (tracks x = 0.23, 0.69)

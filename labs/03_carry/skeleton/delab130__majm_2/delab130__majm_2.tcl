@@ -9,8 +9,9 @@
 # delab130__xnor2s_1. Pins A, B, C in the lower gate band, COUT on the inverter's output strip.
 package require delab
 delab::cell_begin delab130__majm_2 11
-# TODO (student): place the transistors with delab::fet, join their gates with
-# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
-# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
-# and hints tell you what is still missing.
+# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell
+# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column
+# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and
+# delab::to_rail, following the schematic in the handout. The grader's report and hints
+# tell you what is still missing.
 delab::cell_end

@@ -40,8 +40,9 @@
 # A, CI, CO, S (its b = CI: the second operand is on the NAND2 nmos next to the output node).
 package require delab
 delab::cell_begin delab130__incbit_1 8
-# TODO (student): place the transistors with delab::fet, join their gates with
-# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
-# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
-# and hints tell you what is still missing.
+# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell
+# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column
+# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and
+# delab::to_rail, following the schematic in the handout. The grader's report and hints
+# tell you what is still missing.
 delab::cell_end

@@ -64,10 +64,11 @@ set c0 0.63; set c1 1.07; set c2 1.51      ;# lower: Z2 | D1 (through to the upp
 set cj 1.83                                ;# upper: Y2n (inverter)
 set k_ 3.03; set k0 3.47; set k1 3.91; set k2 4.35   ;# upper D2 | Z3 | D2 | D3; lower Z3 | - | D3
 set a0 5.59; set a1 6.03; set a2 6.47; set a3 6.91; set a4 7.35   ;# Z10 | Z2 | D0 | D1 | Y0a
-# TODO (student): place the transistors with delab::fet, join their gates with
-# delab::gate / gate_poly / gate_pad / poly_bar, and wire the nets with delab::li, delab::via,
-# delab::m1 and delab::to_rail, following the schematic in the handout. The grader's report
-# and hints tell you what is still missing.
+# TODO (student): place the transistors with delab::fet (or fet_sc, the standard-cell
+# pitch), join their gates with delab::gate / gate_poly / gate_pad / poly_bar (gate_column
+# through both rows), and wire the nets with delab::li, delab::via, delab::m1 and
+# delab::to_rail, following the schematic in the handout. The grader's report and hints
+# tell you what is still missing.
 
 # pins (li1; two or more routing-track crossings each: x = 0.23 + 0.46k, y = 0.17 + 0.34j)
 # D2: upper band li1 over both D2 contacts (tracks x 2.53, 2.99, 3.45, 3.91; y 4.25)

@@ -1,0 +1,1 @@
+1e60ba45eb98f6dadba5bfb9d89d10ed 125

@@ -54,7 +54,8 @@ run's cell area, core area, worst slack, wire length and our cells by type are p
 
 ## Layout of the tree
 
-    tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates),
+    tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates, gate
+                      columns through both rows and the other crossings of the VPWR rail),
                       wiring.tcl (li1, met1, met2, vias), pins.tcl (ports), views.tcl (finish, write .mag/.gds)
     cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
                       <cell>.meta (pins, function, sizing, stated swing)
@@ -91,8 +92,9 @@ run's cell area, core area, worst slack, wire length and our cells by type are p
 Cells are 5.44 um high (two hd rows, the upper one flipped) on the 0.46 um unithd site; LEF site
 `delab130_dh`. VGND met1 rails (0.48 um) on y = 0 and 5.44, VPWR on the middle rail at 2.72, one merged
 nwell around it, implant/hvtp/npc bands as mask hints where the hd cells have them, areaid.standardc from
-the standard-cell device types, prBoundary from FIXED_BBOX. Pins are li1. Every gate contact sits in the
-npc band of its row (centre y = 1.16 or 4.28).
+the standard-cell device types, prBoundary from FIXED_BBOX. Pins are li1. Gate contacts sit in the npc
+band of a row (centre y = 1.16 or 4.28) or elsewhere on a poly line (Magic writes their npc). Only poly
+and diffusion pass under the VPWR rail: a gate column joins a device of each row (tcl/delab/devices.tcl).
 
 ## Checks of every cell (`verify/check_cell CELL`)
 

@@ -3,9 +3,11 @@
 One folder a cell, named as the kit names its cells: `delab130__<function>_<drive>`.
 
 - `<cell>.tcl`: the layout script. It calls the delab package (`package require delab`):
-  `cell_begin NAME SITES`, devices (`fet`), gates (`gate`, `gate_poly`, `gate_pad`, `poly_bar`),
-  wiring (`li`, `li_path`, `m1`, `via`, `m2`, `v12`, `to_rail`), pins (`pin`), `cell_end`. Numbers are
-  microns. `li_at`, `via_at`, `m1_at`, `v12_at`, `stack_at` (li1 -> met1 -> met2) and `pin_at` take
+  `cell_begin NAME SITES`, devices (`fet`, or `fet_sc` at the standard-cell contact pitch), gates
+  (`gate`, `gate_poly`, `gate_pad`, `poly_bar`), both rows (`gate_column`: one gate through both rows
+  under the VPWR rail; `poly_line`, `poly_step`, `poly_pad` / `poly_contact`: a column's plain part, a
+  step aside and a contact anywhere on it), wiring (`li`, `li_path`, `m1`, `via`, `m2`, `v12`, `to_rail`), pins
+  (`pin`), `cell_end`. Numbers are microns. `li_at`, `via_at`, `m1_at`, `v12_at`, `stack_at` (li1 -> met1 -> met2) and `pin_at` take
   lower-row coordinates and mirror them into the upper row for half `hi`.
   The lines between `# --- student: begin` and `# --- student: end` are what the lab skeleton leaves out.
 - `<cell>.cdl`: the schematic, written by hand from the circuit (not from the layout), X-prefixed devices
@@ -15,6 +17,10 @@ One folder a cell, named as the kit names its cells: `delab130__<function>_<driv
   (`full`, or per corner `min_high` / `max_low` in volts for a reduced-swing cell).
 
 Template numbers a layout needs (lower row; the upper row is the mirror image about y = 2.72):
-nmos diffusion ends at y = 0.885 (at most 0.61 wide), pmos starts at 1.485 (at most 0.96 wide); gate
-contacts in the npc band (centre 1.16); met1 stays 0.14 from the rails (y 0.38 .. 2.34); two gates of a
-shared-diffusion chain are 0.44 apart; pins need two access points (x = 0.23 + 0.46k, y = 0.17 + 0.34j).
+nmos diffusion ends at y = 0.885 (at most 0.61 wide), pmos starts at 1.485 (at most 0.96 wide, `fet_sc`
+1.10 with its contacts kept inside 0.96); gate contacts in the npc band (centre 1.16), or elsewhere on a
+poly line with `poly_pad` (0.19 from ndiff, 0.235 from pdiff); met1 stays 0.14 from the rails (y 0.38 ..
+2.34); two gates of a shared-diffusion chain are 0.44 apart (`fet`) or 0.42 (`fet_sc`: a two-gate chain
+fits 3 sites, three gates 4); only poly and diffusion pass under the VPWR rail (li1 and met1 carry it),
+so a net both rows need crosses as a gate column; pins need two access points
+(x = 0.23 + 0.46k, y = 0.17 + 0.34j) on li1 clear of vias (a label over an mcon is clipped).

@@ -2,7 +2,7 @@
 
 2-input XNOR, method 1 (4 transistors, pass nmos, weak high at AB=11)
 
-Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 4 transistors. Checks (verify/check_cell): all PASS.
+Size: 1.84 x 5.44 um (10.01 um2, 4 sites of 0.46 um, double height), 4 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__xnor2m1_1.png)
 
@@ -32,9 +32,9 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 4 transisto
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.108 / 0.000 | 150.9 | 74.4 | 17.87 | 9.8 |
+| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.106 / 0.000 | 161.3 | 77.8 | 18.12 | 9.8 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.952 / 0.000 | 254.9 | 142.2 | 14.43 | 16.6 |
+| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.950 / 0.000 | 267.1 | 148.7 | 14.61 | 16.4 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
@@ -45,17 +45,17 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 115 | 118 | 121 | 124 | 129 | 134 | 141 | 0.010 | 4.51 |
+| **delab130__xnor2m1_1** | 124 | 127 | 129 | 133 | 138 | 143 | 150 | 0.010 | 4.71 |
 | sky130_fd_sc_hd__xnor2_1 | 140 | 142 | 144 | 148 | 152 | 157 | 163 | 0.002 | 4.56 |
 
 | ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 152 | 156 | 160 | 165 | 171 | 179 | 189 | 0.017 | 4.70 |
+| **delab130__xnor2m1_1** | 165 | 169 | 173 | 178 | 184 | 192 | 202 | 0.016 | 4.91 |
 | sky130_fd_sc_hd__xnor2_1 | 206 | 208 | 211 | 216 | 223 | 232 | 242 | 3.128 | 4.45 |
 
 | ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 95 | 97 | 100 | 103 | 107 | 112 | 118 | 0.013 | 4.36 |
+| **delab130__xnor2m1_1** | 103 | 105 | 108 | 111 | 115 | 119 | 125 | 0.013 | 4.56 |
 | sky130_fd_sc_hd__xnor2_1 | 107 | 108 | 110 | 112 | 115 | 119 | 123 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
@@ -64,9 +64,9 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 
 | pin | access points (x, y um) |
 |---|---|
-| A | 3: (0.69,0.51) (0.69,0.85) (0.69,1.19) |
-| B | 3: (2.99,0.51) (2.99,0.85) (2.99,1.19) |
-| Y | 2: (2.07,1.87) (2.07,2.21) |
+| A | 2: (0.23,0.51) (0.23,0.85) |
+| B | 3: (0.69,1.19) (1.15,1.19) (1.61,1.19) |
+| Y | 2: (0.23,1.87) (0.23,2.21) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 

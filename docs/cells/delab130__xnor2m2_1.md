@@ -2,7 +2,7 @@
 
 2-input XNOR, method 2 (10 transistors, transmission gates, full swing)
 
-Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transistors. Checks (verify/check_cell): all PASS.
+Size: 2.76 x 5.44 um (15.01 um2, 6 sites of 0.46 um, double height), 10 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__xnor2m2_1.png)
 
@@ -23,24 +23,24 @@ Size: 3.22 x 5.44 um (17.52 um2, 7 sites of 0.46 um, double height), 10 transist
 
 | device | type and W/L |
 |---|---|
-| MP1 | pfet_01v8_hvt 0.96/0.15 |
-| MP2 | pfet_01v8_hvt 0.96/0.15 |
-| MP3 | pfet_01v8_hvt 0.96/0.15 |
-| MP4 | pfet_01v8_hvt 0.96/0.15 |
-| MN1 | nfet_01v8 0.61/0.15 |
-| MN2 | nfet_01v8 0.61/0.15 |
-| MP5 | pfet_01v8_hvt 0.65/0.15 |
+| MP1 | pfet_01v8_hvt 1.05/0.15 |
+| MP2 | pfet_01v8_hvt 1.05/0.15 |
+| MP3 | pfet_01v8_hvt 0.42/0.15 |
+| MP4 | pfet_01v8_hvt 0.42/0.15 |
+| MN1 | nfet_01v8 0.42/0.15 |
+| MN2 | nfet_01v8 0.42/0.15 |
+| MP5 | pfet_01v8_hvt 0.42/0.15 |
 | MN3 | nfet_01v8 0.42/0.15 |
-| MP6 | pfet_01v8_hvt 0.65/0.15 |
+| MP6 | pfet_01v8_hvt 0.42/0.15 |
 | MN4 | nfet_01v8 0.42/0.15 |
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 180.3 | 87.1 | 31.73 | 28.4 |
+| tt (1.80 V, 25 C) | delab130__xnor2m2_1 | 1.800 / 0.000 | 146.6 | 83.8 | 26.86 | 31.1 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 265.0 | 134.7 | 25.73 | 36.6 |
+| ss (1.60 V, 100 C) | delab130__xnor2m2_1 | 1.600 / 0.000 | 213.5 | 135.2 | 21.67 | 29.5 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
@@ -49,23 +49,23 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.3 fF | 27.3 fF | 60.7 fF | leakage (nW) | max pin cap (fF) |
+| tt | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.7 fF | 20.3 fF | 42.6 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 141 | 151 | 175 | 226 | 340 | 590 | 1142 | 0.028 | 13.56 |
-| delab130__xnor2m2_2 | 281 | 284 | 291 | 305 | 335 | 399 | 541 | 0.042 | 15.76 |
-| sky130_fd_sc_hd__xnor2_1 | 140 | 149 | 170 | 217 | 318 | 542 | 1037 | 0.002 | 4.56 |
+| **delab130__xnor2m2_1** | 118 | 127 | 145 | 183 | 261 | 423 | 761 | 0.031 | 8.82 |
+| delab130__xnor2m2_2 | 281 | 284 | 290 | 301 | 324 | 370 | 464 | 0.042 | 15.76 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 148 | 166 | 203 | 279 | 438 | 769 | 0.002 | 4.56 |
 
-| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.6 fF | 20.2 fF | 42.4 fF | leakage (nW) | max pin cap (fF) |
+| ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 190 | 204 | 232 | 291 | 413 | 666 | 1192 | 0.037 | 13.08 |
-| delab130__xnor2m2_2 | 411 | 415 | 424 | 440 | 471 | 533 | 661 | 0.057 | 15.20 |
-| sky130_fd_sc_hd__xnor2_1 | 206 | 218 | 247 | 308 | 435 | 697 | 1243 | 3.128 | 4.45 |
+| **delab130__xnor2m2_1** | 157 | 160 | 163 | 168 | 174 | 181 | 190 | 0.030 | 8.48 |
+| delab130__xnor2m2_2 | 411 | 412 | 413 | 415 | 417 | 419 | 422 | 0.057 | 15.20 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 208 | 211 | 216 | 223 | 232 | 242 | 3.128 | 4.45 |
 
-| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.8 fF | 31.7 fF | 72.7 fF | leakage (nW) | max pin cap (fF) |
+| ff | 0.5 fF | 1.1 fF | 2.5 fF | 5.6 fF | 12.6 fF | 28.3 fF | 63.5 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m2_1** | 116 | 126 | 146 | 194 | 301 | 546 | 1103 | 0.046 | 13.64 |
-| delab130__xnor2m2_2 | 216 | 220 | 226 | 240 | 270 | 338 | 494 | 0.071 | 15.87 |
-| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 130 | 166 | 247 | 432 | 857 | 0.008 | 4.55 |
+| **delab130__xnor2m2_1** | 98 | 107 | 125 | 165 | 253 | 448 | 885 | 0.047 | 9.12 |
+| delab130__xnor2m2_2 | 216 | 219 | 225 | 238 | 265 | 326 | 459 | 0.071 | 15.87 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 129 | 162 | 235 | 397 | 762 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
@@ -73,9 +73,9 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 
 | pin | access points (x, y um) |
 |---|---|
-| A | 2: (0.23,4.25) (0.69,4.25) |
-| B | 2: (1.61,4.25) (2.07,4.25) |
-| Y | 2: (0.23,3.23) (0.23,3.57) |
+| A | 3: (0.69,4.25) (1.15,4.25) (1.61,4.25) |
+| B | 2: (2.53,3.91) (2.53,4.25) |
+| Y | 2: (1.15,3.23) (1.15,3.57) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 

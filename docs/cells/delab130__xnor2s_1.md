@@ -2,7 +2,7 @@
 
 2-input XNOR, static CMOS (12 transistors, full swing), stage of the XOR3 baseline
 
-Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 12 transistors. Checks (verify/check_cell): all PASS.
+Size: 2.76 x 5.44 um (15.01 um2, 6 sites of 0.46 um, double height), 12 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__xnor2s_1.png)
 
@@ -40,9 +40,9 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 12 transis
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 204.1 | 140.9 | 32.52 | 22.3 |
+| tt (1.80 V, 25 C) | delab130__xnor2s_1 | 1.800 / 0.000 | 191.5 | 152.4 | 27.99 | 21.8 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 306.3 | 215.6 | 26.26 | 34.6 |
+| ss (1.60 V, 100 C) | delab130__xnor2s_1 | 1.600 / 0.000 | 306.1 | 241.3 | 22.49 | 22.4 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: full (within 10% of the rails).
@@ -51,20 +51,20 @@ Stated swing: full (within 10% of the rails).
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__xnor2_1 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.1 fF | 26.8 fF | 59.5 fF | leakage (nW) | max pin cap (fF) |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.5 fF | 12.2 fF | 27.1 fF | 60.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 170 | 181 | 204 | 255 | 366 | 611 | 1149 | 0.022 | 5.74 |
-| sky130_fd_sc_hd__xnor2_1 | 140 | 149 | 170 | 216 | 316 | 535 | 1019 | 0.002 | 4.56 |
+| **delab130__xnor2s_1** | 187 | 193 | 206 | 233 | 344 | 592 | 1139 | 0.022 | 3.81 |
+| sky130_fd_sc_hd__xnor2_1 | 140 | 149 | 170 | 216 | 317 | 539 | 1031 | 0.002 | 4.56 |
 
-| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.5 fF | 9.4 fF | 19.6 fF | 40.8 fF | leakage (nW) | max pin cap (fF) |
+| ss | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.6 fF | 20.2 fF | 42.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 235 | 249 | 277 | 333 | 450 | 693 | 1196 | 0.035 | 5.65 |
-| sky130_fd_sc_hd__xnor2_1 | 206 | 218 | 247 | 306 | 429 | 682 | 1205 | 3.128 | 4.45 |
+| **delab130__xnor2s_1** | 278 | 287 | 306 | 345 | 438 | 687 | 1208 | 0.022 | 3.72 |
+| sky130_fd_sc_hd__xnor2_1 | 206 | 218 | 247 | 308 | 434 | 696 | 1240 | 3.128 | 4.45 |
 
-| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.6 fF | 31.2 fF | 71.3 fF | leakage (nW) | max pin cap (fF) |
+| ff | 0.5 fF | 1.1 fF | 2.6 fF | 6.0 fF | 13.7 fF | 31.5 fF | 72.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2s_1** | 138 | 148 | 168 | 215 | 321 | 560 | 1103 | 0.035 | 5.81 |
-| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 130 | 165 | 245 | 427 | 843 | 0.008 | 4.55 |
+| **delab130__xnor2s_1** | 140 | 144 | 154 | 198 | 304 | 545 | 1095 | 0.032 | 3.87 |
+| sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 130 | 165 | 246 | 430 | 851 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
@@ -72,9 +72,9 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 
 | pin | access points (x, y um) |
 |---|---|
-| A | 2: (2.53,1.19) (2.99,1.19) |
-| B | 2: (0.23,1.19) (0.69,1.19) |
-| Y | 2: (1.15,1.87) (1.15,2.21) |
+| A | 3: (0.23,4.25) (0.23,4.59) (0.23,4.93) |
+| B | 2: (1.15,4.25) (1.61,4.25) |
+| Y | 2: (0.23,3.23) (0.23,3.57) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 

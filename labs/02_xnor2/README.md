@@ -16,9 +16,19 @@ below are our reading of them, and they are what the reference schematics (`cell
   passes through a pmos and arrives full.
 
 Sizing: the paper sized for 32 nm (Wn 48 nm, Wp 64 nm). In SKY130 the minimum is W 0.42 / L 0.15; our
-template's rows hold nmos up to 0.61 um and pmos up to 0.96 um. The pass devices and the series pull-up
-carry the output, so they take the full slot; the inverters of method 2 only drive gates and stay small.
-The cell scripts' headers give every W/L.
+template's rows hold nmos up to 0.61 um and pmos up to 0.96 um (`delab::fet_sc` draws a pmos up to
+1.10 um, its contacts kept inside the slot). Method 1's pass devices and series pull-up carry the output,
+so they take the full slot. Method 2 is sized on the bench for energy x delay: its transmission gates at
+the minimum (they load A and B through their gates and their channels), its series pull-up at 1.05 (Y
+rising through it is the slowest edge), its inverters at the minimum. The cell scripts' headers give
+every W/L and the reason. Method 1 fits one row of 4 sites; method 2 uses both rows of 6 sites: the
+inverters below, the pass gates and pull-up above, the inputs and their complements crossing the VPWR
+rail as gate columns (`delab::gate_column`).
+
+The library also holds `delab130__xor2_1`, method 2 with its output sense inverted (a series pull-down,
+each transmission gate passing its input when the other input is 0): not a cell of this lab, but drawn
+the same way (the same lower row; the upper row with nmos and pmos exchanged). Compare its script with
+your method-2 cell.
 
 ## What you do
 
