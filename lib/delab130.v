@@ -842,10 +842,10 @@ module delab130__xnor2m2_2 (
     assign Y = pwrgood ? (!(A ^ B)) : 1'bx;
 
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
-    // load 0.0039 pF
+    // load 0.0038 pF
     specify
-        (A => Y) = (0.272, 0.167);
-        (B => Y) = (0.250, 0.162);
+        (A => Y) = (0.229, 0.174);
+        (B => Y) = (0.212, 0.167);
     endspecify
 endmodule
 `endcelldefine

@@ -47,36 +47,54 @@ namespace eval xnor2m2 {
 
 # The lower row shared by the method-2 XNOR and XOR (delab130__xor2_1): the two inverters under
 # gate columns A (x 0.49) and B (0.91), their outputs on contacts in the lower gate band for the
-# complement columns Bn (1.85) and An (2.27) that run up into the upper row (the caller places the
-# devices there and then calls delab::gate_column for all four). Widths win / wip.
-proc xnor2m2_inverters {win wip} {
-    set xa 0.49; set xb 0.91; set xbn 1.85; set xan 2.27
+# complement columns Bn and An that run up into the upper row (the caller places the devices there
+# and draws those columns). Widths win / wip; xbnp / xanp: the Bn and An contacts (default 1.79 and
+# 2.33, 0.06 off columns at 1.85 and 2.27; li1 0.21 apart). A Bn contact left of x 1.6 gets its li1
+# 0.08 above and below the licon instead of beside it (li.5), 0.17 narrower in x.
+proc xnor2m2_inverters {win wip {xbnp 1.79} {xanp 2.33}} {
+    set xa 0.49; set xb 0.91
     set ian [delab::fet_sc nfet    lo $xa $win]   ;# An | A | VGND
     set ibn [delab::fet_sc nfet    lo $xb $win]   ;# VGND | B | Bn
     set iap [delab::fet_sc pfethvt lo $xa $wip]   ;# An | A | VPWR
     set ibp [delab::fet_sc pfethvt lo $xb $wip]   ;# VPWR | B | Bn
-    # Bn and An contacts in the lower band, 0.06 off their columns (li1 0.21 apart)
-    delab::gate_pad lo [expr {$xbn - 0.06}]
-    delab::gate_pad lo [expr {$xan + 0.06}]
+    if {$xbnp < 1.6} {
+        # the contact's li1 and the band li1 from the Bn strip as one rectangle (no notch, li.3)
+        delab::poly_contact $xbnp $delab::BAND
+        delab::li 1.035 0.995 [expr {$xbnp + 0.085}] 1.325
+        set bnx1 [expr {$xbnp + 0.085}]
+    } else {
+        delab::gate_pad lo $xbnp
+        set bnx1 [expr {$xbnp + 0.165}]
+    }
+    delab::gate_pad lo $xanp
     delab::to_rail [delab::sd $ian 1] VGND
     delab::to_rail [delab::sd $iap 1] VPWR
     # An: nmos and pmos strips (x 0.28) joined through the band; Bn likewise (x 1.12), then along
     # the band to Bn's contact
     delab::li 0.195 0.90 0.365 1.47
     delab::li 1.035 0.90 1.205 1.47
-    delab::li 1.035 1.075 [expr {$xbn - 0.06 + 0.165}] 1.285
+    delab::li 1.035 1.075 $bnx1 1.285
     # An to its contact in met1 over the band (it crosses Bn's li1)
     delab::via 0.28 1.18
-    delab::via [expr {$xan + 0.06}] 1.18
-    delab::m1 [list 0.28 1.18 [expr {$xan + 0.06}] 1.18]
+    delab::via $xanp 1.18
+    delab::m1 [list 0.28 1.18 $xanp 1.18]
 }
 
-# The 10 transistors and their wiring, in a cell of at least 6 sites; pins A, B, Y.
-proc xnor2m2_core {} {
+# The 10 transistors and their wiring, in a cell of at least 6 sites; pins A and B, and Y for drive
+# 1. Drive 2 (delab130__xnor2m2_2) keeps the lower row right of x 1.95 free for its output buffer:
+# the Bn and An columns come up beside the inverters at x 1.395 and 1.755 (contacts at 1.33, 0.21
+# from column B, and 1.815) and step onto 1.85 and 2.27 under the VPWR rail, An's step 0.21 above
+# the buffer's gate ends (pmos 0.90) and Bn's 0.36 above An's (the steps overlap in x: 0.15 poly and
+# 0.21 poly.2); its Y node (Yi) has no pin.
+proc xnor2m2_core {{drive 1}} {
     set xa 0.49; set xb 0.91; set xbn 1.85; set xan 2.27
     # ---- devices ----------------------------------------------------------------------------
     # lower row: the inverters, A on the left, B on the right
-    xnor2m2_inverters $xnor2m2::win $xnor2m2::wip
+    if {$drive == 1} {
+        xnor2m2_inverters $xnor2m2::win $xnor2m2::wip
+    } else {
+        xnor2m2_inverters $xnor2m2::win $xnor2m2::wip 1.33 1.815
+    }
     # upper row: pass nmos, pull-up, TG pmos (P3, P4 with their band-facing edge 0.18 lower)
     set n2 [delab::fet_sc nfet    hi $xa $xnor2m2::wtn]     ;# B | A | Y
     set n1 [delab::fet_sc nfet    hi $xb $xnor2m2::wtn]     ;# Y | B | A
@@ -94,8 +112,17 @@ proc xnor2m2_core {} {
     delab::poly_bar hi $xb 2.10
     delab::gate_pad hi 2.10
     # Bn and An: from their contacts in the lower band up under the rail to P3 and P4
-    delab::gate_column $xbn $delab::BAND
-    delab::gate_column $xan $delab::BAND
+    if {$drive == 1} {
+        delab::gate_column $xbn $delab::BAND
+        delab::gate_column $xan $delab::BAND
+    } else {
+        # An's step 0.21 above the buffer's pmos gate ends (2.515), Bn's 0.36 higher
+        foreach {x xl ys} [list $xbn 1.395 3.16 $xan 1.755 2.80] {
+            delab::poly_line $xl $delab::BAND $ys
+            delab::poly_step $xl $x $ys
+            delab::gate_column $x $ys
+        }
+    }
 
     # ---- upper row wiring ----------------------------------------------------------------------
     delab::to_rail [delab::sd $p1 0] VPWR
@@ -124,13 +151,14 @@ proc xnor2m2_core {} {
     # (each a li1 rectangle clear of vias, with two routing-track crossings free of met1)
     delab::pin_at hi A input  0.325 1.075 1.725 1.285
     delab::pin_at hi B input  2.395 1.075 2.615 1.64
-    delab::pin_at hi Y output 1.035 1.705 1.235 2.465
+    if {$drive == 1} { delab::pin_at hi Y output 1.035 1.705 1.235 2.465 }
 }
 
 proc xnor2m2::sites {drive} {
     switch -- $drive {
         1 { return 6 }
-        default { error "xnor2m2: drive must be 1, got '$drive'" }
+        2 { return 8 }
+        default { error "xnor2m2: drive must be 1 or 2, got '$drive'" }
     }
 }
 
@@ -138,5 +166,5 @@ proc xnor2m2_draw {drive} {
     if {$delab::nsites != [xnor2m2::sites $drive]} {
         error "xnor2m2: drive $drive is [xnor2m2::sites $drive] sites wide, the cell has $delab::nsites"
     }
-    xnor2m2_core
+    xnor2m2_core $drive
 }

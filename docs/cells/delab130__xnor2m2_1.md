@@ -52,19 +52,19 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 | tt | 0.5 fF | 1.0 fF | 2.2 fF | 4.6 fF | 9.7 fF | 20.3 fF | 42.6 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__xnor2m2_1** | 118 | 127 | 145 | 183 | 261 | 423 | 761 | 0.031 | 8.82 |
-| delab130__xnor2m2_2 | 281 | 284 | 290 | 301 | 324 | 370 | 464 | 0.042 | 15.76 |
+| delab130__xnor2m2_2 | 239 | 242 | 248 | 260 | 284 | 332 | 432 | 0.045 | 10.89 |
 | sky130_fd_sc_hd__xnor2_1 | 140 | 148 | 166 | 203 | 279 | 438 | 769 | 0.002 | 4.56 |
 
 | ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__xnor2m2_1** | 157 | 160 | 163 | 168 | 174 | 181 | 190 | 0.030 | 8.48 |
-| delab130__xnor2m2_2 | 411 | 412 | 413 | 415 | 417 | 419 | 422 | 0.057 | 15.20 |
+| delab130__xnor2m2_2 | 344 | 345 | 346 | 348 | 350 | 353 | 356 | 0.049 | 10.47 |
 | sky130_fd_sc_hd__xnor2_1 | 206 | 208 | 211 | 216 | 223 | 232 | 242 | 3.128 | 4.45 |
 
 | ff | 0.5 fF | 1.1 fF | 2.5 fF | 5.6 fF | 12.6 fF | 28.3 fF | 63.5 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__xnor2m2_1** | 98 | 107 | 125 | 165 | 253 | 448 | 885 | 0.047 | 9.12 |
-| delab130__xnor2m2_2 | 216 | 219 | 225 | 238 | 265 | 326 | 459 | 0.071 | 15.87 |
+| delab130__xnor2m2_2 | 186 | 189 | 195 | 208 | 236 | 298 | 435 | 0.072 | 11.21 |
 | sky130_fd_sc_hd__xnor2_1 | 107 | 114 | 129 | 162 | 235 | 397 | 762 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
