@@ -153,7 +153,6 @@ step_done fill_check
 set_routing_layers -signal met1-met4
 global_route -allow_congestion -verbose
 step_done global_route
-estimate_parasitics -global_routing -spef_file $out/$top.spef
 write_db $out/${top}_groute.odb
 detailed_route -output_drc $out/droute_drc.rpt -verbose 0
 step_done detail_route

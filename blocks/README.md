@@ -17,8 +17,8 @@ routed by OpenROAD and signed off on the merged GDS:
 
 Each block's flow is `blocks/flow/run_block <block>`; it needs what the top-level README lists plus
 Yosys, OpenROAD and OpenSTA (`sta`). Everything it writes goes under
-`build/blocks/<block>/`. It reads `lib/delab130.lef` and `lib/delab130__{tt_025C_1v80,ss_100C_1v60}.lib`
-(`DELAB_LEF`, `DELAB_LIB_TT`, `DELAB_LIB_SS` override them) and builds every cell of ours it uses
+`build/blocks/<block>/`. It reads `lib/delab130.lef` and our Liberty of each sign-off corner,
+`lib/delab130__<corner>.lib` (`DELAB_LEF` and `DELAB_LIBS`, a folder, override them) and builds every cell of ours it uses
 from source (`views/build_mags`). Lab 04's grader (`grade/lab_block`) gives it instead the .mag files
 its grading accepted (`DELAB_MAGS`): they are accepted again before anything runs (the block's `graded`
 line) and their GDS written from them, with a LEF written from those layouts.
@@ -33,13 +33,14 @@ line) and their GDS written from them, with a LEF written from those layouts.
 | equiv         | Yosys SAT | `equiv.tcl`        | miter of RTL and mapped netlist (our cells by their `.meta` function, kit cells by their Liberty function) proven for all inputs |
 | cells         | Magic     | `views/build_mags` | every cell of ours in the netlist built from source (`.mag`, GDS) |
 | lef_cover, lef_current | tclsh | `views_check.tcl` | the LEF has each cell, and each MACRO equals what `views/lef.tcl` writes from this run's layouts |
-| lib_cover_tt/ss | tclsh   | `views_check.tcl`  | each cell is in our tt and ss Liberty                        |
+| lib_cover_<corner> | tclsh | `views_check.tcl`  | each cell is in our Liberty of each sign-off corner          |
 | pnr           | OpenROAD  | `pnr.tcl`          | placed, `check_placement` clean, detailed routing 0 violations |
 | pgcheck       | OpenROAD  | `pgcheck.tcl`      | every VPWR/VGND pin shape of every placed instance overlaps a rail/ring of its own net and touches none of the other |
 | pgobs         | OpenROAD  | `pgcheck.tcl`      | no power-grid shape (rail, ring, via pad) touches a cell obstruction or signal pin |
 | util          | OpenROAD  | `util_check.tcl`, `util.tcl` | on the routed database: logic cells (all but taps and fillers) / core area within `gate block_utilisation` +- `block_utilisation_tol` of `verify/limits.txt` (70 +- 2 %) |
 | equiv_routed  | Yosys SAT | `equiv.tcl`        | the routed netlist (without taps and fillers) equals the RTL |
-| sta_tt, sta_ss | OpenSTA  | `sta.tcl`, `sta_checks.tcl` | kit + our Liberty of the corner, parasitics from global routing; no unconstrained endpoint, no slew/cap violation (the design's max transition is `sdc max_transition` of `verify/limits.txt`, a Liberty pin's limit where lower), no warning |
+| rcx_<rc>      | OpenROAD  | `signoff`, `rcx.tcl` | OpenRCX extracted the routed database with the rule file of that RC corner (SPEF written, nets and total capacitance reported) |
+| sta_<corner>  | OpenSTA   | `signoff`, `sta.tcl`, `sta_checks.tcl` | kit + our Liberty of the corner, the SPEF of its RC corner, the blocks' SDC and the derates: the check(s) judged at that corner (setup at ss and tt, hold at ff) have a worst slack >= 0 with the derates, setup and hold each time a path, no unconstrained endpoint, no slew/cap violation (the design's max transition is `sdc max_transition` of `verify/limits.txt`, a Liberty pin's limit where lower), no warning |
 | merge         | KLayout   | `merge.py`         | routed DEF (kit layer map) + kit hd GDS + our GDS of this run; every macro from GDS |
 | drc           | KLayout   | kit `sky130A_mr.drc` | `feol`, `beol`, `offgrid`: 0 errors                        |
 | extract       | Magic     | `extract.tcl`      | hierarchical extraction of the merged GDS                   |
@@ -78,15 +79,40 @@ each, and its generator routes their outputs through an inverter (abc maps it on
 - `global_placement`, `detailed_placement`, `check_placement`, kit fillers, `check_placement`
   again, `global_route`, `detailed_route` (met1-met4); DEF, Verilog with and without power pins, ODB.
 
-### Timing (`sta.tcl`)
+### Sign-off timing (`signoff`, `rcx.tcl`, `sta.tcl`)
 
-A virtual 10 ns clock, inputs and outputs at its edges, inputs driven by the kit's `inv_2`, 5 fF on
-each output, the design's max transition from `verify/limits.txt` (`block_sdc` in `sta_checks.tcl`).
-The report gives the worst setup slack, the worst path (10 ns minus the slack) and the worst transition
-against its limit; a transition over it fails the corner (`max_transition_check`).
-Parasitics are OpenROAD's estimate from global routing (tech LEF layer RC), written as SPEF
-(`spef_units.tcl` restates its S/F units as NS/FF, which OpenSTA reads). STA sees the structural
-worst path: in `csa8` that is the ripple through both groups, a false path of a carry-skip adder.
+What is timed where comes from `verify/limits.txt` (tests/spec holds it equal to the sign-off spec,
+`../shared/spec/signoff.txt`), read through `signoff_plan` in `sta_checks.tcl`:
+
+| corner         | RC corner: OpenRCX rule file                | judged   |
+|----------------|---------------------------------------------|----------|
+| `tt_025C_1v80` | nom: `rules.openrcx.sky130A.nom.calibre`    | setup    |
+| `ss_100C_1v60` | max: `rules.openrcx.sky130A.max.calibre`    | setup    |
+| `ff_n40C_1v95` | min: `rules.openrcx.sky130A.min.calibre`    | hold     |
+
+- Parasitics: OpenRCX (`extract_parasitics`) on the routed database, once per RC corner, with the
+  kit's rule files in `$PDK_ROOT/sky130A/libs.tech/openlane/`; SPEF in `signoff/<top>_<rc>.spef`.
+- Liberty: the kit's `sky130_fd_sc_hd__<corner>.lib` and ours, `lib/delab130__<corner>.lib`.
+- SDC (`block_sdc`): a virtual 10 ns clock `vclk`, inputs and outputs at its edges (input and output
+  delay 0), inputs driven by the kit's `inv_2`, 5 fF on each output, the design's max transition
+  1.5 ns. A design with registers (the ORFS designs of `tests/orfs/run`) gets the same values with the
+  clock on its clock port, clock delays propagated through its clock tree.
+- Derates (`signoff_derates`): `set_timing_derate` late 1.05 and early 0.95 on cell and net delays,
+  data and clock paths, at every corner.
+- Every corner computes setup and hold, without and then with the derates; the corner judges its
+  checks on the slack with the derates (>= 0) and fails when a check finds no path at all. In a
+  combinational block hold is the race from an input edge to the output port against the same
+  `vclk` edge (input and output delay 0): its slack is the fastest input-to-output delay.
+- STA sees the structural worst path: in `csa8` that is the ripple through both groups, a false path of
+  a carry-skip adder.
+
+The report gives one `rcx_<rc>` line per RC corner (nets, total capacitance) and one `sta_<corner>`
+line per corner, then the table of worst slacks (`signoff/signoff.txt`):
+
+    worst slack (ns), OpenRCX parasitics; derates on cell and net delays: late 1.05, early 0.95
+      corner         rc   check  judged     derated      plain
+      tt_025C_1v80   nom  setup  judged      6.9101     7.0572
+      ...
 
 ## Tests (`blocks/tests/run`)
 
@@ -99,13 +125,20 @@ worst path: in `csa8` that is the ripple through both groups, a false path of a 
 - `damage equiv_mux`: csa8's mapped netlist with one `tgmux2_1`'s data inputs swapped: the
   equivalence proof must fail.
 
-The gates of the flow's checks at their limits (max transition, utilisation, equivalence, power pins)
-run on small inputs, each check alone: `tests/gates/blocks.rows` (cases in `tests/cases/gates/`).
+The gates of the flow's checks at their limits (max transition, utilisation, equivalence, power pins,
+the sign-off verdict over the corners) run on small inputs, each check alone (`tests/gates.txt`, cases
+in `tests/cases/gates/`): `tests/gates/signoff` brings one corner of a one-cell design 1 ps past or
+inside its judged check (ff hold, ss or tt setup), or its output transition past or inside the limit,
+while the other corners pass, and times a design with no path; `tests/gates/spec project ...` gives
+`tests/spec` a copy of `verify/limits.txt` timing ss with the min rule file, a derate one step off, or
+hold at tt.
 
 ## Reports
 
 `build/blocks/<block>/report.txt`: one line a check, cells used by kind (ours, hd, physical),
-area, utilisation, worst slack and worst transition at tt and ss, wire length by layer, run time per step (and per
+area, utilisation, OpenRCX nets and capacitance per RC corner, worst slack (with and without the
+derates) and worst transition at each sign-off corner, wire length by layer, run time per step (and per
 OpenROAD step at the end). Intermediate files beside it: `synth.log`, `<top>.v`, `pnr.log`,
-`pgcheck*.txt`, `pgobs.txt`, `util.log`, `<top>.def`, `<top>.gds`, `drc.xml`, `ext/`, `lvs.out`, `sta_<corner>.txt`,
-`sta_<corner>_slew.txt`.
+`pgcheck*.txt`, `pgobs.txt`, `util.log`, `<top>.def`, `<top>.gds`, `drc.xml`, `ext/`, `lvs.out`, and in
+`signoff/`: `<top>_<rc>.spef`, `rcx_<rc>.log`, `sta_<corner>.txt` (worst paths), `sta_<corner>_limits.txt`,
+`sta_<corner>_slew.txt`, `signoff.txt`.

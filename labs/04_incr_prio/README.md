@@ -32,7 +32,8 @@ it graded (your script is not run again): `blocks/inc8prio`, an
 8-bit incrementer with a priority encoder, mapped by Yosys onto your incrementer bits, priority bits and
 leading-one detectors plus kit hd cells, placed and routed by OpenROAD with a LEF written from your
 layouts, and signed off on the merged GDS (KLayout DRC, netgen LVS). It prints the cells used, the
-routing result, wire length, DRC, LVS and the worst slack at tt and ss (the timing uses the reference
+routing result, wire length, DRC, LVS and the worst slack at each sign-off corner (OpenRCX parasitics
+of your routed block, setup at ss and tt, hold at ff, with the derates; the timing uses the reference
 Liberty, not a characterization of your cells). A pin the router cannot reach, or a shape that breaks
 a rule beside a kit cell, shows up here even when the cell alone is clean; every failing line of the
 block is printed with its reason.
