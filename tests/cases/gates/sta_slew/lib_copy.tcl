@@ -1,18 +1,24 @@
-# lib_copy.tcl LIB CELL TRANSITION OUT: a one-cell copy of a Liberty file for the max_transition gate
-# (tests/gates/sta_slew). Keeps the header and CELL only; every value of the cell's rise_transition and
-# fall_transition tables becomes TRANSITION (ns: the output transition is that constant at any load and
-# input transition); every max_transition attribute (the library default and each pin's) is dropped,
-# so the only transition limit left is the one the check sets (the SDC's, from verify/limits.txt).
-lassign $argv lib cell tr out
+# lib_copy.tcl LIB CELL KIND VALUE OUT: a one-cell copy of a Liberty file for the blocks' timing gates
+# (tests/gates/sta_slew, tests/gates/signoff). Keeps the header and CELL only; every max_transition
+# attribute (the library default and each pin's) is dropped, so the only transition limit left is the
+# one the check sets (the SDC's, from verify/limits.txt). KIND says which tables become VALUE (ns)
+# everywhere:
+#   transition  rise_transition and fall_transition: the output transition is VALUE at any load and
+#               input transition
+#   delay       cell_rise and cell_fall: every arc's delay is VALUE (negative allowed: an output edge
+#               crossing 50 % before the input's, as fast outputs of slow inputs do)
+#   none        no table changed
+lassign $argv lib cell kind value out
+set tables [dict get {transition {rise_transition fall_transition} delay {cell_rise cell_fall} none {}} $kind]
 set fh [open $lib]; set lines [split [read $fh] \n]; close $fh
 set o {}; set where head; set intable 0; set invalues 0
 foreach l $lines {
     if {[regexp {^    cell \("([^"]+)"\)} $l -> c]} { set where [expr {$c eq $cell ? "in" : "skip"}] }
     if {$where eq "skip" || [regexp {max_transition\s*:} $l]} continue
-    if {[regexp {^\s*(rise|fall)_transition\s*\(} $l]} { set intable 1 }
+    if {[regexp {^\s*(\w+)\s*\(} $l -> t] && $t in $tables} { set intable 1 }
     if {$intable && [regexp {^\s*values\s*\(} $l]} { set invalues 1 }
     if {$invalues} {
-        regsub -all {\-?[0-9]+\.[0-9]+([eE][-+]?[0-9]+)?} $l $tr l
+        regsub -all {\-?[0-9]+\.[0-9]+([eE][-+]?[0-9]+)?} $l $value l
         if {[string match *)* $l]} { set invalues 0; set intable 0 }
     }
     lappend o $l
