@@ -24,16 +24,20 @@
 #          --rows        print the rows required now, in UNMET's format (to write the list from)
 #          --only ID     judge one row id alone: exit 1 if it is required (the target is missed, the line
 #                        not built), 0 if not (the gate cases, tests/gates/targets)
+#          --verdicts FILE  write each built cell's reference, area and EDP verdicts there, a line each
+#                        ("<cell> ref <reference>", "<cell> area|edp_tt|edp_ss <measured> <limit> ok|MISS",
+#                        "<cell> missing <what>"), and exit 0 (the datasheets state them, docs/datasheet.tcl)
 # Exit 0 when the unmet list holds exactly the required rows with their figures, 1 otherwise.
 set top [file dirname [file dirname [file normalize [info script]]]]
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-set args {}; set table ""; set rowsmode 0; set only ""
+set args {}; set table ""; set rowsmode 0; set only ""; set verdicts ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         --table { set table [lindex $argv [incr i]] }
         --rows  { set rowsmode 1 }
         --only  { set only [lindex $argv [incr i]] }
+        --verdicts { set verdicts [lindex $argv [incr i]] }
         default { lappend args $a }
     }
 }
@@ -94,6 +98,8 @@ set req [dict create]    ;# row id -> {measured text, figure}
 set errors {}
 proc need {id measured {what ""} {target ""}} { global req WHAT; dict set req $id $measured; set WHAT($id) [list $what $target] }
 proc num {x} { format %.3f $x }
+set VERD {}
+proc verdict {args} { global VERD; lappend VERD [join $args] }
 set tab {}
 set fmt "%-22s %-19s %-10s %-12s %-12s %-11s %-12s %-12s %s"
 lappend tab [format $fmt cell "area um2 (max)" "x kit area" "EDP tt/kit" "EDP ss/kit" "ss/tt" "pin cap/kit" "maxcap/kit" "metal2"]
@@ -114,6 +120,7 @@ foreach cl $clines {
     set d [dict get $D $name]
     if {[dict exists $d missing]} {
         lappend errors "$name: no [join [dict get $d missing] {, no }]"
+        verdict $name missing [join [dict get $d missing] {, }]
         lappend tab [format $fmt $name "no figures: [join [dict get $d missing] {, }]" "" "" "" "" "" "" ""]
         continue
     }
@@ -121,6 +128,8 @@ foreach cl $clines {
     # area, to the catalogue's 0.01 um2
     set a [format %.2f [dict get $d area]]
     set ok [expr {$a <= $amax + 1e-9}]
+    verdict $name ref $ref
+    verdict $name area $a $amax [expr {$ok ? "ok" : "MISS"}]
     if {!$ok} { need target:$name:area "$a um2" "$name area (LEF SIZE)" "at most $amax um2" }
     set ka -
     if {$ref ne "-"} { set ka x[format %.2f [expr {[dict get $d area] / [dict get $d kit_area]}]] }
@@ -130,6 +139,7 @@ foreach cl $clines {
         if {$ref eq "-" || $emax eq "-"} { lappend col "-"; continue }
         set r [num [expr {[dict get $d delay_$c] * [dict get $d energy_$c] / ([dict get $d kit_delay_$c] * [dict get $d kit_energy_$c])}]]
         set ok [expr {$r <= $emax}]
+        verdict $name edp_$c $r $emax [expr {$ok ? "ok" : "MISS"}]
         if {!$ok} {
             need target:$name:edp_$c "$r x the kit's (ours [dict get $d delay_$c] ps x [dict get $d energy_$c] fJ, [lindex [split $ref +] 0][expr {[string match *+* $ref] ? "+..." : ""}] [dict get $d kit_delay_$c] ps x [dict get $d kit_energy_$c] fJ)" \
                 "$name worst delay x energy per toggle (VPWR and input drivers) at $c over $ref's" "at most $emax"
@@ -184,6 +194,10 @@ foreach cl $clines {
     lappend tab [format $fmt $name {*}$col]
 }
 
+if {$verdicts ne ""} {
+    set fh [open $verdicts w]; puts $fh [join $VERD \n]; close $fh
+    exit 0
+}
 if {$only ne ""} {
     set r [dict exists $req $only]
     puts "$only: [expr {$r ? "required: [dict get $req $only]" : "not required"}]"

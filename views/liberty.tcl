@@ -1,10 +1,13 @@
-# liberty.tcl: read an NLDM Liberty file and pick table values (tclsh; sourced by views/verilog.tcl).
+# liberty.tcl: read an NLDM Liberty file and pick table values (tclsh; sourced by views/verilog.tcl and
+# docs/datasheet.tcl).
 #
 # lib::read FILE           -> group tree: {type args attrs groups}
 #                             attrs: list of {name value} (simple: value string; complex: list of args)
 # lib::arcs TREE CELL      -> list of dicts {from to sense when rise fall} with rise/fall the cell_rise /
 #                             cell_fall tables as dicts {slew {...} load {...} values {{...} ...}}
 #                             (slew in ns, load in pF, values in ns, whatever the file's units)
+# lib::energies TREE CELL  -> list of dicts {from to when rise fall}: each output's internal_power
+#                             groups, rise/fall the rise_power / fall_power tables (values in pJ)
 # lib::pick TABLE S L      -> {value slew load}: the entry at the slew index nearest S (ns) and the load
 #                             index nearest L (pF); on a tie the smaller index
 
@@ -98,11 +101,15 @@ proc lib::units {tree} {
     return [list $tf $cf]
 }
 
-# one table as {slew {...} load {...} values {{row} ...}}, rows over slew, columns over load
-proc lib::table {tree tg tf cf} {
+# one table as {slew {...} load {...} values {{row} ...}}, rows over slew, columns over load; the
+# values times VF (default TF: a timing table in ns; a power table's energy: VF = CF, pJ a V^2)
+proc lib::table {tree tg tf cf {vf ""}} {
+    if {$vf eq ""} { set vf $tf }
     set tmpl [lindex $tg 1 0]
     set tpl ""
-    foreach t [groups $tree lu_table_template] { if {[lindex $t 1 0] eq $tmpl} { set tpl $t } }
+    foreach t [concat [groups $tree lu_table_template] [groups $tree power_lut_template]] {
+        if {[lindex $t 1 0] eq $tmpl} { set tpl $t }
+    }
     if {$tpl eq "" && $tmpl ne "scalar"} { error "Liberty: no lu_table_template($tmpl)" }
     set vars {}
     set idx {}
@@ -118,7 +125,7 @@ proc lib::table {tree tg tf cf} {
     set map [dict create]
     foreach v $vars ix $idx k {1 2} {
         switch -- $v {
-            input_net_transition           { dict set map slew [lmap x $ix { expr {$x * $tf} }]; dict set map slewk $k }
+            input_net_transition - input_transition_time { dict set map slew [lmap x $ix { expr {$x * $tf} }]; dict set map slewk $k }
             total_output_net_capacitance   { dict set map load [lmap x $ix { expr {$x * $cf} }]; dict set map loadk $k }
             default { error "Liberty template $tmpl: variable '$v' not supported" }
         }
@@ -126,7 +133,7 @@ proc lib::table {tree tg tf cf} {
     if {![dict exists $map slew] || ![dict exists $map load]} { error "Liberty template $tmpl: need slew and load variables" }
     # rows run over index_1; bring to rows = slew
     set vals {}
-    foreach r $rows { lappend vals [lmap x $r { expr {$x * $tf} }] }
+    foreach r $rows { lappend vals [lmap x $r { expr {$x * $vf} }] }
     if {[dict get $map slewk] == 2} {
         set t {}
         for {set j 0} {$j < [llength [lindex $vals 0]]} {incr j} { lappend t [lmap r $vals { lindex $r $j }] }
@@ -163,6 +170,31 @@ proc lib::arcs {tree cellname} {
                     lappend out [dict create from $r to $pn sense [attr $tg timing_sense] when [attr $tg when] \
                         rise [dict get $tabs cell_rise] fall [dict get $tabs cell_fall]]
                 }
+            }
+        }
+    }
+    return $out
+}
+
+# the internal_power groups of a cell's outputs with tables over slew and load: a list of dicts
+# {from to when rise fall}, rise/fall the rise_power / fall_power tables in pJ (voltage_unit 1V)
+proc lib::energies {tree cellname} {
+    lassign [units $tree] tf cf
+    if {[attr $tree voltage_unit 1V] ne "1V"} { error "Liberty voltage_unit '[attr $tree voltage_unit]' not understood" }
+    set c [cell $tree $cellname]
+    if {$c eq ""} { error "Liberty: no cell($cellname)" }
+    set out {}
+    foreach p [groups $c pin] {
+        if {[attr $p direction] ne "output"} continue
+        foreach pg [groups $p internal_power] {
+            set tabs {}
+            foreach k {rise_power fall_power} {
+                set g [groups $pg $k]
+                dict set tabs $k [expr {[llength $g] ? [table $tree [lindex $g 0] $tf $cf $cf] : ""}]
+            }
+            foreach pn [lindex $p 1] {
+                lappend out [dict create from [attr $pg related_pin] to $pn when [attr $pg when] \
+                    rise [dict get $tabs rise_power] fall [dict get $tabs fall_power]]
             }
         }
     }
