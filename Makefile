@@ -44,7 +44,7 @@ liberty: cells
 blocks: views
 	$(MAKE) -C blocks all
 
-# docs/cells/<cell>.md and .png from the build (commit them)
+# docs/cells/<cell>.md, .png (layout) and .svg (plot) from the build (commit them)
 datasheets: cells views
 	docs/make_datasheets
 

@@ -1,8 +1,10 @@
 # datasheet.tcl CELL: write docs/cells/CELL.md (or $DOCS_OUT/CELL.md), the cell's one-page datasheet (run with tclsh from the top).
 # Reads cells/CELL/CELL.meta, build/cells/CELL/{report.txt,sim_tt.txt,sim_ss.txt} (from verify/check_cell),
 # the kit cell's bench results build/kit/<kitcell>/sim_*.txt (from compare/kit_sim) and, when present,
-# lib/delab130__tt_025C_1v80.lib for delay against load. The picture docs/cells/CELL.png is rendered by
-# docs/render.py.
+# lib/delab130__*.lib and the kit's Liberty for delay and energy against load, and the catalogue's verdicts
+# on the cell's targets (build/docs/targets_verdicts.txt: compare/targets.tcl --verdicts, written by
+# docs/make_datasheets). Writes CELL.md and CELL.svg (the plot, docs/plot.tcl); the picture CELL.png is
+# rendered by docs/render.py.
 set cell [lindex $argv 0]
 set HDLIB $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 proc readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -25,7 +27,10 @@ regexp {boundary\s+(\S+) x (\S+) um} $rep -> w h
 lappend out "Size: $w x $h um ([format %.2f [expr {$w * $h}]] um2, [expr {round($w / 0.46)}] sites of\
     0.46 um, double height), [dict get $M transistors] transistors. Checks (verify/check_cell):\
     [expr {[string match "*all checks PASS*" $rep] ? "all PASS" : "SOME FAIL"}]." ""
-lappend out "!\[layout\]($cell.png)" ""
+lappend out "!\[layout\]($cell.png)" "" "The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um:\
+    pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at\
+    y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right." ""
+set plotat [llength $out]   ;# the targets and the plot go here, once the Liberty is read
 
 # function and truth table
 lappend out "## Function" "" "| output | function |" "|---|---|"
@@ -92,6 +97,7 @@ lappend out ""
 # from the Liberty: worst delay against load at every corner, for every drive of the family, beside
 # the kit's nearest cell (its own Liberty, interpolated at our load points), leakage and pin capacitance
 source views/liberty.tcl
+source docs/plot.tcl
 set LIBS {tt {delab130__tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80} ss {delab130__ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60}
           ff {delab130__ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95}}
 set SLEW 0.1224745   ;# ns: the middle input transition index of our tables
@@ -115,26 +121,74 @@ proc worst_delay {arcs s l} {
     foreach a $arcs { foreach k {rise fall} { if {[dict get $a $k] ne ""} { set w [expr {max($w, [interp2 [dict get $a $k] $s $l])}] } } }
     return $w
 }
-# one cell's group out of a big Liberty file, parsed alone (the kit's files are 13 MB)
-proc lib_one {file cellname} {
+# some cells' groups out of a big Liberty file, parsed alone (the kit's files are 13 MB); "" if none is there
+proc lib_one {file cellnames} {
     set fh [open $file]; set t [read $fh]; close $fh
-    set i [string first "cell (\"$cellname\")" $t]
-    if {$i < 0} { set i [string first "cell(\"$cellname\")" $t] }
-    if {$i < 0} { return "" }
     set ob [format %c 123]; set cb [format %c 125]   ;# the braces, kept out of this script's own parsing
-    set depth 0; set j [string first $ob $t $i]
-    for {set k $j} {$k < [string length $t]} {incr k} {
-        set ch [string index $t $k]
-        if {$ch eq $ob} { incr depth } elseif {$ch eq $cb} { incr depth -1; if {!$depth} break }
+    set groups ""
+    foreach cellname $cellnames {
+        set i [string first "cell (\"$cellname\")" $t]
+        if {$i < 0} { set i [string first "cell(\"$cellname\")" $t] }
+        if {$i < 0} continue
+        set depth 0; set j [string first $ob $t $i]
+        for {set k $j} {$k < [string length $t]} {incr k} {
+            set ch [string index $t $k]
+            if {$ch eq $ob} { incr depth } elseif {$ch eq $cb} { incr depth -1; if {!$depth} break }
+        }
+        append groups [string range $t $i $k] \n
     }
+    if {$groups eq ""} { return "" }
     set head [string range $t 0 [expr {[string first "cell (" $t] - 1}]]
-    set tmp [file join build docs $cellname.[pid].lib]
+    set tmp [file join build docs [lindex $cellnames 0].[pid].lib]
     file mkdir [file dirname $tmp]
-    set fh [open $tmp w]; puts $fh "$head[string range $t $i $k]\n$cb"; close $fh
+    set fh [open $tmp w]; puts $fh "$head$groups$cb"; close $fh
     set tree [lib::read $tmp]
     file delete $tmp
     return $tree
 }
+# worst (over output groups) energy per output edge at slew s and load l as STA counts it, pJ: the mean of
+# a group's rise and fall internal energy (both Liberty files take 1/2 C VDD^2 out of each edge) plus the
+# 1/2 l vdd^2 an edge moves on the load
+proc worst_energy {groups s l vdd} {
+    set w ""
+    foreach g $groups {
+        if {[dict get $g rise] eq "" || [dict get $g fall] eq ""} continue
+        set e [expr {([interp2 [dict get $g rise] $s $l] + [interp2 [dict get $g fall] $s $l]) / 2}]
+        if {$w eq "" || $e > $w} { set w $e }
+    }
+    return [expr {($w eq "" ? 0 : $w) + 0.5 * $l * $vdd * $vdd}]
+}
+# the load points of a plotted curve: the load index (pF) of the table that ends first, so that no
+# arc is read beyond its own index
+proc plot_loads {arcs} {
+    set best ""
+    foreach a $arcs { foreach k {rise fall} {
+        if {[dict get $a $k] eq ""} continue
+        set ix [dict get [dict get $a $k] load]
+        if {$best eq "" || [lindex $ix end] < [lindex $best end]} { set best $ix }
+    } }
+    return $best
+}
+# one curve of the plot: {load_fF worst_delay_ps energy_fJ} at each load point of the cells' arcs, or at
+# the loads AT (pF) up to the end of their index (the kit's curve at our points: compared load by load)
+proc curve {tree cells s {at ""}} {
+    set arcs {}; set ens {}
+    foreach c $cells { lappend arcs {*}[lib::arcs $tree $c]; lappend ens {*}[lib::energies $tree $c] }
+    set vdd [lib::attr $tree nom_voltage]
+    set ix [plot_loads $arcs]
+    if {$at ne ""} { set ix [lmap l $at { expr {$l <= [lindex $ix end] * (1 + 1e-9) ? $l : [continue]} }] }
+    return [lmap l $ix { list [expr {$l * 1000}] [expr {1000 * [worst_delay $arcs $s $l]}] [expr {1000 * [worst_energy $ens $s $l $vdd]}] }]
+}
+# the catalogue's reference and its verdicts on the cell's targets (compare/targets.tcl --verdicts)
+set vf build/docs/targets_verdicts.txt
+if {![file readable $vf]} { puts stderr "datasheet.tcl: no $vf (docs/make_datasheets writes it)"; exit 1 }
+set V [dict create]
+foreach l [split [readfile $vf] \n] { if {[lindex $l 0] eq $cell} { dict set V [lindex $l 1] [lrange $l 2 end] } }
+set ref [expr {[dict exists $V ref] ? [lindex [dict get $V ref] 0] : "-"}]
+set refcells [expr {$ref eq "-" ? {} : [split $ref +]}]
+set short [string map {sky130_fd_sc_hd__ ""} $ref]
+set series {}
+
 regexp {^(.*)_(\d+)$} $cell -> family drive
 set drives [lsort -dictionary [lmap d [glob -nocomplain -directory cells -type d ${family}_*] { file tail $d }]]
 if {[file exists lib/delab130__tt_025C_1v80.lib]} {
@@ -154,9 +208,17 @@ if {[file exists lib/delab130__tt_025C_1v80.lib]} {
             "|---[string repeat "|---" [llength $loads]]|---|---|"
         set rows $drives
         if {$kit ni {"" none}} { lappend rows $kit }
+        # the kit's cells this page reads (the nearest cell, the catalogue's reference), in one pass
+        set kittree [lib_one $HDLIB/$kitlib.lib [lsort -unique [concat [expr {$kit in {"" none} ? {} : $kit}] $refcells]]]
+        set pts [curve $tree $cell $SLEW]
+        lappend series [dict create corner $corner who ours points $pts]
+        if {[llength $refcells]} {
+            if {[catch {curve $kittree $refcells $SLEW [lmap p $pts { expr {[lindex $p 0] / 1000} }]} pts]} { puts stderr "datasheet.tcl: $ref at $corner: $pts"; exit 1 }
+            lappend series [dict create corner $corner who kit points $pts]
+        }
         foreach c $rows {
             if {$c eq $kit} {
-                set t [lib_one $HDLIB/$kitlib.lib $kit]
+                set t $kittree
                 if {$t eq ""} continue
             } else { set t $tree }
             if {[catch {lib::arcs $t $c} arcs]} continue
@@ -177,6 +239,37 @@ if {[file exists lib/delab130__tt_025C_1v80.lib]} {
         from its own characterization and do not follow the installed models: on these models the kit's\
         inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit\
         Liberty states about a thousandfold rise." ""
+}
+
+# the catalogue's targets, their verdicts and the plot, under the layout
+if {[llength $series]} {
+    set head [list "$cell: the catalogue's targets[expr {$ref eq "-" ? " (no kit reference)" : ", against the kit's $short"}]"]
+    set tl {}; set rows {}
+    foreach {k what unit} {area "area (LEF SIZE)" " um2" edp_tt "EDP over the kit's, tt" "" edp_ss "EDP over the kit's, ss" ""} {
+        if {![dict exists $V $k]} continue
+        lassign [dict get $V $k] m lim ok
+        lappend tl "$what: $m$unit, at most $lim$unit: $ok"
+        lappend rows "| $what | $lim$unit | $m$unit | $ok |"
+    }
+    if {[dict exists $V missing]} { lappend tl "not judged, no [dict get $V missing]" }
+    if {![llength $tl]} { lappend tl "not in the catalogue: no targets" }
+    lappend head {*}$tl
+    set svg [svg_plot $head [list "worst delay" ps "energy per output edge" fJ] $series \
+        [list "$cell, our Liberty" [expr {$ref eq "-" ? "" : "the kit's $short, its own Liberty[expr {[llength $refcells] > 1 ? ", worst of the set" : ""}]"}]]]
+    set fh [open [file join [expr {[info exists env(DOCS_OUT)] ? $env(DOCS_OUT) : "docs/cells"}] $cell.svg] w]
+    puts -nonewline $fh $svg; close $fh
+    set sec [list "## Against the kit" "" "The catalogue's targets[expr {$ref eq "-" ? "" : " against $ref"}], judged by compare/targets.tcl on the\
+        project's bench (EDP: worst delay x energy per toggle, ours over the kit's):" ""]
+    if {[llength $rows]} {
+        lappend sec "| target | at most | measured | verdict |" "|---|---|---|---|" {*}$rows ""
+    } else { lappend sec [lindex $tl 0] "" }
+    lappend sec "!\[worst delay and energy against load at tt, ss and ff, ours and the kit's\]($cell.svg)" "" \
+        "From the Liberty files at input transition $SLEW ns: the worst cell delay over all arcs (rise and\
+        fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and\
+        fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers\
+        deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of\
+        the output whose index ends first), the kit's at the same loads within its own index[expr {[llength $refcells] > 1 ? "; the kit set's curve the worst of its cells" : ""}]." ""
+    set out [linsert $out $plotat {*}$sec]
 }
 
 # pin access

@@ -80,7 +80,10 @@ run's cell area, core area, worst slack, wire length and our cells by type are p
     lib/              committed views: delab130.lef, delab130__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib,
                       delab130.v
     blocks/           Yosys + OpenROAD blocks (csa8, inc8prio, allcells) and their sign-off (blocks/README.md)
-    docs/             datasheet writer (make_datasheets, datasheet.tcl, render.py); docs/cells/ the datasheets
+    docs/             datasheet writer (make_datasheets, datasheet.tcl, plot.tcl, render.py) and its checks
+                      (check_datasheets, check_pictures); docs/cells/ the datasheets: <cell>.md, the layout
+                      in the kit's colours with its pins and rows (.png), delay and energy against load at
+                      tt, ss, ff beside the kit reference's with the catalogue's targets and verdicts (.svg)
     tests/            run (the test command), gates.txt (every gate at its limit) and gates/ (its runner and
                       drivers), spec (limits = sign-off spec), damage.tcl, cases/ (inputs we write),
                       unmet.txt (the one list of what is not met or not built), catalogue_map.txt (the
@@ -219,7 +222,8 @@ GDS (hvtp, a contact, two labels), netgen's cut class-count columns, one DRC rul
 drawn layer (5 nm under / at the rule), STA max_transition, block utilisation 70 +- 2 %, block
 equivalence, power pins on their rails, Liberty re-simulation 10 %, LEF pin on its shape, LEF antenna
 figures 1 % of Magic's (and one tenth off, or missing), kit XOR, and
-committed = regenerated for LEF, Liberty, Verilog and datasheets. The limits the checks apply are read
+committed = regenerated for LEF, Liberty, Verilog and datasheets (a page, a plotted point moved, the
+layout picture rendered with a pin label moved one pixel), datasheet pictures at most 150 kB. The limits the checks apply are read
 from `verify/limits.txt`. `tests/spec` compares every value of the sign-off spec
 (../shared/spec/signoff.txt: corners, Liberty conventions, SDC, derates, RC pairs, gate limits) with the
 place the project states or uses it: each Liberty header, the corner tables the simulations use, the SDC
