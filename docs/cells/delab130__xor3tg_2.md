@@ -6,6 +6,22 @@ Size: 6.44 x 5.44 um (35.03 um2, 14 sites of 0.46 um, double height), 18 transis
 
 ![layout](delab130__xor3tg_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__xor3_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 25.02 um2 | 35.03 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.903 | MISS |
+| EDP over the kit's, ss | 0.8 | 1.514 | MISS |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__xor3tg_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
