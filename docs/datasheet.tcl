@@ -101,7 +101,7 @@ source docs/plot.tcl
 set LIBS {tt {delab130__tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80} ss {delab130__ss_100C_1v60 sky130_fd_sc_hd__ss_100C_1v60}
           ff {delab130__ff_n40C_1v95 sky130_fd_sc_hd__ff_n40C_1v95}}
 set SLEW 0.1224745   ;# ns: the middle input transition index of our tables
-# linear interpolation over an index (clamped extrapolation is not needed: only inside the range)
+# linear interpolation over an index (only inside the range: the callers never read past an index's end)
 proc interp1 {ix vs x} {
     set n [llength $ix]
     if {$x <= [lindex $ix 0]} { set k 0 } elseif {$x >= [lindex $ix end]} { set k [expr {$n - 2}] } else {
@@ -120,6 +120,14 @@ proc worst_delay {arcs s l} {
     set w 0
     foreach a $arcs { foreach k {rise fall} { if {[dict get $a $k] ne ""} { set w [expr {max($w, [interp2 [dict get $a $k] $s $l])}] } } }
     return $w
+}
+# the table's entry: worst_delay in ps, or "-" where a table of the row ends below the load (another
+# drive, or the kit's cell, whose index stops short of ours: never extrapolated)
+proc table_delay {arcs s l} {
+    foreach a $arcs { foreach k {rise fall} {
+        if {[dict get $a $k] ne "" && [lindex [dict get [dict get $a $k] load] end] < $l * (1 - 1e-9)} { return - }
+    } }
+    return [format %.0f [expr {1000 * [worst_delay $arcs $s $l]}]]
 }
 # some cells' groups out of a big Liberty file, parsed alone (the kit's files are 13 MB); "" if none is there
 proc lib_one {file cellnames} {
@@ -203,7 +211,8 @@ if {[file exists lib/delab130__tt_025C_1v80.lib]} {
         if {[catch {lib::arcs $tree $cell} myarcs] || ![llength $myarcs]} {
             lappend out "$corner: $cell is not in lib/$ours.lib." ""; continue
         }
-        set loads [dict get [dict get [lindex $myarcs 0] rise] load]
+        # the load index of the cell's table that ends first (as the plot): no output is read past its own
+        set loads [plot_loads $myarcs]
         lappend out "| $corner | [join [lmap l $loads { format "%.1f fF" [expr {$l * 1000}] }] " | "] | leakage (nW) | max pin cap (fF) |" \
             "|---[string repeat "|---" [llength $loads]]|---|---|"
         set rows $drives
@@ -230,7 +239,7 @@ if {[file exists lib/delab130__tt_025C_1v80.lib]} {
                 if {[lib::attr $p direction] eq "input"} { set pc [expr {max($pc, [lib::attr $p capacitance 0] * $lf_)}] }
             }
             set name [expr {$c eq $cell ? "**$c**" : $c}]
-            lappend out "| $name | [join [lmap l $loads { format %.0f [expr {1000 * [worst_delay $arcs $SLEW $l]}] }] " | "] | [format %.3f $leak] | [format %.2f [expr {$pc * 1000}]] |"
+            lappend out "| $name | [join [lmap l $loads { table_delay $arcs $SLEW $l }] " | "] | [format %.3f $leak] | [format %.2f [expr {$pc * 1000}]] |"
         }
         lappend out ""
     }

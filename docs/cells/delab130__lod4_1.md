@@ -106,17 +106,17 @@ No single kit cell computes this function.
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family.
 
-| tt | 0.5 fF | 1.3 fF | 3.2 fF | 7.9 fF | 19.9 fF | 49.8 fF | 125.1 fF | leakage (nW) | max pin cap (fF) |
+| tt | 0.5 fF | 1.1 fF | 2.5 fF | 5.6 fF | 12.4 fF | 27.7 fF | 61.9 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 403 | 417 | 450 | 531 | 731 | 1226 | 2468 | 0.062 | 8.25 |
+| **delab130__lod4_1** | 403 | 414 | 438 | 491 | 607 | 862 | 1425 | 0.062 | 8.25 |
 
-| ss | 0.5 fF | 1.2 fF | 2.9 fF | 6.8 fF | 16.3 fF | 38.8 fF | 92.7 fF | leakage (nW) | max pin cap (fF) |
+| ss | 0.5 fF | 1.1 fF | 2.2 fF | 4.7 fF | 9.8 fF | 20.6 fF | 43.4 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 598 | 616 | 658 | 755 | 983 | 1519 | 2797 | 0.091 | 8.11 |
+| **delab130__lod4_1** | 598 | 613 | 642 | 703 | 828 | 1087 | 1628 | 0.091 | 8.11 |
 
-| ff | 0.5 fF | 1.3 fF | 3.3 fF | 8.3 fF | 21.3 fF | 54.3 fF | 138.7 fF | leakage (nW) | max pin cap (fF) |
+| ff | 0.5 fF | 1.2 fF | 2.6 fF | 6.1 fF | 14.0 fF | 32.3 fF | 74.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__lod4_1** | 308 | 320 | 348 | 419 | 596 | 1045 | 2189 | 0.107 | 8.35 |
+| **delab130__lod4_1** | 308 | 318 | 339 | 388 | 498 | 747 | 1317 | 0.107 | 8.35 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

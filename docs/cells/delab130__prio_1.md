@@ -77,19 +77,19 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__prio_1** | 210 | 217 | 232 | 265 | 352 | 572 | 1140 | 0.036 | 3.80 |
 | delab130__prio_2 | 220 | 226 | 237 | 259 | 309 | 461 | 852 | 0.037 | 4.41 |
-| sky130_fd_sc_hd__nor2b_1 | 146 | 151 | 163 | 220 | 398 | 852 | 2032 | 0.002 | 2.37 |
+| sky130_fd_sc_hd__nor2b_1 | 146 | 151 | 163 | 220 | 398 | 852 | - | 0.002 | 2.37 |
 
-| ss | 0.5 fF | 1.2 fF | 3.1 fF | 7.6 fF | 19.0 fF | 47.0 fF | 116.7 fF | leakage (nW) | max pin cap (fF) |
+| ss | 0.5 fF | 1.2 fF | 3.1 fF | 7.6 fF | 18.9 fF | 46.9 fF | 116.4 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__prio_1** | 309 | 320 | 343 | 390 | 493 | 740 | 1351 | 0.035 | 3.71 |
-| delab130__prio_2 | 316 | 323 | 338 | 366 | 423 | 587 | 987 | 0.047 | 4.32 |
-| sky130_fd_sc_hd__nor2b_1 | 259 | 268 | 288 | 344 | 591 | 1192 | 2682 | 3.830 | 2.38 |
+| **delab130__prio_1** | 309 | 320 | 343 | 390 | 493 | 739 | 1348 | 0.035 | 3.71 |
+| delab130__prio_2 | 316 | 323 | 338 | 366 | 423 | 586 | 985 | 0.047 | 4.32 |
+| sky130_fd_sc_hd__nor2b_1 | 259 | 268 | 288 | 344 | 590 | 1189 | 2675 | 3.830 | 2.38 |
 
 | ff | 0.5 fF | 1.3 fF | 3.4 fF | 8.7 fF | 22.5 fF | 58.3 fF | 151.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__prio_1** | 160 | 165 | 176 | 197 | 264 | 435 | 877 | 0.058 | 3.87 |
 | delab130__prio_2 | 173 | 177 | 186 | 202 | 247 | 383 | 734 | 0.064 | 4.48 |
-| sky130_fd_sc_hd__nor2b_1 | 105 | 109 | 117 | 155 | 280 | 605 | 1441 | 0.003 | 2.36 |
+| sky130_fd_sc_hd__nor2b_1 | 105 | 109 | 117 | 155 | 280 | 605 | - | 0.003 | 2.36 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

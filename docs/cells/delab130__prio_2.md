@@ -73,23 +73,23 @@ Kit cell sky130_fd_sc_hd__nor2b_2: not on this bench (it does not compute the sa
 
 Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224745 ns, against output load; every drive of the family, and the kit's sky130_fd_sc_hd__nor2b_2 from its own Liberty at the same points.
 
-| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.5 fF | 85.3 fF | 238.5 fF | leakage (nW) | max pin cap (fF) |
+| tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.3 fF | 84.7 fF | 236.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 210 | 218 | 235 | 279 | 401 | 737 | 1676 | 0.036 | 3.80 |
-| **delab130__prio_2** | 220 | 226 | 240 | 267 | 344 | 575 | 1219 | 0.037 | 4.41 |
-| sky130_fd_sc_hd__nor2b_2 | 167 | 172 | 182 | 208 | 355 | 758 | 1877 | 0.003 | 4.33 |
+| delab130__prio_1 | 210 | 218 | 234 | 279 | 400 | 733 | - | 0.036 | 3.80 |
+| **delab130__prio_2** | 220 | 226 | 240 | 267 | 343 | 572 | 1210 | 0.037 | 4.41 |
+| sky130_fd_sc_hd__nor2b_2 | 167 | 172 | 182 | 207 | 353 | 754 | - | 0.003 | 4.33 |
 
-| ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 25.2 fF | 67.0 fF | 178.5 fF | leakage (nW) | max pin cap (fF) |
+| ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 25.1 fF | 66.7 fF | 177.4 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 309 | 321 | 348 | 406 | 548 | 916 | 1893 | 0.035 | 3.71 |
-| **delab130__prio_2** | 316 | 324 | 342 | 377 | 461 | 702 | 1341 | 0.047 | 4.32 |
-| sky130_fd_sc_hd__nor2b_2 | 307 | 315 | 332 | 365 | 522 | 1033 | 2386 | 6.246 | 4.34 |
+| delab130__prio_1 | 309 | 321 | 348 | 406 | 547 | 912 | - | 0.035 | 3.71 |
+| **delab130__prio_2** | 316 | 324 | 342 | 377 | 460 | 700 | 1334 | 0.047 | 4.32 |
+| sky130_fd_sc_hd__nor2b_2 | 307 | 315 | 332 | 365 | 521 | 1028 | 2372 | 6.246 | 4.34 |
 
-| ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.5 fF | 32.7 fF | 93.1 fF | 264.9 fF | leakage (nW) | max pin cap (fF) |
+| ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.4 fF | 32.5 fF | 92.3 fF | 262.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__prio_1 | 160 | 166 | 178 | 211 | 313 | 601 | 1418 | 0.058 | 3.87 |
-| **delab130__prio_2** | 173 | 178 | 189 | 210 | 286 | 515 | 1165 | 0.064 | 4.48 |
-| sky130_fd_sc_hd__nor2b_2 | 119 | 122 | 129 | 145 | 257 | 576 | 1491 | 0.007 | 4.33 |
+| delab130__prio_1 | 160 | 166 | 178 | 211 | 312 | 597 | - | 0.058 | 3.87 |
+| **delab130__prio_2** | 173 | 178 | 188 | 210 | 285 | 512 | 1154 | 0.064 | 4.48 |
+| sky130_fd_sc_hd__nor2b_2 | 119 | 122 | 129 | 145 | 256 | 571 | - | 0.007 | 4.33 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

@@ -73,21 +73,21 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.7 fF | 239.7 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 141 | 156 | 199 | 317 | 645 | 1555 | 4101 | 0.028 | 13.56 |
+| delab130__xnor2m2_1 | 141 | 156 | 199 | 317 | 645 | - | - | 0.028 | 13.56 |
 | **delab130__xnor2m2_2** | 281 | 286 | 298 | 329 | 414 | 646 | 1293 | 0.042 | 15.76 |
-| sky130_fd_sc_hd__xnor2_2 | 147 | 152 | 173 | 233 | 397 | 851 | 2119 | 0.008 | 8.68 |
+| sky130_fd_sc_hd__xnor2_2 | 147 | 152 | 173 | 233 | 397 | 851 | - | 0.008 | 8.68 |
 
 | ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 190 | 211 | 265 | 409 | 785 | 1782 | 4439 | 0.037 | 13.08 |
+| delab130__xnor2m2_1 | 190 | 211 | 265 | 409 | 785 | - | - | 0.037 | 13.08 |
 | **delab130__xnor2m2_2** | 411 | 418 | 433 | 470 | 563 | 804 | 1445 | 0.057 | 15.20 |
 | sky130_fd_sc_hd__xnor2_2 | 227 | 233 | 251 | 331 | 543 | 1102 | 2586 | 9.459 | 8.75 |
 
 | ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.5 fF | 266.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 116 | 129 | 166 | 269 | 561 | 1385 | 3730 | 0.046 | 13.64 |
+| delab130__xnor2m2_1 | 116 | 129 | 166 | 269 | 561 | - | - | 0.046 | 13.64 |
 | **delab130__xnor2m2_2** | 216 | 221 | 232 | 261 | 343 | 573 | 1225 | 0.071 | 15.87 |
-| sky130_fd_sc_hd__xnor2_2 | 113 | 117 | 133 | 180 | 309 | 674 | 1710 | 0.025 | 8.62 |
+| sky130_fd_sc_hd__xnor2_2 | 113 | 117 | 133 | 180 | 309 | 674 | - | 0.025 | 8.62 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 
