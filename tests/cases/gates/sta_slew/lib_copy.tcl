@@ -8,8 +8,13 @@
 #   delay       cell_rise and cell_fall: every arc's delay is VALUE (negative allowed: an output edge
 #               crossing 50 % before the input's, as fast outputs of slow inputs do)
 #   none        no table changed
+# or which tables are scaled, every value times VALUE (tests/gates/block_resim):
+#   delay_x     cell_rise and cell_fall: every arc's delay VALUE times the cell's own
+#   power_x     rise_power and fall_power: every internal energy VALUE times the cell's own
 lassign $argv lib cell kind value out
-set tables [dict get {transition {rise_transition fall_transition} delay {cell_rise cell_fall} none {}} $kind]
+set tables [dict get {transition {rise_transition fall_transition} delay {cell_rise cell_fall} none {}
+    delay_x {cell_rise cell_fall} power_x {rise_power fall_power}} $kind]
+set scale [string match *_x $kind]
 set fh [open $lib]; set lines [split [read $fh] \n]; close $fh
 set o {}; set where head; set intable 0; set invalues 0
 foreach l $lines {
@@ -18,7 +23,12 @@ foreach l $lines {
     if {[regexp {^\s*(\w+)\s*\(} $l -> t] && $t in $tables} { set intable 1 }
     if {$intable && [regexp {^\s*values\s*\(} $l]} { set invalues 1 }
     if {$invalues} {
-        regsub -all {\-?[0-9]+\.[0-9]+([eE][-+]?[0-9]+)?} $l $value l
+        if {$scale} {
+            set l [regsub -all {\-?[0-9]+\.[0-9]+([eE][-+]?[0-9]+)?} $l {[format %.7f [expr {\0 * $value}]]}]
+            set l [subst -nobackslashes -novariables $l]
+        } else {
+            regsub -all {\-?[0-9]+\.[0-9]+([eE][-+]?[0-9]+)?} $l $value l
+        }
         if {[string match *)* $l]} { set invalues 0; set intable 0 }
     }
     lappend o $l
