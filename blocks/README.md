@@ -45,6 +45,8 @@ line) and their GDS written from them, with a LEF written from those layouts.
 | drc           | KLayout   | kit `sky130A_mr.drc` | `feol`, `beol`, `offgrid`: 0 errors                        |
 | extract       | Magic     | `extract.tcl`      | hierarchical extraction of the merged GDS                   |
 | lvs           | netgen    | `lvs.tcl`, `kitcdl.tcl` | "Circuits match uniquely", no property errors: layout vs routed Verilog (power pins) + our hand CDL + the kit's CDL (its `M` lines rewritten as the `X ... sky130_fd_pr__<model>` devices Magic extracts, sizes unchanged: `kitcdl.tcl`) |
+| extract_rc    | Magic, netgen | `extract_rc.tcl`, `lvs.tcl` | (block.cfg `RESIM=1`, every check above passed) the merged GDS flattened and extracted as a cell is (`verify/extract.tcl`): R network with each net's C once (`verify/cap_check.tcl` within 2 % of the C-only extraction), and that netlist = the routed netlist (netgen) |
+| resim_delay_<corner>, resim_energy_<corner> | OpenSTA, Icarus, ngspice | `resim`, `resim_sta.tcl`, `resim_vectors.tcl`, `resim_spice.tcl` | at each corner the plan judges setup at (tt, ss): STA / ngspice of that netlist within 10 % (the worst sensitized setup path) and within 15 % (energy of a fixed vector set) |
 
 ### Mapping (`synth.tcl`)
 
@@ -114,6 +116,48 @@ line per corner, then the table of worst slacks (`signoff/signoff.txt`):
       tt_025C_1v80   nom  setup  judged      6.9101     7.0572
       ...
 
+### STA against SPICE of the routed layout (`resim`)
+
+A block whose `block.cfg` sets `RESIM=1` (`csa8`) is re-simulated once every check before has passed,
+at each corner the sign-off plan judges setup at (`tt_025C_1v80` with the nom SPEF, `ss_100C_1v60`
+with the max one):
+
+- Netlist: the merged GDS flattened (only the block's own pin labels kept) and extracted by
+  `verify/extract.tcl`, as every cell is: `<top>_flat.rc.spice` (Magic's R network, each net's C once,
+  from the C-only extraction) for the delay, `<top>_flat.c.spice` (the same capacitance, no resistor)
+  for the energy. netgen matches it with the routed netlist (`extract_rc` line).
+- Bench: the SDC's: every input driven by the kit's `inv_2` (extracted from the kit's layout the same
+  way) from an ideal 1 ps step (OpenSTA's driving-cell convention), 5 fF on every output, the block's
+  VPWR on a supply of its own; one ngspice thread a run (KLU solver), the runs of both corners in
+  parallel, longest first.
+- Delay: OpenSTA (our and the kit's Liberty of the corner, the SPEF of its RC corner, the SDC, no
+  derates: the simulation is the nominal circuit) lists the setup paths by slack; the first that an
+  input vector sensitizes is taken (`resim_sta.tcl`: every vector of the other inputs evaluated at
+  once from the cells' Liberty functions; the path's pins must make STA's edges and each cell on it
+  must depend on its on-path input at the side inputs' final values; a vector whose side inputs stay
+  still is preferred). ngspice applies that vector and the launch edge; its delay (source 50 % to the
+  endpoint's last 50 % crossing) against STA's arrival: within `gate resim_tolerance_pct` (10 %).
+- Energy: 200 words of the inputs (Tcl's generator, seed 1), one every clock period (10 ns). Icarus
+  runs them through the routed netlist with `lib/delab130.v` and the kit's hd models, every instance's
+  delays from OpenSTA's SDF of the corner (`write_sdf`; Icarus takes IOPATH, not the top's INTERCONNECT,
+  which are left out), so the glitches the delays make are in the VCD; `read_vcd` and `report_power`
+  give STA's energy (power x the 2 us window), against ngspice's VPWR energy plus what the drivers
+  deliver into the inputs (our Liberty's internal_power convention) over the same words: within 15 %
+  (the catalogue's line). Why the SDF (measured once while the check was built, the first 40 words
+  at tt): with zero-delay activity (the kit's functional models) STA came out at 0.66 x SPICE, with
+  our models' own delays and the kit's zero ones 0.86, with the SDF 0.92; the outputs then toggled
+  290 times in Icarus and 292 in ngspice.
+- Report: one line a term and corner, and the table (`resim/resim.txt`; this run's figures):
+
+      corner         rc   path                        STA ns  SPICE ns   ratio     STA pJ   SPICE pJ   ratio
+      tt_025C_1v80   nom  b[0]v->s[7]^              2.942774  2.885160  1.0200      90.81     102.01  0.8902
+      ss_100C_1v60   max  b[0]v->s[7]^              4.731791  4.685200  1.0099      72.37      79.23  0.9134
+
+  The path is the ripple of group 0 into group 1 through the skip mux's carry input: true when a[0] = 0,
+  ci = 1 and bits 1..7 propagate (b[0] falling turns the group's propagate off, so the mux passes the
+  late ripple carry).
+- Cost: about 130-170 s on two cores (the tt energy run is the longest, 100-160 s of one core).
+
 ## Tests (`blocks/tests/run`)
 
 - each block: all checks PASS;
@@ -124,6 +168,8 @@ line per corner, then the table of worst slacks (`signoff/signoff.txt`):
   DRC and LVS cannot see it);
 - `damage equiv_mux`: csa8's mapped netlist with one `tgmux2_1`'s data inputs swapped: the
   equivalence proof must fail.
+- `resim csa8`: the block's report holds a delay and an energy line at each setup corner, all PASS;
+  the line gives the ratios and the seconds the extraction and re-simulation took.
 
 The gates of the flow's checks at their limits (max transition, utilisation, equivalence, power pins,
 the sign-off verdict over the corners) run on small inputs, each check alone (`tests/gates.txt`, cases
@@ -131,7 +177,10 @@ in `tests/cases/gates/`): `tests/gates/signoff` brings one corner of a one-cell 
 inside its judged check (ff hold, ss or tt setup), or its output transition past or inside the limit,
 while the other corners pass, and times a design with no path; `tests/gates/spec project ...` gives
 `tests/spec` a copy of `verify/limits.txt` timing ss with the min rule file, a derate one step off, or
-hold at tt.
+hold at tt. `tests/gates/block_resim` (gates `block_resim_delay`, `block_resim_energy`) runs the
+re-simulation on one cell driven by one input (`tests/cases/gates/resim/`) with its delay or energy
+tables scaled so that STA lands at (1 +- limit +- 0.5 %) x ngspice at tt or at ss, every other term and
+corner on the simulation: each fails just past the limit on that item alone and passes just inside.
 
 ## Reports
 
