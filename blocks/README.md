@@ -156,7 +156,9 @@ with the max one):
   The path is the ripple of group 0 into group 1 through the skip mux's carry input: true when a[0] = 0,
   ci = 1 and bits 1..7 propagate (b[0] falling turns the group's propagate off, so the mux passes the
   late ripple carry).
-- Cost: about 130-170 s on two cores (the tt energy run is the longest, 100-160 s of one core).
+- Cost, measured on two cores of a shared machine: extract_rc 2-3 s, resim 130-200 s (four ngspice
+  runs, 270-400 s of CPU; the tt energy run is the longest, 100-160 s of one core); blocks/tests/run
+  went from 178 s to 343 s. The gates' 16 cases take about 25 s on two cores.
 
 ## Tests (`blocks/tests/run`)
 
