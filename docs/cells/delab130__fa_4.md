@@ -6,6 +6,22 @@ Size: 6.90 x 5.44 um (37.54 um2, 15 sites of 0.46 um, double height), 40 transis
 
 ![layout](delab130__fa_4.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__fa_4, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 27.53 um2 | 37.54 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.701 | ok |
+| EDP over the kit's, ss | 0.8 | 0.684 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__fa_4.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -86,22 +102,22 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.6 fF | 4.8 fF | 15.1 fF | 46.8 fF | 145.7 fF | 453.4 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 482 | 491 | 513 | 574 | 764 | 1363 | 3229 | 0.044 | 6.44 |
-| delab130__fa_2 | 489 | 496 | 512 | 554 | 682 | 1090 | 2365 | 0.045 | 7.48 |
+| delab130__fa_1 | 482 | 491 | 513 | 574 | 764 | 1363 | - | 0.044 | 6.44 |
+| delab130__fa_2 | 489 | 496 | 512 | 554 | 682 | 1090 | - | 0.045 | 7.48 |
 | **delab130__fa_4** | 602 | 606 | 617 | 642 | 704 | 910 | 1571 | 0.064 | 8.46 |
 | sky130_fd_sc_hd__fa_4 | 819 | 826 | 843 | 879 | 957 | 1161 | 1773 | 0.008 | 7.70 |
 
 | ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.0 fF | 38.5 fF | 114.0 fF | 337.8 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 749 | 763 | 794 | 870 | 1089 | 1743 | 3685 | 0.042 | 6.30 |
-| delab130__fa_2 | 734 | 744 | 766 | 819 | 960 | 1384 | 2646 | 0.055 | 7.33 |
+| delab130__fa_1 | 749 | 763 | 794 | 870 | 1089 | 1743 | - | 0.042 | 6.30 |
+| delab130__fa_2 | 734 | 744 | 766 | 819 | 960 | 1384 | - | 0.055 | 7.33 |
 | **delab130__fa_4** | 894 | 900 | 914 | 948 | 1022 | 1233 | 1883 | 0.085 | 8.31 |
 | sky130_fd_sc_hd__fa_4 | 1607 | 1619 | 1645 | 1701 | 1816 | 2081 | 2794 | 13.542 | 7.59 |
 
 | ff | 0.5 fF | 1.6 fF | 5.0 fF | 15.9 fF | 50.3 fF | 159.2 fF | 504.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 344 | 351 | 368 | 417 | 576 | 1088 | 2711 | 0.066 | 6.56 |
-| delab130__fa_2 | 362 | 368 | 382 | 420 | 545 | 951 | 2239 | 0.072 | 7.60 |
+| delab130__fa_1 | 344 | 351 | 368 | 417 | 576 | - | - | 0.066 | 6.56 |
+| delab130__fa_2 | 362 | 368 | 382 | 420 | 545 | 951 | - | 0.072 | 7.60 |
 | **delab130__fa_4** | 459 | 462 | 471 | 492 | 550 | 754 | 1421 | 0.108 | 8.58 |
 | sky130_fd_sc_hd__fa_4 | 508 | 512 | 522 | 547 | 605 | 770 | 1285 | 0.033 | 7.85 |
 

@@ -6,6 +6,22 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 11 transist
 
 ![layout](delab130__tgmux2_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__mux2_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 11.26 um2 | 20.02 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.684 | ok |
+| EDP over the kit's, ss | 0.8 | 0.669 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__tgmux2_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -57,19 +73,19 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.7 fF | 239.7 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 217 | 222 | 234 | 261 | 425 | 884 | 2168 | 0.030 | 7.13 |
+| delab130__tgmux2_1 | 217 | 222 | 234 | 261 | 425 | 884 | - | 0.030 | 7.13 |
 | **delab130__tgmux2_2** | 231 | 235 | 244 | 262 | 306 | 538 | 1185 | 0.034 | 7.15 |
 | sky130_fd_sc_hd__mux2_2 | 326 | 333 | 349 | 379 | 434 | 549 | 1084 | 0.004 | 3.21 |
 
 | ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 305 | 312 | 327 | 362 | 536 | 1015 | 2291 | 0.040 | 7.27 |
+| delab130__tgmux2_1 | 305 | 312 | 327 | 362 | 536 | 1015 | - | 0.040 | 7.27 |
 | **delab130__tgmux2_2** | 325 | 330 | 342 | 365 | 414 | 648 | 1289 | 0.044 | 7.29 |
 | sky130_fd_sc_hd__mux2_2 | 652 | 665 | 691 | 739 | 827 | 996 | 1462 | 6.320 | 3.15 |
 
 | ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.5 fF | 266.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__tgmux2_1 | 170 | 174 | 183 | 222 | 382 | 836 | 2128 | 0.049 | 6.97 |
+| delab130__tgmux2_1 | 170 | 174 | 183 | 222 | 382 | 836 | - | 0.049 | 6.97 |
 | **delab130__tgmux2_2** | 183 | 186 | 193 | 208 | 266 | 496 | 1148 | 0.058 | 7.00 |
 | sky130_fd_sc_hd__mux2_2 | 194 | 199 | 209 | 230 | 270 | 413 | 863 | 0.016 | 3.31 |
 

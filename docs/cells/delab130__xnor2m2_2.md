@@ -6,6 +6,22 @@ Size: 3.68 x 5.44 um (20.02 um2, 8 sites of 0.46 um, double height), 16 transist
 
 ![layout](delab130__xnor2m2_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__xnor2_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 16.27 um2 | 20.02 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 1.453 | MISS |
+| EDP over the kit's, ss | 0.8 | 1.514 | MISS |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__xnor2m2_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -57,21 +73,21 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.8 fF | 10.6 fF | 29.5 fF | 81.8 fF | 226.7 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 118 | 132 | 171 | 275 | 562 | 1354 | 3550 | 0.031 | 8.82 |
+| delab130__xnor2m2_1 | 118 | 132 | 171 | 275 | 562 | - | - | 0.031 | 8.82 |
 | **delab130__xnor2m2_2** | 239 | 244 | 256 | 288 | 373 | 607 | 1251 | 0.045 | 10.89 |
-| sky130_fd_sc_hd__xnor2_2 | 147 | 152 | 173 | 230 | 388 | 819 | 2012 | 0.008 | 8.68 |
+| sky130_fd_sc_hd__xnor2_2 | 147 | 152 | 173 | 230 | 388 | 819 | - | 0.008 | 8.68 |
 
 | ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.2 fF | 24.2 fF | 63.9 fF | 168.5 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 157 | 175 | 223 | 351 | 687 | 1573 | 3910 | 0.030 | 8.48 |
+| delab130__xnor2m2_1 | 157 | 175 | - | - | - | - | - | 0.030 | 8.48 |
 | **delab130__xnor2m2_2** | 344 | 351 | 366 | 404 | 497 | 740 | 1377 | 0.049 | 10.47 |
 | sky130_fd_sc_hd__xnor2_2 | 227 | 233 | 250 | 328 | 530 | 1057 | 2444 | 9.459 | 8.75 |
 
 | ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.4 fF | 32.1 fF | 91.0 fF | 257.7 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xnor2m2_1 | 98 | 111 | 144 | 236 | 495 | 1225 | 3292 | 0.047 | 9.12 |
+| delab130__xnor2m2_1 | 98 | 111 | 144 | 236 | 495 | - | - | 0.047 | 9.12 |
 | **delab130__xnor2m2_2** | 186 | 190 | 201 | 231 | 313 | 543 | 1192 | 0.072 | 11.21 |
-| sky130_fd_sc_hd__xnor2_2 | 113 | 117 | 133 | 179 | 305 | 659 | 1660 | 0.025 | 8.62 |
+| sky130_fd_sc_hd__xnor2_2 | 113 | 117 | 133 | 179 | 305 | 659 | - | 0.025 | 8.62 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

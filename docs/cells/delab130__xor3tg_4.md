@@ -6,6 +6,22 @@ Size: 7.36 x 5.44 um (40.04 um2, 16 sites of 0.46 um, double height), 22 transis
 
 ![layout](delab130__xor3tg_4.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__xor3_4, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 27.53 um2 | 40.04 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.829 | MISS |
+| EDP over the kit's, ss | 0.8 | 1.365 | MISS |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__xor3tg_4.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -67,22 +83,22 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.6 fF | 4.9 fF | 15.2 fF | 47.5 fF | 148.4 fF | 463.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 289 | 304 | 344 | 595 | 1555 | 4552 | 13909 | 0.275 | 8.22 |
-| delab130__xor3tg_2 | 404 | 409 | 425 | 471 | 607 | 1031 | 2354 | 0.289 | 9.53 |
+| delab130__xor3tg_1 | 289 | 304 | - | - | - | - | - | 0.275 | 8.22 |
+| delab130__xor3tg_2 | 404 | 409 | 425 | 471 | 607 | 1031 | - | 0.289 | 9.53 |
 | **delab130__xor3tg_4** | 426 | 429 | 439 | 465 | 538 | 758 | 1441 | 0.298 | 9.53 |
 | sky130_fd_sc_hd__xor3_4 | 478 | 486 | 506 | 548 | 628 | 813 | 1463 | 0.017 | 5.28 |
 
 | ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.2 fF | 39.3 fF | 116.9 fF | 348.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 926 | 959 | 1047 | 1542 | 3772 | 10410 | 30171 | 0.192 | 8.08 |
-| delab130__xor3tg_2 | 1158 | 1166 | 1186 | 1239 | 1390 | 1835 | 3157 | 0.212 | 9.62 |
+| delab130__xor3tg_1 | 926 | 959 | - | - | - | - | - | 0.192 | 8.08 |
+| delab130__xor3tg_2 | 1158 | 1166 | 1186 | 1239 | 1390 | 1835 | - | 0.212 | 9.62 |
 | **delab130__xor3tg_4** | 1193 | 1198 | 1211 | 1242 | 1324 | 1554 | 2235 | 0.224 | 9.62 |
 | sky130_fd_sc_hd__xor3_4 | 993 | 1007 | 1038 | 1100 | 1218 | 1441 | 2050 | 22.595 | 5.36 |
 
 | ff | 0.5 fF | 1.6 fF | 5.1 fF | 16.1 fF | 51.0 fF | 162.2 fF | 515.6 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 198 | 203 | 220 | 302 | 831 | 2509 | 7845 | 0.429 | 8.47 |
-| delab130__xor3tg_2 | 267 | 272 | 286 | 329 | 461 | 881 | 2216 | 0.455 | 10.56 |
+| delab130__xor3tg_1 | 198 | 203 | - | - | - | - | - | 0.429 | 8.47 |
+| delab130__xor3tg_2 | 267 | 272 | 286 | 329 | 461 | 881 | - | 0.455 | 10.56 |
 | **delab130__xor3tg_4** | 296 | 299 | 307 | 324 | 387 | 604 | 1291 | 0.472 | 9.41 |
 | sky130_fd_sc_hd__xor3_4 | 282 | 286 | 297 | 324 | 389 | 567 | 1116 | 0.039 | 5.29 |
 
