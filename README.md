@@ -202,7 +202,9 @@ reference drawing: helpers a reference sources are shipped as interface stubs.
 `audit/libaudit` re-simulates, on a bench of its own (no code shared with `char/`: a test fails when a
 file of `audit/` names `char/`, `tests/audit_independent`), every entry type
 of every cell at every corner: delays and transitions at three points of the two slowest groups of each
-output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
+output, their internal power at two (smallest, largest legal), every other internal_power group of each
+output at its smallest point (there a slow internal node's tail is the largest share of an edge's
+energy), every pin capacitance, leakage per state, timing sense and edges. The
 entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage), and
 every other FAIL or ERROR line it prints (a sense, an entry it could not judge, a cell not simulated), are
 rows of `tests/unmet.txt` with their ratio or finding (`tests/libaudit_listed` checks the two agree), as are the
