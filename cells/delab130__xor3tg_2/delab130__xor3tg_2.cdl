@@ -1,8 +1,8 @@
 * delab130__xor3tg_2: 3-input XOR, transmission-gate version with an output buffer, drive 2, 18 transistors.
 * Written by hand from our reading of fig. 2.4 (b) of "Three-input XOR from pass and transmission gates"
-* (the figure is missing from the text copy; see the header of delab130__xor3tg_1.tcl), not from the
+* (the figure is missing from the text copy; see the header of ../delab130__xor3tg_2/xor3tg_buf.tcl), not from the
 * layout. X = XNOR(A,B) (method-1 XNOR2), Yi = X ? C : !C = A ^ B ^ C, buffered: Y = Yi. W/L in um.
-* The 12 core transistors are drive 1's; the two-inverter buffer is new in drive >= 2.
+* The 12 core transistors are the first drawing's (method-1 first stage); the two-inverter buffer drives Y.
 .SUBCKT delab130__xor3tg_2 A B C VGND VNB VPB VPWR Y
 * stage 1: X = XNOR(A,B); series pull-up (strong 1 at AB=00), pass nmos (weak 1 at AB=11)
 XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.96 l=0.15

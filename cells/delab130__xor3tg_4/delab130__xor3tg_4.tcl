@@ -1,15 +1,17 @@
 # delab130__xor3tg_4: 3-input XOR, transmission-gate version, Y = A ^ B ^ C, double height.
 # Paper: "Three-input XOR from pass and transmission gates", fig. 2.4 (b) (our reading of it). The drawing
-# (circuit, floor plan, sizing and why) is xor3tg_draw in ../delab130__xor3tg_1/xor3tg.tcl, one
-# procedure for drives 1, 2 and 4.
-# Drive 4: the drive-1 cell (12 transistors, unchanged) plus a two-inverter output buffer,
+# (circuit, floor plan, sizing and why) is xor3tg_draw in ../delab130__xor3tg_2/xor3tg_buf.tcl, one
+# procedure for drives 2 and 4.
+# Drive 4: the first 12-transistor drawing of the TG XOR3 (method-1 first stage) plus a two-inverter
+# output buffer,
 #   Yi (the TG node) -> I1 (0.61 / 0.96) -> mb -> I2 (4 fingers of 0.61 / 0.96) -> Y   (22 transistors).
-# Drive 1 stays unbuffered (the paper's cell); the buffer is ../delab130__xor3tg_1/outbuf.tcl.
+# The buffer is ../delab130__xor3tg_1/outbuf.tcl. delab130__xor3tg_1 (unbuffered) has its own drawing
+# with a full-swing first stage; this cell keeps its 16-site footprint and circuit.
 # Width: 16 sites (7.36). Pins A, B in the lower row, C in the upper row, Y in the lower row (buffer).
 package require delab
 delab::cell_begin delab130__xor3tg_4 16
-# --- student: begin (place the devices, their gates and the wiring; see xor3tg.tcl)
-source [file join [file dirname [info script]] .. delab130__xor3tg_1 xor3tg.tcl]
+# --- student: begin (place the devices, their gates and the wiring; see xor3tg_buf.tcl)
+source [file join [file dirname [info script]] .. delab130__xor3tg_2 xor3tg_buf.tcl]
 xor3tg_draw 4
 # --- student: end
 delab::cell_end

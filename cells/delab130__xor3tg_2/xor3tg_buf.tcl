@@ -1,25 +1,45 @@
-# xor3tg.tcl: the transmission-gate XOR3, drawn once for delab130__xor3tg_1, _2 and _4
+# xor3tg_buf.tcl: the buffered transmission-gate XOR3, drawn once for delab130__xor3tg_2 and _4
 # (xor3tg_draw {drive}).
 #
-# Drive 1 is the paper's cell as it was drawn first (12 transistors, Y is the TG node). An output
-# buffer would change that circuit (two more stages, four more transistors), so drive 1 stays
-# unbuffered; drive >= 2 adds the two-inverter buffer of outbuf.tcl in the lower row, right of the
-# X inverter: Yi (the TG node) -> I1 -> mb -> I2 -> Y. Drive 2: I2 two fingers, drive 4: four
-# (0.61 / 0.96 each, as the kit's xor3_2 / xor3_4 outputs: 2 / 4 x 0.65 / 1.00); I1 one finger
-# 0.61 / 0.96. The 12 transistors of drive 1 keep their sizes in every drive.
-# Widths: drive 1 10 sites (4.60), drive 2 14 (6.44), drive 4 16 (7.36).
+# These two cells keep the first drawing of the TG XOR3 (12 transistors, 10 sites) and add the
+# two-inverter buffer of ../delab130__xor3tg_1/outbuf.tcl in the lower row, right of the X inverter:
+# Yi (the TG node) -> I1 -> mb -> I2 -> Y. Drive 2: I2 two fingers, drive 4: four (0.61 / 0.96 each,
+# as the kit's xor3_2 / xor3_4 outputs: 2 / 4 x 0.65 / 1.00); I1 one finger 0.61 / 0.96.
+# Widths: drive 2 14 sites (6.44), drive 4 16 (7.36). The drive-1 cell, delab130__xor3tg_1, is now
+# drawn on its own with a full-swing first stage (14 transistors, 7 sites); these two keep the
+# method-1 first stage below, and with it its weak 1 at AB = 11 (VDD - Vtn on X, on the X inverter's
+# and TG2's gates: the ss slowdown listed in tests/unmet.txt).
 #
-# The circuit (our reading of the paper's fig. 2.4 (b)), the sizing of the 12 core transistors and
-# the floor plan (X and Xn cross to the upper row on poly; the two TGs share both diffusions) are
-# explained in the header of delab130__xor3tg_1.tcl; the comments below follow the drawing.
+# The circuit (our reading of fig. 2.4 (b) of "Three-input XOR from pass and transmission gates"):
+#   stage 1 (lower row), the 4T method-1 XNOR2, X = XNOR(A,B):
+#     MP1 VPWR -A- n1,  MP2 n1 -B- X     series pull-up: the strong 1 at AB=00
+#     MN1 A -B- X,      MN2 B -A- X      pass nmos (a weak 1, VDD - Vtn, at AB=11)
+#   MP5/MN5 (lower row): inverter X -> Xn. It restores X: Xn is full swing even when X is weak.
+#   MP6/MN6 (upper row): inverter C -> Cn.
+#   TG1 = MN3 (gate X) + MP4 (gate Xn): passes C to Yi when X = 1
+#   TG2 = MN4 (gate Xn) + MP3 (gate X): passes Cn to Yi when X = 0
+#   Yi = X ? C : !C = A ^ B ^ C; X and Xn only drive gates.
 #
-# Drive >= 2 (outbuf.tcl): Yi runs on li1 along the upper band from x=3.84 to the buffer's input
-# contact at x=4.66; that column runs down past the TG pmos (0.16 clear) and under the rail to I1 in
-# the lower row, whose diffusion starts 0.08 right of Xn's poly column. Y's pin is then in the lower
-# row (the buffer's first output strip, track x=5.29).
+# Sizing (all L = 0.15): stage 1 pass nmos 0.61 and series pmos 0.96 (full slots); MN5 0.42 / MP5 0.64
+# (the X inverter only drives two TG gates: X, the weakest node, sees little load); MN6 0.61 / MP6 0.96
+# (Cn is passed to Yi through TG2); TG nmos 0.61, TG pmos 0.96 (full slots). All pmos pfet_01v8_hvt; for
+# MP5 it matters most: its gate sees X's weak 1 at AB=11, and the higher |Vtp| keeps it near off.
+#
+# Floor plan: stage 1 and the X inverter in the lower row; the C inverter and both TGs in the upper
+# row. X and Xn cross from the lower row to the upper row on poly (the rails block li1 and met1): the X
+# inverter's gate column (x=3.62) runs on up as the column of MN3 and MP3; Xn has its own poly contact
+# at x=4.14, goes up beside MP5 and jogs under the rail to the column of MN4 and MP4 at x=4.06. In the
+# upper row the two TGs share both diffusions: nmos C | X | Yi | Xn | Cn, pmos Cn | X | Yi | Xn | C, so C,
+# Cn and Yi all cross: Yi on li1 straight through the band (x=3.84), C on met1 over it (y 1.60), Cn on
+# met1 around them both.
+#
+# Yi runs on li1 along the upper band from x=3.84 to the buffer's input contact at x=4.66; that column
+# runs down past the TG pmos (0.16 clear) and under the rail to I1 in the lower row, whose diffusion
+# starts 0.08 right of Xn's poly column. Y's pin is in the lower row (the buffer's first output strip,
+# track x=5.29). Pins A, B in the lower row, C in the upper row.
 
 package require delab
-source [file join [file dirname [info script]] outbuf.tcl]
+source [file join [file dirname [info script]] .. delab130__xor3tg_1 outbuf.tcl]
 
 namespace eval xor3tg {}
 # y of a lower-row coordinate in the upper row (mirrored about y = 2.72)
@@ -27,10 +47,9 @@ proc xor3tg::up {y} { return [delab::my hi $y] }
 # cell width in sites by drive
 proc xor3tg::sites {drive} {
     switch -- $drive {
-        1 { return 10 }
         2 { return 14 }
         4 { return 16 }
-        default { error "xor3tg: drive must be 1, 2 or 4, got '$drive'" }
+        default { error "xor3tg: drive must be 2 or 4, got '$drive'" }
     }
 }
 
@@ -42,7 +61,7 @@ proc xor3tg_draw {drive} {
     set wp  0.96 ;# stage-1 series pmos, TG pmos, MP6
     set wni 0.42 ;# MN5 (X inverter)
     set wpi 0.64 ;# MP5 (X inverter)
-    set wnb 0.61 ;# output buffer (drive >= 2), a finger
+    set wnb 0.61 ;# output buffer, a finger
     set wpb 0.96
     # ---------------- lower row: stage 1 (as delab130__xnor2m1_1) and the X inverter ----------------
     set g1 1.34; set g2 1.78                 ;# gate A, gate B, sharing diffusion (0.44 pitch)
@@ -152,17 +171,11 @@ proc xor3tg_draw {drive} {
     delab::pin B input  2.905 0.315 3.075 1.285
     # C: TG1's nmos terminal strip and its band part, widened to the site track x=3.45
     delab::pin C input  3.315 [xor3tg::up 1.285] 3.535 [xor3tg::up 0.255]
-    if {$drive == 1} {
-        # Y: the pmos middle terminal strip, widened to the site track x=3.91
-        delab::pin Y output 3.755 [xor3tg::up 2.445] 3.995 [xor3tg::up 1.465]
-    } else {
-        # drive >= 2: the TG node (Yi) goes on li1 along the upper band from its strip (x=3.84) to the
-        # buffer's input contact at x=4.66; the buffer (outbuf.tcl) is in the lower row, Y its output.
-        # 4.66: the input column keeps 0.16 from TG pmos diffusion (ends 4.425) and 0.37 from Xn's poly;
-        # I1's diffusion starts 0.08 right of Xn's column (4.215); Y's first strip (5.32) is 0.03 from
-        # the track 5.29.
-        set g1 4.66
-        delab::li 3.755 [xor3tg::up 1.285] [expr {$g1 - 0.165}] [xor3tg::up 1.075]
-        outbuf_draw $g1 [expr {$drive == 2 ? 2 : 4}] $wnb $wpb
-    }
+    # the TG node (Yi) goes on li1 along the upper band from its strip (x=3.84) to the buffer's input
+    # contact at x=4.66; the buffer (outbuf.tcl) is in the lower row, Y its output. 4.66: the input
+    # column keeps 0.16 from TG pmos diffusion (ends 4.425) and 0.37 from Xn's poly; I1's diffusion
+    # starts 0.08 right of Xn's column (4.215); Y's first strip (5.32) is 0.03 from the track 5.29.
+    set g1 4.66
+    delab::li 3.755 [xor3tg::up 1.285] [expr {$g1 - 0.165}] [xor3tg::up 1.075]
+    outbuf_draw $g1 [expr {$drive == 2 ? 2 : 4}] $wnb $wpb
 }

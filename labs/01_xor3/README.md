@@ -1,4 +1,4 @@
-# Lab 01: three-input XOR, pass gate (8T), transmission gate (12T) and the static baseline
+# Lab 01: three-input XOR, pass gate (8T), transmission gate (14T) and the static baseline
 
 Reference paper: *Three-input XOR from pass and transmission gates*, section III (equations 2 to 7, table I,
 fig. 2.2 to 2.4) and section IV (tables III to VIII). Read it there; this handout does not retype it.
@@ -20,8 +20,13 @@ most passes through one stage only, and A, B settle the first stage's output X, 
   Its four pass nmos are each drawn as four parallel fingers of 0.61 um (the table still counts 8
   transistors, as the paper does; LVS merges the fingers): the weak high's slow edge broke the 1.5 ns
   max_transition at ss with one or two fingers (the cell's header has the numbers).
-- `delab130__xor3tg_1`, transmission gate, 12 transistors: stage 1 as above; inverters make Xn (which also
-  restores X) and Cn; a TG passes C when X = 1, another passes Cn when X = 0. Full swing.
+- `delab130__xor3tg_1`, transmission gate, 14 transistors (the paper's 12 with a full-swing first stage):
+  X = XNOR(A, B) from the two pass nmos of stage 1 plus an A inverter and two pass pmos (An passes B at
+  AB = 11, B = 0 passes An at AB = 00), so every 1 of X comes through a pmos and every 0 through an nmos;
+  inverters make Xn and Cn; a TG passes C when X = 1, another passes Cn when X = 0. Full swing. With the
+  paper's 4-transistor stage 1, X's 1 at AB = 11 came through an nmos only (VDD - Vtn, then a slow creep
+  up by leakage): the X inverter and TG2's pmos sat half on, and the cell was 3.1x slower at ss than at
+  tt (now about 1.6x; the cell's header has the numbers).
 - `delab130__xnor2s_1`: the 12-transistor static CMOS XNOR2 (inverters plus a complex gate).
 - `delab130__xor3s_1`: the static two-level baseline XNOR2(XNOR2(A, B), C), one 12T stage per row.
 
