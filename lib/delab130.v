@@ -1052,9 +1052,9 @@ module delab130__xor3tg_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0020 pF
     specify
-        (A => Y) = (0.300, 0.208);
-        (B => Y) = (0.294, 0.193);
-        (C => Y) = (0.116, 0.068);
+        (A => Y) = (0.285, 0.258);
+        (B => Y) = (0.232, 0.205);
+        (C => Y) = (0.166, 0.080);
     endspecify
 endmodule
 `endcelldefine
