@@ -9,7 +9,7 @@
 # half, on the wrong supply, or of another pin is off by far more (the bench measures every driver
 # the same way). A pin that also feeds a channel (a pass-gate or transmission-gate input) is listed
 # with its ratio but not judged: its driver also powers the cell through the channel while other
-# inputs switch, so no plain capacitor stands for it (measured 0.79 to 2.06 of the Liberty's rise
+# inputs switch, so no plain capacitor stands for it (measured 0.79 to 2.08 of the Liberty's rise
 # capacitance, which is the largest over the side-input states at the smallest load).
 # Prints a line a pin, then one verdict line; exit 1 if any pin is outside.
 #   drv_check.tcl CATALOGUE OUTDIR CELL SIMFILE: that cell alone, its bench figures read from SIMFILE

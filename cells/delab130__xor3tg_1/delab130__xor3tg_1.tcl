@@ -21,6 +21,9 @@
 # pmos: the X inverter half on, Xn slow to fall and the slow-settling node, 3.1x slower at ss than at tt.
 # Here every 1 of X comes through a pmos (MPT passes B = 1 at AB = 11, MPB passes An = 1 at AB = 00) and
 # every 0 through an nmos: X is full swing at both corners, and no node is left to leakage.
+# Measured on the R+C extraction (verify/check_cell bench): worst delay tt 317.6 ps, ss 499.5 ps (ss/tt
+# 1.57; the 12-transistor cell: 350.2 / 1087.7 ps, 3.11), every edge's energy settled within the
+# characterization window, leakage 45 pW (was 275 pW at tt in the Liberty).
 #
 # Sizing for SKY130 (the paper: 32 nm PTM). All L = 0.15 (minimum); all pmos pfet_01v8_hvt (the kit's
 # hd choice).
