@@ -3,7 +3,7 @@
 # xnor2m2_2_draw in xnor2m2_2.tcl: the method-2 core (10 transistors; its Y node is Yi here) plus a
 # two-inverter output buffer, Yi -> I1 (0.61 / 0.96) -> mb -> I2 (2 fingers of 0.61 / 0.96) -> Y.
 # Drive 1 (delab130__xnor2m2_1) stays unbuffered (the paper's cell); the buffer is
-# ../delab130__xor3tg_1/outbuf.tcl.
+# ../delab130__xor3tg_2/outbuf.tcl.
 # Width: 11 sites (5.06). Pins A, B in the upper gate band, Y in the lower row (the buffer's output).
 package require delab
 delab::cell_begin delab130__xnor2m2_2 11

@@ -1,6 +1,6 @@
 # xnor2m2_2.tcl: the drawing of delab130__xnor2m2_2 (xnor2m2_2_draw): the method-2 XNOR core at the
 # generator's contact pitch (delab::fet), its inverters in the lower row and its pass gates and
-# pull-up in the upper row, plus the two-inverter output buffer of ../delab130__xor3tg_1/outbuf.tcl:
+# pull-up in the upper row, plus the two-inverter output buffer of ../delab130__xor3tg_2/outbuf.tcl:
 #   Yi (the core's Y node) -> I1 (0.61 / 0.96) -> mb -> I2 (2 fingers of 0.61 / 0.96) -> Y
 # (as the kit's xnor2_2 output, 2 x 0.65 / 1.00), 16 transistors, 11 sites (5.06). This is the
 # drive-1 cell's earlier floor plan (7 sites) with the buffer beside it; delab130__xnor2m2_1 has since
@@ -107,10 +107,10 @@ proc xnor2m2_2_draw {} {
     delab::pin B input  [expr {$X-0.085}] 4.155 [expr {$xb+0.165}] 4.365
     # Yi (the TG node) on met1 from its track (y 3.25) right to a via beside the buffer's input
     # contact (x = g1 + 0.17, the contact's li1 extended), up the right of the cell clear of A's met1
-    # (x 2.82); the buffer (../delab130__xor3tg_1/outbuf.tcl) is in the lower row.
+    # (x 2.82); the buffer (../delab130__xor3tg_2/outbuf.tcl) is in the lower row.
     # g1 = 3.34: I1's diffusion starts 0.08 right of Bn's poly (2.895); the input column passes 0.30
     # right of the upper pmos diffusion (ends 2.965); Y's first strip (4.00) is 0.09 from the track 3.91.
-    source [file join $xnor2m2_2::dir .. delab130__xor3tg_1 outbuf.tcl]
+    source [file join $xnor2m2_2::dir .. delab130__xor3tg_2 outbuf.tcl]
     set g1 3.34
     set xv [expr {$g1 + 0.17}]
     delab::via $xv [delab::my hi 1.18] v

@@ -2,7 +2,7 @@
 # (xor3tg_draw {drive}).
 #
 # These two cells keep the first drawing of the TG XOR3 (12 transistors, 10 sites) and add the
-# two-inverter buffer of ../delab130__xor3tg_1/outbuf.tcl in the lower row, right of the X inverter:
+# two-inverter buffer of outbuf.tcl in the lower row, right of the X inverter:
 # Yi (the TG node) -> I1 -> mb -> I2 -> Y. Drive 2: I2 two fingers, drive 4: four (0.61 / 0.96 each,
 # as the kit's xor3_2 / xor3_4 outputs: 2 / 4 x 0.65 / 1.00); I1 one finger 0.61 / 0.96.
 # Widths: drive 2 14 sites (6.44), drive 4 16 (7.36). The drive-1 cell, delab130__xor3tg_1, is now
@@ -39,7 +39,7 @@
 # track x=5.29). Pins A, B in the lower row, C in the upper row.
 
 package require delab
-source [file join [file dirname [info script]] .. delab130__xor3tg_1 outbuf.tcl]
+source [file join [file dirname [info script]] outbuf.tcl]
 
 namespace eval xor3tg {}
 # y of a lower-row coordinate in the upper row (mirrored about y = 2.72)

@@ -5,7 +5,7 @@
 # Drive 4: the first 12-transistor drawing of the TG XOR3 (method-1 first stage) plus a two-inverter
 # output buffer,
 #   Yi (the TG node) -> I1 (0.61 / 0.96) -> mb -> I2 (4 fingers of 0.61 / 0.96) -> Y   (22 transistors).
-# The buffer is ../delab130__xor3tg_1/outbuf.tcl. delab130__xor3tg_1 (unbuffered) has its own drawing
+# The buffer is ../delab130__xor3tg_2/outbuf.tcl. delab130__xor3tg_1 (unbuffered) has its own drawing
 # with a full-swing first stage; this cell keeps its 16-site footprint and circuit.
 # Width: 16 sites (7.36). Pins A, B in the lower row, C in the upper row, Y in the lower row (buffer).
 package require delab

@@ -1,6 +1,6 @@
 # outbuf.tcl: a two-inverter output buffer in the lower row, fed from a poly contact in the upper
 # gate band (outbuf_draw). Used for the drive >= 2 versions of cells whose output is a
-# transmission-gate node in the upper row: delab130__xor3tg_2/_4 (../delab130__xor3tg_2/xor3tg_buf.tcl)
+# transmission-gate node in the upper row: delab130__xor3tg_2/_4 (xor3tg_buf.tcl)
 # and delab130__xnor2m2_2 (../delab130__xnor2m2_2/xnor2m2_2.tcl).
 #
 #   in -> I1 -> mb -> I2 (nf fingers) -> Y        Y = in, non-inverting
