@@ -51,7 +51,7 @@ datasheets: cells views
 # a cell drawn by a sibling cell's procedure depends on that file too
 build/cells/delab130__incbit_1/report.txt: cells/delab130__ha_1/ha.tcl
 build/cells/delab130__xor3tg_4/report.txt: cells/delab130__xor3tg_2/xor3tg_buf.tcl cells/delab130__xor3tg_2/outbuf.tcl
-build/cells/delab130__xnor2m2_2/report.txt: cells/delab130__xor3tg_2/outbuf.tcl
+build/cells/delab130__xnor2m2_2/report.txt: cells/delab130__xnor2m2_1/xnor2m2.tcl
 
 cells: $(REPORTS)
 	@verify/summary $(CELLS)
