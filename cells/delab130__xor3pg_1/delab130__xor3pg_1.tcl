@@ -27,7 +27,10 @@
 #     four 0.67 ns; A's charge for that edge over VDD (its pin capacitance as a driver sees it): 8.2,
 #     9.7, 12.9, 20.1 fF. Two fingers are the fewest that drive an inv_1 within the 1.5 ns
 #     max_transition at ss; every pin still draws more than 1.5 x the kit xor3_1's largest (5.28 fF),
-#     because a pass-gate input also charges X and Y through the channels.
+#     because a pass-gate input also charges X and Y through the channels. On the R+C extraction of
+#     this drawing, same bench (inputs from inv_2, a kit inv_1 on Y), ss: 1.38 ns. Liberty at ss, 2 fF:
+#     0.90 ns at a 0.01 ns input edge, 1.17 ns at 0.28 ns, 1.63 ns at 0.65 ns (a pass gate hands its
+#     input's ramp on to X and Y).
 #   pmos 0.75, pfet_01v8_hvt: two in series make the only strong pull-up of each stage (the 00 edges,
 #     not the slowest); 0.75 rather than the slot's 0.96 leaves room under the VPWR rail for X's poly
 #     crossing (0.23 from both rows' pmos gate ends, poly.2). hvt because X is degraded (VDD - Vtn) at
