@@ -966,9 +966,9 @@ module delab130__xor3pg_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0020 pF
     specify
-        (A => Y) = (0.462, 0.372);
-        (B => Y) = (0.441, 0.351);
-        (C => Y) = (0.195, 0.043);
+        (A => Y) = (0.369, 0.301);
+        (B => Y) = (0.344, 0.277);
+        (C => Y) = (0.154, 0.049);
     endspecify
 endmodule
 `endcelldefine
