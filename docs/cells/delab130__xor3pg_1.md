@@ -1,8 +1,8 @@
 # delab130__xor3pg_1
 
-3-input XOR, pass gate (8 transistors, the 4 pass nmos drawn as 4 fingers each; two method-1 XNOR2 levels, C propagates, unrestored)
+3-input XOR, pass gate (8 transistors, the 4 pass nmos drawn as 2 fingers each; two method-1 XNOR2 levels, C propagates, unrestored)
 
-Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 8 transistors. Checks (verify/check_cell): all PASS.
+Size: 2.76 x 5.44 um (15.01 um2, 6 sites of 0.46 um, double height), 8 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__xor3pg_1.png)
 
@@ -27,22 +27,22 @@ Size: 4.14 x 5.44 um (22.52 um2, 9 sites of 0.46 um, double height), 8 transisto
 
 | device | type and W/L |
 |---|---|
-| MP1 | pfet_01v8_hvt 0.96/0.15 |
-| MP2 | pfet_01v8_hvt 0.96/0.15 |
-| MN1 | nfet_01v8 4 x 0.61/0.15 |
-| MN2 | nfet_01v8 4 x 0.61/0.15 |
-| MP3 | pfet_01v8_hvt 0.96/0.15 |
-| MP4 | pfet_01v8_hvt 0.96/0.15 |
-| MN3 | nfet_01v8 4 x 0.61/0.15 |
-| MN4 | nfet_01v8 4 x 0.61/0.15 |
+| MP1 | pfet_01v8_hvt 0.75/0.15 |
+| MP2 | pfet_01v8_hvt 0.75/0.15 |
+| MN1 | nfet_01v8 2 x 0.61/0.15 |
+| MN2 | nfet_01v8 2 x 0.61/0.15 |
+| MP3 | pfet_01v8_hvt 0.75/0.15 |
+| MP4 | pfet_01v8_hvt 0.75/0.15 |
+| MN3 | nfet_01v8 2 x 0.61/0.15 |
+| MN4 | nfet_01v8 2 x 0.61/0.15 |
 
 ## Measured (R+C-extracted layout, kit inv_2 drivers, 5 fF load)
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.062 / 0.000 | 520.3 | 188.7 | 44.25 | 106.3 |
+| tt (1.80 V, 25 C) | delab130__xor3pg_1 | 1.046 / 0.000 | 439.0 | 178.8 | 28.48 | 88.5 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__xor3_1 | 1.800 / 0.000 | 425.0 | 276.6 | 52.93 | 70.6 |
-| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.912 / 0.001 | 824.2 | 341.4 | 35.72 | 193.9 |
+| ss (1.60 V, 100 C) | delab130__xor3pg_1 | 0.895 / 0.001 | 740.4 | 351.4 | 23.04 | 143.7 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__xor3_1 | 1.600 / 0.000 | 709.4 | 446.5 | 42.88 | 99.5 |
 
 Stated swing: tt {min_high 1.00 max_low 0.10} ss {min_high 0.85 max_low 0.10}.
@@ -53,17 +53,17 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 449 | 451 | 455 | 459 | 464 | 470 | 479 | 0.106 | 19.38 |
+| **delab130__xor3pg_1** | 350 | 353 | 358 | 363 | 370 | 379 | 391 | 0.088 | 11.22 |
 | sky130_fd_sc_hd__xor3_1 | 385 | 387 | 389 | 392 | 396 | 400 | 405 | 0.015 | 5.28 |
 
 | ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 689 | 694 | 699 | 707 | 715 | 727 | 741 | 0.194 | 20.29 |
+| **delab130__xor3pg_1** | 548 | 555 | 563 | 574 | 587 | 604 | 625 | 0.144 | 11.74 |
 | sky130_fd_sc_hd__xor3_1 | 769 | 773 | 776 | 781 | 788 | 795 | 802 | 19.504 | 5.37 |
 
 | ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xor3pg_1** | 348 | 350 | 353 | 356 | 360 | 365 | 371 | 0.109 | 18.57 |
+| **delab130__xor3pg_1** | 257 | 259 | 262 | 266 | 271 | 277 | 285 | 0.088 | 10.76 |
 | sky130_fd_sc_hd__xor3_1 | 243 | 244 | 246 | 248 | 250 | 252 | 255 | 0.029 | 5.29 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
@@ -72,10 +72,10 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 
 | pin | access points (x, y um) |
 |---|---|
-| A | 2: (2.99,1.53) (2.99,1.87) |
-| B | 2: (1.15,1.19) (1.15,1.53) |
-| C | 2: (1.15,3.91) (1.15,4.25) |
-| Y | 2: (3.91,3.91) (3.91,4.25) |
+| A | 3: (2.53,0.51) (2.53,0.85) (2.53,1.19) |
+| B | 3: (0.69,1.19) (1.15,1.19) (1.61,1.19) |
+| C | 3: (0.69,4.25) (1.15,4.25) (1.61,4.25) |
+| Y | 2: (0.23,3.91) (0.23,4.25) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 

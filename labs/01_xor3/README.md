@@ -17,9 +17,11 @@ most passes through one stage only, and A, B settle the first stage's output X, 
 - `delab130__xor3pg_1`, pass gate, 8 transistors: two method-1 XNOR2 stages (lab 02): X = XNOR(A, B),
   Y = XNOR(X, C). Both stages pass a 1 through an nmos, so the high levels are weak, and the second stage
   sees the first one's weak X on its gates and channels: its stated swing per corner is in its `.meta`.
-  Its four pass nmos are each drawn as four parallel fingers of 0.61 um (the table still counts 8
-  transistors, as the paper does; LVS merges the fingers): the weak high's slow edge broke the 1.5 ns
-  max_transition at ss with one or two fingers (the cell's header has the numbers).
+  Its four pass nmos are each drawn as two parallel fingers of 0.61 um (the table still counts 8
+  transistors, as the paper does; LVS merges the fingers): Y's weak high ends near the 50 % point of
+  the rail, so its edge is slow, and one finger broke the 1.5 ns max_transition at ss; every finger
+  more also loads the inputs, which charge X and Y through the channels (the cell's header has the
+  numbers). X passes from one row to the other on poly, under the VPWR rail: no metal2 in the cell.
 - `delab130__xor3tg_1`, transmission gate, 14 transistors (the paper's 12 with a full-swing first stage):
   X = XNOR(A, B) from the two pass nmos of stage 1 plus an A inverter and two pass pmos (An passes B at
   AB = 11, B = 0 passes An at AB = 00), so every 1 of X comes through a pmos and every 0 through an nmos;
