@@ -54,7 +54,8 @@ run's cell area, core area, worst slack, wire length and our cells by type are p
 
 ## Layout of the tree
 
-    tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates),
+    tcl/delab/        the package: template.tcl (frame), devices.tcl (gencell devices, gates, gate
+                      columns through both rows and the other crossings of the VPWR rail),
                       wiring.tcl (li1, met1, met2, vias), pins.tcl (ports), views.tcl (finish, write .mag/.gds)
     cells/<cell>/     <cell>.tcl layout script (the reference), <cell>.cdl hand schematic,
                       <cell>.meta (pins, function, sizing, stated swing)
@@ -94,8 +95,9 @@ run's cell area, core area, worst slack, wire length and our cells by type are p
 Cells are 5.44 um high (two hd rows, the upper one flipped) on the 0.46 um unithd site; LEF site
 `delab130_dh`. VGND met1 rails (0.48 um) on y = 0 and 5.44, VPWR on the middle rail at 2.72, one merged
 nwell around it, implant/hvtp/npc bands as mask hints where the hd cells have them, areaid.standardc from
-the standard-cell device types, prBoundary from FIXED_BBOX. Pins are li1. Every gate contact sits in the
-npc band of its row (centre y = 1.16 or 4.28).
+the standard-cell device types, prBoundary from FIXED_BBOX. Pins are li1. Gate contacts sit in the npc
+band of a row (centre y = 1.16 or 4.28) or elsewhere on a poly line (Magic writes their npc). Only poly
+and diffusion pass under the VPWR rail: a gate column joins a device of each row (tcl/delab/devices.tcl).
 
 ## Checks of every cell (`verify/check_cell CELL`)
 
@@ -205,7 +207,9 @@ reference drawing: helpers a reference sources are shipped as interface stubs.
 `audit/libaudit` re-simulates, on a bench of its own (no code shared with `char/`: a test fails when a
 file of `audit/` names `char/`, `tests/audit_independent`), every entry type
 of every cell at every corner: delays and transitions at three points of the two slowest groups of each
-output, internal power at two, every pin capacitance, leakage per state, timing sense and edges. The
+output, their internal power at two (smallest, largest legal), every other internal_power group of each
+output at its smallest point (there a slow internal node's tail is the largest share of an edge's
+energy), every pin capacitance, leakage per state, timing sense and edges. The
 entries it finds outside its tolerances (10 % timing, 15 % energy, 10 % capacitance, 5 % leakage), and
 every other FAIL or ERROR line it prints (a sense, an entry it could not judge, a cell not simulated), are
 rows of `tests/unmet.txt` with their ratio or finding (`tests/libaudit_listed` checks the two agree), as are the
