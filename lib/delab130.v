@@ -764,8 +764,8 @@ module delab130__xnor2m1_1 (
     // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
     // load 0.0020 pF
     specify
-        (A => Y) = (0.123, 0.049);
-        (B => Y) = (0.102, 0.044);
+        (A => Y) = (0.126, 0.063);
+        (B => Y) = (0.105, 0.054);
     endspecify
 endmodule
 `endcelldefine

@@ -197,3 +197,16 @@ proc delab::poly_pad {x y} {
 # Poly wire: a vertical poly line at x (real) from y0 to y1, 0.15 wide (poly.1a), e.g. the part of a
 # gate column that runs beside another row's devices to its contact.
 proc delab::poly_line {x y0 y1} { rect poly [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1 }
+
+# p-diffusion contact centred at (x, y) real, away from any device: licon 0.17 (licon.1) on pdiff that
+# encloses it by 0.04 in x (licon.5a) and 0.06 in y (licon.5c), li1 0.08 past the licon above and below
+# (li.5). With a pdiff strip from a pmos's source/drain diffusion it carries that node under the VPWR
+# rail into the other row's pmos region (inside the merged nwell and the psdm band: y 1.485 .. 3.955).
+# Returns the li1 pad {x0 y0 x1 y1}.
+proc delab::pdiff_pad {x y} {
+    rect pdiff [expr {$x - 0.125}] [expr {$y - 0.145}] [expr {$x + 0.125}] [expr {$y + 0.145}]
+    rect pdc   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    set pad [list [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]]
+    rect locali {*}$pad
+    return $pad
+}

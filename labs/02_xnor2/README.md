@@ -21,9 +21,11 @@ template's rows hold nmos up to 0.61 um and pmos up to 0.96 um (`delab::fet_sc` 
 so they take the full slot. Method 2 is sized on the bench for energy x delay: its transmission gates at
 the minimum (they load A and B through their gates and their channels), its series pull-up at 1.05 (Y
 rising through it is the slowest edge), its inverters at the minimum. The cell scripts' headers give
-every W/L and the reason. Method 1 fits one row of 4 sites; method 2 uses both rows of 6 sites: the
-inverters below, the pass gates and pull-up above, the inputs and their complements crossing the VPWR
-rail as gate columns (`delab::gate_column`).
+every W/L and the reason. Method 1 uses both rows of 3 sites: the pass nmos below, the series pmos
+above, A and B crossing the VPWR rail as gate columns (`delab::gate_column`, `poly_line`, `poly_step`)
+and Y as p-diffusion, from the upper pmos's drain to a contact in the lower row (`delab::pdiff_pad`).
+Method 2 uses both rows of 6 sites: the inverters below, the pass gates and pull-up above, the inputs
+and their complements crossing the VPWR rail as gate columns.
 
 The library also holds `delab130__xor2_1`, method 2 with its output sense inverted (a series pull-down,
 each transmission gate passing its input when the other input is 0): not a cell of this lab, but drawn
