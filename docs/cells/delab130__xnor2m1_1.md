@@ -2,7 +2,7 @@
 
 2-input XNOR, method 1 (4 transistors, pass nmos, weak high at AB=11)
 
-Size: 1.84 x 5.44 um (10.01 um2, 4 sites of 0.46 um, double height), 4 transistors. Checks (verify/check_cell): all PASS.
+Size: 1.38 x 5.44 um (7.51 um2, 3 sites of 0.46 um, double height), 4 transistors. Checks (verify/check_cell): all PASS.
 
 ![layout](delab130__xnor2m1_1.png)
 
@@ -14,9 +14,9 @@ The catalogue's targets against sky130_fd_sc_hd__xnor2_1, judged by compare/targ
 
 | target | at most | measured | verdict |
 |---|---|---|---|
-| area (LEF SIZE) | 8.76 um2 | 10.01 um2 | MISS |
-| EDP over the kit's, tt | 0.8 | 0.419 | ok |
-| EDP over the kit's, ss | 0.8 | 0.414 | ok |
+| area (LEF SIZE) | 8.76 um2 | 7.51 um2 | ok |
+| EDP over the kit's, tt | 0.8 | 0.442 | ok |
+| EDP over the kit's, ss | 0.8 | 0.437 | ok |
 
 ![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__xnor2m1_1.svg)
 
@@ -48,9 +48,9 @@ From the Liberty files at input transition 0.1224745 ns: the worst cell delay ov
 
 | corner | cell | high / low (V) | worst delay (ps) | avg delay (ps) | energy/toggle, with the drivers' (fJ) | static (pW) |
 |---|---|---|---|---|---|---|
-| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.106 / 0.000 | 161.3 | 77.8 | 18.12 | 9.8 |
+| tt (1.80 V, 25 C) | delab130__xnor2m1_1 | 1.104 / 0.000 | 163.6 | 94.4 | 18.83 | 9.8 |
 | tt (1.80 V, 25 C) | sky130_fd_sc_hd__xnor2_1 | 1.800 / 0.000 | 175.2 | 127.5 | 28.93 | 16.8 |
-| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.950 / 0.000 | 267.1 | 148.7 | 14.61 | 16.4 |
+| ss (1.60 V, 100 C) | delab130__xnor2m1_1 | 0.948 / 0.000 | 322.0 | 169.7 | 15.19 | 18.1 |
 | ss (1.60 V, 100 C) | sky130_fd_sc_hd__xnor2_1 | 1.600 / 0.000 | 256.5 | 193.7 | 23.27 | 21.9 |
 
 Stated swing: tt {min_high 1.05 max_low 0.10} ss {min_high 0.90 max_low 0.10}.
@@ -61,17 +61,17 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 124 | 127 | 129 | 133 | 138 | 143 | 150 | 0.010 | 4.71 |
+| **delab130__xnor2m1_1** | 126 | 128 | 131 | 135 | 139 | 145 | 152 | 0.010 | 5.04 |
 | sky130_fd_sc_hd__xnor2_1 | 140 | 142 | 144 | 148 | 152 | 157 | 163 | 0.002 | 4.56 |
 
 | ss | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 165 | 169 | 173 | 178 | 184 | 192 | 202 | 0.016 | 4.91 |
+| **delab130__xnor2m1_1** | 169 | 172 | 176 | 181 | 188 | 196 | 206 | 0.018 | 5.46 |
 | sky130_fd_sc_hd__xnor2_1 | 206 | 208 | 211 | 216 | 223 | 232 | 242 | 3.128 | 4.45 |
 
 | ff | 0.5 fF | 0.6 fF | 0.8 fF | 1.0 fF | 1.3 fF | 1.6 fF | 2.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| **delab130__xnor2m1_1** | 103 | 105 | 108 | 111 | 115 | 119 | 125 | 0.013 | 4.56 |
+| **delab130__xnor2m1_1** | 104 | 106 | 109 | 112 | 116 | 120 | 126 | 0.013 | 4.88 |
 | sky130_fd_sc_hd__xnor2_1 | 107 | 108 | 110 | 112 | 115 | 119 | 123 | 0.008 | 4.55 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
@@ -80,9 +80,9 @@ Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R
 
 | pin | access points (x, y um) |
 |---|---|
-| A | 2: (0.23,0.51) (0.23,0.85) |
-| B | 3: (0.69,1.19) (1.15,1.19) (1.61,1.19) |
-| Y | 2: (0.23,1.87) (0.23,2.21) |
+| A | 2: (0.23,4.59) (0.23,4.93) |
+| B | 2: (1.15,4.59) (1.15,4.93) |
+| Y | 2: (1.15,3.23) (1.15,3.57) |
 
 A point counts where a 0.34 um-pitch routing track crosses a 0.46 um site track and an mcon there lies wholly on the pin.
 
