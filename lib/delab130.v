@@ -555,6 +555,49 @@ endmodule
 `endcelldefine
 
 `celldefine
+module delab130__mux2i_1 (
+    Y,
+    S,
+    A0,
+    A1
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output Y;
+    input  S;
+    input  A0;
+    input  A1;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    assign Y = pwrgood ? (!(S ? A1 : A0)) : 1'bx;
+
+    // (rise, fall) in ns: Liberty cell_rise/cell_fall at input transition 0.053 ns,
+    // load 0.0029 pF
+    specify
+        (S => Y) = (0.160, 0.154);
+        (A0 => Y) = (0.103, 0.093);
+        (A1 => Y) = (0.102, 0.096);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module delab130__prio_1 (
     G,
     HO,

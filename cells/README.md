@@ -21,6 +21,7 @@ nmos diffusion ends at y = 0.885 (at most 0.61 wide), pmos starts at 1.485 (at m
 1.10 with its contacts kept inside 0.96); gate contacts in the npc band (centre 1.16), or elsewhere on a
 poly line with `poly_pad` (0.19 from ndiff, 0.235 from pdiff); met1 stays 0.14 from the rails (y 0.38 ..
 2.34); two gates of a shared-diffusion chain are 0.44 apart (`fet`) or 0.42 (`fet_sc`: a two-gate chain
-fits 3 sites, three gates 4); only poly and diffusion pass under the VPWR rail (li1 and met1 carry it),
+fits 3 sites, three gates 4; the devices of one `fet_sc` chain take one width: beside a narrower
+neighbour a wider device's diffusion comes 0.01 from the neighbour's gate poly, poly.4); only poly and diffusion pass under the VPWR rail (li1 and met1 carry it),
 so a net both rows need crosses as a gate column; pins need two access points
 (x = 0.23 + 0.46k, y = 0.17 + 0.34j) on li1 clear of vias (a label over an mcon is clipped).
