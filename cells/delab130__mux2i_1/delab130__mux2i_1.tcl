@@ -79,8 +79,9 @@ delab::gate_column $xml [expr {$ym + 0.075}]
 delab::poly_step $xml $xmp $ym
 delab::poly_line $xmp [expr {$ym - 0.075}] [delab::my hi $delab::BAND]
 delab::gate_pad hi $xmp
-# Sn: its contact in the lower band left of the chain (x 0.25), a line up beside the lower pmos (0.09
-# from its diffusion, poly.4) to its step, the upper column from it
+# Sn: its contact in the lower band left of the chain (x 0.24: its poly 0.105 from the cell edge, half
+# of poly.2), a line at x 0.20 up beside the lower pmos (0.11 from its diffusion, poly.4) to its step,
+# the upper column from it
 delab::poly_contact $xsnp $delab::BAND
 delab::poly_line $xsnl [expr {$delab::BAND - 0.165}] [expr {$ysn + 0.075}]
 delab::poly_step $xsnl $xsn $ysn
@@ -89,7 +90,7 @@ delab::gate_column $xsn [expr {$ysn - 0.075}]
 # ---- lower row wiring ----------------------------------------------------------------------------------
 delab::to_rail [delab::sd $ns 1] VGND
 delab::to_rail [delab::sd $ps 1] VPWR
-# Sn: both strips (0.49) and Sn's contact in one li1 C left of the chain (x 0.165 .. 0.335, the
+# Sn: both strips (0.51) and Sn's contact in one li1 C left of the chain (x 0.155 .. 0.325, the
 # contact's li1 0.08 above and below its licon, li.5); the S pin holds the band right of it
 lassign [delab::sd $ns 0] - y0 -
 lassign [delab::sd $ps 0] - - y1
@@ -97,8 +98,8 @@ set xr [expr {[lindex [delab::sd $ns 0] 0] + 0.085}]
 delab::li 0.155 $y0 $xr [lindex [delab::sd $ns 0] 2]
 delab::li 0.155 [lindex [delab::sd $ps 0] 1] $xr $y1
 delab::li 0.155 $y0 0.325 $y1
-# Y: both output strips (1.33) joined round the right by the pin's li1 (x 1.525 .. 1.755), clear of
-# the band, where the S pin runs to the track x 1.15
+# Y: both output strips (1.35) joined round the right by the pin's li1 (x 1.525 .. 1.755, 0.085 from
+# the cell edge, half of li.3), clear of the band, where the S pin runs to the track x 1.15
 lassign [delab::sd $no 1] xy y0 y0t
 lassign [delab::sd $po 1] - y1b y1
 delab::li [expr {$xy - 0.085}] $y0 1.755 $y0t
