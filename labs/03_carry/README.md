@@ -27,7 +27,7 @@ Each cell's script header gives its W/L and the reasons.
 The library also holds `delab130__mux2i_1`, the inverting mux Y = !(S ? A1 : A0): not a cell of this lab,
 but the carry-skip mux with one inverter after the transmission gates instead of two, drawn in both rows
 of 4 sites (the gates above sharing m, the select and output inverters below sharing the rails, S, Sn and
-m crossing the VPWR rail as poly lines). It is where the last question leads: in a carry chain whose
+m crossing the VPWR rail as poly lines). It is where the last question below leads: in a carry chain whose
 polarity alternates group by group (every other group's carry inverted, as a mirror adder's stages
 alternate), the skip mux needs no second inverter. Synthesis also builds XOR networks from it. Compare its
 script with your `tgmux2_1`.
