@@ -6,6 +6,22 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 32 transis
 
 ![layout](delab130__fa_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__fa_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 22.52 um2 | 32.53 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.788 | ok |
+| EDP over the kit's, ss | 0.8 | 0.774 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__fa_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -78,21 +94,21 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.3 fF | 84.6 fF | 236.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 482 | 490 | 508 | 549 | 664 | 993 | 1912 | 0.044 | 6.44 |
+| delab130__fa_1 | 482 | 490 | 508 | 549 | 664 | 993 | - | 0.044 | 6.44 |
 | **delab130__fa_2** | 489 | 495 | 508 | 538 | 614 | 837 | 1465 | 0.045 | 7.48 |
 | delab130__fa_4 | 602 | 606 | 614 | 632 | 672 | 783 | 1104 | 0.064 | 8.46 |
 | sky130_fd_sc_hd__fa_2 | 559 | 567 | 583 | 618 | 694 | 890 | 1429 | 0.006 | 7.70 |
 
 | ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 24.9 fF | 66.0 fF | 175.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 749 | 761 | 786 | 840 | 971 | 1327 | 2275 | 0.042 | 6.30 |
+| delab130__fa_1 | 749 | 761 | 786 | 840 | 971 | 1327 | - | 0.042 | 6.30 |
 | **delab130__fa_2** | 734 | 743 | 761 | 799 | 884 | 1113 | 1729 | 0.055 | 7.33 |
 | delab130__fa_4 | 894 | 899 | 910 | 934 | 982 | 1099 | 1411 | 0.085 | 8.31 |
 | sky130_fd_sc_hd__fa_2 | 1079 | 1092 | 1119 | 1171 | 1278 | 1521 | 2141 | 10.328 | 7.58 |
 
 | ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.4 fF | 32.5 fF | 92.3 fF | 262.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__fa_1 | 344 | 350 | 364 | 397 | 493 | 774 | 1573 | 0.066 | 6.56 |
+| delab130__fa_1 | 344 | 350 | 364 | 397 | 493 | 774 | - | 0.066 | 6.56 |
 | **delab130__fa_2** | 362 | 367 | 379 | 405 | 479 | 701 | 1335 | 0.072 | 7.60 |
 | delab130__fa_4 | 459 | 462 | 469 | 484 | 520 | 629 | 953 | 0.108 | 8.58 |
 | sky130_fd_sc_hd__fa_2 | 352 | 357 | 368 | 392 | 452 | 613 | 1069 | 0.018 | 7.85 |

@@ -6,6 +6,22 @@ Size: 5.06 x 5.44 um (27.53 um2, 11 sites of 0.46 um, double height), 14 transis
 
 ![layout](delab130__majm_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__maj3_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 11.26 um2 | 27.53 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.718 | ok |
+| EDP over the kit's, ss | 0.8 | 0.711 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__majm_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -59,21 +75,21 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.4 fF | 84.9 fF | 237.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 271 | 280 | 298 | 333 | 401 | 687 | 1623 | 0.021 | 3.75 |
+| delab130__majm_1 | 271 | 280 | 298 | 333 | 401 | 687 | - | 0.021 | 3.75 |
 | **delab130__majm_2** | 274 | 281 | 296 | 324 | 378 | 526 | 1169 | 0.021 | 4.38 |
 | delab130__majm_4 | 331 | 335 | 346 | 366 | 405 | 478 | 715 | 0.030 | 4.99 |
 | sky130_fd_sc_hd__maj3_2 | 310 | 317 | 333 | 363 | 419 | 528 | 1016 | 0.003 | 3.72 |
 
 | ss | 0.5 fF | 1.3 fF | 3.5 fF | 9.4 fF | 25.1 fF | 66.8 fF | 177.8 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 407 | 420 | 445 | 493 | 584 | 853 | 1830 | 0.019 | 3.67 |
+| delab130__majm_1 | 407 | 420 | 445 | 493 | 584 | 853 | - | 0.019 | 3.67 |
 | **delab130__majm_2** | 400 | 409 | 428 | 465 | 533 | 667 | 1281 | 0.025 | 4.29 |
 | delab130__majm_4 | 483 | 489 | 502 | 528 | 576 | 665 | 843 | 0.039 | 4.90 |
 | sky130_fd_sc_hd__maj3_2 | 603 | 617 | 647 | 703 | 806 | 995 | 1382 | 4.811 | 3.68 |
 
 | ff | 0.5 fF | 1.4 fF | 4.0 fF | 11.5 fF | 32.6 fF | 92.6 fF | 263.3 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 197 | 203 | 217 | 243 | 295 | 558 | 1373 | 0.032 | 3.81 |
+| delab130__majm_1 | 197 | 203 | 217 | 243 | 295 | 558 | - | 0.032 | 3.81 |
 | **delab130__majm_2** | 206 | 212 | 223 | 246 | 288 | 471 | 1119 | 0.035 | 4.44 |
 | delab130__majm_4 | 258 | 261 | 269 | 285 | 317 | 376 | 651 | 0.053 | 5.06 |
 | sky130_fd_sc_hd__maj3_2 | 197 | 202 | 213 | 235 | 279 | 367 | 789 | 0.015 | 3.78 |

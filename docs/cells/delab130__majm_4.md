@@ -6,6 +6,22 @@ Size: 5.98 x 5.44 um (32.53 um2, 13 sites of 0.46 um, double height), 18 transis
 
 ![layout](delab130__majm_4.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__maj3_4, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 13.76 um2 | 32.53 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.759 | ok |
+| EDP over the kit's, ss | 0.8 | 0.759 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__majm_4.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -63,22 +79,22 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.6 fF | 4.9 fF | 15.2 fF | 47.3 fF | 147.5 fF | 460.1 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 271 | 281 | 303 | 349 | 455 | 1072 | 2994 | 0.021 | 3.75 |
-| delab130__majm_2 | 274 | 282 | 299 | 336 | 413 | 790 | 2110 | 0.021 | 4.38 |
+| delab130__majm_1 | 271 | 281 | 303 | 349 | 455 | 1072 | - | 0.021 | 3.75 |
+| delab130__majm_2 | 274 | 282 | 299 | 336 | 413 | 790 | - | 0.021 | 4.38 |
 | **delab130__majm_4** | 331 | 336 | 349 | 378 | 434 | 550 | 1200 | 0.030 | 4.99 |
 | sky130_fd_sc_hd__maj3_4 | 344 | 350 | 363 | 392 | 449 | 563 | 1100 | 0.004 | 4.96 |
 
 | ss | 0.5 fF | 1.5 fF | 4.4 fF | 13.1 fF | 38.9 fF | 115.3 fF | 342.5 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 407 | 422 | 453 | 516 | 653 | 1281 | 3280 | 0.019 | 3.67 |
-| delab130__majm_2 | 400 | 410 | 434 | 481 | 577 | 921 | 2228 | 0.025 | 4.29 |
+| delab130__majm_1 | 407 | 422 | 453 | 516 | 653 | 1281 | - | 0.019 | 3.67 |
+| delab130__majm_2 | 400 | 410 | 434 | 481 | 577 | 921 | - | 0.025 | 4.29 |
 | **delab130__majm_4** | 483 | 490 | 507 | 543 | 614 | 754 | 1321 | 0.039 | 4.90 |
 | sky130_fd_sc_hd__maj3_4 | 619 | 629 | 651 | 699 | 793 | 979 | 1490 | 6.111 | 5.00 |
 
 | ff | 0.5 fF | 1.6 fF | 5.0 fF | 16.0 fF | 50.8 fF | 161.3 fF | 512.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__majm_1 | 197 | 204 | 221 | 256 | 358 | 886 | 2563 | 0.032 | 3.81 |
-| delab130__majm_2 | 206 | 212 | 226 | 255 | 315 | 732 | 2064 | 0.035 | 4.44 |
+| delab130__majm_1 | 197 | 204 | 221 | 256 | 358 | - | - | 0.032 | 3.81 |
+| delab130__majm_2 | 206 | 212 | 226 | 255 | 315 | 732 | - | 0.035 | 4.44 |
 | **delab130__majm_4** | 258 | 262 | 272 | 295 | 341 | 452 | 1138 | 0.053 | 5.06 |
 | sky130_fd_sc_hd__maj3_4 | 224 | 228 | 236 | 257 | 302 | 395 | 868 | 0.020 | 4.88 |
 

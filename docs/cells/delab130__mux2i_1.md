@@ -6,6 +6,22 @@ Size: 1.84 x 5.44 um (10.01 um2, 4 sites of 0.46 um, double height), 8 transisto
 
 ![layout](delab130__mux2i_1.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__mux2i_1, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 10.01 um2 | 10.01 um2 | ok |
+| EDP over the kit's, tt | 0.8 | 0.706 | ok |
+| EDP over the kit's, ss | 0.8 | 0.780 | ok |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__mux2i_1.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -54,7 +70,7 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 | tt | 0.5 fF | 1.2 fF | 2.9 fF | 7.1 fF | 17.2 fF | 41.6 fF | 100.7 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__mux2i_1** | 165 | 173 | 192 | 234 | 335 | 579 | 1168 | 0.026 | 5.10 |
-| sky130_fd_sc_hd__mux2i_1 | 155 | 166 | 192 | 254 | 404 | 763 | 1632 | 0.006 | 4.65 |
+| sky130_fd_sc_hd__mux2i_1 | 155 | 166 | 192 | 254 | 404 | 763 | - | 0.006 | 4.65 |
 
 | ss | 0.5 fF | 1.1 fF | 2.6 fF | 6.1 fF | 13.9 fF | 32.0 fF | 73.6 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,7 +80,7 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 | ff | 0.5 fF | 1.2 fF | 3.1 fF | 7.7 fF | 19.2 fF | 47.8 fF | 118.9 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
 | **delab130__mux2i_1** | 131 | 138 | 154 | 193 | 289 | 526 | 1116 | 0.041 | 5.04 |
-| sky130_fd_sc_hd__mux2i_1 | 102 | 110 | 129 | 176 | 292 | 585 | 1316 | 0.008 | 4.68 |
+| sky130_fd_sc_hd__mux2i_1 | 102 | 110 | 129 | 176 | 292 | 585 | - | 0.008 | 4.68 |
 
 Kit leakage is the kit Liberty's own (its units: nW). Our tables come from the R+C extraction, which over-counts capacitance, so they are pessimistic beside the kit's. The kit's leakage figures come from its own characterization and do not follow the installed models: on these models the kit's inv_1 schematic (input low) leaks 3.5 pW at tt 25 C and 7.1 pW at ss 100 C, where the kit Liberty states about a thousandfold rise.
 

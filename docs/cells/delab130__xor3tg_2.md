@@ -6,6 +6,22 @@ Size: 6.44 x 5.44 um (35.03 um2, 14 sites of 0.46 um, double height), 18 transis
 
 ![layout](delab130__xor3tg_2.png)
 
+The layout in the kit's colours and fills (its KLayout layer properties), 70 pixels a um: pin names at their labels, the cell boundary in white, the two rows (ROW 1 below the shared VPWR rail at y = 2.72 um, ROW 2 above it, mirrored) bracketed on the right.
+
+## Against the kit
+
+The catalogue's targets against sky130_fd_sc_hd__xor3_2, judged by compare/targets.tcl on the project's bench (EDP: worst delay x energy per toggle, ours over the kit's):
+
+| target | at most | measured | verdict |
+|---|---|---|---|
+| area (LEF SIZE) | 25.02 um2 | 35.03 um2 | MISS |
+| EDP over the kit's, tt | 0.8 | 0.903 | MISS |
+| EDP over the kit's, ss | 0.8 | 1.514 | MISS |
+
+![worst delay and energy against load at tt, ss and ff, ours and the kit's](delab130__xor3tg_2.svg)
+
+From the Liberty files at input transition 0.1224745 ns: the worst cell delay over all arcs (rise and fall), and the energy per output edge as STA counts it (the worst output group's mean of rise and fall internal energy, plus 1/2 C VDD^2 of the load). Ours counts in the energy its input drivers deliver into the pins (char/write_lib.tcl); the kit's does not. Our curve at our load index points (of the output whose index ends first), the kit's at the same loads within its own index.
+
 ## Function
 
 | output | function |
@@ -63,21 +79,21 @@ Worst cell delay over all arcs (rise and fall) in ps, at input transition 0.1224
 
 | tt | 0.5 fF | 1.4 fF | 3.9 fF | 10.9 fF | 30.6 fF | 85.6 fF | 239.6 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 289 | 301 | 332 | 468 | 1053 | 2688 | 7262 | 0.275 | 8.22 |
+| delab130__xor3tg_1 | 299 | 308 | - | - | - | - | - | 0.045 | 10.15 |
 | **delab130__xor3tg_2** | 404 | 409 | 421 | 452 | 536 | 768 | 1414 | 0.289 | 9.53 |
 | delab130__xor3tg_4 | 426 | 429 | 436 | 454 | 500 | 621 | 956 | 0.298 | 9.53 |
 | sky130_fd_sc_hd__xor3_2 | 409 | 419 | 440 | 479 | 549 | 743 | 1306 | 0.016 | 5.28 |
 
 | ss | 0.5 fF | 1.3 fF | 3.6 fF | 9.5 fF | 25.2 fF | 67.2 fF | 179.2 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 926 | 955 | 1021 | 1224 | 2571 | 6163 | 15734 | 0.192 | 8.08 |
+| delab130__xor3tg_1 | 446 | 459 | - | - | - | - | - | 0.046 | 9.85 |
 | **delab130__xor3tg_2** | 1158 | 1165 | 1181 | 1217 | 1309 | 1551 | 2191 | 0.212 | 9.62 |
 | delab130__xor3tg_4 | 1193 | 1197 | 1207 | 1229 | 1280 | 1407 | 1738 | 0.224 | 9.62 |
 | sky130_fd_sc_hd__xor3_2 | 833 | 848 | 879 | 937 | 1043 | 1242 | 1807 | 20.582 | 5.37 |
 
 | ff | 0.5 fF | 1.4 fF | 4.1 fF | 11.5 fF | 32.8 fF | 93.4 fF | 266.0 fF | leakage (nW) | max pin cap (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| delab130__xor3tg_1 | 198 | 203 | 215 | 252 | 556 | 1471 | 4076 | 0.429 | 8.47 |
+| delab130__xor3tg_1 | 225 | 232 | - | - | - | - | - | 0.067 | 10.42 |
 | **delab130__xor3tg_2** | 267 | 271 | 282 | 311 | 392 | 622 | 1273 | 0.455 | 10.56 |
 | delab130__xor3tg_4 | 296 | 299 | 305 | 317 | 351 | 470 | 806 | 0.472 | 9.41 |
 | sky130_fd_sc_hd__xor3_2 | 253 | 258 | 271 | 298 | 362 | 530 | 1001 | 0.033 | 5.29 |
